@@ -1,0 +1,190 @@
+"""Integrator figures from transient waveforms and per-cycle output steps.
+
+Sign convention (the Baudrel plan): INP above INN makes OUTP - OUTN rise. A
+per-cycle step s is the change of OUTP - OUTN over one integrator cycle in
+volts per cycle; a slope is in V/s (or A/s for a current).
+"""
+
+import math
+
+import numpy as np
+
+from measure import MeasureError, finite_array, increasing, real_scalar, same_length
+
+LEVELS_MV = (-250, 0, 250)
+POLARITIES = (+1, -1)
+
+
+def values_at(t, v, times):
+    """Linear interpolation of v(t) at each of `times` (units of t and v).
+
+    t must be strictly increasing; every time must lie in [t[0], t[-1]].
+    Returns a float for a scalar time, else an array shaped like `times`.
+    """
+    t = finite_array("t", t, 2)
+    v = finite_array("v", v, 2)
+    same_length(("t", "v"), t, v)
+    increasing("t", t)
+    scalar = np.ndim(times) == 0
+    x = finite_array("times", np.atleast_1d(times), 1)
+    if np.any(x < t[0]) or np.any(x > t[-1]):
+        raise MeasureError(f"values_at: times outside [{t[0]:g}, {t[-1]:g}]")
+    y = np.interp(x, t, v)
+    return float(y[0]) if scalar else y.reshape(np.shape(times))
+
+
+def slope(x, y):
+    """Least-squares slope dy/dx = sum((x-mean x)(y-mean y)) / sum((x-mean x)^2),
+    in units of y per unit of x. Needs at least 3 points and x not all equal."""
+    x = finite_array("x", x, 3)
+    y = finite_array("y", y, 3)
+    same_length(("x", "y"), x, y)
+    dx = x - x.mean()
+    sxx = float(np.dot(dx, dx))
+    if sxx == 0.0:
+        raise MeasureError("slope: all x values are equal")
+    return float(np.dot(dx, y - y.mean()) / sxx)
+
+
+def ugf_khz(s_pos, s_neg, vid, fs):
+    """Unity-gain frequency in kHz from the per-cycle steps (V per cycle) at
+    +vid and -vid differential input (vid in V, > 0; fs the cycle rate in Hz):
+
+        f_u = ((s_pos - s_neg) / 2) * fs / (2 pi vid) / 1e3
+
+    Since s+- = a (+-vid + vos), the differenced step is a vid, free of the
+    offset, as the plan's 'Benches and figures' section has the unity-gain row
+    use differenced slopes. A reversed integrator (s_pos < s_neg) gives a
+    negative figure, returned so that the row fails.
+    """
+    s_pos, s_neg = real_scalar("s_pos", s_pos), real_scalar("s_neg", s_neg)
+    vid, fs = _positive("vid", vid), _positive("fs", fs)
+    return (s_pos - s_neg) / 2.0 * fs / (2.0 * math.pi * vid) / 1e3
+
+
+def vos_mv(s_pos, s_neg, vid):
+    """Input-referred offset in mV from the steps at +vid and -vid (vid in V):
+
+        vos = 1e3 * vid * (s_pos + s_neg) / (s_pos - s_neg)
+
+    (the half-sum a vos over the half-difference a vid). Raises if
+    s_pos - s_neg <= 0: with no integration the offset is undefined.
+    """
+    s_pos, s_neg = real_scalar("s_pos", s_pos), real_scalar("s_neg", s_neg)
+    vid = _positive("vid", vid)
+    if s_pos - s_neg <= 0.0:
+        raise MeasureError(f"vos_mv: s_pos - s_neg = {s_pos - s_neg:g} <= 0, no integration")
+    return 1e3 * vid * (s_pos + s_neg) / (s_pos - s_neg)
+
+
+def irate_ua_ms(r_pos, r_neg):
+    """Differenced ramp rate of the differential correction current in uA/ms,
+    from the slopes of I(IOUTP) - I(IOUTN) in A/s at +vid and at -vid:
+
+        irate = (r_pos - r_neg) / 2 * 1e3      (1 A/s = 1e3 uA/ms)
+
+    The figure of the plan's 'ugf' bench; a reversed sign is returned.
+    """
+    r_pos, r_neg = real_scalar("r_pos", r_pos), real_scalar("r_neg", r_neg)
+    return (r_pos - r_neg) / 2.0 * 1e3
+
+
+def step_figures(steps, vid):
+    """dev_pct and leak_mv of the step bench, as the plan's 'Benches and
+    figures' section defines dev_pct (review finding R6).
+
+    steps: dict (p, L) -> per-cycle differential output step in V, p in
+    (+1, -1) the input polarity, L in (-250, 0, 250) the output level in mV;
+    exactly these six keys. vid: the input amplitude in V.
+
+      d       = (s(+1,0) - s(-1,0)) / 2                 (must be > 0)
+      dev_pct = max over p, L = +-250 of |s(p,L) - s(p,0)| / d * 100
+      h(L)    = (s(+1,L) + s(-1,L)) / 2
+      leak(L) = (h(L) - h(0)) / d * vid * 1e3           (mV, input-referred)
+      leak_mv = leak(L) at the L of +-250 with the larger |leak|; on a tie
+                L = +250 (a leak towards mid-scale is then negative).
+
+    Returns (dev_pct, worst_key, leak_mv); of equal deviations the first in
+    the order (+1,-250), (+1,250), (-1,-250), (-1,250) is the worst key.
+    """
+    s = _six_steps(steps)
+    vid = _positive("vid", vid)
+    d = (s[(1, 0)] - s[(-1, 0)]) / 2.0
+    if d <= 0.0:
+        raise MeasureError(f"step_figures: mid-scale differenced step {d:g} V <= 0")
+    devs = [((p, lv), abs(s[(p, lv)] - s[(p, 0)]) / d * 100.0)
+            for p in POLARITIES for lv in (-250, 250)]
+    worst_key, dev_pct = max(devs, key=lambda kv: kv[1])
+    half = {lv: (s[(1, lv)] + s[(-1, lv)]) / 2.0 for lv in LEVELS_MV}
+    leak = {lv: (half[lv] - half[0]) / d * vid * 1e3 for lv in (-250, 250)}
+    leak_mv = leak[250] if abs(leak[250]) >= abs(leak[-250]) else leak[-250]
+    return dev_pct, worst_key, leak_mv
+
+
+def _six_steps(steps):
+    """Check that steps holds exactly the six (p, L) keys with finite values."""
+    if not isinstance(steps, dict):
+        raise MeasureError(f"steps: expected a dict, got {type(steps).__name__}")
+    keys = {(p, lv) for p in POLARITIES for lv in LEVELS_MV}
+    missing = sorted(keys - set(steps))
+    extra = [k for k in steps if k not in keys]
+    if missing or extra:
+        raise MeasureError(f"steps: missing keys {missing}, unknown keys {extra}")
+    return {k: real_scalar(f"steps[{k}]", steps[k]) for k in keys}
+
+
+def settle_time(t, v, final, tol, t_from):
+    """Settling time in s: the time after t_from at which v last left the
+    band |v - final| <= tol (units of v), measured from t_from, so that v
+    stays inside the band after it. The exit is interpolated linearly between
+    the last sample outside and the next. Returns 0.0 when v is inside at
+    t_from and at every later sample. Raises if v is outside the band at the
+    last sample (never settled) or t_from lies outside the data.
+    """
+    t = finite_array("t", t, 2)
+    v = finite_array("v", v, 2)
+    same_length(("t", "v"), t, v)
+    increasing("t", t)
+    final, tol, t_from = real_scalar("final", final), _positive("tol", tol), real_scalar("t_from", t_from)
+    if not t[0] <= t_from < t[-1]:
+        raise MeasureError(f"settle_time: t_from {t_from:g} outside [{t[0]:g}, {t[-1]:g})")
+    later = t > t_from
+    tt = np.concatenate(([t_from], t[later]))
+    vv = np.concatenate(([np.interp(t_from, t, v)], v[later]))
+    outside = np.flatnonzero(np.abs(vv - final) > tol)
+    if outside.size == 0:
+        return 0.0
+    j = int(outside[-1])
+    if j == tt.size - 1:
+        raise MeasureError(f"settle_time: v = {vv[-1]:g} at the last sample is outside "
+                           f"{final:g} +- {tol:g}: never settled")
+    edge = final + tol if vv[j] > final else final - tol
+    t_exit = tt[j] + (edge - vv[j]) / (vv[j + 1] - vv[j]) * (tt[j + 1] - tt[j])
+    return float(t_exit - t_from)
+
+
+def average(t, y, t0, t1):
+    """Trapezoidal mean of y over [t0, t1]: (1/(t1-t0)) * integral of y dt,
+    in units of y, with y interpolated linearly at t0 and t1. Raises if
+    t1 <= t0 or the window lies outside [t[0], t[-1]]."""
+    t = finite_array("t", t, 2)
+    y = finite_array("y", y, 2)
+    same_length(("t", "y"), t, y)
+    increasing("t", t)
+    t0, t1 = real_scalar("t0", t0), real_scalar("t1", t1)
+    if t1 <= t0:
+        raise MeasureError(f"average: empty window [{t0:g}, {t1:g}]")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"average: window [{t0:g}, {t1:g}] outside [{t[0]:g}, {t[-1]:g}]")
+    inner = (t > t0) & (t < t1)
+    tt = np.concatenate(([t0], t[inner], [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], y[inner], [np.interp(t1, t, y)]))
+    return float(np.sum(np.diff(tt) * (yy[1:] + yy[:-1]) / 2.0) / (t1 - t0))
+
+
+def _positive(name, x):
+    """Return x as a float; raise unless it is finite and > 0."""
+    x = real_scalar(name, x)
+    if x <= 0.0:
+        raise MeasureError(f"{name}: must be > 0, got {x:g}")
+    return x
