@@ -68,8 +68,9 @@ XU8 TOP BOT VSS share_unit
 XU9 TOP BOT VSS share_unit
 .ends share_unit10
 
-* one side of the network: input IN, summing node X, output OUT
-.subckt share_side VDD VSS IN X OUT VCMI P1 P1B P1E P2E P2D P3 RSTI
+* the P1 input gate, a cell of its own so that its bench (switch_r) can
+* drive it alone
+.subckt share_ingate T IN P1 P1B VDD VSS
 * P1 input gate, the only switch that sees 0.3-0.9 V. Sized at the slow corner
 * (ss, 1.08 V, -40 C), design review R4: with L = 0.13 um the gate has a dead
 * band near 0.55 V (37 kOhm there); L = 0.5 um lowers both thresholds (the
@@ -79,6 +80,12 @@ XU9 TOP BOT VSS share_unit
 * open when it opens (bottom-plate sampling).
 XSIN T P1 IN VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XSIP T P1B IN VDD sg13_lv_pmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+.ends share_ingate
+
+* one side of the network: input IN, summing node X, output OUT
+.subckt share_side VDD VSS IN X OUT VCMI P1 P1B P1E P2E P2D P3 RSTI
+* P1 input gate (share_ingate, above): T <- IN while P1
+XSI T IN P1 P1B VDD VSS share_ingate
 * B <- VCMI in P1 on the early phase: opens first and fixes B's charge. Near
 * 0.35 V a minimum NMOS is under 5 kOhm at slow; small for low injection.
 XSB B P1E VCMI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

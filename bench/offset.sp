@@ -1,0 +1,26 @@
+* offset: input-referred offset of the whole IP (one mismatch sample a run)
+*
+* A short reset (RST_N released at 100 ns; RSTI ends about 11 cycles
+* later), then +20 mV differential input for 14 cycles and -20 mV for 14,
+* the input at 0.6 V common mode through 1 kOhm, the receiver on the
+* outputs. The measure (measure.post offset) drops the first 2 cycles after
+* reset and after the flip and prints vos_mv from the differenced steps.
+.include $ROOT/cells/baudrel.spice
+.include $ROOT/bench/fixture.sp
+.param vdd0={vdd} tvdd=1n trst=100n vid=0.02 tflip=2.68u
+.options reltol=1e-4 method=gear
+VD vd 0 PWL(0 {vid} {tflip} {vid} {tflip+1n} {-vid})
+.control
+save v(xdut.p1) v(xdut.rsti) v(xdut.outp) v(xdut.outn) v(inp) v(inn)
+tran 0.2n 4.1u
+let p1 = v(xdut.p1)
+let rsti = v(xdut.rsti)
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+let inp = v(inp)
+let inn = v(inn)
+set wr_singlescale
+set wr_vecnames
+wrdata tran.txt p1 rsti outp outn inp inn
+.endc
+.end

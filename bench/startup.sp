@@ -1,0 +1,34 @@
+* startup: power-up of the whole IP (design review R5)
+*
+* VDD and the reference supply ramp from 0 to {vdd} in 1 us with CLK
+* running; RST_N is released at 1.1 us, 2 cycles after VDD reaches 90%; the
+* input is 0 V differential. The measure (measure.post startup) prints
+* cm_err_mv, |output common mode - VCMO| at the first P1 20 cycles after VDD
+* reached 90%, bias_settle_us, when the last bias output came within 1 mV of
+* its final value, and xcm_v, the summing nodes' common mode at the end.
+.include $ROOT/cells/baudrel.spice
+.include $ROOT/bench/fixture.sp
+.param vdd0=0 tvdd=1u trst=1.1u
+.options reltol=1e-4 method=gear
+VD vd 0 0
+.control
+save v(vdd) v(xdut.p1) v(xdut.outp) v(xdut.outn) v(xdut.vcmo) v(xdut.xp) v(xdut.xn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) v(xdut.vbg) v(xdut.vcmi)
+tran 0.2n 3.3u
+let vdd = v(vdd)
+let p1 = v(xdut.p1)
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+let vcmo = v(xdut.vcmo)
+let xp = v(xdut.xp)
+let xn = v(xdut.xn)
+let vbp = v(xdut.vbp)
+let vbpc = v(xdut.vbpc)
+let vbnc = v(xdut.vbnc)
+let vbn = v(xdut.vbn)
+let vbg = v(xdut.vbg)
+let vcmi = v(xdut.vcmi)
+set wr_singlescale
+set wr_vecnames
+wrdata tran.txt vdd p1 outp outn vcmo xp xn vbp vbpc vbnc vbn vbg vcmi
+.endc
+.end

@@ -1,0 +1,24 @@
+* supply: average current of the whole IP, clock running
+*
+* From reset (RSTI ends near cycle 11), 0 V differential input, 35 cycles
+* in all; the measure (measure.post supply) averages the current drawn from
+* VDD, from the reference supply and from the receiver (the gm tails) over
+* the last 20 full cycles and prints idd_ua.
+.include $ROOT/cells/baudrel.spice
+.include $ROOT/bench/fixture.sp
+.param vdd0={vdd} tvdd=1n trst=100n
+.options reltol=1e-4 method=gear
+VD vd 0 0
+.control
+save v(xdut.p1) i(vdd) i(vrefs) i(vrxp) i(vrxn)
+tran 0.2n 3.56u
+let p1 = v(xdut.p1)
+let ivdd = -i(vdd)
+let iref = -i(vrefs)
+let ioutp = -i(vrxp)
+let ioutn = -i(vrxn)
+set wr_singlescale
+set wr_vecnames
+wrdata tran.txt p1 ivdd iref ioutp ioutn
+.endc
+.end

@@ -1,0 +1,32 @@
+* ugf: unity-gain frequency and main function of the whole IP
+*
+* The whole IP from reset, +20 mV differential input for 118 cycles (the
+* measure drops the first 5 after reset), then -20 mV for 101 cycles, the
+* input at 0.6 V common mode through 1 kOhm, the receiver on the outputs.
+* The input flips at 80 ns into a cycle, in P3, away from the sampling
+* edge. The measure (measure.post ugf) prints ugf_khz, irate_ua_ms,
+* vos_mv, xcm_v and vcmi_v.
+.include $ROOT/cells/baudrel.spice
+.include $ROOT/bench/fixture.sp
+.param vdd0={vdd} tvdd=1n trst=300n vid=0.02 tflip=11.88u
+.options reltol=1e-4 method=gear
+VD vd 0 PWL(0 {vid} {tflip} {vid} {tflip+1n} {-vid})
+.control
+save v(xdut.p1) v(xdut.rsti) v(ioutp) v(ioutn) v(xdut.outp) v(xdut.outn) v(inp) v(inn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi) i(vrxp) i(vrxn)
+tran 0.2n 21.9u
+let p1 = v(xdut.p1)
+let rsti = v(xdut.rsti)
+let outp = v(xdut.outp)
+let outn = v(xdut.outn)
+let ioutp = -i(vrxp)
+let ioutn = -i(vrxn)
+let inp = v(inp)
+let inn = v(inn)
+let xp = v(xdut.xp)
+let xn = v(xdut.xn)
+let vcmi = v(xdut.vcmi)
+set wr_singlescale
+set wr_vecnames
+wrdata tran.txt p1 rsti outp outn ioutp ioutn inp inn xp xn vcmi
+.endc
+.end

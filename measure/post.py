@@ -1,0 +1,456 @@
+"""Figures of the Baudrel benches from their ngspice output.
+
+    python3 -m measure.post BENCH [--dir DIR]
+
+DIR (default: the environment variable SIGNOFF_DIR) holds the bench's
+`wrdata` files, written with `set wr_singlescale` and `set wr_vecnames`.
+The figures go to stdout, one a line, as `name = number`. Any input that
+cannot be measured (a missing file or column, a garbled number, too few
+cycles) or a failed check ends the run with a one-line message on stderr
+and a non-zero exit; no figure is printed in place of a failure. The
+definitions follow the plan's section 'Benches and figures'.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, ac, finite_array, increasing, integrator
+from measure.cycles import edges, integrator_cycles, sign_runs
+from measure.spicedata import read_table
+
+TRAN, DC, NOISE, OP = "tran.txt", "dc.txt", "noise.txt", "op.txt"
+AC_PHASES = (1, 3)                      # the held phases of the ota_ac bench
+
+
+class Result:
+    """Figures in print order, and the failed checks found after them."""
+
+    def __init__(self):
+        self.figures = {}
+        self.failed = []
+
+    def __setitem__(self, name, value):
+        if name in self.figures:
+            raise MeasureError(f"figure {name} computed twice")
+        if isinstance(value, bool) or not math.isfinite(value):
+            raise MeasureError(f"figure {name} is {value!r}, not a finite number")
+        self.figures[name] = value
+
+
+def _table(folder, name, required):
+    """The columns of one wrdata file; 'scale' is its first column."""
+    path = Path(folder) / name
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    d = read_table(path, required)
+    scale = next(iter(d))
+    if scale in required:
+        raise MeasureError(f"{path}: column {scale!r} is the scale, not a vector")
+    if np.iscomplexobj(d[scale]):
+        raise MeasureError(f"{path}: scale {scale!r} is a complex pair, a real column expected")
+    d["scale"] = d[scale]
+    return d
+
+
+def _real(d, name):
+    v = d[name]
+    if np.iscomplexobj(v):
+        raise MeasureError(f"column {name!r} is complex, a real vector was expected")
+    return v
+
+
+def _tran(folder, required):
+    d = _table(folder, TRAN, required)
+    increasing("time", d["scale"])
+    return d, d["scale"]
+
+
+# ---- the +-vid benches: ugf and offset ----------------------------------------
+
+def _pm_groups(d, t, n_drop, n_min):
+    """Cycles of the +vid and the -vid run, each without its first n_drop.
+
+    Returns (cycles, vid per cycle, vod at P1's rising edges of each cycle's
+    start and end, {+1: kept indices, -1: kept indices}). The record starts
+    in reset; after it the input holds one sign, then the other.
+    """
+    c = integrator_cycles(t, _real(d, "p1"), _real(d, "rsti"))
+    if c.valid[0]:
+        raise MeasureError("the record does not start in reset (RSTI low at the first cycle)")
+    if not np.any(c.valid):
+        raise MeasureError("no cycle after reset")
+    vid = integrator.values_at(t, _real(d, "inp") - _real(d, "inn"), c.sample)
+    vod = _real(d, "outp") - _real(d, "outn")
+    groups = {}
+    for sign, a, b in sign_runs(vid, c.valid):
+        if sign in groups:
+            raise MeasureError(f"more than one run of input sign {sign:+d} after reset")
+        kept = np.arange(a + n_drop, b)
+        if kept.size < n_min:
+            raise MeasureError(f"{kept.size} cycles kept at input sign {sign:+d} "
+                               f"(run of {b - a}, first {n_drop} dropped), "
+                               f"at least {n_min} needed")
+        groups[sign] = kept
+    if set(groups) != {1, -1}:
+        raise MeasureError(f"input signs after reset: {sorted(groups)}, +1 and -1 needed")
+    return c, vid, vod, groups
+
+
+def _edge_points(c, kept):
+    """The rising edges of the kept cycles and the edge that ends the last:
+    (cycle index, time) for each, so that a fit covers every kept step."""
+    idx = np.append(kept, kept[-1] + 1)
+    times = np.append(c.start[kept], c.end[kept[-1]])
+    return idx, times
+
+
+def _pm_slopes(c, t, vid, vod, groups):
+    """Per-cycle steps s_pos, s_neg (V per cycle, least squares of vod at the
+    rising edges against cycle index) and vid = (mean vid+ - mean vid-)/2."""
+    s = {}
+    for sign, kept in groups.items():
+        idx, times = _edge_points(c, kept)
+        s[sign] = integrator.slope(idx, integrator.values_at(t, vod, times))
+    v = (float(np.mean(vid[groups[1]])) - float(np.mean(vid[groups[-1]]))) / 2.0
+    return s[1], s[-1], v
+
+
+# At about 100 cycles a sign, fewer than 20 kept means that the run was cut
+# short; xcm_v takes the last 10 kept cycles.
+UGF_MIN_CYCLES = 20
+OFFSET_MIN_CYCLES = 6
+
+
+def bench_ugf(folder):
+    cols = ["p1", "rsti", "outp", "outn", "ioutp", "ioutn", "inp", "inn", "xp", "xn", "vcmi"]
+    d, t = _tran(folder, cols)
+    c, vid, vod, groups = _pm_groups(d, t, n_drop=5, n_min=UGF_MIN_CYCLES)
+    s_pos, s_neg, v = _pm_slopes(c, t, vid, vod, groups)
+    iod = _real(d, "ioutp") - _real(d, "ioutn")
+    r = {}
+    for sign, kept in groups.items():
+        _, times = _edge_points(c, kept)
+        r[sign] = integrator.slope(times, integrator.values_at(t, iod, times))
+    last = np.sort(np.concatenate(list(groups.values())))[-10:]
+    at = c.start[last]
+    res = Result()
+    res["ugf_khz"] = integrator.ugf_khz(s_pos, s_neg, v, c.fs)
+    res["vos_mv"] = integrator.vos_mv(s_pos, s_neg, v)
+    res["irate_ua_ms"] = integrator.irate_ua_ms(r[1], r[-1])
+    xcm = (_real(d, "xp") + _real(d, "xn")) / 2.0
+    res["xcm_v"] = float(np.mean(integrator.values_at(t, xcm, at)))
+    res["vcmi_v"] = float(np.mean(integrator.values_at(t, _real(d, "vcmi"), at)))
+    res["ncycles_pos"] = groups[1].size
+    res["ncycles_neg"] = groups[-1].size
+    res["fs_mhz"] = c.fs / 1e6
+    return res
+
+
+def bench_offset(folder):
+    d, t = _tran(folder, ["p1", "rsti", "outp", "outn", "inp", "inn"])
+    c, vid, vod, groups = _pm_groups(d, t, n_drop=2, n_min=OFFSET_MIN_CYCLES)
+    s_pos, s_neg, v = _pm_slopes(c, t, vid, vod, groups)
+    res = Result()
+    res["vos_mv"] = integrator.vos_mv(s_pos, s_neg, v)
+    res["ugf_khz"] = integrator.ugf_khz(s_pos, s_neg, v, c.fs)
+    return res
+
+
+# ---- step ---------------------------------------------------------------------
+
+STEP_LARGE_V, STEP_SMALL_V = 0.1, 0.05     # |vid| above: drives; below: measures
+STEP_LEVEL_TOL_MV = 60.0
+STEP_MIN_CYCLES = 4                         # kept cycles of a run, after its first
+STEP_NAMES = {1: "pos", -1: "neg"}
+LEVEL_NAMES = {-250: "m250", 0: "0", 250: "p250"}
+
+
+def bench_step(folder):
+    d, t = _tran(folder, ["p1", "rsti", "outp", "outn", "inp", "inn"])
+    c = integrator_cycles(t, _real(d, "p1"), _real(d, "rsti"))
+    vid = integrator.values_at(t, _real(d, "inp") - _real(d, "inn"), c.sample)
+    vod = _real(d, "outp") - _real(d, "outn")
+    v0 = integrator.values_at(t, vod, c.start)
+    v1 = integrator.values_at(t, vod, c.end)
+    mag = np.abs(vid)
+    between = c.valid & (mag >= STEP_SMALL_V) & (mag <= STEP_LARGE_V)
+    if np.any(between):
+        k = int(np.flatnonzero(between)[0])
+        raise MeasureError(f"cycle {k}: |vid| = {mag[k]:g} V is neither small "
+                           f"(< {STEP_SMALL_V}) nor large (> {STEP_LARGE_V})")
+    small = c.valid & (mag < STEP_SMALL_V)
+    steps, used = {}, []
+    for sign, a, b in sign_runs(vid, small):
+        kept = np.arange(a + 1, b)
+        if kept.size < STEP_MIN_CYCLES:
+            raise MeasureError(f"small-signal run at cycles {a}..{b - 1}: {kept.size} cycles "
+                               f"after its first, at least {STEP_MIN_CYCLES} needed")
+        level_mv = 1e3 * (v0[a] + v1[b - 1]) / 2.0
+        nearest = min(LEVEL_NAMES, key=lambda lv: abs(level_mv - lv))
+        if abs(level_mv - nearest) > STEP_LEVEL_TOL_MV:
+            raise MeasureError(f"small-signal run at cycles {a}..{b - 1}: output level "
+                               f"{level_mv:.1f} mV is more than {STEP_LEVEL_TOL_MV:g} mV "
+                               "from -250, 0 and +250 mV")
+        if (sign, nearest) in steps:
+            raise MeasureError(f"two small-signal runs of sign {sign:+d} at {nearest} mV")
+        steps[(sign, nearest)] = float(np.mean(v1[kept] - v0[kept]))
+        used.append(kept)
+    missing = [(p, lv) for p in STEP_NAMES for lv in LEVEL_NAMES if (p, lv) not in steps]
+    if missing:
+        raise MeasureError(f"no small-signal run for (sign, level mV) {missing}")
+    v = float(np.mean(mag[np.concatenate(used)]))
+    dev_pct, _, leak_mv = integrator.step_figures(steps, v)
+    res = Result()
+    res["dev_pct"] = dev_pct
+    res["leak_mv"] = leak_mv
+    for p in STEP_NAMES:
+        for lv in LEVEL_NAMES:
+            res[f"step_{STEP_NAMES[p]}_{LEVEL_NAMES[lv]}_uv"] = 1e6 * steps[(p, lv)]
+    return res
+
+
+# ---- startup and supply ---------------------------------------------------------
+
+BIAS_COLUMNS = ("vbp", "vbpc", "vbnc", "vbn", "vbg", "vcmi")
+STARTUP_CYCLES = 20
+BIAS_TOL_V = 1e-3
+
+
+def bench_startup(folder):
+    cols = ["vdd", "p1", "outp", "outn", "vcmo", "xp", "xn", *BIAS_COLUMNS]
+    d, t = _tran(folder, cols)
+    vdd = _real(d, "vdd")
+    final = float(vdd[-1])
+    if final <= 0.0:
+        raise MeasureError(f"vdd: final value {final:g} V <= 0")
+    up = np.flatnonzero(vdd >= 0.9 * final)
+    if up[0] == 0:
+        raise MeasureError("vdd is at 90% of its final value at the first sample: no ramp")
+    i = int(up[0])
+    t90 = float(t[i - 1] + (0.9 * final - vdd[i - 1]) / (vdd[i] - vdd[i - 1]) * (t[i] - t[i - 1]))
+    rise = edges(t, _real(d, "p1"), "p1", rising=True)
+    after = rise[rise >= t90]
+    if after.size < 2:
+        raise MeasureError(f"p1: {after.size} rising edges after vdd reaches 90%, "
+                           "at least 2 needed for the period")
+    period = float(np.median(np.diff(after)))
+    late = after[after >= t90 + STARTUP_CYCLES * period]
+    if late.size == 0:
+        raise MeasureError(f"no P1 rising edge {STARTUP_CYCLES} cycles after vdd reaches 90%")
+    t_cm = float(late[0])
+    cm = (_real(d, "outp") + _real(d, "outn")) / 2.0
+    res = Result()
+    res["cm_err_mv"] = 1e3 * abs(integrator.values_at(t, cm, t_cm)
+                                 - integrator.values_at(t, _real(d, "vcmo"), t_cm))
+    settle = [integrator.settle_time(t, _real(d, n), float(d[n][-1]), BIAS_TOL_V, t90)
+              for n in BIAS_COLUMNS]
+    res["bias_settle_us"] = 1e6 * max(settle)
+    xcm = (_real(d, "xp") + _real(d, "xn")) / 2.0
+    res["xcm_v"] = integrator.values_at(t, xcm, float(rise[-1]))
+    return res
+
+
+SUPPLY_PERIODS = 20
+
+
+def bench_supply(folder):
+    d, t = _tran(folder, ["p1", "ivdd", "iref", "ioutp", "ioutn"])
+    rise = edges(t, _real(d, "p1"), "p1", rising=True)
+    if rise.size < SUPPLY_PERIODS + 1:
+        raise MeasureError(f"p1: {rise.size} rising edges, {SUPPLY_PERIODS + 1} needed "
+                           f"for {SUPPLY_PERIODS} full periods")
+    total = _real(d, "ivdd") + _real(d, "iref") + _real(d, "ioutp") + _real(d, "ioutn")
+    idd = 1e6 * integrator.average(t, total, float(rise[-SUPPLY_PERIODS - 1]), float(rise[-1]))
+    if idd <= 0.0:
+        # the IP draws current: a total at or below zero is a bench sign error
+        raise MeasureError(f"idd_ua = {idd:g} <= 0: currents must be positive into the IP")
+    res = Result()
+    res["idd_ua"] = idd
+    return res
+
+
+# ---- DC sweeps --------------------------------------------------------------------
+
+GM_WINDOW_V = 0.010
+GM_ENDS_V = {"low": -0.250, "high": 0.250}
+_EPS_V = 1e-9                          # printed sweep values are not exact
+
+
+def _window_slope(x, y, centre, half, what):
+    sel = np.abs(x - centre) <= half + _EPS_V
+    if np.count_nonzero(sel) < 3:
+        raise MeasureError(f"{what}: {np.count_nonzero(sel)} sweep points within "
+                           f"{centre * 1e3:+g} +- {half * 1e3:g} mV, at least 3 needed")
+    return integrator.slope(x[sel], y[sel])
+
+
+def bench_gm(folder):
+    d = _table(folder, DC, ["ioutp", "ioutn"])
+    vd = d["scale"]
+    di = _real(d, "ioutp") - _real(d, "ioutn")
+    g0 = _window_slope(vd, di, 0.0, GM_WINDOW_V, "gm_ua_v")
+    if g0 == 0.0:
+        raise MeasureError("gm_ua_v: zero slope at vd = 0")
+    res = Result()
+    res["gm_ua_v"] = 1e6 * g0
+    ends = {}
+    for name, centre in GM_ENDS_V.items():
+        ends[name] = _window_slope(vd, di, centre, GM_WINDOW_V, f"gm_{name}_ua_v")
+        res[f"gm_{name}_ua_v"] = 1e6 * ends[name]
+    res["lin_pct"] = 100.0 * max(abs(g / g0 - 1.0) for g in ends.values())
+    return res
+
+
+SWITCH_SPAN_V = (0.3, 0.9)
+
+
+def bench_switch_r(folder):
+    d = _table(folder, DC, ["r"])
+    v, r = d["scale"], _real(d, "r")
+    lo, hi = SWITCH_SPAN_V
+    if v.min() > lo + _EPS_V or v.max() < hi - _EPS_V:
+        raise MeasureError(f"switch_r: sweep {v.min():g}..{v.max():g} V does not span "
+                           f"{lo}..{hi} V")
+    sel = (v >= lo - _EPS_V) & (v <= hi + _EPS_V)
+    if np.any(r[sel] <= 0.0):
+        raise MeasureError("switch_r: resistance <= 0 in the span (sign of the bench?)")
+    i = int(np.argmax(np.where(sel, r, -np.inf)))
+    res = Result()
+    res["r_max_kohm"] = float(r[i]) / 1e3
+    res["v_at_max"] = float(v[i])
+    return res
+
+
+# ---- AC and noise -------------------------------------------------------------------
+
+GAIN_FREQ_HZ = 100.0
+OP_LIMIT_MV = 5.0                       # design review R7
+NOISE_FREQ_HZ = 1e6
+
+
+def at_log_f(f, y, f0, what):
+    """y interpolated linearly in log10 f at f0; f > 0, increasing, spanning f0."""
+    f = finite_array(f"{what}: frequency", f, 2)
+    y = finite_array(what, y, 2)
+    increasing(f"{what}: frequency", f)
+    if f[0] <= 0.0 or not f[0] <= f0 <= f[-1]:
+        raise MeasureError(f"{what}: sweep {f[0]:g}..{f[-1]:g} Hz does not hold {f0:g} Hz")
+    return float(np.interp(math.log10(f0), np.log10(f), y))
+
+
+def read_op(path):
+    """op.txt: one line a checked node, `name op_value tran_value`; returns
+    a list of (name, op, tran). Raises on a missing or empty file or a line
+    of another shape."""
+    path = Path(path)
+    try:
+        lines = path.read_text(encoding="ascii").splitlines()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise MeasureError(f"{path}: cannot read: {exc}") from exc
+    rows = []
+    for n, line in enumerate(lines, start=1):
+        f = line.split()
+        if not f:
+            continue
+        if len(f) != 3:
+            raise MeasureError(f"{path}:{n}: {len(f)} fields, 'name op_value tran_value' expected")
+        vals = finite_array(f"{path}:{n}", _floats(f[1:], f"{path}:{n}"), 2)
+        rows.append((f[0], float(vals[0]), float(vals[1])))
+    if not rows:
+        raise MeasureError(f"{path}: no operating-point line")
+    return rows
+
+
+def _floats(fields, where):
+    try:
+        return [float(x) for x in fields]
+    except ValueError:
+        raise MeasureError(f"{where}: not a number in {fields}") from None
+
+
+def bench_ota_ac(folder):
+    gain, pm, cm_pm = {}, {}, {}
+    for ph in AC_PHASES:
+        d = _table(folder, f"ac_p{ph}.txt", ["tv_dm", "ti_dm", "tv_cm", "ti_cm"])
+        f = d["scale"]
+        t_dm = ac.loop_gain_middlebrook(d["tv_dm"], d["ti_dm"])
+        t_cm = ac.loop_gain_middlebrook(d["tv_cm"], d["ti_cm"])
+        gain[ph] = at_log_f(f, 20.0 * np.log10(np.abs(t_dm)), GAIN_FREQ_HZ, f"ac_p{ph} gain")
+        pm[ph] = ac.margins(f, t_dm)[2]
+        cm_pm[ph] = ac.margins(f, t_cm)[2]
+    op = read_op(Path(folder) / OP)
+    res = Result()
+    res["gain_db"] = ac.worst(gain)[1]
+    worst_phase, res["pm_deg"] = ac.worst(pm)
+    res["cm_pm_deg"] = ac.worst(cm_pm)[1]
+    res["worst_phase"] = worst_phase
+    for ph in AC_PHASES:
+        res[f"gain_p{ph}_db"] = gain[ph]
+    for ph in AC_PHASES:
+        res[f"pm_p{ph}_deg"] = pm[ph]
+    for ph in AC_PHASES:
+        res[f"cm_pm_p{ph}_deg"] = cm_pm[ph]
+    err = max(abs(o - tr) for _, o, tr in op)
+    worst_node = max(op, key=lambda row: abs(row[1] - row[2]))[0]
+    res["op_err_mv"] = 1e3 * err
+    if res.figures["op_err_mv"] > OP_LIMIT_MV:
+        res.failed.append(f"operating point: {worst_node} differs from the settled transient "
+                          f"by {1e3 * err:.2f} mV > {OP_LIMIT_MV:g} mV (design review R7)")
+    return res
+
+
+def bench_noise(folder):
+    d = _table(folder, NOISE, ["inoise_spectrum"])
+    vn = _real(d, "inoise_spectrum")
+    if np.any(vn <= 0.0):
+        raise MeasureError("inoise_spectrum: values <= 0")
+    res = Result()
+    res["vn_nv"] = 1e9 * at_log_f(d["scale"], vn, NOISE_FREQ_HZ, "inoise_spectrum")
+    return res
+
+
+BENCHES = {
+    "ugf": bench_ugf, "offset": bench_offset, "step": bench_step,
+    "startup": bench_startup, "supply": bench_supply, "gm": bench_gm,
+    "switch_r": bench_switch_r, "ota_ac": bench_ota_ac, "noise": bench_noise,
+}
+
+
+def _format(x):
+    """A count as an integer, any other figure as Python's shortest float."""
+    if isinstance(x, (int, np.integer)):
+        return str(int(x))
+    return repr(float(x))
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="python3 -m measure.post",
+                                description="Print the figures of one Baudrel bench.")
+    p.add_argument("bench", choices=sorted(BENCHES))
+    p.add_argument("--dir", help="folder of the bench's output (default: $SIGNOFF_DIR)")
+    args = p.parse_args(argv)
+    folder = args.dir if args.dir is not None else os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise MeasureError("no output folder: give --dir or set SIGNOFF_DIR")
+        if not Path(folder).is_dir():
+            raise MeasureError(f"{folder}: no such folder")
+        res = BENCHES[args.bench](folder)
+    except MeasureError as exc:
+        print(f"measure.post {args.bench}: {exc}", file=sys.stderr)
+        return 1
+    for name, value in res.figures.items():
+        print(f"{name} = {_format(value)}")
+    if res.failed:
+        print(f"measure.post {args.bench}: " + "; ".join(res.failed), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

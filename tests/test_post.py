@@ -1,0 +1,602 @@
+"""Tests of measure.post on synthetic bench output with known answers.
+
+Each test writes the files that one bench's deck writes (wrdata format:
+a header of names, rows of '%.8e' numbers, as ngspice prints them) into a
+tmp_path, runs the command line and reads its figures back.
+
+The transient records are piecewise linear. P1 rises at 1.0-1.1 ns and falls
+at 48.0-48.1 ns of each 100 ns period, so its edges are at 1.05 and 48.05 ns.
+Decoys catch a wrong edge: the differential input holds vid_k only around
+P1's falling edge and shows -vid_k from 50 ns to 8 ns of the next period
+(over the rising edges); the differential output moves in P3 (70-90 ns) and
+carries a decoy offset while P1 is high, from 3 to 49 ns (over the falling
+edge).
+"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.post import at_log_f, main, read_op
+from measure.spicedata import read_figures
+
+T, VDD = 100e-9, 1.2
+NS = 1e-9
+R_EDGE, F_EDGE = 1.05 * NS, 48.05 * NS
+A, FS, VID, GM = 0.0125, 1 / T, 0.02, 40e-6
+UGF_KHZ = A * FS / (2 * math.pi) / 1e3          # 19.894 kHz
+ROOT = Path(__file__).resolve().parents[1]
+
+
+# ---- writers ----------------------------------------------------------------------
+
+def write_table(path, names, columns):
+    data = np.column_stack(columns)
+    with open(path, "w", encoding="ascii") as fh:
+        fh.write(" " + " ".join(f"{n:<15}" for n in names) + "\n")
+        for row in data:
+            fh.write(" " + " ".join(f"{x:.8e}" for x in row) + "\n")
+
+
+class Pwl:
+    """Piecewise-linear signals on one non-uniform time grid that holds all
+    their corners plus random points (fixed seed)."""
+
+    def __init__(self):
+        self.sig = {}
+
+    def add(self, name, t, v):
+        self.sig.setdefault(name, ([], []))
+        self.sig[name][0].append(t)
+        self.sig[name][1].append(v)
+
+    def write(self, path, order, extra=3, seed=7):
+        corners = np.concatenate([np.asarray(tv[0]) for tv in self.sig.values()])
+        t_end = corners.max()
+        rng = np.random.default_rng(seed)
+        grid = np.concatenate((corners, rng.uniform(0.0, t_end, int(extra * t_end / T))))
+        grid = np.unique(np.round(grid / 1e-12) * 1e-12)        # 1 ps grid
+        cols = [grid] + [np.interp(grid, *map(np.asarray, self.sig[n])) for n in order]
+        write_table(path, ["time"] + list(order), cols)
+
+
+def cycle_record(vids, steps, reset, decoy=0.5e-3, vcm_out=0.6, vcm_in=0.55):
+    """The transient of the integrator benches: cycle k (k = 0..n-1) holds
+    vid_k and moves vod by steps[k]; RSTI is high over the first `reset`
+    rising edges. One more P1 period ends the last cycle."""
+    n = len(vids)
+    p = Pwl()
+    vod = 0.0
+    for k in range(n + 1):
+        b = k * T
+        p.add("p1", b, 0.0), p.add("p1", b + 1.0 * NS, 0.0), p.add("p1", b + 1.1 * NS, VDD)
+        p.add("p1", b + 48.0 * NS, VDD), p.add("p1", b + 48.1 * NS, 0.0)
+        vid = vids[min(k, n - 1)]
+        s = steps[k] if k < n else 0.0
+        for dt, v in ((0, -vid), (8, -vid), (10, vid), (49, vid), (50, -vid), (98, -vid)):
+            p.add("vid", b + dt * NS, v)
+        d = decoy * k
+        for dt, v in ((0, vod), (2, vod), (3, vod + d), (49, vod + d), (50, vod), (70, vod),
+                      (90, vod + s), (99, vod + s)):
+            p.add("vod", b + dt * NS, v)
+        vod += s
+    t_end = (n + 1) * T
+    t_rel = reset * T + 0.5 * NS
+    for t, v in ((0.0, VDD), (t_rel - 0.1 * NS, VDD), (t_rel, 0.0), (t_end, 0.0)):
+        p.add("rsti", t, v)
+    p.add("p1", t_end, 0.0)
+    for t in (0.0, t_end):
+        p.add("xcm", t, 0.45 + 1e-3 * t / T)
+        p.add("vcmi", t, 0.62 - 0.4e-3 * t / T)
+    return p
+
+
+def write_cycles(folder, vids, steps, reset, columns):
+    """tran.txt of an integrator bench with the given columns."""
+    p = cycle_record(vids, steps, reset)
+    tmp = Path(folder) / "raw.txt"
+    p.write(tmp, ["p1", "rsti", "vid", "vod", "xcm", "vcmi"])
+    t, p1, rsti, vid, vod, xcm, vcmi = np.loadtxt(tmp, skiprows=1, unpack=True)
+    tmp.unlink()
+    all_cols = {
+        "p1": p1, "rsti": rsti, "outp": 0.6 + vod / 2, "outn": 0.6 - vod / 2,
+        "inp": 0.55 + vid / 2, "inn": 0.55 - vid / 2,
+        "ioutp": 5e-6 + GM * vod / 2, "ioutn": 5e-6 - GM * vod / 2,
+        "xp": xcm + 0.02, "xn": xcm - 0.02, "vcmi": vcmi,
+    }
+    write_table(Path(folder) / "tran.txt", ["time"] + columns,
+                [t] + [all_cols[c] for c in columns])
+
+
+def run(bench, folder, capsys):
+    """(exit code, figures or None, stderr) of the command line."""
+    rc = main([bench, "--dir", str(folder)])
+    out, err = capsys.readouterr()
+    return rc, (read_figures(out) if out.strip() else None), err
+
+
+def assert_fails(bench, folder, capsys, text=""):
+    rc, figs, err = run(bench, folder, capsys)
+    assert rc != 0 and figs is None
+    assert len(err.strip().splitlines()) == 1 and text in err
+    return err
+
+
+# ---- ugf and offset ---------------------------------------------------------------------
+
+UGF_COLS = ["p1", "rsti", "outp", "outn", "ioutp", "ioutn", "inp", "inn", "xp", "xn", "vcmi"]
+
+
+def pm_input(reset, n_pos, n_neg, vos, n_settle, first=+1):
+    """vid and steps: reset cycles, then n_pos at +VID and n_neg at -VID (or
+    the other order); the first n_settle cycles of each run step 3 times too
+    far, so a measurement that keeps them is off."""
+    vids, steps = [VID] * reset, [0.0] * reset
+    count = {1: n_pos, -1: n_neg}
+    for sign, n in ((first, count[first]), (-first, count[-first])):
+        for j in range(n):
+            vids.append(sign * VID)
+            steps.append(A * (sign * VID + vos) * (3.0 if j < n_settle else 1.0))
+    return vids, steps
+
+
+@pytest.mark.parametrize("first", [+1, -1])
+def test_ugf_known_answer(tmp_path, capsys, first):
+    write_cycles(tmp_path, *pm_input(4, 100, 100, 3e-3, 5, first), reset=4, columns=UGF_COLS)
+    rc, f, err = run("ugf", tmp_path, capsys)
+    assert rc == 0, err
+    assert f["ugf_khz"] == pytest.approx(UGF_KHZ, rel=1e-5)
+    assert f["vos_mv"] == pytest.approx(3.0, rel=1e-4)
+    # Gm a vid fs = 40 uA/V * 0.0125 * 20 mV * 10 MHz = 0.1 A/s = 100 uA/ms
+    assert f["irate_ua_ms"] == pytest.approx(GM * A * VID * FS * 1e3, rel=1e-5)
+    assert f["irate_ua_ms"] == pytest.approx(100.0, rel=1e-5)
+    assert (f["ncycles_pos"], f["ncycles_neg"]) == (95, 95)
+    assert f["fs_mhz"] == pytest.approx(FS / 1e6, rel=1e-6)
+    k = np.arange(194, 204)                     # the last 10 kept cycles' rising edges
+    assert f["xcm_v"] == pytest.approx(np.mean(0.45 + 1e-3 * (k + R_EDGE / T)), abs=1e-8)
+    assert f["vcmi_v"] == pytest.approx(np.mean(0.62 - 0.4e-3 * (k + R_EDGE / T)), abs=1e-8)
+
+
+def test_ugf_reversed_integrator_fails(tmp_path, capsys):
+    vids, steps = pm_input(4, 100, 100, 0.0, 5)
+    write_cycles(tmp_path, vids, [-s for s in steps], reset=4, columns=UGF_COLS)
+    rc, f, err = run("ugf", tmp_path, capsys)
+    # s_pos < s_neg: vos is undefined, so the bench fails rather than print a figure
+    assert rc != 0 and f is None and "vos_mv" in err
+
+
+def test_ugf_too_few_cycles(tmp_path, capsys):
+    write_cycles(tmp_path, *pm_input(4, 100, 24, 0.0, 5), reset=4, columns=UGF_COLS)
+    assert_fails("ugf", tmp_path, capsys, "19 cycles kept")
+
+
+def test_ugf_missing_column_and_file(tmp_path, capsys):
+    write_cycles(tmp_path, *pm_input(4, 30, 30, 0.0, 5), reset=4,
+                 columns=[c for c in UGF_COLS if c != "ioutn"])
+    assert_fails("ugf", tmp_path, capsys, "ioutn")
+    (tmp_path / "tran.txt").unlink()
+    assert_fails("ugf", tmp_path, capsys, "no such file")
+
+
+def test_ugf_garbled_number(tmp_path, capsys):
+    write_cycles(tmp_path, *pm_input(4, 30, 30, 0.0, 5), reset=4, columns=UGF_COLS)
+    path = tmp_path / "tran.txt"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e-0", "e-O", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails("ugf", tmp_path, capsys, "not a number")
+
+
+def test_ugf_record_not_from_reset(tmp_path, capsys):
+    write_cycles(tmp_path, *pm_input(0, 30, 30, 0.0, 5), reset=0, columns=UGF_COLS)
+    assert_fails("ugf", tmp_path, capsys, "reset")
+
+
+OFFSET_COLS = ["p1", "rsti", "outp", "outn", "inp", "inn"]
+
+
+@pytest.mark.parametrize("vos", [-4e-3, 2.5e-3])
+def test_offset_known_answer(tmp_path, capsys, vos):
+    write_cycles(tmp_path, *pm_input(3, 12, 12, vos, 2), reset=3, columns=OFFSET_COLS)
+    rc, f, err = run("offset", tmp_path, capsys)
+    assert rc == 0, err
+    assert f["vos_mv"] == pytest.approx(vos * 1e3, rel=1e-4)
+    assert f["ugf_khz"] == pytest.approx(UGF_KHZ, rel=1e-5)
+
+
+def test_offset_too_few_cycles_and_one_sign(tmp_path, capsys):
+    write_cycles(tmp_path, *pm_input(3, 12, 7, 0.0, 2), reset=3, columns=OFFSET_COLS)
+    assert_fails("offset", tmp_path, capsys, "5 cycles kept")
+    write_cycles(tmp_path, *pm_input(3, 12, 0, 0.0, 2), reset=3, columns=OFFSET_COLS)
+    assert_fails("offset", tmp_path, capsys, "+1 and -1 needed")
+
+
+# ---- step ---------------------------------------------------------------------------------
+
+EPS = 1e-5                                      # finite-gain leak, V per V of output
+
+
+def step_of(p, level_v):
+    """The known per-cycle step: a (1 - g)(p vid) - eps Vod, with a 1% gain
+    loss at (+1, +250 mV) only."""
+    g = 0.01 if (p == 1 and level_v > 0.1) else 0.0
+    return A * (1 - g) * p * VID - EPS * level_v
+
+
+def step_input(plan, run_len=8, reset=3, steps_of=None):
+    """plan: a list of ('go', level V) for one large cycle that takes vod to
+    the level, and ('run', p, level V) for a small-signal run of run_len
+    cycles; the first cycle of each run steps 3 times too far. steps_of
+    overrides step_of for some (p, level V)."""
+    vids, steps, vod = [VID] * reset, [0.0] * reset, 0.0
+    for item in plan:
+        if item[0] == "go":
+            vids.append(0.3 if item[1] > vod else -0.3)
+            steps.append(item[1] - vod)
+            vod = item[1]
+        else:
+            _, p, lv = item
+            for j in range(run_len):
+                s = (steps_of or {}).get((p, lv), step_of(p, lv)) * (3.0 if j == 0 else 1.0)
+                vids.append(p * VID)
+                steps.append(s)
+                vod += s
+    vids.append(0.3)
+    steps.append(0.0)
+    return vids, steps
+
+
+FULL = [("run", 1, 0.0), ("run", -1, 0.0), ("go", 0.25), ("run", 1, 0.25), ("run", -1, 0.25),
+        ("go", -0.25), ("run", -1, -0.25), ("run", 1, -0.25)]
+
+
+def test_step_known_answer(tmp_path, capsys):
+    write_cycles(tmp_path, *step_input(FULL), reset=3, columns=OFFSET_COLS)
+    rc, f, err = run("step", tmp_path, capsys)
+    assert rc == 0, err
+    # d = a vid = 250 uV; at (+1, +250): 1% gain loss + eps 0.25 V = 5 uV = 2%; else 1%
+    assert f["dev_pct"] == pytest.approx(2.0, rel=1e-4)
+    # h(+250) = (-0.01 a vid)/2 - eps 0.25 -> (-1.25 - 2.5) uV / 250 uV * 20 mV
+    assert f["leak_mv"] == pytest.approx(-0.3, rel=1e-4)
+    expect = {"pos_p250": 245.0, "pos_0": 250.0, "pos_m250": 252.5,
+              "neg_p250": -252.5, "neg_0": -250.0, "neg_m250": -247.5}
+    for key, uv in expect.items():
+        assert f[f"step_{key}_uv"] == pytest.approx(uv, abs=1e-3)
+
+
+@pytest.mark.parametrize("plan, text", [
+    (FULL[:-1], "no small-signal run"),                                  # (+1, -250) missing
+    (FULL + [("go", 0.0), ("run", 1, 0.0)], "two small-signal runs"),    # (+1, 0) twice
+    ([("run", 1, 0.0), ("run", -1, 0.0), ("go", 0.32)] + FULL[3:], "more than 60 mV"),
+])
+def test_step_bad_plans(tmp_path, capsys, plan, text):
+    write_cycles(tmp_path, *step_input(plan), reset=3, columns=OFFSET_COLS)
+    assert_fails("step", tmp_path, capsys, text)
+
+
+def test_step_level_is_the_run_middle(tmp_path, capsys):
+    # (+1, +250 mV) steps 10 mV a cycle from 175 mV: 175 -> 275 mV, middle 225 mV
+    plan = [("go", 0.175) if item == ("go", 0.25) else item for item in FULL]
+    vids, steps = step_input(plan, steps_of={(1, 0.25): 0.01})
+    write_cycles(tmp_path, vids, steps, reset=3, columns=OFFSET_COLS)
+    rc, f, err = run("step", tmp_path, capsys)
+    assert rc == 0, err
+    assert f["step_pos_p250_uv"] == pytest.approx(1e4, rel=1e-6)
+
+
+def test_step_short_run_and_middle_input(tmp_path, capsys):
+    write_cycles(tmp_path, *step_input(FULL, run_len=4), reset=3, columns=OFFSET_COLS)
+    assert_fails("step", tmp_path, capsys, "3 cycles after its first")
+    vids, steps = step_input(FULL)
+    vids[20] = 0.07
+    write_cycles(tmp_path, vids, steps, reset=3, columns=OFFSET_COLS)
+    assert_fails("step", tmp_path, capsys, "neither small")
+
+
+# ---- startup ------------------------------------------------------------------------------
+
+BIAS = ["vbp", "vbpc", "vbnc", "vbn", "vbg", "vcmi"]
+US = 1e-6
+
+
+def write_startup(folder, tr_us, t_end_us=5.0, ramp=True):
+    """VDD 0 -> 1.2 V over 1 us; P1 scaled by VDD; the output common mode
+    off by 4 mV at t90 = 0.9 us, falling linearly to 0 at 4.9 us; bias
+    column n sits 10 mV off (alternating sign) at t90 and reaches its final
+    value linearly after tr_us[n]."""
+    p = Pwl()
+    n_per = int(round(t_end_us * US / T))
+    for k in range(n_per):
+        b = k * T
+        for dt, v in ((0, 0), (1.0, 0), (1.1, 1), (48.0, 1), (48.1, 0)):
+            p.add("clk", b + dt * NS, v)
+    t_end = t_end_us * US
+    p.add("clk", t_end, 0.0)
+    t90 = 0.9 * US
+    if ramp:
+        for t, v in ((0.0, 0.0), (1 * US, VDD), (t_end, VDD)):
+            p.add("vdd", t, v)
+    else:
+        p.add("vdd", 0.0, VDD), p.add("vdd", t_end, VDD)
+    for t, v in ((0.0, 0.0), (t90, 4e-3), (4.9 * US, 0.0), (t_end, 0.0)):
+        p.add("cm_err", t, v)
+    for t in (0.0, t_end):
+        p.add("vcmo", t, 0.6 + 0.01 * t / US)
+        p.add("xcm", t, 0.5 + 0.01 * t / US)
+    finals = [0.9, 0.75, 0.45, 0.35, 1.18, 0.62]
+    for n, (name, tr, fin) in enumerate(zip(BIAS, tr_us, finals)):
+        off = 10e-3 * (1 if n % 2 == 0 else -1)
+        for t, v in ((0.0, 0.0), (t90 - 1e-12, 0.9 * fin), (t90, fin + off),
+                     (t90 + tr * US, fin), (t_end, fin)):
+            p.add(name, t, v)
+    tmp = Path(folder) / "raw.txt"
+    order = ["clk", "vdd", "cm_err", "vcmo", "xcm"] + BIAS
+    p.write(tmp, order)
+    cols = dict(zip(["time"] + order, np.loadtxt(tmp, skiprows=1, unpack=True)))
+    tmp.unlink()
+    cm = cols["vcmo"] + cols["cm_err"]
+    out = {"vdd": cols["vdd"], "p1": cols["clk"] * cols["vdd"], "outp": cm + 0.1,
+           "outn": cm - 0.1, "vcmo": cols["vcmo"], "xp": cols["xcm"] + 0.01,
+           "xn": cols["xcm"] - 0.01, **{b: cols[b] for b in BIAS}}
+    names = ["vdd", "p1", "outp", "outn", "vcmo", "xp", "xn"] + BIAS
+    write_table(Path(folder) / "tran.txt", ["time"] + names,
+                [cols["time"]] + [out[n] for n in names])
+
+
+@pytest.mark.parametrize("tr_us", [[1.6, 0.8, 1.2, 0.3, 0.6, 0.4],     # worst first
+                                   [0.5, 0.8, 1.2, 0.3, 0.6, 1.7]])    # worst last
+def test_startup_known_answer(tmp_path, capsys, tr_us):
+    write_startup(tmp_path, tr_us)
+    rc, f, err = run("startup", tmp_path, capsys)
+    assert rc == 0, err
+    t_cm = 29 * T + R_EDGE                      # first P1 rising edge at or after 2.9 us
+    assert f["cm_err_mv"] == pytest.approx(4.0 * (1 - (t_cm - 0.9 * US) / (4 * US)), rel=1e-5)
+    assert f["bias_settle_us"] == pytest.approx(0.9 * max(tr_us), rel=1e-5)
+    assert f["xcm_v"] == pytest.approx(0.5 + 0.01 * (49 * T + R_EDGE) / US, abs=1e-8)
+
+
+def test_startup_short_record_and_no_ramp(tmp_path, capsys):
+    write_startup(tmp_path, [0.5] * 6, t_end_us=2.85)
+    assert_fails("startup", tmp_path, capsys, "20 cycles")
+    write_startup(tmp_path, [0.5] * 6, ramp=False)
+    assert_fails("startup", tmp_path, capsys, "no ramp")
+
+
+# ---- supply -------------------------------------------------------------------------------
+
+def write_supply(folder, periods=31, sign=1.0, ioutn=-2e-6):
+    """ivdd: 1 mA until 1 ns before the period that opens the window of the
+    last 20, then 100 uA plus 50 uA while P1 is high (47 ns at half height
+    of 100 ns)."""
+    p = Pwl()
+    for k in range(periods):
+        b = k * T
+        for dt, v in ((0, 0), (1.0, 0), (1.1, 1), (48.0, 1), (48.1, 0)):
+            p.add("clk", b + dt * NS, v)
+    t_end = periods * T
+    p.add("clk", t_end, 0.0)
+    t_on = (periods - 21) * T
+    for t, v in ((0.0, 1e-3), (t_on - NS, 1e-3), (t_on - 0.5 * NS, 100e-6), (t_end, 100e-6)):
+        p.add("base", t, v)
+    tmp = Path(folder) / "raw.txt"
+    p.write(tmp, ["clk", "base"])
+    t, clk, base = np.loadtxt(tmp, skiprows=1, unpack=True)
+    tmp.unlink()
+    ones = np.ones_like(t)
+    write_table(Path(folder) / "tran.txt", ["time", "p1", "ivdd", "iref", "ioutp", "ioutn"],
+                [t, VDD * clk, sign * (base + 50e-6 * clk), sign * 10e-6 * ones,
+                 sign * 3e-6 * ones, sign * ioutn * ones])
+
+
+def test_supply_known_answer(tmp_path, capsys):
+    write_supply(tmp_path)
+    rc, f, err = run("supply", tmp_path, capsys)
+    assert rc == 0, err
+    assert f["idd_ua"] == pytest.approx(100 + 50 * 0.47 + 10 + 3 - 2, rel=1e-6)   # 134.5
+
+
+def test_supply_sign_and_short_record(tmp_path, capsys):
+    write_supply(tmp_path, sign=-1.0)
+    assert_fails("supply", tmp_path, capsys, "<= 0")
+    write_supply(tmp_path, periods=20)
+    assert_fails("supply", tmp_path, capsys, "21 needed")
+
+
+# ---- gm and switch_r ------------------------------------------------------------------------
+
+def write_gm(folder, g0=40e-6, g_low=41.2e-6, g_high=38e-6, span=0.3, step=1e-3, reverse=False):
+    """I(IOUTP) - I(IOUTN) with slope g0 over |vd| <= 0.2 V, g_low below and
+    g_high above; each pin also carries 1 uA."""
+    vd = np.round(np.arange(-span, span + step / 2, step), 9)
+    di = np.where(vd > 0.2, 0.2 * g0 + (vd - 0.2) * g_high,
+                  np.where(vd < -0.2, -0.2 * g0 + (vd + 0.2) * g_low, g0 * vd))
+    cols = [vd, 1e-6 + di / 2, 1e-6 - di / 2]
+    if reverse:
+        cols = [c[::-1] for c in cols]
+    write_table(Path(folder) / "dc.txt", ["v-sweep", "ioutp", "ioutn"], cols)
+
+
+@pytest.mark.parametrize("g_low, g_high, lin", [(41.2e-6, 38e-6, 5.0), (37e-6, 41.2e-6, 7.5)])
+def test_gm_known_answer(tmp_path, capsys, g_low, g_high, lin):
+    write_gm(tmp_path, g_low=g_low, g_high=g_high, reverse=g_low < 40e-6)
+    rc, f, err = run("gm", tmp_path, capsys)
+    assert rc == 0, err
+    assert f["gm_ua_v"] == pytest.approx(40.0, rel=1e-5)
+    assert f["gm_low_ua_v"] == pytest.approx(g_low * 1e6, rel=1e-5)
+    assert f["gm_high_ua_v"] == pytest.approx(g_high * 1e6, rel=1e-5)
+    assert f["lin_pct"] == pytest.approx(lin, rel=1e-4)
+
+
+def test_gm_short_sweep_and_coarse_steps(tmp_path, capsys):
+    write_gm(tmp_path, span=0.2)
+    assert_fails("gm", tmp_path, capsys, "gm_low_ua_v")
+    write_gm(tmp_path, step=20e-3)
+    assert_fails("gm", tmp_path, capsys, "at least 3")
+
+
+def write_switch(folder, lo=0.0, sign=1.0):
+    v = np.round(np.arange(lo, 1.2 + 0.005, 0.01), 9)
+    r = np.where((v < 0.25) | (v > 1.0), 20e3, 5e3 + 2e3 * (1 - ((v - 0.63) / 0.3) ** 2))
+    write_table(Path(folder) / "dc.txt", ["v-sweep", "r"], [v, sign * r])
+
+
+def test_switch_r_known_answer(tmp_path, capsys):
+    write_switch(tmp_path)
+    rc, f, err = run("switch_r", tmp_path, capsys)
+    assert rc == 0, err
+    assert f["r_max_kohm"] == pytest.approx(7.0, rel=1e-6)
+    assert f["v_at_max"] == pytest.approx(0.63, abs=1e-9)
+
+
+def test_switch_r_short_sweep_and_sign(tmp_path, capsys):
+    write_switch(tmp_path, lo=0.35)
+    assert_fails("switch_r", tmp_path, capsys, "does not span")
+    write_switch(tmp_path, sign=-1.0)
+    assert_fails("switch_r", tmp_path, capsys, "<= 0")
+
+
+# ---- ota_ac and noise -----------------------------------------------------------------------
+
+def loop(f, a0_db, poles):
+    T_ = np.full(np.shape(f), 10 ** (a0_db / 20), dtype=complex)
+    for p in poles:
+        T_ = T_ / (1 + 1j * f / p)
+    return T_
+
+
+def pm_of(a0_db, poles):
+    """Phase margin of the analytic loop, |T| = 1 found by bisection in log f."""
+    lo, hi = 0.0, 12.0
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if abs(loop(10 ** mid, a0_db, poles)) > 1 else (lo, mid)
+    return 180 - sum(math.degrees(math.atan(10 ** lo / p)) for p in poles)
+
+
+def injections(T_, r):
+    """Voltage- and current-injection return ratios of a loop T whose break
+    point has the impedance ratio r: tv = T(1+r) + r, ti = T(1+1/r) + 1/r;
+    Middlebrook's combination returns T exactly, tv alone does not."""
+    return T_ * (1 + r) + r, T_ * (1 + 1 / r) + 1 / r
+
+
+DM = {"a": (72.0, (1e3, 4e6)), "b": (66.0, (1e3, 10e6))}      # a: best gain, worst pm
+CM = {"a": (50.0, (1e4, 5e6)), "b": (50.0, (1e4, 2e6))}       # b: worst cm pm
+
+
+def write_ac(folder, phase_of, op_lines):
+    """phase_of: {1: 'a' or 'b', 3: the other}."""
+    f = np.logspace(0, 9, 901)                  # 100 a decade, holds 100 Hz
+    for ph, key in phase_of.items():
+        cols, names = [f], ["frequency"]
+        for name, (a0, poles), r in (("dm", DM[key], 0.1), ("cm", CM[key], 0.3)):
+            tv, ti = injections(loop(f, a0, poles), r)
+            for n, x in ((f"tv_{name}", tv), (f"ti_{name}", ti)):
+                cols += [x.real, x.imag]
+                names += [n, n]
+        write_table(Path(folder) / f"ac_p{ph}.txt", names, cols)
+    (Path(folder) / "op.txt").write_text(op_lines)
+
+
+OP_OK = "xdut.xp 0.6120 0.6105\nxdut.xn 0.6100 0.6101\n\nxdut.cmfb 0.5 0.5008\n"
+
+
+@pytest.mark.parametrize("phase_of, worst_phase", [({1: "a", 3: "b"}, 1), ({1: "b", 3: "a"}, 3)])
+def test_ota_ac_known_answer(tmp_path, capsys, phase_of, worst_phase):
+    write_ac(tmp_path, phase_of, OP_OK)
+    rc, f, err = run("ota_ac", tmp_path, capsys)
+    assert rc == 0, err
+    gain = {k: 20 * np.log10(abs(loop(100.0, *DM[k]))) for k in DM}
+    pm = {k: pm_of(*DM[k]) for k in DM}
+    cm = {k: pm_of(*CM[k]) for k in CM}
+    assert pm["a"] < pm["b"] and gain["b"] < gain["a"] and cm["b"] < cm["a"]
+    assert f["gain_db"] == pytest.approx(gain["b"], abs=1e-4)
+    assert f["pm_deg"] == pytest.approx(pm["a"], abs=0.1)
+    assert f["cm_pm_deg"] == pytest.approx(cm["b"], abs=0.1)
+    assert f["worst_phase"] == worst_phase
+    for ph, key in phase_of.items():
+        assert f[f"gain_p{ph}_db"] == pytest.approx(gain[key], abs=1e-4)
+        assert f[f"pm_p{ph}_deg"] == pytest.approx(pm[key], abs=0.1)
+        assert f[f"cm_pm_p{ph}_deg"] == pytest.approx(cm[key], abs=0.1)
+    assert f["op_err_mv"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_ota_ac_operating_point_check_fails_after_printing(tmp_path, capsys):
+    write_ac(tmp_path, {1: "a", 3: "b"}, "xdut.xp 0.6120 0.6180\nxdut.xn 0.61 0.6101\n")
+    rc, f, err = run("ota_ac", tmp_path, capsys)
+    assert rc != 0
+    assert f["op_err_mv"] == pytest.approx(6.0, rel=1e-6)
+    assert "xdut.xp" in err and "R7" in err
+
+
+@pytest.mark.parametrize("spoil, text", [
+    (lambda d: (d / "ac_p3.txt").unlink(), "ac_p3.txt: no such file"),
+    (lambda d: (d / "op.txt").unlink(), "op.txt"),
+    (lambda d: (d / "op.txt").write_text("xdut.xp 0.61 O.61\n"), "not a number"),
+    (lambda d: (d / "op.txt").write_text("xdut.xp 0.61\n"), "2 fields"),
+    (lambda d: (d / "op.txt").write_text("\n"), "no operating-point line"),
+    (lambda d: (d / "ac_p1.txt").write_text(
+        (d / "ac_p1.txt").read_text().replace("ti_cm", "ti_xx")), "ti_cm"),
+])
+def test_ota_ac_bad_inputs(tmp_path, capsys, spoil, text):
+    write_ac(tmp_path, {1: "a", 3: "b"}, OP_OK)
+    spoil(tmp_path)
+    assert_fails("ota_ac", tmp_path, capsys, text)
+
+
+def test_at_log_f_interpolates_in_log_frequency():
+    assert at_log_f([10.0, 1000.0], [0.0, 2.0], 100.0, "y") == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        at_log_f([200.0, 1000.0], [0.0, 2.0], 100.0, "y")
+
+
+def test_read_op_rows(tmp_path):
+    p = tmp_path / "op.txt"
+    p.write_text(OP_OK)
+    assert read_op(p) == [("xdut.xp", 0.612, 0.6105), ("xdut.xn", 0.61, 0.6101),
+                          ("xdut.cmfb", 0.5, 0.5008)]
+
+
+def write_noise(folder, f_hi=1e8):
+    f = 10 ** np.arange(3.1, math.log10(f_hi) + 1e-9, 0.27)    # no point at 1 MHz
+    vn = 8e-9 + 1e-9 * np.log10(f / 1e3)                       # linear in log f
+    write_table(Path(folder) / "noise.txt", ["frequency", "inoise_spectrum"], [f, vn])
+
+
+def test_noise_known_answer(tmp_path, capsys):
+    write_noise(tmp_path)
+    rc, f, err = run("noise", tmp_path, capsys)
+    assert rc == 0, err
+    assert f["vn_nv"] == pytest.approx(11.0, rel=1e-6)
+
+
+def test_noise_short_sweep(tmp_path, capsys):
+    write_noise(tmp_path, f_hi=5e5)
+    assert_fails("noise", tmp_path, capsys, "does not hold")
+
+
+# ---- command line ---------------------------------------------------------------------------
+
+def test_command_line_with_signoff_dir(tmp_path):
+    write_noise(tmp_path)
+    env = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    p = subprocess.run([sys.executable, "-m", "measure.post", "noise"], cwd=ROOT, env=env,
+                       capture_output=True, text=True, check=False)
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.strip().startswith("vn_nv = ")
+    assert read_figures(p.stdout)["vn_nv"] == pytest.approx(11.0, rel=1e-6)
+
+
+def test_command_line_without_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main(["noise"]) != 0
+    out, err = capsys.readouterr()
+    assert out == "" and "SIGNOFF_DIR" in err
+    assert main(["noise", "--dir", str(tmp_path / "nokit")]) != 0
+    out, err = capsys.readouterr()
+    assert out == "" and "no such folder" in err
