@@ -24,7 +24,7 @@ VD vd 0 PWL(0 0.02
 + {255*tc+tf} 0.02 {255*tc+tf+1n} -0.02)
 .control
 save v(xdut.p1) v(xdut.rsti) v(xdut.outp) v(xdut.outn) v(inp) v(inn)
-tran 0.2n {263*100n+60n}
+tran 0.2n 26.36u
 let p1 = v(xdut.p1)
 let rsti = v(xdut.rsti)
 let outp = v(xdut.outp)

@@ -395,13 +395,19 @@ def bench_ota_ac(folder):
         res[f"pm_p{ph}_deg"] = pm[ph]
     for ph in AC_PHASES:
         res[f"cm_pm_p{ph}_deg"] = cm_pm[ph]
+    _op_check(op, res)
+    return res
+
+
+def _op_check(op, res):
+    """Print op_err_mv, the largest |operating point - settled transient| in
+    mV over op.txt's nodes, and fail the run beyond OP_LIMIT_MV (R7)."""
     err = max(abs(o - tr) for _, o, tr in op)
     worst_node = max(op, key=lambda row: abs(row[1] - row[2]))[0]
     res["op_err_mv"] = 1e3 * err
     if res.figures["op_err_mv"] > OP_LIMIT_MV:
         res.failed.append(f"operating point: {worst_node} differs from the settled transient "
                           f"by {1e3 * err:.2f} mV > {OP_LIMIT_MV:g} mV (design review R7)")
-    return res
 
 
 def bench_noise(folder):
@@ -409,8 +415,10 @@ def bench_noise(folder):
     vn = _real(d, "inoise_spectrum")
     if np.any(vn <= 0.0):
         raise MeasureError("inoise_spectrum: values <= 0")
+    op = read_op(Path(folder) / OP)
     res = Result()
     res["vn_nv"] = 1e9 * at_log_f(d["scale"], vn, NOISE_FREQ_HZ, "inoise_spectrum")
+    _op_check(op, res)
     return res
 
 

@@ -566,6 +566,7 @@ def write_noise(folder, f_hi=1e8):
     f = 10 ** np.arange(3.1, math.log10(f_hi) + 1e-9, 0.27)    # no point at 1 MHz
     vn = 8e-9 + 1e-9 * np.log10(f / 1e3)                       # linear in log f
     write_table(Path(folder) / "noise.txt", ["frequency", "inoise_spectrum"], [f, vn])
+    (Path(folder) / "op.txt").write_text(OP_OK)
 
 
 def test_noise_known_answer(tmp_path, capsys):
@@ -573,6 +574,16 @@ def test_noise_known_answer(tmp_path, capsys):
     rc, f, err = run("noise", tmp_path, capsys)
     assert rc == 0, err
     assert f["vn_nv"] == pytest.approx(11.0, rel=1e-6)
+
+
+def test_noise_operating_point_check(tmp_path, capsys):
+    write_noise(tmp_path)
+    (tmp_path / "op.txt").write_text("xdut.xp 0.612 0.6105\nxdut.cmfb 0.5 0.5062\n")
+    rc, f, err = run("noise", tmp_path, capsys)
+    assert rc != 0 and "xdut.cmfb" in err
+    assert f["op_err_mv"] == pytest.approx(6.2, rel=1e-6)
+    (tmp_path / "op.txt").unlink()
+    assert_fails("noise", tmp_path, capsys, "op.txt")
 
 
 def test_noise_short_sweep(tmp_path, capsys):

@@ -1,0 +1,67 @@
+* cmfb: Baudrel switched-capacitor common-mode feedback (hand-written)
+*
+* Sense capacitors Cc from OUTP and OUTN to VCMFB hold the output common
+* mode's offset from VCMFB; refresh capacitors Cr are charged to
+* (VCMO - VBN) in P1 and joined in parallel with the sense capacitors in P3
+* (top plate to OUT, bottom plate to VCMFB). In the steady state the sense
+* capacitors hold VCMO - VBN, so
+*     (V(OUTP) + V(OUTN))/2 - VCMO = V(VCMFB) - VBN,
+* which the OTA drives to zero: its sink halves on VCMFB need VCMFB = VBN
+* when the output common mode is at VCMO (the bias cell's replica). A
+* common-mode error shrinks by Cc/(Cc+Cr) = 2/3 per cycle.
+* Differential signals see Cc in series (no effect on the common mode) and
+* Cr only in P3, where both Cr carry the same charge.
+*
+* Ports: VDD VSS OUTP OUTN VCMO VBN VCMFB P1 P1B P3 P3B
+*   OUTP OUTN  OTA outputs (0.575-0.825 V)
+*   VCMO VBN   references from the bias cell
+*   VCMFB      to the OTA's controlled sink halves (nominal VBN)
+*   P1 P1B     sample phase (about 1-48 ns of each 100 ns cycle) and
+*              complement; P3 P3B transfer phase (about 63-98 ns)
+* Capacitors: cap_cmim 100 fF units (8.16 um square), Cc 2 units a side,
+*   Cr 1 unit a side; bottom plates on the driven side (OUT, VCMO), each
+*   with its bottom-plate parasitic of 2 fF per unit to VSS.
+* Switches: transmission gates at the VCMO/OUT level (0.6-0.85 V, where a
+*   lone NMOS has little overdrive at 1.08 V); single NMOS at VBN/VCMFB
+*   (0.22-0.36 V). Minimum length and 0.5 um width: small charge injection
+*   onto VCMFB (about 0.1 fC against 0.5 pF).
+* Static current: none.
+* Junctions as the kit's layout rule: one finger as=ad=W*0.34um,
+*   ps=pd=2(W+0.34um).
+
+* one 100 fF unit with its bottom-plate parasitic
+.subckt cmfb_unit TOP BOT VSS
+XC TOP BOT cap_cmim w=8.16u l=8.16u
+XCB BOT VSS cparasitic c=2f
+.ends cmfb_unit
+
+* transmission gate at 0.6-0.85 V: NMOS 0.5/0.13, PMOS 1/0.13 um
+.subckt cmfb_tg A B EN ENB VDD VSS
+XN A EN B VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XP A ENB B VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends cmfb_tg
+
+* one side: sense cap, refresh cap and its four switches
+.subckt cmfb_side VDD VSS OUT VCMO VBN VCMFB P1 P1B P3 P3B
+* sense: Cc = 200 fF, top plate on VCMFB, bottom plate on the driven OUT
+XCC0 VCMFB OUT VSS cmfb_unit
+XCC1 VCMFB OUT VSS cmfb_unit
+* refresh: Cr = 100 fF, top plate RB (VBN side), bottom plate RT (VCMO side)
+XCR RB RT VSS cmfb_unit
+* P1: RT <- VCMO (TG), RB <- VBN (NMOS near 0.3 V)
+XS1T RT VCMO P1 P1B VDD VSS cmfb_tg
+XS1B RB P1 VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* P3: RT <-> OUT (TG), RB <-> VCMFB (NMOS)
+XS3T RT OUT P3 P3B VDD VSS cmfb_tg
+XS3B RB P3 VCMFB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* estimated wire loads: RT, RB 2 fF each
+XWT RT VSS cparasitic c=2f
+XWB RB VSS cparasitic c=2f
+.ends cmfb_side
+
+.subckt cmfb VDD VSS OUTP OUTN VCMO VBN VCMFB P1 P1B P3 P3B
+XSP VDD VSS OUTP VCMO VBN VCMFB P1 P1B P3 P3B cmfb_side
+XSN VDD VSS OUTN VCMO VBN VCMFB P1 P1B P3 P3B cmfb_side
+* estimated wire load: VCMFB route to the OTA's four sink gates, 5 fF
+XWV VCMFB VSS cparasitic c=5f
+.ends cmfb
