@@ -61,3 +61,38 @@ RHCP vcmfb hcp 1e16 noisy=0
 VHCP hcp outp 0
 RHCN vcmfb hcn 1e16 noisy=0
 VHCN hcn outn 0
+* clkgen's state for the held operating point (design review R7): with the
+* clock stopped each flop is a latch with two states, and ngspice's source
+* stepping, which the operating point of this circuit needs, starts from
+* zero and drops any .nodeset. So the master and slave nodes of each flop
+* get a 10 kOhm resistor to the level that they hold in the released state
+* (RSTI low: synchroniser and done flops at 1, counter flops at 0), open
+* during the transient. In that state each resistor carries no current;
+* in the other state it fights a minimum keeper and loses it. The op check
+* compares RSTI and the outputs with the settled transient.
+RSSAM xclk.xsa.m vdd 1e16
+RSSAS xclk.xsa.s 0 1e16
+RSSBM xclk.xsb.m vdd 1e16
+RSSBS xclk.xsb.s 0 1e16
+RSDFM xclk.xdf.m vdd 1e16
+RSDFS xclk.xdf.s 0 1e16
+RSB0M xclk.xb0.m 0 1e16
+RSB0S xclk.xb0.s vdd 1e16
+RSB1M xclk.xb1.m 0 1e16
+RSB1S xclk.xb1.s vdd 1e16
+RSB2M xclk.xb2.m 0 1e16
+RSB2S xclk.xb2.s vdd 1e16
+* output pins for the operating point: each OTA output (load side) gets its
+* settled transient voltage through 10 kOhm in series with 1 GH, open
+* during the transient (1e16 Ohm). Without it the operating point has a
+* second solution, with X and the outputs near the rails (the common mode
+* of X follows the outputs through its relative hold); with it X, the
+* outputs and VCMFB sit at their settled values, and the op check covers
+* the OTA's inner nodes, VCMI and RSTI. At 10 Hz the inductor is 63 GOhm,
+* so the pins are open for the AC runs.
+LPOP outp lpop 1e9
+RPOP lpop vpop 1e16 noisy=0
+VPOP vpop 0 0
+LPON outn lpon 1e9
+RPON lpon vpon 1e16 noisy=0
+VPON vpon 0 0

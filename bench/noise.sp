@@ -7,16 +7,18 @@
 * OTA's differential input by the 0 V source VNS in series with XP. The
 * measure (measure.post noise) prints vn_nv at 1 MHz.
 *
-.include $ROOT/bench/nodeset.sp
 .include $ROOT/bench/held.sp
-.options reltol=1e-4 method=gear
+* rshunt: 1 TOhm from every node to ground; without it ngspice finds no
+* operating point at the slow corner (design notes). Against X's 10 GOhm
+* hold it moves X's operating point by about 1% of its level (3 mV).
+.options reltol=1e-4 method=gear rshunt=1e12
 .csparam vddc={vdd}
 .control
 set wr_singlescale
 set wr_vecnames
 * ---------------- P3 held: the clock stays low after its 40 cycles
 alter @vclks[pwl] = [ 0 0 6u 0 ]
-tran 0.5n 6u
+tran 1n 6u
 let n = length(time)
 let t_outp = v(outp)[n-1]
 let t_outn = v(outn)[n-1]
@@ -36,11 +38,27 @@ alter vhxp dc = hxp
 alter vhxn dc = hxn
 alter vhcp dc = hcp
 alter vhcn dc = hcn
+alter vpop dc = t_outp
+alter vpon dc = t_outn
+alter rpop = 10k
+alter rpon = 10k
 alter rhxp = 10g
 alter rhxn = 10g
 alter rhcp = 100g
 alter rhcn = 100g
 alter vrstd dc = vddc
+alter rssam = 10k
+alter rssas = 10k
+alter rssbm = 10k
+alter rssbs = 10k
+alter rsdfm = 10k
+alter rsdfs = 10k
+alter rsb0m = 10k
+alter rsb0s = 10k
+alter rsb1m = 10k
+alter rsb1s = 10k
+alter rsb2m = 10k
+alter rsb2s = 10k
 op
 let o_outp = v(outp)
 echo "outp_p3 $&o_outp $&tran1.t_outp" > op.txt

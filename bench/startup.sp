@@ -9,11 +9,14 @@
 .include $ROOT/cells/baudrel.spice
 .include $ROOT/bench/fixture.sp
 .param vdd0=0 tvdd=1u trst=1.1u
-.options reltol=1e-4 method=gear
+* rshunt: 1 TOhm from every node to ground; without it ngspice finds no
+* operating point at the slow corner (design notes). From X at 0.3 V it
+* leaks 0.03 aC a cycle, 1e-4 of the charge that 20 mV moves.
+.options reltol=1e-4 method=gear rshunt=1e12
 VD vd 0 0
 .control
 save v(vdd) v(xdut.p1) v(xdut.outp) v(xdut.outn) v(xdut.vcmo) v(xdut.xp) v(xdut.xn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) v(xdut.vbg) v(xdut.vcmi)
-tran 0.2n 3.3u
+tran 1n 3.3u
 let vdd = v(vdd)
 let p1 = v(xdut.p1)
 let outp = v(xdut.outp)

@@ -13,7 +13,10 @@
 .include $ROOT/cells/baudrel.spice
 .include $ROOT/bench/fixture.sp
 .param vdd0={vdd} tvdd=1n trst=300n tc=100n tf=80n
-.options reltol=1e-5 method=gear
+* rshunt: 1 TOhm from every node to ground; without it ngspice finds no
+* operating point at the slow corner (design notes). From X at 0.3 V it
+* leaks 0.03 aC a cycle, 1e-4 of the charge that 20 mV moves.
+.options reltol=1e-4 method=gear rshunt=1e12
 VD vd 0 PWL(0 0.02
 + {22*tc+tf} 0.02 {22*tc+tf+1n} -0.02
 + {30*tc+tf} -0.02 {30*tc+tf+1n} -0.3
@@ -24,7 +27,7 @@ VD vd 0 PWL(0 0.02
 + {255*tc+tf} 0.02 {255*tc+tf+1n} -0.02)
 .control
 save v(xdut.p1) v(xdut.rsti) v(xdut.outp) v(xdut.outn) v(inp) v(inn)
-tran 0.2n 26.36u
+tran 1n 26.36u
 let p1 = v(xdut.p1)
 let rsti = v(xdut.rsti)
 let outp = v(xdut.outp)

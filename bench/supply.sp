@@ -7,11 +7,14 @@
 .include $ROOT/cells/baudrel.spice
 .include $ROOT/bench/fixture.sp
 .param vdd0={vdd} tvdd=1n trst=100n
-.options reltol=1e-4 method=gear
+* rshunt: 1 TOhm from every node to ground; without it ngspice finds no
+* operating point at the slow corner (design notes). From X at 0.3 V it
+* leaks 0.03 aC a cycle, 1e-4 of the charge that 20 mV moves.
+.options reltol=1e-4 method=gear rshunt=1e12
 VD vd 0 0
 .control
 save v(xdut.p1) i(vdd) i(vrefs) i(vrxp) i(vrxn)
-tran 0.2n 3.56u
+tran 1n 3.56u
 let p1 = v(xdut.p1)
 let ivdd = -i(vdd)
 let iref = -i(vrefs)

@@ -9,11 +9,14 @@
 .include $ROOT/cells/baudrel.spice
 .include $ROOT/bench/fixture.sp
 .param vdd0={vdd} tvdd=1n trst=300n vid=0.02 tflip=11.88u
-.options reltol=1e-4 method=gear
+* rshunt: 1 TOhm from every node to ground; without it ngspice finds no
+* operating point at the slow corner (design notes). From X at 0.3 V it
+* leaks 0.03 aC a cycle, 1e-4 of the charge that 20 mV moves.
+.options reltol=1e-4 method=gear rshunt=1e12
 VD vd 0 PWL(0 {vid} {tflip} {vid} {tflip+1n} {-vid})
 .control
 save v(xdut.p1) v(xdut.rsti) v(ioutp) v(ioutn) v(xdut.outp) v(xdut.outn) v(inp) v(inn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi) i(vrxp) i(vrxn)
-tran 0.2n 21.9u
+tran 1n 21.9u
 let p1 = v(xdut.p1)
 let rsti = v(xdut.rsti)
 let outp = v(xdut.outp)

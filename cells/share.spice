@@ -10,7 +10,8 @@
 * so the integrator moves a = Ceff/Cint = 0.0125 of the input per cycle and
 *     f_u = a*fs/(2*pi) = 19.9 kHz at fs = 10 MHz (one cycle per CLK period),
 * with Cint = 4 pF a side where a conventional integrator with the same Cs
-* would need 16 pF. The OTA's offset is referred to the input times 1/k = 4.
+* would need 16 pF (this cut uses 41 units, 4.1 pF: see Cint below). The
+* OTA's offset is referred to the input times 1/k = 4.
 *
 * Sharing goes through the bottom plate B of Cs, whose charge the early
 * phase P1E fixed; the top plate T of Cs is always driven (INP in P1, VCMI
@@ -39,7 +40,7 @@
 *   VCMO, P1EB, P2B, P2EB, P3B: not used by this cut (kept for the plan's port
 *   list, which the drawn block and the other configurations share).
 * Capacitors: cap_cmim from one 100 fF unit (8.16 x 8.16 um, 1.5 fF/um^2):
-*   Cs 2 units, Cshr 6 units, Cint 40 units a side (96 in all). Beside each
+*   Cs 2 units, Cshr 6 units, Cint 41 units a side (98 in all). Beside each
 *   unit its bottom-plate parasitic to the substrate, estimated at 2 fF (the
 *   Metal5 plate's area and fringe capacitance; cap_cmim leaves it out).
 * Wire loads: the kit's cparasitic, estimates named beside each.
@@ -112,12 +113,16 @@ XCH2 M VCMI VSS share_unit
 XCH3 M VCMI VSS share_unit
 XCH4 M VCMI VSS share_unit
 XCH5 M VCMI VSS share_unit
-* Cint = 40 units, top plate on X, bottom plate (and its parasitic) on the
-* OTA-driven output: a = k*Cs/Cint = 0.0125, f_u = 19.9 kHz at 10 MHz
+* Cint = 41 units, top plate on X, bottom plate (and its parasitic) on the
+* OTA-driven output. With 40 units (a = k*Cs/Cint = 0.0125 nominal) the
+* whole IP gave 20.76 kHz at tt (offset bench, no mismatch): the parasitics
+* of B and M (about 9 and 8 fF) and the input gate's charge raise the shared
+* charge by about 4%. The 41st unit brings f_u back to about 20.2 kHz.
 XCI0 X OUT VSS share_unit10
 XCI1 X OUT VSS share_unit10
 XCI2 X OUT VSS share_unit10
 XCI3 X OUT VSS share_unit10
+XCI4 X OUT VSS share_unit
 * estimated wire loads: T 8 fF (input route), B 5 fF, M 3 fF, X 10 fF
 XWT T VSS cparasitic c=8f
 XWB B VSS cparasitic c=5f

@@ -101,11 +101,23 @@ def _pm_groups(d, t, n_drop, n_min):
     return c, vid, vod, groups
 
 
+# The integrator's state is read a little before each P1 rising edge: after
+# P3 has opened (the clock generator's gaps are at least 1.15 ns at every
+# corner) and before the P1 switches move, so that no switch's kick on X and
+# the outputs is in the sample.
+QUIET_LEAD_S = 1e-9
+
+
+def quiet(times):
+    """The sampling instants QUIET_LEAD_S before the given P1 rising edges."""
+    return np.asarray(times, dtype=float) - QUIET_LEAD_S
+
+
 def _edge_points(c, kept):
     """The rising edges of the kept cycles and the edge that ends the last:
     (cycle index, time) for each, so that a fit covers every kept step."""
     idx = np.append(kept, kept[-1] + 1)
-    times = np.append(c.start[kept], c.end[kept[-1]])
+    times = quiet(np.append(c.start[kept], c.end[kept[-1]]))
     return idx, times
 
 
@@ -137,7 +149,7 @@ def bench_ugf(folder):
         _, times = _edge_points(c, kept)
         r[sign] = integrator.slope(times, integrator.values_at(t, iod, times))
     last = np.sort(np.concatenate(list(groups.values())))[-10:]
-    at = c.start[last]
+    at = quiet(c.start[last])
     res = Result()
     res["ugf_khz"] = integrator.ugf_khz(s_pos, s_neg, v, c.fs)
     res["vos_mv"] = integrator.vos_mv(s_pos, s_neg, v)
@@ -175,8 +187,8 @@ def bench_step(folder):
     c = integrator_cycles(t, _real(d, "p1"), _real(d, "rsti"))
     vid = integrator.values_at(t, _real(d, "inp") - _real(d, "inn"), c.sample)
     vod = _real(d, "outp") - _real(d, "outn")
-    v0 = integrator.values_at(t, vod, c.start)
-    v1 = integrator.values_at(t, vod, c.end)
+    v0 = integrator.values_at(t, vod, quiet(c.start))
+    v1 = integrator.values_at(t, vod, quiet(c.end))
     mag = np.abs(vid)
     between = c.valid & (mag >= STEP_SMALL_V) & (mag <= STEP_LARGE_V)
     if np.any(between):
@@ -242,7 +254,7 @@ def bench_startup(folder):
     late = after[after >= t90 + STARTUP_CYCLES * period]
     if late.size == 0:
         raise MeasureError(f"no P1 rising edge {STARTUP_CYCLES} cycles after vdd reaches 90%")
-    t_cm = float(late[0])
+    t_cm = float(quiet(late[0]))
     cm = (_real(d, "outp") + _real(d, "outn")) / 2.0
     res = Result()
     res["cm_err_mv"] = 1e3 * abs(integrator.values_at(t, cm, t_cm)
@@ -251,7 +263,7 @@ def bench_startup(folder):
               for n in BIAS_COLUMNS]
     res["bias_settle_us"] = 1e6 * max(settle)
     xcm = (_real(d, "xp") + _real(d, "xn")) / 2.0
-    res["xcm_v"] = integrator.values_at(t, xcm, float(rise[-1]))
+    res["xcm_v"] = integrator.values_at(t, xcm, float(quiet(rise[-1])))
     return res
 
 

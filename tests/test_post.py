@@ -22,7 +22,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.post import at_log_f, main, read_op
+from measure.post import QUIET_LEAD_S, at_log_f, main, read_op
 from measure.spicedata import read_figures
 
 T, VDD = 100e-9, 1.2
@@ -158,8 +158,9 @@ def test_ugf_known_answer(tmp_path, capsys, first):
     assert (f["ncycles_pos"], f["ncycles_neg"]) == (95, 95)
     assert f["fs_mhz"] == pytest.approx(FS / 1e6, rel=1e-6)
     k = np.arange(194, 204)                     # the last 10 kept cycles' rising edges
-    assert f["xcm_v"] == pytest.approx(np.mean(0.45 + 1e-3 * (k + R_EDGE / T)), abs=1e-8)
-    assert f["vcmi_v"] == pytest.approx(np.mean(0.62 - 0.4e-3 * (k + R_EDGE / T)), abs=1e-8)
+    q = (R_EDGE - QUIET_LEAD_S) / T             # read 1 ns before each rising edge
+    assert f["xcm_v"] == pytest.approx(np.mean(0.45 + 1e-3 * (k + q)), abs=1e-8)
+    assert f["vcmi_v"] == pytest.approx(np.mean(0.62 - 0.4e-3 * (k + q)), abs=1e-8)
 
 
 def test_ugf_reversed_integrator_fails(tmp_path, capsys):
@@ -354,10 +355,10 @@ def test_startup_known_answer(tmp_path, capsys, tr_us):
     write_startup(tmp_path, tr_us)
     rc, f, err = run("startup", tmp_path, capsys)
     assert rc == 0, err
-    t_cm = 29 * T + R_EDGE                      # first P1 rising edge at or after 2.9 us
+    t_cm = 29 * T + R_EDGE - QUIET_LEAD_S       # 1 ns before the first P1 rising edge at or after 2.9 us
     assert f["cm_err_mv"] == pytest.approx(4.0 * (1 - (t_cm - 0.9 * US) / (4 * US)), rel=1e-5)
     assert f["bias_settle_us"] == pytest.approx(0.9 * max(tr_us), rel=1e-5)
-    assert f["xcm_v"] == pytest.approx(0.5 + 0.01 * (49 * T + R_EDGE) / US, abs=1e-8)
+    assert f["xcm_v"] == pytest.approx(0.5 + 0.01 * (49 * T + R_EDGE - QUIET_LEAD_S) / US, abs=1e-8)
 
 
 def test_startup_short_record_and_no_ramp(tmp_path, capsys):

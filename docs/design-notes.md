@@ -1,0 +1,64 @@
+# Design notes
+
+Each design failure met while building Baudrel, with its cause and its fix
+(or why it is still open). "Schematic" figures come from the six cells'
+hand-written netlists with junction areas, estimated wire loads and MIM
+bottom-plate parasitics, at the corner named; block figures marked
+"scratch" come from a block simulated alone with ideal drivers, outside the
+project's benches, and are given only to explain a choice.
+
+## Clock and phases
+
+1. **The plan's clock gave a third of the unity-gain frequency** (second
+   review of the plan, case 1). Cause: the plan's one-hot ring spent three
+   CLK periods on each integrator cycle, so the specified 10 MHz clock gave
+   fs = 3.33 MHz and 6.6 kHz. Fix: one integrator cycle per CLK period; P1
+   in the CLK-high half, P2 and P3 in the CLK-low half split by a
+   long-channel delay chain; every bench runs CLK at 10 MHz; the project's
+   row `clock_rate` holds fs at 10 MHz.
+2. **Phase gaps too small** (scratch, clkgen alone): 0.35-0.6 ns at fast
+   against the 1 ns that the plan asks. Cause: the non-overlap feedback delay
+   (two inverters of L = 0.5 um) was too short. Fix: L = 1.7 um (1.5 um gave
+   1.33 ns at fast but 0.97 ns at ff, -40 C); smallest gap now 1.60 ns at
+   fast, 1.15 ns at ff and -40 C.
+3. **Early phases led by too little** (scratch): P1E/P2E fell 0.40/0.35 ns
+   before P1/P2 at fast against 0.5 ns. Cause: the early/late split delay
+   (L = 0.5 um). Fix: L = 0.95 um; 0.81/0.75 ns at fast.
+4. **P2 too long** (scratch): 12.4 ns at tt. Cause: the delay chain's MIM
+   loads. Fix: 2.7 x 2.7 um units; P2 9.7 ns at tt, 8.6 at fast, 11.6 at
+   slow.
+5. **RSTI fell while the last reset cycle's P3 was still on** (scratch).
+   Cause: the reset flops were clocked from the buffered CLK, about 0.5 ns
+   ahead of P3's fall. Fix: they are clocked from the P1 request, so RSTI
+   falls with P1's rising edge.
+6. **Operating point fails at the slow corner with VDD already up**
+   (scratch, clkgen alone, ngspice's default solver): gmin and source
+   stepping fail. It converges with rshunt or KLU, and from a supply ramp.
+   Open: see the pending list.
+
+## Switch network
+
+7. **Dead band of the minimum-length input gate** (design review R4,
+   scratch): with L = 0.13 um the P1 input gate reached 37 kOhm near 0.55 V
+   at ss, 1.08 V, -40 C. Cause: the threshold with body effect of a short
+   lv device at the slow corner. Fix: L = 0.5 um (the kit's lower
+   long-channel thresholds), NMOS 3 um and PMOS 9 um wide.
+
+## OTA, CMFB and bias (scratch, each block alone)
+
+8. **Wide single PMOS fingers lose their current.** In the kit's PSP model
+   a single PMOS finger wider than about 16 um carries far less current per
+   um (at W = 40 um, 0.029 against 0.296 uA/um). Fix: fingers of 12 um or
+   less, and every mirror with the same finger width.
+9. **Booster in triode**: a 1 um booster had Vgs = 0.53 V at tt, which put
+   the fold node at 0.53 V. Fix: a 2/2 um booster at 1.25 uA (fold node
+   about 0.30 V) and VBNC raised by a 1/16 um diode.
+10. **P1 phase margin only 55 deg** with 2.5 uA output branches (fold-node
+   pole too low). Fix: 5 uA branches and an 8/1 um NMOS cascode: 65.7 deg
+   at tt (scratch AC).
+11. **CMFB kicks on VCMO and VBN** (15 and 5.7 mV peak to peak). Fix: 1 pF
+   MIM on each.
+12. **VCMO from a plain I.R reached 0.82 V at slow**, leaving too little
+   headroom for the PMOS cascode load at the high swing end. Fix: VCMO =
+   replica gm-device Vgs + (VBG - Vgs of a wide NMOS) + I.R; 0.665-0.723 V
+   over the corners.
