@@ -14,14 +14,16 @@
 *   held); VCLKD and VRSTD are 0 during the transient and are set to the
 *   held levels for the operating point (a source's DC value is its t=0
 *   value).
-* Holds: each node that only capacitors hold in a held phase gets its
-*   settled transient voltage through a bench resistor, open (1e16 Ohm)
-*   during the transient and 10 GOhm for the operating point and AC: X
-*   relative to its output (a DC copy of Cint's charge), VCMFB relative to
-*   the output common mode (100 GOhm to each output, a copy of the sense
-*   capacitors' charge). Poles: 10 GOhm with 4 pF is 4 Hz, 50 GOhm with
-*   0.4 pF 8 Hz, both below 10 Hz. The resistors are noiseless.
-*   Not held: the Cshr top plates (share's internal M) in P3, which only
+* Pins: each node that only capacitors hold in a held phase (X, VCMFB),
+*   and each OTA output, gets its settled transient voltage for the
+*   operating point through 10 kOhm in series with an inductor (see the
+*   pins below). Held through a plain 10 GOhm resistor instead, X and VCMFB
+*   went 90-150 mV off in the operating point: the off switches' leakage
+*   into them, which the transient integrates on picofarads to microvolts,
+*   is a static current at DC. The inductor is 1 GH for the operating point
+*   and AC, so with Cint the pin resonates at 2.5 Hz, below 10 Hz, and at
+*   100 Hz it is 0.06% of Cint's admittance.
+*   Not pinned: the Cshr top plates (share's internal M) in P3, which only
 *   Cshr and an open switch touch, outside every loop.
 VDD vdd 0 {vdd}
 VREFS vrs 0 {vdd}
@@ -52,15 +54,6 @@ VLP xip outp 0
 VLN xin outn 0
 XCMF vdd 0 outp outn vcmo vbn vcmfb p1 p1b p3 p3b cmfb
 XGM vdd 0 outp outn vbg ioutp ioutn gm
-* holds (values set by the deck after the transient)
-RHXP xp hxp 1e16 noisy=0
-VHXP hxp outp 0
-RHXN xn hxn 1e16 noisy=0
-VHXN hxn outn 0
-RHCP vcmfb hcp 1e16 noisy=0
-VHCP hcp outp 0
-RHCN vcmfb hcn 1e16 noisy=0
-VHCN hcn outn 0
 * clkgen's state for the held operating point (design review R7): with the
 * clock stopped each flop is a latch with two states, and ngspice's source
 * stepping, which the operating point of this circuit needs, starts from
@@ -82,17 +75,25 @@ RSB1M xclk.xb1.m 0 1e16
 RSB1S xclk.xb1.s vdd 1e16
 RSB2M xclk.xb2.m 0 1e16
 RSB2S xclk.xb2.s vdd 1e16
-* output pins for the operating point: each OTA output (load side) gets its
-* settled transient voltage through 10 kOhm in series with 1 GH, open
-* during the transient (1e16 Ohm). Without it the operating point has a
-* second solution, with X and the outputs near the rails (the common mode
-* of X follows the outputs through its relative hold); with it X, the
-* outputs and VCMFB sit at their settled values, and the op check covers
-* the OTA's inner nodes, VCMI and RSTI. At 10 Hz the inductor is 63 GOhm,
-* so the pins are open for the AC runs.
-LPOP outp lpop 1e9
+* pins for the operating point (values set by the deck after the
+* transient): node -- L -- R -- V. In the transient L = 1 nH and R = 1e16
+* Ohm, open (1 GH there breaks ngspice's transient operating point, whose
+* ramped sources it turns into large voltages); for the operating point and
+* AC L = 1 GH, R = 10 kOhm and V = the settled voltage. In its settled
+* state a pin carries no current; the op check covers the OTA's inner
+* nodes, VCMI and RSTI, which no pin touches.
+LPOP outp lpop 1n
 RPOP lpop vpop 1e16 noisy=0
 VPOP vpop 0 0
-LPON outn lpon 1e9
+LPON outn lpon 1n
 RPON lpon vpon 1e16 noisy=0
 VPON vpon 0 0
+LPXP xp lpxp 1n
+RPXP lpxp vpxp 1e16 noisy=0
+VPXP vpxp 0 0
+LPXN xn lpxn 1n
+RPXN lpxn vpxn 1e16 noisy=0
+VPXN vpxn 0 0
+LPCF vcmfb lpcf 1n
+RPCF lpcf vpcf 1e16 noisy=0
+VPCF vpcf 0 0

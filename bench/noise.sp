@@ -9,43 +9,53 @@
 *
 .include $ROOT/bench/held.sp
 * rshunt: 1 TOhm from every node to ground; without it ngspice finds no
-* operating point at the slow corner (design notes). Against X's 10 GOhm
-* hold it moves X's operating point by about 1% of its level (3 mV).
+* operating point at the slow corner (design notes); the pins of
+* bench/held.sp hold every node that it could move.
 .options reltol=1e-4 method=gear rshunt=1e12
 .csparam vddc={vdd}
+* control section: typed out by bench/gen_held_decks.py; edit that script
 .control
 set wr_singlescale
 set wr_vecnames
-* ---------------- P3 held: the clock stays low after its 40 cycles
+* ---------------- P3 held
+* the clock runs its 40 cycles and stays low
 alter @vclks[pwl] = [ 0 0 6u 0 ]
 tran 1n 6u
 let n = length(time)
 let t_outp = v(outp)[n-1]
+set s_outp = "$&t_outp"
 let t_outn = v(outn)[n-1]
+set s_outn = "$&t_outn"
 let t_xp = v(xp)[n-1]
+set s_xp = "$&t_xp"
 let t_xn = v(xn)[n-1]
+set s_xn = "$&t_xn"
 let t_vcmfb = v(vcmfb)[n-1]
+set s_vcmfb = "$&t_vcmfb"
 let t_vcmi = v(vcmi)[n-1]
+set s_vcmi = "$&t_vcmi"
 let t_fold_p = v(xota.xhp.f)[n-1]
+set s_fold_p = "$&t_fold_p"
 let t_fold_n = v(xota.xhn.f)[n-1]
+set s_fold_n = "$&t_fold_n"
 let t_rsti = v(rsti)[n-1]
-* hold sources: X relative to its output, VCMFB relative to each output
-let hxp = t_xp - t_outp
-let hxn = t_xn - t_outn
-let hcp = t_vcmfb - t_outp
-let hcn = t_vcmfb - t_outn
-alter vhxp dc = hxp
-alter vhxn dc = hxn
-alter vhcp dc = hcp
-alter vhcn dc = hcn
+set s_rsti = "$&t_rsti"
+* pins at the settled voltages, held levels, state holds
 alter vpop dc = t_outp
-alter vpon dc = t_outn
+alter lpop = 1e9
 alter rpop = 10k
+alter vpon dc = t_outn
+alter lpon = 1e9
 alter rpon = 10k
-alter rhxp = 10g
-alter rhxn = 10g
-alter rhcp = 100g
-alter rhcn = 100g
+alter vpxp dc = t_xp
+alter lpxp = 1e9
+alter rpxp = 10k
+alter vpxn dc = t_xn
+alter lpxn = 1e9
+alter rpxn = 10k
+alter vpcf dc = t_vcmfb
+alter lpcf = 1e9
+alter rpcf = 10k
 alter vrstd dc = vddc
 alter rssam = 10k
 alter rssas = 10k
@@ -61,23 +71,23 @@ alter rsb2m = 10k
 alter rsb2s = 10k
 op
 let o_outp = v(outp)
-echo "outp_p3 $&o_outp $&tran1.t_outp" > op.txt
+echo "outp_p3 $&o_outp $s_outp" > op.txt
 let o_outn = v(outn)
-echo "outn_p3 $&o_outn $&tran1.t_outn" >> op.txt
+echo "outn_p3 $&o_outn $s_outn" >> op.txt
 let o_xp = v(xp)
-echo "xp_p3 $&o_xp $&tran1.t_xp" >> op.txt
+echo "xp_p3 $&o_xp $s_xp" >> op.txt
 let o_xn = v(xn)
-echo "xn_p3 $&o_xn $&tran1.t_xn" >> op.txt
+echo "xn_p3 $&o_xn $s_xn" >> op.txt
 let o_vcmfb = v(vcmfb)
-echo "vcmfb_p3 $&o_vcmfb $&tran1.t_vcmfb" >> op.txt
+echo "vcmfb_p3 $&o_vcmfb $s_vcmfb" >> op.txt
 let o_vcmi = v(vcmi)
-echo "vcmi_p3 $&o_vcmi $&tran1.t_vcmi" >> op.txt
+echo "vcmi_p3 $&o_vcmi $s_vcmi" >> op.txt
 let o_fold_p = v(xota.xhp.f)
-echo "fold_p_p3 $&o_fold_p $&tran1.t_fold_p" >> op.txt
+echo "fold_p_p3 $&o_fold_p $s_fold_p" >> op.txt
 let o_fold_n = v(xota.xhn.f)
-echo "fold_n_p3 $&o_fold_n $&tran1.t_fold_n" >> op.txt
+echo "fold_n_p3 $&o_fold_n $s_fold_n" >> op.txt
 let o_rsti = v(rsti)
-echo "rsti_p3 $&o_rsti $&tran1.t_rsti" >> op.txt
+echo "rsti_p3 $&o_rsti $s_rsti" >> op.txt
 * input-referred: the differential output over the 0 V source in series
 * with the OTA's XP input
 alter @vns[acmag] = 1

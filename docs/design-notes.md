@@ -62,3 +62,45 @@ project's benches, and are given only to explain a choice.
    headroom for the PMOS cascode load at the high swing end. Fix: VCMO =
    replica gm-device Vgs + (VBG - Vgs of a wide NMOS) + I.R; 0.665-0.723 V
    over the corners.
+
+## Whole IP and its benches (schematic, at the corner named)
+
+13. **No operating point at the slow corner.** With VDD already up, ngspice
+   found no DC solution of the whole IP at slow (gmin and source stepping
+   and its transient operating point all failed, "trouble with node iref");
+   rshunt = 1e15 and KLU did not help. Fix in the benches: `rshunt=1e12` in
+   every deck; from X at 0.3 V it leaks 0.03 aC a cycle, 1e-4 of the charge
+   that 20 mV moves. Open in the cells: a design whose operating point
+   needs no shunt (noted in the pending list's R7 line).
+14. **Held operating point on the wrong side of clkgen's latches.** With
+   the clock stopped each flop is a latch with two states; the operating
+   point needs source stepping, which starts from zero and drops every
+   .nodeset, so RSTI came out high. Fix in `bench/held.sp`: a 10 kOhm
+   resistor from each flop's master and slave node to the level of the
+   released state, open during the transient and inert in that state.
+15. **Held operating point far from the settled transient.** X and VCMFB
+   held through 10 GOhm (the plan's method) came out 90-150 mV off: the off
+   switches' leakage into them, which the transient integrates on
+   picofarads to microvolts, is a static current at DC; the outputs then
+   found a second solution near the rails. Fix: X, VCMFB and the outputs
+   are pinned to their settled voltages through 10 kOhm and an inductor of
+   1 GH (1 nH during the transient, where 1 GH broke ngspice's transient
+   operating point); with Cint the pin resonates at 2.5 Hz, below the
+   plan's 10 Hz. The op check now covers the OTA's inner nodes, VCMI and
+   RSTI.
+16. **Samples taken during a switch's kick.** Reading the output at P1's
+   rising edge caught the P1 switches' kick (the common mode moved by about
+   1 mV within 0.5 ns). Fix in the measure: every integrator sample is read
+   1 ns before P1's rising edge, after P3 has opened and before P1 moves.
+17. **Output common mode 3.3 mV below VCMO at the end of each cycle**
+   (`startup`, tt), against 1 mV. Within a cycle the common mode sits about
+   1.1 mV low at the end of P3, drops another 2.3 mV when P3 opens, and
+   comes back to VCMO within 4 ns of P1; the refresh switches' charge on
+   VCMFB is the likely cause (about 0.3 fC on 0.3 pF). Open: see the
+   pending list.
+18. **VCMI ripples by about 30 mV** within each cycle (tt): at P1's start the
+   Cs bottom plates and Cshr top plates dump about 64 fC a side into VCMI,
+   and the follower sinks only its bias current. The differential charge is
+   not moved (both sides see the same VCMI), but VCMI sits about 5-15 mV
+   above its 0.35 V target on average and the bias outputs take 2.4 us to
+   come within 1 mV (`bias_settle_us`, against the plan's 0.2 us). Open.
