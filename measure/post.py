@@ -84,7 +84,7 @@ def _pm_groups(d, t, n_drop, n_min):
         raise MeasureError("the record does not start in reset (RSTI low at the first cycle)")
     if not np.any(c.valid):
         raise MeasureError("no cycle after reset")
-    vid = integrator.values_at(t, _real(d, "inp") - _real(d, "inn"), c.sample)
+    vid = integrator.values_at(t, _real(d, "inp") - _real(d, "inn"), sampled(c.sample))
     vod = _real(d, "outp") - _real(d, "outn")
     groups = {}
     for sign, a, b in sign_runs(vid, c.valid):
@@ -111,6 +111,18 @@ QUIET_LEAD_S = 1e-9
 def quiet(times):
     """The sampling instants QUIET_LEAD_S before the given P1 rising edges."""
     return np.asarray(times, dtype=float) - QUIET_LEAD_S
+
+
+# The input that a cycle samples is read INPUT_LEAD_S before P1's falling
+# edge: P1E, whose opening fixes the charge on Cs, leads P1 by at most
+# 1.2 ns (clkgen, slow corner), and both edges kick the input pins through
+# their 1 kOhm sources by tens of mV for a fraction of a ns.
+INPUT_LEAD_S = 2e-9
+
+
+def sampled(falling):
+    """The instants INPUT_LEAD_S before the given P1 falling edges."""
+    return np.asarray(falling, dtype=float) - INPUT_LEAD_S
 
 
 def _edge_points(c, kept):
@@ -185,7 +197,7 @@ LEVEL_NAMES = {-250: "m250", 0: "0", 250: "p250"}
 def bench_step(folder):
     d, t = _tran(folder, ["p1", "rsti", "outp", "outn", "inp", "inn"])
     c = integrator_cycles(t, _real(d, "p1"), _real(d, "rsti"))
-    vid = integrator.values_at(t, _real(d, "inp") - _real(d, "inn"), c.sample)
+    vid = integrator.values_at(t, _real(d, "inp") - _real(d, "inn"), sampled(c.sample))
     vod = _real(d, "outp") - _real(d, "outn")
     v0 = integrator.values_at(t, vod, quiet(c.start))
     v1 = integrator.values_at(t, vod, quiet(c.end))

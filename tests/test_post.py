@@ -78,7 +78,11 @@ def cycle_record(vids, steps, reset, decoy=0.5e-3, vcm_out=0.6, vcm_in=0.55):
         p.add("p1", b + 48.0 * NS, VDD), p.add("p1", b + 48.1 * NS, 0.0)
         vid = vids[min(k, n - 1)]
         s = steps[k] if k < n else 0.0
-        for dt, v in ((0, -vid), (8, -vid), (10, vid), (49, vid), (50, -vid), (98, -vid)):
+        # the input holds vid while P1 is high, with a kick of +30% from 0.1 ns
+        # before P1's falling edge (the switches' kick on the input pins,
+        # which the measure must not read), and -vid elsewhere (a decoy)
+        for dt, v in ((0, -vid), (8, -vid), (10, vid), (47.9, vid), (48.0, 1.3 * vid),
+                      (48.4, 1.3 * vid), (48.6, vid), (49, vid), (50, -vid), (98, -vid)):
             p.add("vid", b + dt * NS, v)
         d = decoy * k
         for dt, v in ((0, vod), (2, vod), (3, vod + d), (49, vod + d), (50, vod), (70, vod),
