@@ -90,8 +90,16 @@ project's benches, and are given only to explain a choice.
    RSTI.
 16. **Samples taken during a switch's kick.** Reading the output at P1's
    rising edge caught the P1 switches' kick (the common mode moved by about
-   1 mV within 0.5 ns). Fix in the measure: every integrator sample is read
-   1 ns before P1's rising edge, after P3 has opened and before P1 moves.
+   1 mV within 0.5 ns), and reading the input at P1's falling edge caught
+   the input switches' kick on the input pins through their 1 kOhm sources
+   (tens of mV common mode; differentially 26 mV in place of 20 mV at the
+   fast corner, which made the ugf bench print 15.6 kHz there while the
+   integrator moved 253 uV a cycle, as at tt). Fix in the measure: the
+   output is read 1 ns before P1's rising edge (after P3 has opened, before
+   P1 moves), the input 2 ns before P1's falling edge (before P1E, which
+   leads P1 by at most 1.2 ns, fixes the charge); the unit tests put such a
+   kick into their synthetic input. With the fix the same records give
+   20.16 kHz at fast.
 17. **Output common mode 3.3 mV below VCMO at the end of each cycle**
    (`startup`, tt), against 1 mV. Within a cycle the common mode sits about
    1.1 mV low at the end of P3, drops another 2.3 mV when P3 opens, and
