@@ -1,11 +1,12 @@
 * ugf: unity-gain frequency and main function of the whole IP
 *
-* The whole IP from reset, +20 mV differential input for 118 cycles (the
-* measure drops the first 5 after reset), then -20 mV for 101 cycles, the
-* input at 0.6 V common mode through 1 kOhm, the receiver on the outputs.
-* The input flips at 80 ns into a cycle, in P3, away from the sampling
-* edge. The measure (measure.post ugf) prints ugf_khz, irate_ua_ms,
-* vos_mv, xcm_v and vcmi_v.
+* The whole IP from reset, +20 mV differential input until 11.88 us (RSTI
+* ends near cycle 12, so about 107 cycles, of which the measure drops the
+* first 5), then -20 mV for 100 cycles (the first 5 dropped), the input at
+* 0.6 V common mode through 1 kOhm, the receiver on the outputs. The input
+* flips at 80 ns into a cycle, in P3, away from the sampling edge. The
+* measure (measure.post ugf) prints ugf_khz, irate_ua_ms, vos_mv, xcm_v,
+* vcmi_v and fs_mhz (the cycle rate, for the project's row clock_rate).
 .include $ROOT/cells/baudrel.spice
 .include $ROOT/bench/fixture.sp
 .param vdd0={vdd} tvdd=1n trst=300n vid=0.02 tflip=11.88u

@@ -39,7 +39,46 @@ drawn yet, and there is no model or RTL yet (see `signoff/pending`).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no part is drawn or extracted
+yet), made by the CI run of this landing, `signoff run
+signoff/baudrel.toml` on a clean clone on 2026-12-25 (report in
+`build/signoff/baudrel/report.json` of that run), at the three corners of
+the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs),
+fast (ff, 1.32 V, 85 C, passives bcs). None comes from the model.
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| `ugf` unity-gain frequency (kHz) | 17-23 | 20.14 | 20.98 | 20.16 | met |
+| `function_tt` correction-current ramp at +-20 mV (uA/ms) | 85.4-115.6, tt | 101.3 | | | met |
+| `function` the same at every corner (uA/ms) | 68.3-138.7 | 101.3 | 104.4 | 103.4 | met |
+| `offset` untrimmed, \|mean\| + 3 sigma of 30 samples (mV) | 15 | 17.19 | | | unmet (pending) |
+| `offset_stretch` (mV, stretch) | 8 | 17.19 | | | unmet (stretch) |
+| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.50 | 9.89 | 0.15 | unmet at slow (pending) |
+| `ota_gain` loop gain at 100 Hz, worst phase (dB) | 60 | 88.1 | 83.1 | 86.5 | met |
+| `ota_pm` differential phase margin, worst phase (deg) | 55 | 65.8 | 67.6 | 62.5 | met |
+| `cm_pm` common-mode phase margin, worst phase (deg) | 55 | 78.5 | 78.1 | 78.2 | met |
+| `cm_startup` output common mode 20 cycles after power-up (mV) | 1 | 3.29 | 1.71 | 4.92 | unmet (pending) |
+| `noise_stretch` OTA input noise at 1 MHz, .noise estimate (nV/rtHz) | 30 | 24.3 | 20.2 | 27.6 | met (stretch) |
+| `gm` output transconductance (uA/V) | 32-48 | 40.04 | 39.64 | 40.65 | met |
+| `supply` VDD + IREF + gm tails (uA) | 160, tt | 103.9 | | | met |
+| `input_switch_r` P1 input gate over 0.3-0.9 V (kOhm), project row (R4) | 10 | 1.64 | 3.99 | 1.14 | met |
+| `clock_rate` integrator cycle rate at the 10 MHz CLK (MHz), project row | 9.99-10.01 | 10.000 | 10.000 | 10.000 | met |
+| `model_ugf`, `logic_bench`, `flow_*` | | | | | not built (pending) |
+
+Printed beside the rows (same run): the summing nodes' common mode `xcm_v`
+0.291 / 0.286 / 0.283 V (ugf) and 0.330 / 0.331 / 0.322 V 20 cycles after
+power-up (startup, still settling with its 20-cycle time constant); VCMI
+`vcmi_v` 0.352 / 0.349 / 0.347 V; `leak_mv` 0.08 / -1.89 / 0.03 mV;
+`bias_settle_us` 2.39 us at every corner (the plan's budget is 0.2 us);
+`op_err_mv` of the held operating points 0.001-0.003 mV; gm at +-250 mV
+37.98 / 38.01 / 35.07 uA/V.
+
+Cost and CI time (design review R8): one integrator cycle of the whole IP
+costs about 6 s of one core at typical (ugf bench: 1338 s for 219 cycles,
+with eight runs sharing the eight cores); the whole CI run took CI_TIME.
+That is longer than the plan's 30-minute aim: the offset row's 30 samples
+(about 1,230 cycles) and the ugf and step benches (about 220 and 263 cycles
+at each corner) dominate.
 
 ## Set-up
 
