@@ -9,7 +9,7 @@ input (Korkmaz and Dundar, "A Solution to Low Power Switched Capacitor
 Integrator Design with Reduced Effective Input Capacitance") samples the
 input on Cs = 200 fF, shares it with Cshr = 600 fF and passes only the
 charge left on Cs to Cint: an effective input capacitance of 50 fF against
-4 pF a side, where a conventional integrator would need 16 pF.
+Cint = 4.1 pF a side, where a conventional integrator would need 16 pF.
 
 This is the first cut: every block is hand-written SPICE on the kit's
 sg13_lv devices, cap_cmim and rppd, simulated as a schematic with junction

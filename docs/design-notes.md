@@ -112,3 +112,13 @@ project's benches, and are given only to explain a choice.
    not moved (both sides see the same VCMI), but VCMI sits about 5-15 mV
    above its 0.35 V target on average and the bias outputs take 2.4 us to
    come within 1 mV (`bias_settle_us`, against the plan's 0.2 us). Open.
+19. **The OTA's gain collapses at the high output swing end at slow**
+   (step bench at slow, X saved, 110 cycles; schematic). The summing nodes'
+   differential voltage stays within 2 uV up to |Vod| = 150 mV, then grows
+   to 98 uV at 259 mV: an incremental gain of about 530 (54 dB) there,
+   against 83 dB at mid-scale (ota_ac). At OUT = 0.85 V (VCMO 0.723 V at
+   slow, +125 mV) only 0.11 V is left across the PMOS load and 0.12 V across
+   its cascode at VDD = 1.08 V. The leak toward mid-scale that this gives,
+   about 24 uV a cycle at 250 mV, makes dev_pct 9.9% at slow. Open: a
+   lower VCMO at slow, a gain-boosted PMOS cascode, or k raised to 1/3 as
+   the plan allows (the leak is Vod/(k A)); see the pending list.
