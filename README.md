@@ -75,7 +75,8 @@ power-up (startup, still settling with its 20-cycle time constant); VCMI
 
 Cost and CI time (design review R8): one integrator cycle of the whole IP
 costs about 6 s of one core at typical (ugf bench: 1338 s for 219 cycles,
-with eight runs sharing the eight cores); the whole CI run took CI_TIME.
+with eight runs sharing the eight cores); the whole CI run (`.ci/run` on a clean clone with an empty HOME) took
+3642 s, 61 minutes: 2602 s for the rows, 1036 s for the two faults.
 That is longer than the plan's 30-minute aim: the offset row's 30 samples
 (about 1,230 cycles) and the ugf and step benches (about 220 and 263 cycles
 at each corner) dominate.

@@ -18,5 +18,5 @@ layout or from the model. Runs are named by the bench and the corner of
 | R5 | reset ended before the bias had settled | `startup` prints `bias_settle_us` and `cm_err_mv` (locked row `cm_startup`) | RSTI falls 8 flop-clock edges after the synchronised release at every corner (clkgen alone, scratch runs); `cm_startup` unmet: 3.29 / 1.71 / 4.92 mV (CI run, pending); `bias_settle_us` 2.39 us against 0.2 us (pending `baudrel-budget-bias-settle`) |
 | R6 | the step figure hid the finite-gain leak | locked row `step` with `dev_pct` per polarity against the differenced mid-scale step, `leak_mv` printed | built; `step` 0.50 / 9.89 / 0.15 %, unmet at slow (CI run, pending); `leak_mv` 0.08 / -1.89 / 0.03 mV |
 | R7 | the held-phase AC benches had no valid operating point | `ota_ac` and `noise` pin each capacitor-only node (X, VCMFB) and the OTA outputs at their settled transient voltages through 10 kOhm and 1 GH (open at AC, a 2.5 Hz resonance with Cint), set clkgen's flops through state-hold resistors, and fail when the operating point of the OTA's fold nodes, VCMI or RSTI differs from the settled transient by more than 5 mV (`op_err_mv`) | built; `op_err_mv` 0.001-0.003 mV at every corner (ota_ac and noise, schematic); `ota_gain` 88.1 / 83.1 / 86.5 dB, `ota_pm` 65.8 / 67.6 / 62.5 deg, `cm_pm` 78.5 / 78.1 / 78.2 deg: met. The plan's 10 GOhm holds could not give a valid point (design notes 15): the bench pins those nodes through 1 GH inductors instead |
-| R8 | CI time did not close | the cost of one cycle at typical and the whole CI time, reported with each landing | one cycle costs about 6 s of one core at typical; the CI run took CI_TIME, over the 30-minute aim: not met (README) |
+| R8 | CI time did not close | the cost of one cycle at typical and the whole CI time, reported with each landing | one cycle costs about 6 s of one core at typical; the CI run took 3642 s (61 minutes: rows 2602 s, faults 1036 s), over the 30-minute aim: not met (README) |
 | case 1 (second review) | at the specified 10 MHz clock the unity-gain frequency was 6.6 kHz | the project's row `clock_rate` (fs from the `ugf` bench, 10 MHz +-0.1%) with the locked `ugf` row, all at a 10 MHz CLK | fixed: one integrator cycle per CLK period (clkgen); see doc/design_review.rst |
