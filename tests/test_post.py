@@ -23,6 +23,7 @@ import pytest
 
 from measure import MeasureError
 from measure.post import QUIET_LEAD_S, at_log_f, main, read_op
+from test_ac import crossing, loop as analytic_loop
 from measure.spicedata import read_figures
 
 T, VDD = 100e-9, 1.2
@@ -309,19 +310,24 @@ BIAS = ["vbp", "vbpc", "vbnc", "vbn", "vbg", "vcmi"]
 US = 1e-6
 
 
+def add_clock(p, periods, t_end):
+    """A unit-height P1-like clock "clk" on p: high from 1.1 to 48.0 ns of
+    each of `periods` periods, low until t_end."""
+    for k in range(periods):
+        b = k * T
+        for dt, v in ((0, 0), (1.0, 0), (1.1, 1), (48.0, 1), (48.1, 0)):
+            p.add("clk", b + dt * NS, v)
+    p.add("clk", t_end, 0.0)
+
+
 def write_startup(folder, tr_us, t_end_us=5.0, ramp=True):
     """VDD 0 -> 1.2 V over 1 us; P1 scaled by VDD; the output common mode
     off by 4 mV at t90 = 0.9 us, falling linearly to 0 at 4.9 us; bias
     column n sits 10 mV off (alternating sign) at t90 and reaches its final
     value linearly after tr_us[n]."""
     p = Pwl()
-    n_per = int(round(t_end_us * US / T))
-    for k in range(n_per):
-        b = k * T
-        for dt, v in ((0, 0), (1.0, 0), (1.1, 1), (48.0, 1), (48.1, 0)):
-            p.add("clk", b + dt * NS, v)
     t_end = t_end_us * US
-    p.add("clk", t_end, 0.0)
+    add_clock(p, int(round(t_end / T)), t_end)
     t90 = 0.9 * US
     if ramp:
         for t, v in ((0.0, 0.0), (1 * US, VDD), (t_end, VDD)):
@@ -379,12 +385,8 @@ def write_supply(folder, periods=31, sign=1.0, ioutn=-2e-6):
     last 20, then 100 uA plus 50 uA while P1 is high (47 ns at half height
     of 100 ns)."""
     p = Pwl()
-    for k in range(periods):
-        b = k * T
-        for dt, v in ((0, 0), (1.0, 0), (1.1, 1), (48.0, 1), (48.1, 0)):
-            p.add("clk", b + dt * NS, v)
     t_end = periods * T
-    p.add("clk", t_end, 0.0)
+    add_clock(p, periods, t_end)
     t_on = (periods - 21) * T
     for t, v in ((0.0, 1e-3), (t_on - NS, 1e-3), (t_on - 0.5 * NS, 100e-6), (t_end, 100e-6)):
         p.add("base", t, v)
@@ -468,19 +470,13 @@ def test_switch_r_short_sweep_and_sign(tmp_path, capsys):
 # ---- ota_ac and noise -----------------------------------------------------------------------
 
 def loop(f, a0_db, poles):
-    T_ = np.full(np.shape(f), 10 ** (a0_db / 20), dtype=complex)
-    for p in poles:
-        T_ = T_ / (1 + 1j * f / p)
-    return T_
+    """The analytic loop of test_ac with its DC gain in dB."""
+    return analytic_loop(f, 10 ** (a0_db / 20), poles)
 
 
 def pm_of(a0_db, poles):
-    """Phase margin of the analytic loop, |T| = 1 found by bisection in log f."""
-    lo, hi = 0.0, 12.0
-    for _ in range(200):
-        mid = (lo + hi) / 2
-        lo, hi = (mid, hi) if abs(loop(10 ** mid, a0_db, poles)) > 1 else (lo, mid)
-    return 180 - sum(math.degrees(math.atan(10 ** lo / p)) for p in poles)
+    """Phase margin of the analytic loop (test_ac's bisection in log f)."""
+    return crossing(10 ** (a0_db / 20), poles)[1]
 
 
 def injections(T_, r):
