@@ -4,8 +4,9 @@
 Both decks hold the integrator of bench/held.sp in a phase, pin the nodes
 that need it at their settled transient voltages, solve the operating point,
 write op.txt (each checked node's operating point beside its settled
-transient value) and then run AC (ota_ac: four Middlebrook injections a
-phase) or .noise (noise: P3). The sections are regular, so this script
+transient value) and then run AC (ota_ac: four Middlebrook injections at
+each of six held points, P1 and P3 with the output at -250, 0 and +250 mV)
+or .noise (noise: P3 at mid-scale). The sections are regular, so this script
 writes them; the text above `.control` in each deck is hand-written and kept.
 Run: python3 bench/gen_held_decks.py (rewrites both decks in place).
 """
@@ -23,15 +24,49 @@ STATE_HOLDS = ["rssam", "rssas", "rssbm", "rssbs", "rsdfm", "rsdfs",
                "rsb0m", "rsb0s", "rsb1m", "rsb1s", "rsb2m", "rsb2s"]
 MARK = "* control section: typed out by bench/gen_held_decks.py; edit that script\n"
 
+# Held points (design review C1): the output held at -250, 0 and +250 mV
+# differential in each held phase. A swing end is reached fast with a large
+# input: VDRIVE (within the input gate's 0.25-0.95 V at 0.6 V common mode)
+# moves the output by about 0.0125 x 0.7 V = 8.75 mV a cycle, so the drive
+# runs from t = 0 (through reset, where it moves nothing) to DRIVE_END_CYCLE,
+# about 29 cycles after RSTI falls (near cycle 11), and then the input is
+# 0 V for the last four cycles. Mid-scale needs no drive and runs MID_CYCLES.
+# Six points cost 2 x (43 + 20 + 43) = 212 cycles, against about 200 that
+# the cycle budget of design review D3 gives.
+TC_NS = 100                     # the 10 MHz clock period
+VDRIVE = 0.7                    # V, differential
+LEVEL_CYCLES = 43               # clock cycles of a swing-end point
+DRIVE_END_CYCLE = 39            # the drive ends 80 ns into this cycle (in P3)
+MID_CYCLES = 20                 # clock cycles of the mid-scale point
+HOLD_NS = 2000                  # held time before the operating point
+LEVELS = {-250: "m250", 0: "0", 250: "p250"}
+PHASES = (1, 3)
 
-def held(phase, first):
-    """Lines that run the held transient of `phase` (1 or 3), pin, solve and
-    write op.txt (a fresh file when `first`)."""
-    lines = [f"* ---------------- P{phase} held"]
-    if phase == 3:
-        lines += ["* the clock runs its 40 cycles and stays low",
-                  "alter @vclks[pwl] = [ 0 0 6u 0 ]"]
-    lines += ["tran 1n 6u", "let n = length(time)"]
+
+def tag(phase, level):
+    """Name of a held point, e.g. p1_m250: phase 1, output at -250 mV."""
+    return f"p{phase}_{LEVELS[level]}"
+
+
+def held(phase, level, first):
+    """Lines that run the held transient of `phase` (1 or 3) at the output
+    `level` (mV differential), pin, solve and write op.txt (a fresh file
+    when `first`)."""
+    t = tag(phase, level)
+    ncyc = MID_CYCLES if level == 0 else LEVEL_CYCLES
+    t_clk = ncyc * TC_NS                                    # ns: the clock stops
+    t_end = t_clk + HOLD_NS
+    lines = [f"* ---------------- {t}: P{phase} held, output at {level:+d} mV",
+             f"alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n {ncyc} ]"]
+    if phase == 1:
+        lines.append(f"alter @vclks[pwl] = [ 0 0 {t_clk}n 0 {t_clk + 1}n $&vddc ]")
+    else:
+        lines.append(f"alter @vclks[pwl] = [ 0 0 {t_end}n 0 ]")
+    if level:
+        vd = VDRIVE if level > 0 else -VDRIVE
+        t_d = DRIVE_END_CYCLE * TC_NS + 80
+        lines.append(f"alter @vdif[pwl] = [ 0 {vd} {t_d}n {vd} {t_d + 1}n 0 ]")
+    lines += [f"tran 1n {t_end}n", "let n = length(time)"]
     for name, expr in CHECKED:
         lines += [f"let t_{name} = {expr}[n-1]", f'set s_{name} = "$&t_{name}"']
     lines.append("* pins at the settled voltages, held levels, state holds")
@@ -45,12 +80,12 @@ def held(phase, first):
     for i, (name, expr) in enumerate(CHECKED):
         redirect = ">" if first and i == 0 else ">>"
         lines += [f"let o_{name} = {expr}",
-                  f'echo "{name}_p{phase} $&o_{name} $s_{name}" {redirect} op.txt']
+                  f'echo "{name}_{t} $&o_{name} $s_{name}" {redirect} op.txt']
     return lines
 
 
-def middlebrook(phase):
-    """The four AC runs around the operating point, and ac_p{phase}.txt."""
+def middlebrook(t):
+    """The four AC runs around the operating point, and ac_{t}.txt."""
     return [
         "* differential: voltage injection, then current injection",
         "alter @vip[acmag] = 1", "alter @vin[acmag] = 1",
@@ -66,7 +101,7 @@ def middlebrook(phase):
         "ac dec 20 10 1g", "let tvc = -(v(oap)+v(oan))/(v(xip)+v(xin))",
         "let tv_dm = {$pl_tvd}.tvd", "let ti_dm = {$pl_tid}.tid", "let ti_cm = {$pl_tic}.tic",
         "let tv_cm = tvc",
-        f"wrdata ac_p{phase}.txt tv_dm ti_dm tv_cm ti_cm",
+        f"wrdata ac_{t}.txt tv_dm ti_dm tv_cm ti_cm",
     ]
 
 
@@ -83,11 +118,14 @@ def write(deck, body):
 
 
 def main():
-    ota = (held(1, True) + middlebrook(1)
-           + ["* a fresh circuit for P3 (reset undoes every alter)", "reset"]
-           + held(3, False) + middlebrook(3))
+    ota = []
+    for phase in PHASES:
+        for level in LEVELS:
+            if ota:
+                ota += ["* a fresh circuit for the next point (reset undoes every alter)", "reset"]
+            ota += held(phase, level, not ota) + middlebrook(tag(phase, level))
     write("ota_ac.sp", ota)
-    noise = held(3, True) + [
+    noise = held(3, 0, True) + [
         "* input-referred: the differential output over the 0 V source in series",
         "* with the OTA's XP input",
         "alter @vns[acmag] = 1",

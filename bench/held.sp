@@ -9,11 +9,17 @@
 *   load (share's Cint, cmfb and gm); all are 0 at DC;
 * - a 0 V source VNS in series with the OTA's XP input: the noise bench's
 *   input-referred source.
-* Clock: 40 cycles of the 10 MHz CLK (PULSE with a count), then CLK stays
-*   low (P3 held), or high when the step source VCLKS rises at 4.0 us (P1
-*   held); VCLKD and VRSTD are 0 during the transient and are set to the
-*   held levels for the operating point (a source's DC value is its t=0
-*   value).
+* Clock: a count of cycles of the 10 MHz CLK (PULSE with a count, set by
+*   the deck's control section for each held point), then CLK stays low
+*   (P3 held), or high when the step source VCLKS rises after the last
+*   cycle (P1 held); VCLKD and VRSTD are 0 during the transient and are set
+*   to the held levels for the operating point (a source's DC value is its
+*   t=0 value). RST_N is released at 100 ns; RSTI ends about 11 cycles
+*   later.
+* Input: 0.6 V common mode through 1 kOhm a pin, as in bench/fixture.sp,
+*   with the differential drive v(vd) of the source VDIF (0 V here; the
+*   control section gives it a large value for a count of cycles to take
+*   the output to a swing end, then 0 V, design review C1).
 * Pins: each node that only capacitors hold in a held phase (X, VCMFB),
 *   and each OTA output, gets its settled transient voltage for the
 *   operating point through 10 kOhm in series with an inductor (see the
@@ -29,14 +35,18 @@ VDD vdd 0 {vdd}
 VREFS vrs 0 {vdd}
 IREF vrs iref 10u
 VCLKP clkp 0 PULSE(0 {vdd} 5n 1n 1n 49n 100n 40)
-VCLKS clks clkp PWL(0 0 4.0u 0 4.001u {vdd})
+VCLKS clks clkp PWL(0 0 4.0u 0)
 VCLKD clkd clks 0
 RCLK clkd clk 50
-VRST rsts 0 PWL(0 0 300n 0 301n {vdd})
+VRST rsts 0 PWL(0 0 100n 0 101n {vdd})
 VRSTD rstd rsts 0
 RRST rstd rst_n 1k
-VICM inp 0 0.6
-VICN inn 0 0.6
+VCM cm 0 0.6
+VDIF vd 0 PWL(0 0 1u 0)
+EINP inps cm vd 0 0.5
+EINN inns cm vd 0 -0.5
+RINP inps inp 1k
+RINN inns inn 1k
 VRXP rxp 0 0.6
 RRXP rxp ioutp 500
 VRXN rxn 0 0.6

@@ -17,10 +17,10 @@
 .control
 set wr_singlescale
 set wr_vecnames
-* ---------------- P3 held
-* the clock runs its 40 cycles and stays low
-alter @vclks[pwl] = [ 0 0 6u 0 ]
-tran 1n 6u
+* ---------------- p3_0: P3 held, output at +0 mV
+alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n 20 ]
+alter @vclks[pwl] = [ 0 0 4000n 0 ]
+tran 1n 4000n
 let n = length(time)
 let t_outp = v(outp)[n-1]
 set s_outp = "$&t_outp"
@@ -71,23 +71,23 @@ alter rsb2m = 10k
 alter rsb2s = 10k
 op
 let o_outp = v(outp)
-echo "outp_p3 $&o_outp $s_outp" > op.txt
+echo "outp_p3_0 $&o_outp $s_outp" > op.txt
 let o_outn = v(outn)
-echo "outn_p3 $&o_outn $s_outn" >> op.txt
+echo "outn_p3_0 $&o_outn $s_outn" >> op.txt
 let o_xp = v(xp)
-echo "xp_p3 $&o_xp $s_xp" >> op.txt
+echo "xp_p3_0 $&o_xp $s_xp" >> op.txt
 let o_xn = v(xn)
-echo "xn_p3 $&o_xn $s_xn" >> op.txt
+echo "xn_p3_0 $&o_xn $s_xn" >> op.txt
 let o_vcmfb = v(vcmfb)
-echo "vcmfb_p3 $&o_vcmfb $s_vcmfb" >> op.txt
+echo "vcmfb_p3_0 $&o_vcmfb $s_vcmfb" >> op.txt
 let o_vcmi = v(vcmi)
-echo "vcmi_p3 $&o_vcmi $s_vcmi" >> op.txt
+echo "vcmi_p3_0 $&o_vcmi $s_vcmi" >> op.txt
 let o_fold_p = v(xota.xhp.f)
-echo "fold_p_p3 $&o_fold_p $s_fold_p" >> op.txt
+echo "fold_p_p3_0 $&o_fold_p $s_fold_p" >> op.txt
 let o_fold_n = v(xota.xhn.f)
-echo "fold_n_p3 $&o_fold_n $s_fold_n" >> op.txt
+echo "fold_n_p3_0 $&o_fold_n $s_fold_n" >> op.txt
 let o_rsti = v(rsti)
-echo "rsti_p3 $&o_rsti $s_rsti" >> op.txt
+echo "rsti_p3_0 $&o_rsti $s_rsti" >> op.txt
 * input-referred: the differential output over the 0 V source in series
 * with the OTA's XP input
 alter @vns[acmag] = 1

@@ -25,6 +25,8 @@ from measure.spicedata import read_table
 
 TRAN, DC, NOISE, OP = "tran.txt", "dc.txt", "noise.txt", "op.txt"
 AC_PHASES = (1, 3)                      # the held phases of the ota_ac bench
+AC_LEVELS = {-250: "m250", 0: "0", 250: "p250"}   # its held output levels, mV differential
+AC_LEVEL_TOL_MV = 60.0                  # a held output this far from its level fails
 
 
 class Result:
@@ -397,28 +399,53 @@ def _floats(fields, where):
         raise MeasureError(f"{where}: not a number in {fields}") from None
 
 
+def ac_points():
+    """The ota_ac bench's held points in print order: (tag, phase, level mV),
+    the tag as bench/gen_held_decks.py names it (p1_m250 ...)."""
+    return [(f"p{ph}_{name}", ph, lv) for ph in AC_PHASES for lv, name in AC_LEVELS.items()]
+
+
+def _held_vod_mv(op, tag):
+    """The settled transient's differential output of one held point, in mV,
+    from op.txt's outp_TAG and outn_TAG rows."""
+    tran = {name: tr for name, _, tr in op}
+    missing = [n for n in (f"outp_{tag}", f"outn_{tag}") if n not in tran]
+    if missing:
+        raise MeasureError(f"op.txt: no line {missing[0]}")
+    return 1e3 * (tran[f"outp_{tag}"] - tran[f"outn_{tag}"])
+
+
 def bench_ota_ac(folder):
+    """Worst gain and margins over the held points (design review C1: both
+    phases at -250, 0 and +250 mV output), each point's figures, its held
+    output level (which must be within AC_LEVEL_TOL_MV of the point's level)
+    and the operating-point check."""
     gain, pm, cm_pm = {}, {}, {}
-    for ph in AC_PHASES:
-        d = _table(folder, f"ac_p{ph}.txt", ["tv_dm", "ti_dm", "tv_cm", "ti_cm"])
+    for t, _, _ in ac_points():
+        d = _table(folder, f"ac_{t}.txt", ["tv_dm", "ti_dm", "tv_cm", "ti_cm"])
         f = d["scale"]
         t_dm = ac.loop_gain_middlebrook(d["tv_dm"], d["ti_dm"])
         t_cm = ac.loop_gain_middlebrook(d["tv_cm"], d["ti_cm"])
-        gain[ph] = at_log_f(f, 20.0 * np.log10(np.abs(t_dm)), GAIN_FREQ_HZ, f"ac_p{ph} gain")
-        pm[ph] = ac.margins(f, t_dm)[2]
-        cm_pm[ph] = ac.margins(f, t_cm)[2]
+        gain[t] = at_log_f(f, 20.0 * np.log10(np.abs(t_dm)), GAIN_FREQ_HZ, f"ac_{t} gain")
+        pm[t] = ac.margins(f, t_dm)[2]
+        cm_pm[t] = ac.margins(f, t_cm)[2]
     op = read_op(Path(folder) / OP)
+    vod = {t: _held_vod_mv(op, t) for t, _, _ in ac_points()}
+    where = {t: (ph, lv) for t, ph, lv in ac_points()}
     res = Result()
-    res["gain_db"] = ac.worst(gain)[1]
-    worst_phase, res["pm_deg"] = ac.worst(pm)
+    worst_gain, res["gain_db"] = ac.worst(gain)
+    worst_pm, res["pm_deg"] = ac.worst(pm)
     res["cm_pm_deg"] = ac.worst(cm_pm)[1]
-    res["worst_phase"] = worst_phase
-    for ph in AC_PHASES:
-        res[f"gain_p{ph}_db"] = gain[ph]
-    for ph in AC_PHASES:
-        res[f"pm_p{ph}_deg"] = pm[ph]
-    for ph in AC_PHASES:
-        res[f"cm_pm_p{ph}_deg"] = cm_pm[ph]
+    res["worst_phase"], res["worst_level_mv"] = where[worst_pm]
+    res["worst_gain_phase"], res["worst_gain_level_mv"] = where[worst_gain]
+    for fig, vals in (("gain_{}_db", gain), ("pm_{}_deg", pm), ("cm_pm_{}_deg", cm_pm),
+                      ("vod_{}_mv", vod)):
+        for t, _, _ in ac_points():
+            res[fig.format(t)] = vals[t]
+    for t, _, lv in ac_points():
+        if abs(vod[t] - lv) > AC_LEVEL_TOL_MV:
+            res.failed.append(f"held point {t}: output {vod[t]:.1f} mV is more than "
+                              f"{AC_LEVEL_TOL_MV:g} mV from its level {lv:+d} mV")
     _op_check(op, res)
     return res
 

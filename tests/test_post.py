@@ -486,66 +486,108 @@ def injections(T_, r):
     return T_ * (1 + r) + r, T_ * (1 + 1 / r) + 1 / r
 
 
-DM = {"a": (72.0, (1e3, 4e6)), "b": (66.0, (1e3, 10e6))}      # a: best gain, worst pm
-CM = {"a": (50.0, (1e4, 5e6)), "b": (50.0, (1e4, 2e6))}       # b: worst cm pm
+DM = {"a": (72.0, (1e3, 4e6)), "b": (66.0, (1e3, 10e6)),     # a: worst pm; b: worst gain
+      "c": (75.0, (1e3, 8e6))}                                 # c: neither
+CM = {"a": (50.0, (1e4, 5e6)), "b": (50.0, (1e4, 2e6)),       # b: worst cm pm
+      "c": (50.0, (1e4, 4e6))}
+OP_OK = "xdut.xp 0.6120 0.6105\nxdut.xn 0.6100 0.6101\n\nxdut.cmfb 0.5 0.5008\n"
+TAGS = ["p1_m250", "p1_0", "p1_p250", "p3_m250", "p3_0", "p3_p250"]
+LEVEL_MV = {"m250": -250, "0": 0, "p250": 250}
 
 
-def write_ac(folder, phase_of, op_lines):
-    """phase_of: {1: 'a' or 'b', 3: the other}."""
+def op_lines(vod_mv=None, extra=OP_OK):
+    """op.txt with each held point's outputs (settled differential output at
+    its level unless vod_mv = {tag: mV} says otherwise) and the extra lines."""
+    vod_mv = vod_mv or {}
+    lines = []
+    for t in TAGS:
+        v = 1e-3 * vod_mv.get(t, LEVEL_MV[t.split("_")[1]] + 7.0)
+        lines += [f"outp_{t} {0.7 + v / 2:.6f} {0.7 + v / 2:.6f}",
+                  f"outn_{t} {0.7 - v / 2:.6f} {0.7 - v / 2:.6f}"]
+    return "\n".join(lines) + "\n" + extra
+
+
+def write_ac(folder, key_of, op_text):
+    """key_of: {tag: 'a', 'b' or 'c'}, the loops of each held point."""
     f = np.logspace(0, 9, 901)                  # 100 a decade, holds 100 Hz
-    for ph, key in phase_of.items():
+    for t, key in key_of.items():
         cols, names = [f], ["frequency"]
         for name, (a0, poles), r in (("dm", DM[key], 0.1), ("cm", CM[key], 0.3)):
             tv, ti = injections(loop(f, a0, poles), r)
             for n, x in ((f"tv_{name}", tv), (f"ti_{name}", ti)):
                 cols += [x.real, x.imag]
                 names += [n, n]
-        write_table(Path(folder) / f"ac_p{ph}.txt", names, cols)
-    (Path(folder) / "op.txt").write_text(op_lines)
+        write_table(Path(folder) / f"ac_{t}.txt", names, cols)
+    (Path(folder) / "op.txt").write_text(op_text)
 
 
-OP_OK = "xdut.xp 0.6120 0.6105\nxdut.xn 0.6100 0.6101\n\nxdut.cmfb 0.5 0.5008\n"
+# the worst gain, pm and cm pm each at another point, in two orders
+KEYS_1 = dict(zip(TAGS, ["c", "a", "c", "c", "b", "c"]))     # pm: p1_0; gain, cm: p3_0
+KEYS_2 = dict(zip(TAGS, ["b", "c", "c", "c", "c", "a"]))     # gain, cm: p1_m250; pm: p3_p250
 
 
-@pytest.mark.parametrize("phase_of, worst_phase", [({1: "a", 3: "b"}, 1), ({1: "b", 3: "a"}, 3)])
-def test_ota_ac_known_answer(tmp_path, capsys, phase_of, worst_phase):
-    write_ac(tmp_path, phase_of, OP_OK)
+@pytest.mark.parametrize("keys, pm_at, gain_at", [
+    (KEYS_1, (1, 0), (3, 0)), (KEYS_2, (3, 250), (1, -250))])
+def test_ota_ac_known_answer(tmp_path, capsys, keys, pm_at, gain_at):
+    write_ac(tmp_path, keys, op_lines())
     rc, f, err = run("ota_ac", tmp_path, capsys)
     assert rc == 0, err
     gain = {k: 20 * np.log10(abs(loop(100.0, *DM[k]))) for k in DM}
     pm = {k: pm_of(*DM[k]) for k in DM}
     cm = {k: pm_of(*CM[k]) for k in CM}
-    assert pm["a"] < pm["b"] and gain["b"] < gain["a"] and cm["b"] < cm["a"]
+    assert pm["a"] < min(pm["b"], pm["c"]) and gain["b"] < min(gain["a"], gain["c"])
+    assert cm["b"] < min(cm["a"], cm["c"])
     assert f["gain_db"] == pytest.approx(gain["b"], abs=1e-4)
     assert f["pm_deg"] == pytest.approx(pm["a"], abs=0.1)
     assert f["cm_pm_deg"] == pytest.approx(cm["b"], abs=0.1)
-    assert f["worst_phase"] == worst_phase
-    for ph, key in phase_of.items():
-        assert f[f"gain_p{ph}_db"] == pytest.approx(gain[key], abs=1e-4)
-        assert f[f"pm_p{ph}_deg"] == pytest.approx(pm[key], abs=0.1)
-        assert f[f"cm_pm_p{ph}_deg"] == pytest.approx(cm[key], abs=0.1)
+    assert (f["worst_phase"], f["worst_level_mv"]) == pm_at
+    assert (f["worst_gain_phase"], f["worst_gain_level_mv"]) == gain_at
+    for t, key in keys.items():
+        assert f[f"gain_{t}_db"] == pytest.approx(gain[key], abs=1e-4)
+        assert f[f"pm_{t}_deg"] == pytest.approx(pm[key], abs=0.1)
+        assert f[f"cm_pm_{t}_deg"] == pytest.approx(cm[key], abs=0.1)
+        assert f[f"vod_{t}_mv"] == pytest.approx(LEVEL_MV[t.split("_")[1]] + 7.0, abs=1e-3)
     assert f["op_err_mv"] == pytest.approx(1.5, rel=1e-6)
 
 
 def test_ota_ac_operating_point_check_fails_after_printing(tmp_path, capsys):
-    write_ac(tmp_path, {1: "a", 3: "b"}, "xdut.xp 0.6120 0.6180\nxdut.xn 0.61 0.6101\n")
+    write_ac(tmp_path, KEYS_1, op_lines(extra="xdut.xp 0.6120 0.6180\nxdut.xn 0.61 0.6101\n"))
     rc, f, err = run("ota_ac", tmp_path, capsys)
     assert rc != 0
     assert f["op_err_mv"] == pytest.approx(6.0, rel=1e-6)
     assert "xdut.xp" in err and "R7" in err
 
 
+@pytest.mark.parametrize("tag, vod", [("p3_p250", 185.0), ("p1_m250", -185.0), ("p3_0", 61.0),
+                                      ("p1_p250", -250.0)])
+def test_ota_ac_held_level_off_fails_after_printing(tmp_path, capsys, tag, vod):
+    write_ac(tmp_path, KEYS_1, op_lines({tag: vod}))
+    rc, f, err = run("ota_ac", tmp_path, capsys)
+    assert rc != 0
+    assert f[f"vod_{tag}_mv"] == pytest.approx(vod, abs=1e-3)
+    assert f"held point {tag}" in err
+
+
+def test_ota_ac_held_level_just_inside_passes(tmp_path, capsys):
+    write_ac(tmp_path, KEYS_1, op_lines({"p3_p250": 191.0, "p1_0": -59.0}))
+    rc, f, err = run("ota_ac", tmp_path, capsys)
+    assert rc == 0, err
+
+
 @pytest.mark.parametrize("spoil, text", [
-    (lambda d: (d / "ac_p3.txt").unlink(), "ac_p3.txt: no such file"),
+    (lambda d: (d / "ac_p3_0.txt").unlink(), "ac_p3_0.txt: no such file"),
+    (lambda d: (d / "ac_p1_p250.txt").unlink(), "ac_p1_p250.txt: no such file"),
     (lambda d: (d / "op.txt").unlink(), "op.txt"),
     (lambda d: (d / "op.txt").write_text("xdut.xp 0.61 O.61\n"), "not a number"),
     (lambda d: (d / "op.txt").write_text("xdut.xp 0.61\n"), "2 fields"),
     (lambda d: (d / "op.txt").write_text("\n"), "no operating-point line"),
-    (lambda d: (d / "ac_p1.txt").write_text(
-        (d / "ac_p1.txt").read_text().replace("ti_cm", "ti_xx")), "ti_cm"),
+    (lambda d: (d / "op.txt").write_text(op_lines().replace("outn_p3_m250", "outx_p3_m250")),
+     "no line outn_p3_m250"),
+    (lambda d: (d / "ac_p1_0.txt").write_text(
+        (d / "ac_p1_0.txt").read_text().replace("ti_cm", "ti_xx")), "ti_cm"),
 ])
 def test_ota_ac_bad_inputs(tmp_path, capsys, spoil, text):
-    write_ac(tmp_path, {1: "a", 3: "b"}, OP_OK)
+    write_ac(tmp_path, KEYS_1, op_lines())
     spoil(tmp_path)
     assert_fails("ota_ac", tmp_path, capsys, text)
 
