@@ -29,14 +29,15 @@ MARK = "* control section: typed out by bench/gen_held_decks.py; edit that scrip
 # input: VDRIVE (within the input gate's 0.25-0.95 V at 0.6 V common mode)
 # moves the output by about 0.0125 x 0.7 V = 8.75 mV a cycle, so the drive
 # runs from t = 0 (through reset, where it moves nothing) to DRIVE_END_CYCLE,
-# about 29 cycles after RSTI falls (near cycle 11), and then the input is
-# 0 V for the last four cycles. Mid-scale needs no drive and runs MID_CYCLES.
+# about 28 cycles after RSTI falls (near cycle 11), and then the input is
+# 0 V for the last five cycles (about 255 mV at tt, 295 mV at slow). Mid-scale
+# needs no drive and runs MID_CYCLES.
 # Six points cost 2 x (43 + 20 + 43) = 212 cycles, against about 200 that
 # the cycle budget of design review D3 gives.
 TC_NS = 100                     # the 10 MHz clock period
 VDRIVE = 0.7                    # V, differential
 LEVEL_CYCLES = 43               # clock cycles of a swing-end point
-DRIVE_END_CYCLE = 39            # the drive ends 80 ns into this cycle (in P3)
+DRIVE_END_CYCLE = 38            # the drive ends 80 ns into this cycle (in P3)
 MID_CYCLES = 20                 # clock cycles of the mid-scale point
 HOLD_NS = 2000                  # held time before the operating point
 LEVELS = {-250: "m250", 0: "0", 250: "p250"}
@@ -76,7 +77,10 @@ def held(phase, level, first):
         lines.append("alter vclkd dc = vddc")
     lines.append("alter vrstd dc = vddc")
     lines += [f"alter {r} = 10k" for r in STATE_HOLDS]
-    lines.append("op")
+    lines += ["* KLU for the operating point and AC: with ngspice's default sparse solver",
+              "* the held point at slow failed (gmin, source stepping and the transient",
+              "* operating point all failed) where KLU converges",
+              "option klu", "op"]
     for i, (name, expr) in enumerate(CHECKED):
         redirect = ">" if first and i == 0 else ">>"
         lines += [f"let o_{name} = {expr}",
@@ -129,6 +133,8 @@ def main():
         "* input-referred: the differential output over the 0 V source in series",
         "* with the OTA's XP input",
         "alter @vns[acmag] = 1",
+        "* back to the sparse solver: KLU breaks .noise",
+        "option sparse",
         "noise v(oap,oan) vns dec 20 1k 100meg",
         "setplot noise1",
         "wrdata noise.txt inoise_spectrum",

@@ -69,6 +69,10 @@ alter rsb1m = 10k
 alter rsb1s = 10k
 alter rsb2m = 10k
 alter rsb2s = 10k
+* KLU for the operating point and AC: with ngspice's default sparse solver
+* the held point at slow failed (gmin, source stepping and the transient
+* operating point all failed) where KLU converges
+option klu
 op
 let o_outp = v(outp)
 echo "outp_p3_0 $&o_outp $s_outp" > op.txt
@@ -91,6 +95,8 @@ echo "rsti_p3_0 $&o_rsti $s_rsti" >> op.txt
 * input-referred: the differential output over the 0 V source in series
 * with the OTA's XP input
 alter @vns[acmag] = 1
+* back to the sparse solver: KLU breaks .noise
+option sparse
 noise v(oap,oan) vns dec 20 1k 100meg
 setplot noise1
 wrdata noise.txt inoise_spectrum

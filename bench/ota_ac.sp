@@ -6,7 +6,7 @@
 * low); 2 us later the transient has settled. Six held points: P1 and P3,
 * each with the differential output at -250, 0 and +250 mV. A swing end is
 * reached fast with a large input (0.7 V differential for about 30 cycles
-* after reset, then 0 V for four cycles, 43 cycles in all); mid-scale runs
+* after reset, then 0 V for five cycles, 43 cycles in all); mid-scale runs
 * 20 cycles with no input. At each point, each capacitor-only node and each
 * OTA output gets its settled voltage through its pin, the clock and reset
 * sources their held levels, clkgen's flops their state holds, and the
@@ -34,7 +34,7 @@ set wr_vecnames
 * ---------------- p1_m250: P1 held, output at -250 mV
 alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n 43 ]
 alter @vclks[pwl] = [ 0 0 4300n 0 4301n $&vddc ]
-alter @vdif[pwl] = [ 0 -0.7 3980n -0.7 3981n 0 ]
+alter @vdif[pwl] = [ 0 -0.7 3880n -0.7 3881n 0 ]
 tran 1n 6300n
 let n = length(time)
 let t_outp = v(outp)[n-1]
@@ -85,6 +85,10 @@ alter rsb1m = 10k
 alter rsb1s = 10k
 alter rsb2m = 10k
 alter rsb2s = 10k
+* KLU for the operating point and AC: with ngspice's default sparse solver
+* the held point at slow failed (gmin, source stepping and the transient
+* operating point all failed) where KLU converges
+option klu
 op
 let o_outp = v(outp)
 echo "outp_p1_m250 $&o_outp $s_outp" > op.txt
@@ -189,6 +193,10 @@ alter rsb1m = 10k
 alter rsb1s = 10k
 alter rsb2m = 10k
 alter rsb2s = 10k
+* KLU for the operating point and AC: with ngspice's default sparse solver
+* the held point at slow failed (gmin, source stepping and the transient
+* operating point all failed) where KLU converges
+option klu
 op
 let o_outp = v(outp)
 echo "outp_p1_0 $&o_outp $s_outp" >> op.txt
@@ -243,7 +251,7 @@ reset
 * ---------------- p1_p250: P1 held, output at +250 mV
 alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n 43 ]
 alter @vclks[pwl] = [ 0 0 4300n 0 4301n $&vddc ]
-alter @vdif[pwl] = [ 0 0.7 3980n 0.7 3981n 0 ]
+alter @vdif[pwl] = [ 0 0.7 3880n 0.7 3881n 0 ]
 tran 1n 6300n
 let n = length(time)
 let t_outp = v(outp)[n-1]
@@ -294,6 +302,10 @@ alter rsb1m = 10k
 alter rsb1s = 10k
 alter rsb2m = 10k
 alter rsb2s = 10k
+* KLU for the operating point and AC: with ngspice's default sparse solver
+* the held point at slow failed (gmin, source stepping and the transient
+* operating point all failed) where KLU converges
+option klu
 op
 let o_outp = v(outp)
 echo "outp_p1_p250 $&o_outp $s_outp" >> op.txt
@@ -348,7 +360,7 @@ reset
 * ---------------- p3_m250: P3 held, output at -250 mV
 alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n 43 ]
 alter @vclks[pwl] = [ 0 0 6300n 0 ]
-alter @vdif[pwl] = [ 0 -0.7 3980n -0.7 3981n 0 ]
+alter @vdif[pwl] = [ 0 -0.7 3880n -0.7 3881n 0 ]
 tran 1n 6300n
 let n = length(time)
 let t_outp = v(outp)[n-1]
@@ -398,6 +410,10 @@ alter rsb1m = 10k
 alter rsb1s = 10k
 alter rsb2m = 10k
 alter rsb2s = 10k
+* KLU for the operating point and AC: with ngspice's default sparse solver
+* the held point at slow failed (gmin, source stepping and the transient
+* operating point all failed) where KLU converges
+option klu
 op
 let o_outp = v(outp)
 echo "outp_p3_m250 $&o_outp $s_outp" >> op.txt
@@ -501,6 +517,10 @@ alter rsb1m = 10k
 alter rsb1s = 10k
 alter rsb2m = 10k
 alter rsb2s = 10k
+* KLU for the operating point and AC: with ngspice's default sparse solver
+* the held point at slow failed (gmin, source stepping and the transient
+* operating point all failed) where KLU converges
+option klu
 op
 let o_outp = v(outp)
 echo "outp_p3_0 $&o_outp $s_outp" >> op.txt
@@ -555,7 +575,7 @@ reset
 * ---------------- p3_p250: P3 held, output at +250 mV
 alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n 43 ]
 alter @vclks[pwl] = [ 0 0 6300n 0 ]
-alter @vdif[pwl] = [ 0 0.7 3980n 0.7 3981n 0 ]
+alter @vdif[pwl] = [ 0 0.7 3880n 0.7 3881n 0 ]
 tran 1n 6300n
 let n = length(time)
 let t_outp = v(outp)[n-1]
@@ -605,6 +625,10 @@ alter rsb1m = 10k
 alter rsb1s = 10k
 alter rsb2m = 10k
 alter rsb2s = 10k
+* KLU for the operating point and AC: with ngspice's default sparse solver
+* the held point at slow failed (gmin, source stepping and the transient
+* operating point all failed) where KLU converges
+option klu
 op
 let o_outp = v(outp)
 echo "outp_p3_p250 $&o_outp $s_outp" >> op.txt
