@@ -30,8 +30,10 @@ MARK = "* control section: typed out by bench/gen_held_decks.py; edit that scrip
 # moves the output by about 0.0125 x 0.7 V = 8.75 mV a cycle, so the drive
 # runs from t = 0 (through reset, where it moves nothing) to DRIVE_END_CYCLE,
 # about 28 cycles after RSTI falls (near cycle 11), and then the input is
-# 0 V for the last five cycles (about 255 mV at tt, 295 mV at slow). Mid-scale
-# needs no drive and runs MID_CYCLES.
+# 0 V for the last five cycles. Runs of the ota_ac bench on the first-cut
+# cells: the drive ending at cycle 41 held 284 mV at tt, at cycle 39 306 mV
+# at slow; ending at cycle 38 it should hold about 255 and 295 mV (not run).
+# Mid-scale needs no drive and runs MID_CYCLES.
 # Six points cost 2 x (43 + 20 + 43) = 212 cycles, against about 200 that
 # the cycle budget of design review D3 gives.
 TC_NS = 100                     # the 10 MHz clock period
