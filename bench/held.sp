@@ -62,7 +62,7 @@ IIP 0 xip dc 0 ac 0
 IIN 0 xin dc 0 ac 0 180
 VLP xip outp 0
 VLN xin outn 0
-XCMF vdd 0 outp outn vcmo vbn vcmfb p1 p1b p3 p3b cmfb
+XCMF vdd 0 outp outn vcmo vbn vcmfb p3 p3b p1 p1b cmfb
 XGM vdd 0 outp outn vbg ioutp ioutn gm
 * clkgen's state for the held operating point (design review R7): with the
 * clock stopped each flop is a latch with two states, and ngspice's source
