@@ -42,8 +42,8 @@ RRXP rxp ioutp 500
 VRXN rxn 0 0.6
 RRXN rxn ioutn 500
 XBIAS vdd 0 iref vbp vbpc vbnc vbn vbg vcmi vcmo bias
-XCLK vdd 0 clk rst_n p1 p1b p1e p1eb p2 p2b p2e p2eb p3 p3b rsti rstib clkgen
-XSHR vdd 0 inp inn xp xn outp outn vcmi vcmo p1 p1b p1e p1eb p2 p2b p2e p2eb p3 p3b rsti rstib share
+XCLK vdd 0 clk rst_n p1 p1b p1e p2 p2e p3 p3b rsti rstib clkgen
+XSHR vdd 0 inp inn xp xn outp outn vcmi vcmo p1 p1b p1e p2 p2e p3 rsti rstib share
 VNS xp xpo dc 0 ac 0
 XOTA vdd 0 xpo xn oap oan vcmfb vbp vbpc vbnc vbn ota
 VIP oap xip dc 0 ac 0
@@ -59,17 +59,19 @@ XGM vdd 0 outp outn vbg ioutp ioutn gm
 * stepping, which the operating point of this circuit needs, starts from
 * zero and drops any .nodeset. So the master and slave nodes of each flop
 * get a 10 kOhm resistor to the level that they hold in the released state
-* (RSTI low: synchroniser and done flops at 1, counter flops at 0), open
-* during the transient. In that state each resistor carries no current;
+* (RSTI low: synchroniser and done flops at 1, counter flops at 0; the flop
+* clock is stopped low there, so the masters of the flops on it follow their
+* D: the done flop's master at 0, count bit 0's at 1), open during the
+* transient. In that state each resistor carries no current;
 * in the other state it fights a minimum keeper and loses it. The op check
 * compares RSTI and the outputs with the settled transient.
 RSSAM xclk.xsa.m vdd 1e16
 RSSAS xclk.xsa.s 0 1e16
 RSSBM xclk.xsb.m vdd 1e16
 RSSBS xclk.xsb.s 0 1e16
-RSDFM xclk.xdf.m vdd 1e16
+RSDFM xclk.xdf.m 0 1e16
 RSDFS xclk.xdf.s 0 1e16
-RSB0M xclk.xb0.m 0 1e16
+RSB0M xclk.xb0.m vdd 1e16
 RSB0S xclk.xb0.s vdd 1e16
 RSB1M xclk.xb1.m 0 1e16
 RSB1S xclk.xb1.s vdd 1e16

@@ -16,8 +16,8 @@
 * Sign: INP above INN makes OUTP-OUTN rise and more current flow into IOUTP.
 .subckt baudrel VDD VSS CLK RST_N IREF INP INN IOUTP IOUTN
 XBIAS VDD VSS IREF VBP VBPC VBNC VBN VBG VCMI VCMO bias
-XCLK VDD VSS CLK RST_N P1 P1B P1E P1EB P2 P2B P2E P2EB P3 P3B RSTI RSTIB clkgen
-XSHR VDD VSS INP INN XP XN OUTP OUTN VCMI VCMO P1 P1B P1E P1EB P2 P2B P2E P2EB P3 P3B RSTI RSTIB share
+XCLK VDD VSS CLK RST_N P1 P1B P1E P2 P2E P3 P3B RSTI RSTIB clkgen
+XSHR VDD VSS INP INN XP XN OUTP OUTN VCMI VCMO P1 P1B P1E P2 P2E P3 RSTI RSTIB share
 XOTA VDD VSS XP XN OUTP OUTN VCMFB VBP VBPC VBNC VBN ota
 XCMF VDD VSS OUTP OUTN VCMO VBN VCMFB P1 P1B P3 P3B cmfb
 XGM VDD VSS OUTP OUTN VBG IOUTP IOUTN gm

@@ -5,81 +5,105 @@
 * What it is: from the 10 MHz bench clock CLK it makes the integrator's three
 * break-before-make phases, one integrator cycle per CLK period:
 *   P1 sample   : the CLK-high half
-*   P2 share    : the start of the CLK-low half, width set by a long-channel
-*                 inverter delay chain (9.7 ns at tt)
+*   P2 share    : the start of the CLK-low half, width set by an RC delay
+*                 (rppd and MIM; 9.8 ns at tt)
 *   P3 transfer : the rest of the CLK-low half, ending when CLK rises
-* Each phase is requested only after the other two (their late, loaded
-* outputs) have been low for a delay (feedback non-overlap), so the gaps hold
+* Each phase is requested only after the phase before it (its late, loaded
+* output) has been low for a delay (feedback non-overlap), so the gaps hold
 * at every corner. P1E/P2E rise with P1/P2 and fall earlier (P = PE OR
 * delayed PE). The phases run in reset too.
 * The reset sequencer is a two-flop synchroniser on RST_N, a 3-bit ripple
-* counter and a done flop, all clocked by the P1 request (once a cycle, as P1
-* starts). RSTI is high while RST_N is low (asynchronously) and falls with the
-* rising edge of P1 eight CLK cycles after the synchronised release, after the
-* last reset cycle's P3 has ended; it stays low until RST_N falls again.
+* counter and a done flop, clocked as P3 ends (once a cycle, just after CLK
+* rises). RSTI is high while RST_N is low (asynchronously) and falls eight
+* CLK cycles after the synchronised release, as the last reset cycle's P3
+* ends: in the gap before P1 rises, so that the first P1 after reset starts
+* with RSTI low. It stays low until RST_N falls again.
+*
+* Cost (design review C5): every device is evaluated at every time point and
+* the time points gather at the edges, so this cell is built with few devices
+* and few distinct edges a cycle: the flop clock stops once done is set (the
+* flops see no edge in operation); the flops share one clock pair and take
+* both reset polarities from outside (20 devices each, no local inverters);
+* each delay is one stage slow in one direction only (a long channel on one
+* side; the P2 delay an RC on one node), so it ramps once a cycle and returns
+* fast; P3 has no early/late split, so it falls with the CLK edge;
+* complements leave through a TG and an inverter from one node, so they
+* switch with their true phases.
 *
 * Ports:
 *   VDD VSS      supply (1.08-1.32 V)
 *   CLK          10 MHz bench clock, 50% duty (bench: 50 Ohm, 1 ns edges)
 *   RST_N        asynchronous active-low reset from the bench
 *   P1  P1B      sample phase and complement (drive the wide input switch, 100 fF)
-*   P1E P1EB     early sample phase and complement (60 fF)
-*   P2  P2B      share phase and complement (60 fF)
-*   P2E P2EB     early share phase and complement (60 fF)
+*   P1E          early sample phase (60 fF)
+*   P2           share phase (60 fF)
+*   P2E          early share phase (60 fF)
 *   P3  P3B      transfer phase and complement (60 fF)
 *   RSTI RSTIB   internal reset, active high, and complement (40 fF)
+* The complements P1EB, P2B and P2EB of the plan's port list are not made:
+* neither share nor cmfb uses them.
 *
 * Budget: <= 20 uA average from VDD at 10 MHz with the loads above, at typical.
 *
-* Figures, schematic, this cell alone: ngspice-45 transients of 3.5 us (gear,
-* reltol 1e-4, rshunt 1e12, time step at most 0.1 ns) with an ideal supply,
-* CLK from a source through 50 Ohm with 1 ns edges, RST_N low from 0 to
-* 330 ns and again from 2030 to 2150 ns, and the port loads above as ideal
-* capacitors; a cell bench that is not yet a bench of the project. Times
-* from CLK's rising edge at VDD/2; widths at VDD/2; a gap runs from one
-* phase leaving 10% of VDD to the next one reaching it (90% for the
-* complements), smallest over P1-P2, P2-P3, P3-P1, the early phases and the
-* complements, over every cycle from 150 ns on.
+* Figures, schematic, this cell alone: scratch runs (ngspice-45, not a bench
+* of the project): transients of 3.5 us (gear, reltol 1e-4, rshunt 1e12, time
+* step at most 0.1 ns) with an ideal supply, CLK from a source through 50 Ohm
+* with 1 ns edges, RST_N low from 0 to 330 ns and again from 2030 to 2150 ns,
+* and the port loads above as ideal capacitors. Times from CLK's rising edge
+* at VDD/2; widths at VDD/2; a gap runs from one phase group leaving 10% of
+* VDD to the next one reaching it (90% for the complements), smallest over
+* the phases, the early phases and the complements, over every cycle from
+* 150 ns on.
 *
 *   figure                        slow            tt              fast
 *                                 ss 1.08 V -40 C tt 1.20 V 27 C  ff 1.32 V 85 C
-*   P1 high (ns after CLK rise)   4.8 .. 52.3     3.6 .. 51.7     3.1 .. 51.3
-*   P2 high                       55.0 .. 66.6    53.8 .. 63.5    53.2 .. 61.8
-*   P3 high                       69.2 .. 102.0   65.5 .. 101.5   63.6 .. 101.2
-*   width P1 / P2 / P3 (ns)       47.5/11.6/32.9  48.0/9.7/36.0   48.2/8.6/37.6
-*   smallest gap (ns)             2.13            1.75            1.60
-*   P1E / P2E fall lead (ns)      1.19 / 1.07     0.94 / 0.86     0.81 / 0.75
-*   P1E / P2E rise early (ns)     0.28 / 0.19     0.17 / 0.11     0.13 / 0.09
-*   phase complement skew (ns)    0.15            0.08            0.05
-*   RSTI / RSTIB skew (ns)        0.17            0.10            0.07
-*   10-90% edges, max (ns)        0.47            0.32            0.25
+*   P1 high (ns after CLK rise)   3.8 .. 52.0     2.9 .. 51.4     2.7 .. 51.1
+*   P2 high                       55.0 .. 67.6    53.5 .. 63.3    52.9 .. 61.1
+*   P3 high                       70.8 .. 101.0   65.6 .. 100.6   63.0 .. 100.4
+*   width P1 / P2 / P3 (ns)       48.2/12.5/30.2  48.5/9.7/35.0   48.4/8.3/37.4
+*   smallest gap (ns)
+*     P1-P2 / P2-P3 / P3-P1       2.63/2.78/2.35  1.89/1.99/1.95  1.57/1.59/2.03
+*   P1E / P2E fall lead (ns)      1.21 / 1.09     0.88 / 0.85     0.72 / 0.77
+*   P1E / P2E rise early (ns;
+*     negative: after P)          0.11 / -0.09    0.06 / -0.06    0.03 / -0.05
+*   phase complement skew (ns)    0.16            0.09            0.05
+*   RSTI / RSTIB skew (ns)        0.23            0.13            0.10
+*   10-90% edges, max (ns)        0.49            0.34            0.30
 *   RSTI fall: CLK edges after
 *     the synchronised release    8               8               8
-*   RSTI fall before P1 at VDD/2  0.09 ns         0.09 ns         0.08 ns
-*   RST_N fall to RSTI rise       0.86 ns         0.52 ns         0.36 ns
-*   average I(VDD), 1.4-2.0 us    12.3 uA         14.0 uA         16.6 uA
+*   P3 at 10% to RSTI at 90%      0.57 ns         0.30 ns         0.17 ns
+*   RSTI at 10% before P1 at 10%  1.49 ns         1.46 ns         1.70 ns
+*   RST_N fall to RSTI rise       0.96 ns         0.60 ns         0.43 ns
+*   average I(VDD), 1.4-2.0 us    8.8 uA          10.1 uA         12.9 uA
 * Both reset releases gave the same figures. Also run, 0.7 us each: ff 1.32 V
-* -40 C: smallest gap 1.15 ns, P2 5.8 ns, leads 0.62 / 0.57 ns, 16.0 uA;
-* ss 1.08 V 85 C: P2 16.5 ns, P3 26.7 ns, smallest gap 2.72 ns, 12.5 uA.
+* -40 C: smallest gap 1.18 ns (P1-P2), P2 8.4 ns, leads 0.55 / 0.53 ns,
+* 12.1 uA; ss 1.08 V 85 C: P2 10.9 ns, P3 30.1 ns, smallest gap 3.11 ns,
+* leads 1.45 / 1.40 ns, 9.2 uA.
 * With VDD ramped from 0 over 1 us and RST_N through 1 kOhm released at
-* 1.1 us (slow and fast), RSTI is within 10% of VDD from VDD = 0.57 V (slow)
-* on and falls 8 cycles after the synchronised release.
-* Operating point: at slow the DC solution of this cell fails with ngspice's
-* default sparse solver and no rshunt (gmin and source stepping fail); it
-* converges with rshunt 1e12 or with KLU, and a supply ramp from 0 needs none.
+* 1.1 us (slow and fast), RSTI is within 10% of VDD from VDD = 0.57 V (slow;
+* 0.26 V fast) on and falls 8 cycles after the synchronised release.
+* Operating point: with CLK and RST_N low, the DC solution of this cell
+* converges at slow and at fast with ngspice's default solver and no rshunt.
 * The flops start from reset, so no .ic is needed.
+* Cost, scratch, this cell alone with the port loads above, 25 cycles at tt
+* (tran 1n 2.5u as the benches, gear, reltol 1e-4, rshunt 1e12, RST_N
+* released at 300 ns), one core: 10,485 time points, 46.3 s; the first cut
+* of this cell in the same deck, run at the same time on the same machine:
+* 12,720 points, 86.8 s. The cell has 210 MOS devices (the first cut 313).
 *
 * Device conventions: sg13_lv_nmos/pmos with as/ad/ps/pd from a 0.34 um
 * diffusion length per single-finger side (0.38 um for a shared drain of a
-* two-finger driver); NMOS bulk on VSS, PMOS bulk on VDD. Estimated wire loads
+* two-finger driver); NMOS bulk on VSS, PMOS bulk on VDD; the P2 delay's rppd
+* resistor has its body terminal on VSS. Estimated wire loads
 * are the kit's cparasitic. Sub-subcircuits carry a clkgen_ prefix.
 
 *----------------------------------------------------------------------------
-* Inverter, single finger. Sizes at each instance.
+* Inverter, single finger. Sizes at each instance; wn/ln and wp/lp apart so
+* that one direction can be made slow (long channel) and the other fast.
 *----------------------------------------------------------------------------
-.subckt clkgen_inv a y vdd vss wn=0.15u wp=0.3u l=0.13u
-XMP y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size given at instance
-XMN y a vss vss sg13_lv_nmos w={wn} l={l} ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size given at instance
+.subckt clkgen_inv a y vdd vss wn=0.15u wp=0.3u lnm=0.13u lpm=0.13u
+XMP y a vdd vdd sg13_lv_pmos w={wp} l={lpm} ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size given at instance
+XMN y a vss vss sg13_lv_nmos w={wn} l={lnm} ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size given at instance
 .ends clkgen_inv
 
 *----------------------------------------------------------------------------
@@ -101,7 +125,15 @@ XMP a vss y vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd
 .ends clkgen_tg
 
 *----------------------------------------------------------------------------
-* NAND2 / NAND3 / NOR2, near minimum size (internal logic, light loads)
+* Clocked transmission gate: on while gn is high (gp low)
+*----------------------------------------------------------------------------
+.subckt clkgen_tgc a y gn gp vss vdd
+XMN a gn y vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum: drives one gate input
+XMP a gp y vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ passes the high level, 2x NMOS width
+.ends clkgen_tgc
+
+*----------------------------------------------------------------------------
+* NAND2 / NAND3 / NOR2 / NOR3, near minimum size (internal logic, light loads)
 *----------------------------------------------------------------------------
 .subckt clkgen_nand2 a b y vdd vss
 XMPA y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ parallel PMOS, as the reference inverter PMOS
@@ -126,79 +158,79 @@ XMNA y a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u 
 XMNB y b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parallel NMOS, minimum
 .ends clkgen_nor2
 
+.subckt clkgen_nor3 a b c y vdd vss wp=0.6u
+XMPA n1 a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ 3-stack PMOS, width at the instance
+XMPB n2 b n1 vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ 3-stack PMOS
+XMPC y c n2 vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ 3-stack PMOS
+XMNA y a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parallel NMOS, minimum
+XMNB y b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parallel NMOS, minimum
+XMNC y c vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parallel NMOS, minimum
+.ends clkgen_nor3
+
 *----------------------------------------------------------------------------
 * D flip-flop, transmission-gate master-slave, rising edge, asynchronous
-* active-low reset (RN low: Q = 0, QB = 1, in either clock phase).
-* Master: D -> TG (open while CK low) -> m; mn = NAND(m, RN); m held by
-* INV(mn) through a TG open while CK high. Slave: mn -> TG (CK high) -> s;
-* Q = NOR(s, RST); s held by INV(Q) through a TG open while CK low.
-* The feedback TGs are off while the forward TGs are on, so no ratioed fight;
-* reset forces mn and Q through the logic gates, so it needs no clock.
+* reset (rn low and r high: Q = 0, QB = 1, in either clock phase). The clock
+* and its complement (ck, ckb) and both reset polarities come from outside,
+* shared by the flops that use them: no local inverters.
+* Master: D -> TG (open while ck low) -> m; mn = NAND(m, rn); m held by
+* INV(mn) through a TG open while ck high. Slave: mn -> TG (ck high) -> s;
+* Q = NOR(s, r); QB = INV(Q), which also holds s through a TG open while ck
+* low. The hold TGs are off while the forward TGs are on, so no ratioed
+* fight; reset forces mn and Q through the logic gates, so it needs no clock.
 *----------------------------------------------------------------------------
-.subckt clkgen_dffr d ck rn q qb vdd vss
-Xcn ck cn vdd vss clkgen_inv wn=0.15u wp=0.3u $ local clock inverter, minimum
-Xcp cn cp vdd vss clkgen_inv wn=0.15u wp=0.3u $ local true clock, minimum
-Xrs rn rst vdd vss clkgen_inv wn=0.15u wp=0.3u $ active-high reset for the slave NOR
-Xt1 d m cn cp vss vdd clkgen_tgc $ master input, open while CK low
+.subckt clkgen_dffr d ck ckb rn r q qb vdd vss
+Xt1 d m ckb ck vss vdd clkgen_tgc $ master input, open while ck low
 Xmn m rn mn vdd vss clkgen_nand2 $ master inverter with reset
 Xmf mn mf vdd vss clkgen_inv wn=0.15u wp=0.3u $ master keeper, minimum
-Xt2 mf m cp cn vss vdd clkgen_tgc $ master hold, open while CK high
-Xt3 mn s cp cn vss vdd clkgen_tgc $ slave input, open while CK high
-Xq s rst q vdd vss clkgen_nor2 $ slave inverter with reset
-Xsf q sf vdd vss clkgen_inv wn=0.15u wp=0.3u $ slave keeper, minimum
-Xt4 sf s cn cp vss vdd clkgen_tgc $ slave hold, open while CK low
-Xqb q qb vdd vss clkgen_inv wn=0.15u wp=0.3u $ complement output, minimum
+Xt2 mf m ck ckb vss vdd clkgen_tgc $ master hold, open while ck high
+Xt3 mn s ck ckb vss vdd clkgen_tgc $ slave input, open while ck high
+Xq s r q vdd vss clkgen_nor2 $ slave inverter with reset
+Xqb q qb vdd vss clkgen_inv wn=0.15u wp=0.3u $ QB, and the slave keeper, minimum
+Xt4 qb s ckb ck vss vdd clkgen_tgc $ slave hold, open while ck low
 .ends clkgen_dffr
 
-* clocked transmission gate: on while gn high (gp low)
-.subckt clkgen_tgc a y gn gp vss vdd
-XMN a gn y vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum: drives one gate input
-XMP a gp y vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ passes the high level, 2x NMOS width
-.ends clkgen_tgc
+*----------------------------------------------------------------------------
+* P2 delay stage: an RC that is slow in one direction only. The output y
+* falls through the kit's rppd resistor into a MIM capacitor when the input
+* rises (an NMOS switch below the resistor, in triode, so that the resistor
+* and the capacitor set the time constant, not a threshold), and returns fast
+* through a PMOS when the input falls: the chain ramps once a cycle. Why RC:
+* rppd and the MIM move by about 10% over the corners, where a long-channel
+* current source moved the P2 width by 1.9x from tt to ss 85 C and cut P3
+* to 23 ns there. The bottom plate faces y so that its parasitic is counted.
+*----------------------------------------------------------------------------
+.subckt clkgen_rcdn a y vdd vss rl=100u cw=5u
+XMP y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ fast return: recharges the capacitor within about 1 ns
+XR y n vss rppd w=0.5u l={rl} $ sets the fall with XC; length at the instance
+XMN n a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch below the resistor: a few kOhm in triode, small beside rppd
+XC vss y cap_cmim w={cw} l={cw} $ the delay's capacitor
+XCb y vss cparasitic c={0.1*1.5e-3*cw*cw} $ MIM bottom-plate parasitic, 10% of the MIM value (1.5 fF/um^2) to VSS
+.ends clkgen_rcdn
 
 *----------------------------------------------------------------------------
-* Short non-inverting delay: two inverters of channel length L. Used for the
-* non-overlap feedback (L = 1.7 um: gap >= 1 ns at fast) and the early/late
-* split (L = 0.95 um: lead >= 0.5 ns at fast). Longer L instead of more
-* stages: fewer switching nodes, less power for the same delay.
+* Phase channel with an early output. Inputs: the active-high request en,
+* and pa = not en (made here, brought out for the flop clock).
+*   PE  = en            (pre-driver + driver)
+*   P   = en OR den     (NOR + driver), den = en delayed on its fall only
+* so P rises with PE and falls one early/late delay later. clkgen_phaseb
+* (P1) also drives the complement: the NOR feeds P's driver through an
+* always-on TG and PB's driver through an inverter, so that PB's edges
+* coincide with P's.
 *----------------------------------------------------------------------------
-.subckt clkgen_dly2 a y vdd vss l=0.5u
-Xi1 a n1 vdd vss clkgen_inv wn=0.15u wp=0.3u l={l} $ minimum width, delay from L
-Xi2 n1 y vdd vss clkgen_inv wn=0.15u wp=0.3u l={l} $ minimum width, delay from L
-.ends clkgen_dly2
-
-*----------------------------------------------------------------------------
-* P2 delay stage: a long-channel inverter loading a small MIM capacitor.
-* Why: a long channel gives a small, well-defined current (no velocity
-* saturation, little short-channel Vt roll-off), so a few stages reach ~10 ns
-* with little switched charge and little crowbar current; the MIM load is
-* linear and tracks the kit's cap corner to +-10%, unlike a MOS gate load that
-* vanishes below Vt. The bottom plate faces the switching node so that its
-* parasitic is counted in the delay.
-*----------------------------------------------------------------------------
-.subckt clkgen_dlyst a y vdd vss
-XMP y a vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long channel sets the stage current; 2x NMOS width for equal edges
-XMN y a vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long channel sets the stage current
-XC vss y cap_cmim w=2.7u l=2.7u $ 10.9 fF load: with the next stage's gate sets the stage delay (2.7 um: P2 about 10 ns at tt)
-XCb y vss cparasitic c=1.1f $ MIM bottom-plate parasitic, about 10% of the MIM value to VSS
-.ends clkgen_dlyst
-
-*----------------------------------------------------------------------------
-* One phase channel. Input gn: active-low enable from the request/non-overlap
-* gate. en = not gn.
-*   PE  = en           (pre-inverter + driver)
-*   PEB = not en       (always-on TG + driver: matches the pre-inverter delay)
-*   P   = en OR den    (NOR + TG + driver), den = en delayed by dly2(le)
-*   PB  = not P        (NOR + inverter + driver)
-* so P rises with PE and falls one early/late delay later.
-*----------------------------------------------------------------------------
-.subckt clkgen_phase gn p pb pe peb vdd vss wn=1u wp=2u wne=1u wpe=2u le=0.95u
-Xen gn en vdd vss clkgen_inv wn=0.15u wp=0.3u $ minimum: fans out to 4 light gates
-Xpa en pa vdd vss clkgen_inv wn=0.3u wp=0.6u $ pre-driver, drives ~5 fF driver gate
+.subckt clkgen_phase en pa p pe vdd vss wn=1u wp=2u wne=1u wpe=2u le=1u
+Xpa en pa vdd vss clkgen_inv wn=0.3u wp=0.6u $ pre-driver: drives the ~5 fF driver gate, the delay and the flop clock gate
 Xpe pa pe vdd vss clkgen_drv wn={wne} wp={wpe} $ early phase driver
-Xta en tb vdd vss clkgen_tg $ stands in for Xpa's delay
-Xpeb tb peb vdd vss clkgen_drv wn={wne} wp={wpe} $ early complement driver
-Xde en den vdd vss clkgen_dly2 l={le} $ early/late split
+Xde pa den vdd vss clkgen_inv wn=0.15u lnm={le} wp=0.6u $ early/late split: long NMOS, slow fall only (the request's end)
+Xln en den ln vdd vss clkgen_nor2 $ not (en or den)
+Xp ln p vdd vss clkgen_drv wn={wn} wp={wp} $ late phase driver
+Xw1 p vss cparasitic c=3f $ estimated wire to the switch network
+Xw3 pe vss cparasitic c=3f $ estimated wire
+.ends clkgen_phase
+
+.subckt clkgen_phaseb en pa p pb pe vdd vss wn=1u wp=2u wne=1u wpe=2u le=1u
+Xpa en pa vdd vss clkgen_inv wn=0.3u wp=0.6u $ pre-driver: drives the ~5 fF driver gate, the delay and the flop clock gate
+Xpe pa pe vdd vss clkgen_drv wn={wne} wp={wpe} $ early phase driver
+Xde pa den vdd vss clkgen_inv wn=0.15u lnm={le} wp=0.6u $ early/late split: long NMOS, slow fall only (the request's end)
 Xln en den ln vdd vss clkgen_nor2 $ not (en or den)
 Xtl ln lt vdd vss clkgen_tg $ stands in for Xlb's delay
 Xp lt p vdd vss clkgen_drv wn={wn} wp={wp} $ late phase driver
@@ -207,71 +239,59 @@ Xpb lb pb vdd vss clkgen_drv wn={wn} wp={wp} $ late complement driver
 Xw1 p vss cparasitic c=3f $ estimated wire to the switch network
 Xw2 pb vss cparasitic c=3f $ estimated wire
 Xw3 pe vss cparasitic c=3f $ estimated wire
-Xw4 peb vss cparasitic c=3f $ estimated wire
-.ends clkgen_phase
-
-*----------------------------------------------------------------------------
-* Phase channel without early outputs (P3): the same late path as
-* clkgen_phase, so P3's edges match P1's and P2's.
-*----------------------------------------------------------------------------
-.subckt clkgen_phasel gn p pb vdd vss wn=1u wp=2u le=0.95u
-Xen gn en vdd vss clkgen_inv wn=0.15u wp=0.3u $ minimum
-Xde en den vdd vss clkgen_dly2 l={le} $ same early/late delay as P1/P2: keeps the P3 edges in step
-Xln en den ln vdd vss clkgen_nor2 $ not (en or den)
-Xtl ln lt vdd vss clkgen_tg $ stands in for Xlb's delay
-Xp lt p vdd vss clkgen_drv wn={wn} wp={wp} $ phase driver
-Xlb ln lb vdd vss clkgen_inv wn=0.3u wp=0.6u $ pre-driver
-Xpb lb pb vdd vss clkgen_drv wn={wn} wp={wp} $ complement driver
-Xw1 p vss cparasitic c=3f $ estimated wire to the switch network
-Xw2 pb vss cparasitic c=3f $ estimated wire
-.ends clkgen_phasel
+.ends clkgen_phaseb
 
 *----------------------------------------------------------------------------
 * Top
 *----------------------------------------------------------------------------
-.subckt clkgen VDD VSS CLK RST_N P1 P1B P1E P1EB P2 P2B P2E P2EB P3 P3B RSTI RSTIB
+.subckt clkgen VDD VSS CLK RST_N P1 P1B P1E P2 P2E P3 P3B RSTI RSTIB
 * clock input
 Xc1 CLK c1 VDD VSS clkgen_inv wn=0.3u wp=0.6u $ CLK input buffer: c1 = CLK low, drives the P2/P3 gates and the delay chain
-Xc2 c1 ck VDD VSS clkgen_inv wn=0.3u wp=0.6u $ ck = CLK, drives the P1 request gate; 2x minimum as Xc1
-* P2 delay chain: c1 delayed by four long-channel stages, then squared up.
-* P2 = CLK low AND db (CLK delayed, still high); P3 = CLK low AND d.
-Xd1 c1 d1 VDD VSS clkgen_dlyst $ four stages: an even count keeps d in phase with c1
-Xd2 d1 d2 VDD VSS clkgen_dlyst $ chain stage
-Xd3 d2 d3 VDD VSS clkgen_dlyst $ chain stage
-Xd4 d3 d4 VDD VSS clkgen_dlyst $ chain stage
-Xdb d4 db VDD VSS clkgen_inv wn=0.15u wp=0.3u $ squares the slow chain edge
-Xdd db d VDD VSS clkgen_inv wn=0.15u wp=0.3u $ d = c1 delayed
+* P2 delay chain: c1 delayed by one RC stage, then squared up.
+* P2 = CLK low AND db (chain not yet through); P3 = CLK low AND d.
+Xd1 c1 d1 VDD VSS clkgen_rcdn rl=277u cw=7.4u $ 277 um of rppd (about 140 kOhm) into 82 fF: P2 about 9.8 ns at tt
+Xdd d1 d VDD VSS clkgen_inv wn=0.15u wp=0.3u $ squares the slow RC edge, minimum for a small crowbar current: d = chain through
+Xdb d db VDD VSS clkgen_inv wn=0.15u wp=0.3u $ db = chain not yet through
 * non-overlap feedback from the late (loaded) phases: a phase is requested
-* only when the other two have been low for the feedback delay
-Xf1 P2 P3 f1 VDD VSS clkgen_nor2 $ P2 and P3 low
-Xf2 P1 P3 f2 VDD VSS clkgen_nor2 $ P1 and P3 low
-Xf3 P1 P2 f3 VDD VSS clkgen_nor2 $ P1 and P2 low
-Xg1d f1 f1d VDD VSS clkgen_dly2 l=1.7u $ 1.7 um: smallest gap 1.6 ns at fast, 1.1 ns at ff -40 C (1.5 um gave 1.33 and 0.97)
-Xg2d f2 f2d VDD VSS clkgen_dly2 l=1.7u $ as Xg1d
-Xg3d f3 f3d VDD VSS clkgen_dly2 l=1.7u $ as Xg1d
+* only when the phase before it has been low for the feedback delay (a long
+* PMOS: slow rise as that phase ends, fast fall as it starts)
+Xf1 P3B x1 VDD VSS clkgen_inv wn=0.15u lnm=12u wp=0.3u $ P3 high, its end delayed: blocks P1. 12 um: gap >= 1.2 ns at ff -40 C (9 um gave 0.93)
+Xf2 P1 f2 VDD VSS clkgen_inv wn=0.3u wp=0.15u lpm=4.6u $ P1 low, delayed: enables P2. 4.6 um: gap >= 1.15 ns at ff -40 C (4.3 um gave 1.10)
+Xf3 P2 f3 VDD VSS clkgen_inv wn=0.3u wp=0.15u lpm=4.6u $ P2 low, delayed: enables P3; as Xf2
 * request AND enable (active-low outputs)
-Xg1 ck f1d g1 VDD VSS clkgen_nand2 $ P1: CLK high
-Xg2 c1 db f2d g2 VDD VSS clkgen_nand3 $ P2: CLK low, chain not yet through
-Xg3 c1 d f3d g3 VDD VSS clkgen_nand3 $ P3: CLK low, chain through
-* phase channels; le = 0.95 um: early lead >= 0.75 ns at fast (0.85 um gave 0.65, 0.57 at ff -40 C)
-Xph1 g1 P1 P1B P1E P1EB VDD VSS clkgen_phase wn=1.6u wp=3.2u wne=1u wpe=2u le=0.95u $ 1.6/3.2 um for the 100 fF P1/P1B loads: edges 0.5 ns or less at slow
-Xph2 g2 P2 P2B P2E P2EB VDD VSS clkgen_phase wn=1u wp=2u wne=1u wpe=2u le=0.95u $ 1/2 um for 60 fF loads: edges 0.45 ns or less at slow
-Xph3 g3 P3 P3B VDD VSS clkgen_phasel wn=1u wp=2u le=0.95u $ as P2
-* flop clock: the P1 request, so the reset logic steps once a cycle at the start of P1
-Xkf g1 kf VDD VSS clkgen_inv wn=0.3u wp=0.6u $ drives four flop clock inputs (~2 fF) and the wire
+Xg1 c1 x1 en1 VDD VSS clkgen_nor2 $ P1: CLK high (active-high request)
+Xg2 c1 db f2 g2 VDD VSS clkgen_nand3 $ P2: CLK low, chain not yet through
+Xg3 c1 d f3 g3 VDD VSS clkgen_nand3 $ P3: CLK low, chain through
+* phase channels
+Xph1 en1 pa1 P1 P1B P1E VDD VSS clkgen_phaseb wn=1.6u wp=3.2u wne=1u wpe=2u le=3.6u $ 1.6/3.2 um for the 100 fF P1/P1B loads; le 3.6 um: P1E leads by >= 0.55 ns at ff -40 C and <= 1.2 ns at slow
+Xe2 g2 en2 VDD VSS clkgen_inv wn=0.15u wp=0.3u $ active-high P2 request
+Xph2 en2 pa2 P2 P2E VDD VSS clkgen_phase wn=1u wp=2u wne=1u wpe=2u le=4.8u $ 1/2 um for 60 fF loads; le 4.8 um: P2E leads by >= 0.5 ns at ff -40 C (4.3 um gave 0.48)
+* P3: no early output; P3 = not g3 through a TG, P3B through an inverter
+Xt3 g3 t3 VDD VSS clkgen_tg $ stands in for Xb3's delay
+Xp3 t3 P3 VDD VSS clkgen_drv wn=1u wp=2u $ as P2
+Xb3 g3 b3 VDD VSS clkgen_inv wn=0.3u wp=0.6u $ pre-driver
+Xp3b b3 P3B VDD VSS clkgen_drv wn=1u wp=2u $ as P2
+Xw31 P3 VSS cparasitic c=3f $ estimated wire to the switch network
+Xw32 P3B VSS cparasitic c=3f $ estimated wire
+* flop clock: P3 low, stopped once done is set. The reset logic steps once a
+* cycle as P3 ends (its rising edge), so RSTI falls in the P3-to-P1 gap of the
+* last reset cycle, and the flops stand still in operation
+Xkg doneb kg VDD VSS clkgen_inv wn=0.15u wp=0.3u $ done, taken after the done flop's keeper: the clock stops only once that flop's loop has settled
+Xkf P3 kg kf VDD VSS clkgen_nor2 $ kf = NOT P3 AND NOT done
+Xkb kf kb VDD VSS clkgen_inv wn=0.3u wp=0.6u $ complement for the flops' TGs
 Xwk kf VSS cparasitic c=5f $ estimated clock wire to the flops
+Xwkb kb VSS cparasitic c=5f $ estimated clock wire to the flops
 * reset synchroniser: rel is the synchronised release
-Xsa VDD kf RST_N qa qab VDD VSS clkgen_dffr $ first synchroniser flop
-Xsb qa kf RST_N rel relb VDD VSS clkgen_dffr $ second synchroniser flop
+Xrs RST_N rs VDD VSS clkgen_inv wn=0.15u wp=0.3u $ active-high reset for the synchroniser
+Xsa VDD kf kb RST_N rs qa qab VDD VSS clkgen_dffr $ first synchroniser flop
+Xsb qa kf kb RST_N rs rel relb VDD VSS clkgen_dffr $ second synchroniser flop
 * 3-bit ripple counter, held in reset until the synchronised release
-Xb0n b0 done b0d VDD VSS clkgen_nor2 $ b0 toggles until done, then rests at 0 (the counter stops switching)
-Xb0 b0d kf rel b0 b0b VDD VSS clkgen_dffr $ count bit 0
-Xb1 b1b b0b rel b1 b1b VDD VSS clkgen_dffr $ count bit 1, toggles as b0 falls
-Xb2 b2b b1b rel b2 b2b VDD VSS clkgen_dffr $ count bit 2, toggles as b1 falls
-Xc7 b0 b1 b2 c7n VDD VSS clkgen_nand3 $ count 7 (active low)
-Xdn doneb c7n dnd VDD VSS clkgen_nand2 $ done sets at count 7 and holds until rel falls
-Xdf dnd kf rel done doneb VDD VSS clkgen_dffr $ done: the 8th flop-clock edge after rel
+Xb0 b0b kf kb rel relb b0 b0b VDD VSS clkgen_dffr $ count bit 0
+Xb1 b1b b0b b0 rel relb b1 b1b VDD VSS clkgen_dffr $ count bit 1, toggles as b0 falls
+Xb2 b2b b1b b1 rel relb b2 b2b VDD VSS clkgen_dffr $ count bit 2, toggles as b1 falls
+Xc7 b0b b1b b2b c7 VDD VSS clkgen_nor3 $ count 7
+Xdf c7 kf kb rel relb done doneb VDD VSS clkgen_dffr $ done: the 8th flop-clock edge after rel; stops the flop clock
 * reset outputs
-Xr1 done RSTI VDD VSS clkgen_drv wn=0.6u wp=1.2u $ 40 fF load: edges 0.4 ns or less at slow
-Xr2 doneb RSTIB VDD VSS clkgen_drv wn=0.6u wp=1.2u $ 40 fF load: edges 0.4 ns or less at slow
+Xr1 done RSTI VDD VSS clkgen_drv wn=0.6u wp=1.2u $ 40 fF load
+Xr2 doneb RSTIB VDD VSS clkgen_drv wn=0.6u wp=1.2u $ 40 fF load
 .ends clkgen

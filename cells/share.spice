@@ -27,7 +27,7 @@
 *   P3     T <- VCMI; B <-> XP (charge to the integrator)
 *   RSTI   XP, XN <- VCMI and OUTP <-> OUTN: zero differential state. Cs and
 *          Cshr need no reset switch of their own: every P1 resets Cshr and
-*          resamples Cs, and RSTI ends at the start of a P1.
+*          resamples Cs, and RSTI ends just before a P1 starts.
 *
 * After P2, B - VCMI = -k*(Vin - VCMI); P3 delivers it to X with T on VCMI,
 * which also pulls the X common mode to VCMI - k*(Vicm - VCMI) with a time
@@ -35,10 +35,12 @@
 * signals (0.3-0.9 V); every other switch works near VCMI (0.2-0.45 V) and is
 * a single NMOS, except the output short at VCMO (a transmission gate).
 *
-* Ports: VDD VSS INP INN XP XN OUTP OUTN VCMI VCMO P1 P1B P1E P1EB P2 P2B
-*        P2E P2EB P3 P3B RSTI RSTIB
-*   VCMO, P1EB, P2B, P2EB, P3B: not used by this cut (kept for the plan's port
-*   list, which the drawn block and the other configurations share).
+* Ports: VDD VSS INP INN XP XN OUTP OUTN VCMI VCMO P1 P1B P1E P2 P2E P3
+*        RSTI RSTIB
+*   VCMO: not used by this cut (kept for the plan's port list, which the
+*   drawn block and the other configurations share). The phase complements
+*   that no switch here uses (P1EB, P2B, P2EB, P3B) are not ports: clkgen no
+*   longer makes the first three (design review C5), and P3B goes to cmfb.
 * Capacitors: cap_cmim from one 100 fF unit (8.16 x 8.16 um, 1.5 fF/um^2):
 *   Cs 2 units, Cshr 6 units, Cint 41 units a side (98 in all). Beside each
 *   unit its bottom-plate parasitic to the substrate, estimated at 2 fF (the
@@ -130,7 +132,7 @@ XWM M VSS cparasitic c=3f
 XWX X VSS cparasitic c=10f
 .ends share_side
 
-.subckt share VDD VSS INP INN XP XN OUTP OUTN VCMI VCMO P1 P1B P1E P1EB P2 P2B P2E P2EB P3 P3B RSTI RSTIB
+.subckt share VDD VSS INP INN XP XN OUTP OUTN VCMI VCMO P1 P1B P1E P2 P2E P3 RSTI RSTIB
 XP VDD VSS INP XP OUTP VCMI P1 P1B P1E P2E P2D P3 RSTI share_side
 XN VDD VSS INN XN OUTN VCMI P1 P1B P1E P2E P2D P3 RSTI share_side
 * P2D: P2 delayed by about 1 ns at tt (two inverters, the second with a weak
