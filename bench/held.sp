@@ -63,7 +63,8 @@ XGM vdd 0 outp outn vbg ioutp ioutn gm
 * clock is stopped low there, so the masters of the flops on it follow their
 * D: the done flop's master at 0, count bit 0's at 1), open during the
 * transient. In that state each resistor carries no current;
-* in the other state it fights a minimum keeper and loses it. The op check
+* in the other state it fights a minimum keeper, or a master's D through a
+* minimum TG, and loses. The op check
 * compares RSTI and the outputs with the settled transient.
 RSSAM xclk.xsa.m vdd 1e16
 RSSAS xclk.xsa.s 0 1e16

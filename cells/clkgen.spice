@@ -253,17 +253,18 @@ Xd1 c1 d1 VDD VSS clkgen_rcdn rl=277u cw=7.4u $ 277 um of rppd (about 140 kOhm) 
 Xdd d1 d VDD VSS clkgen_inv wn=0.15u wp=0.3u $ squares the slow RC edge, minimum for a small crowbar current: d = chain through
 Xdb d db VDD VSS clkgen_inv wn=0.15u wp=0.3u $ db = chain not yet through
 * non-overlap feedback from the late (loaded) phases: a phase is requested
-* only when the phase before it has been low for the feedback delay (a long
-* PMOS: slow rise as that phase ends, fast fall as it starts)
+* only when the phase before it has been low for the feedback delay (one
+* inverter with a long channel on one side: slow as that phase ends, fast as
+* it starts)
 Xf1 P3B x1 VDD VSS clkgen_inv wn=0.15u lnm=12u wp=0.3u $ P3 high, its end delayed: blocks P1. 12 um: gap >= 1.2 ns at ff -40 C (9 um gave 0.93)
 Xf2 P1 f2 VDD VSS clkgen_inv wn=0.3u wp=0.15u lpm=4.6u $ P1 low, delayed: enables P2. 4.6 um: gap >= 1.15 ns at ff -40 C (4.3 um gave 1.10)
 Xf3 P2 f3 VDD VSS clkgen_inv wn=0.3u wp=0.15u lpm=4.6u $ P2 low, delayed: enables P3; as Xf2
-* request AND enable (active-low outputs)
+* requests: P1 active high (NOR), P2 and P3 active low (NAND)
 Xg1 c1 x1 en1 VDD VSS clkgen_nor2 $ P1: CLK high (active-high request)
 Xg2 c1 db f2 g2 VDD VSS clkgen_nand3 $ P2: CLK low, chain not yet through
 Xg3 c1 d f3 g3 VDD VSS clkgen_nand3 $ P3: CLK low, chain through
 * phase channels
-Xph1 en1 pa1 P1 P1B P1E VDD VSS clkgen_phaseb wn=1.6u wp=3.2u wne=1u wpe=2u le=3.6u $ 1.6/3.2 um for the 100 fF P1/P1B loads; le 3.6 um: P1E leads by >= 0.55 ns at ff -40 C and <= 1.2 ns at slow
+Xph1 en1 pa1 P1 P1B P1E VDD VSS clkgen_phaseb wn=1.6u wp=3.2u wne=1u wpe=2u le=3.6u $ 1.6/3.2 um for the 100 fF P1/P1B loads; le 3.6 um: P1E leads by >= 0.55 ns at ff -40 C and about 1.2 ns at slow
 Xe2 g2 en2 VDD VSS clkgen_inv wn=0.15u wp=0.3u $ active-high P2 request
 Xph2 en2 pa2 P2 P2E VDD VSS clkgen_phase wn=1u wp=2u wne=1u wpe=2u le=4.8u $ 1/2 um for 60 fF loads; le 4.8 um: P2E leads by >= 0.5 ns at ff -40 C (4.3 um gave 0.48)
 * P3: no early output; P3 = not g3 through a TG, P3B through an inverter
@@ -293,5 +294,5 @@ Xc7 b0b b1b b2b c7 VDD VSS clkgen_nor3 $ count 7
 Xdf c7 kf kb rel relb done doneb VDD VSS clkgen_dffr $ done: the 8th flop-clock edge after rel; stops the flop clock
 * reset outputs
 Xr1 done RSTI VDD VSS clkgen_drv wn=0.6u wp=1.2u $ 40 fF load
-Xr2 doneb RSTIB VDD VSS clkgen_drv wn=0.6u wp=1.2u $ 40 fF load
+Xr2 doneb RSTIB VDD VSS clkgen_drv wn=0.6u wp=1.2u $ 40 fF load; doneb is the done flop's keeper output, one inverter after done
 .ends clkgen
