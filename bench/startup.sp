@@ -4,8 +4,11 @@
 * running; RST_N is released at 1.1 us, 2 cycles after VDD reaches 90%; the
 * input is 0 V differential. The measure (measure.post startup) prints
 * cm_err_mv, |output common mode - VCMO| at the first P1 20 cycles after VDD
-* reached 90%, bias_settle_us, when the last bias output came within 1 mV of
-* its final value, and xcm_v, the summing nodes' common mode at the end.
+* reached 90%, bias_settle_us, from when on every bias output, read once a
+* cycle where P1E falls (the instant at which the bottom plates take VCMI),
+* stays within 1 mV of its last such reading (the last 5 readings at least
+* inside: else the measure fails), and xcm_v, the summing nodes' common mode
+* at the end.
 .include $ROOT/cells/baudrel.spice
 .include $ROOT/bench/fixture.sp
 .param vdd0=0 tvdd=1u trst=1.1u
@@ -15,10 +18,11 @@
 .options reltol=1e-4 method=gear rshunt=1e12
 VD vd 0 0
 .control
-save v(vdd) v(xdut.p1) v(xdut.outp) v(xdut.outn) v(xdut.vcmo) v(xdut.xp) v(xdut.xn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) v(xdut.vbg) v(xdut.vcmi)
+save v(vdd) v(xdut.p1) v(xdut.p1e) v(xdut.outp) v(xdut.outn) v(xdut.vcmo) v(xdut.xp) v(xdut.xn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) v(xdut.vbg) v(xdut.vcmi)
 tran 1n 3.3u
 let vdd = v(vdd)
 let p1 = v(xdut.p1)
+let p1e = v(xdut.p1e)
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
 let vcmo = v(xdut.vcmo)
@@ -32,6 +36,6 @@ let vbg = v(xdut.vbg)
 let vcmi = v(xdut.vcmi)
 set wr_singlescale
 set wr_vecnames
-wrdata tran.txt vdd p1 outp outn vcmo xp xn vbp vbpc vbnc vbn vbg vcmi
+wrdata tran.txt vdd p1 p1e outp outn vcmo xp xn vbp vbpc vbnc vbn vbg vcmi
 .endc
 .end

@@ -6,7 +6,8 @@
 * 0.6 V common mode through 1 kOhm, the receiver on the outputs. The input
 * flips at 80 ns into a cycle, in P3, away from the sampling edge. The
 * measure (measure.post ugf) prints ugf_khz, irate_ua_ms, vos_mv, xcm_v,
-* vcmi_v and fs_mhz (the cycle rate, for the project's row clock_rate).
+* vcmi_v, vcmi_spread_mv (max - min of VCMI where P1E falls, over the last 20
+* cycles) and fs_mhz (the cycle rate, for the project's row clock_rate).
 .include $ROOT/cells/baudrel.spice
 .include $ROOT/bench/fixture.sp
 .param vdd0={vdd} tvdd=1n trst=300n vid=0.02 tflip=11.88u
@@ -16,9 +17,10 @@
 .options reltol=1e-4 method=gear rshunt=1e12
 VD vd 0 PWL(0 {vid} {tflip} {vid} {tflip+1n} {-vid})
 .control
-save v(xdut.p1) v(xdut.rsti) v(ioutp) v(ioutn) v(xdut.outp) v(xdut.outn) v(inp) v(inn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi) i(vrxp) i(vrxn)
+save v(xdut.p1) v(xdut.p1e) v(xdut.rsti) v(ioutp) v(ioutn) v(xdut.outp) v(xdut.outn) v(inp) v(inn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi) i(vrxp) i(vrxn)
 tran 1n 21.9u
 let p1 = v(xdut.p1)
+let p1e = v(xdut.p1e)
 let rsti = v(xdut.rsti)
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
@@ -31,6 +33,6 @@ let xn = v(xdut.xn)
 let vcmi = v(xdut.vcmi)
 set wr_singlescale
 set wr_vecnames
-wrdata tran.txt p1 rsti outp outn ioutp ioutn inp inn xp xn vcmi
+wrdata tran.txt p1 p1e rsti outp outn ioutp ioutn inp inn xp xn vcmi
 .endc
 .end

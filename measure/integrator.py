@@ -133,34 +133,41 @@ def _six_steps(steps):
     return {k: real_scalar(f"steps[{k}]", steps[k]) for k in keys}
 
 
-def settle_time(t, v, final, tol, t_from):
-    """Settling time in s: the time after t_from at which v last left the
-    band |v - final| <= tol (units of v), measured from t_from, so that v
-    stays inside the band after it. The exit is interpolated linearly between
-    the last sample outside and the next. Returns 0.0 when v is inside at
-    t_from and at every later sample. Raises if v is outside the band at the
-    last sample (never settled) or t_from lies outside the data.
+def settle_time(times, values, tol, t_from, n_hold):
+    """Settling time in s of a signal read once a cycle, at the given sample
+    instants (for the bias outputs: P1E falling, where VCMI is sampled).
+
+    The final value is the last sample. Of the samples at or after t_from,
+    the signal counts as settled from the first one after which every sample
+    lies in the band |v - final| <= tol (units of v); the figure is that
+    sample's instant less t_from, an upper bound of the true settling time
+    (quantised to the sampling period). Raises MeasureError unless at least
+    n_hold samples, the last included, lie inside the band at the record's
+    end: a signal that has only just arrived, or that drifts through the
+    band, has not been shown to settle. Also raises on fewer than n_hold
+    samples after t_from, on unequal lengths and on times that do not
+    increase.
     """
-    t = finite_array("t", t, 2)
-    v = finite_array("v", v, 2)
-    same_length(("t", "v"), t, v)
-    increasing("t", t)
-    final, tol, t_from = real_scalar("final", final), _positive("tol", tol), real_scalar("t_from", t_from)
-    if not t[0] <= t_from < t[-1]:
-        raise MeasureError(f"settle_time: t_from {t_from:g} outside [{t[0]:g}, {t[-1]:g})")
-    later = t > t_from
-    tt = np.concatenate(([t_from], t[later]))
-    vv = np.concatenate(([np.interp(t_from, t, v)], v[later]))
+    times = finite_array("times", times, 1)
+    values = finite_array("values", values, 1)
+    same_length(("times", "values"), times, values)
+    increasing("times", times)
+    tol, t_from = _positive("tol", tol), real_scalar("t_from", t_from)
+    if isinstance(n_hold, bool) or not isinstance(n_hold, int) or n_hold < 1:
+        raise MeasureError(f"n_hold: a count >= 1 expected, got {n_hold!r}")
+    after = times >= t_from
+    tt, vv = times[after], values[after]
+    if tt.size < n_hold:
+        raise MeasureError(f"settle_time: {tt.size} samples at or after {t_from:g}, "
+                           f"at least {n_hold} needed")
+    final = float(vv[-1])
     outside = np.flatnonzero(np.abs(vv - final) > tol)
-    if outside.size == 0:
-        return 0.0
-    j = int(outside[-1])
-    if j == tt.size - 1:
-        raise MeasureError(f"settle_time: v = {vv[-1]:g} at the last sample is outside "
-                           f"{final:g} +- {tol:g}: never settled")
-    edge = final + tol if vv[j] > final else final - tol
-    t_exit = tt[j] + (edge - vv[j]) / (vv[j + 1] - vv[j]) * (tt[j + 1] - tt[j])
-    return float(t_exit - t_from)
+    first_in = 0 if outside.size == 0 else int(outside[-1]) + 1
+    held = tt.size - first_in
+    if held < n_hold:
+        raise MeasureError(f"settle_time: inside {final:g} +- {tol:g} for the last {held} "
+                           f"samples only, {n_hold} needed: not shown to settle")
+    return float(tt[first_in] - t_from)
 
 
 def average(t, y, t0, t1):

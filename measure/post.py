@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, ac, finite_array, increasing, integrator
-from measure.cycles import edges, integrator_cycles, sign_runs
+from measure.cycles import edges, integrator_cycles, is_high, sign_runs
 from measure.spicedata import read_table
 
 TRAN, DC, NOISE, OP = "tran.txt", "dc.txt", "noise.txt", "op.txt"
@@ -150,8 +150,35 @@ UGF_MIN_CYCLES = 20
 OFFSET_MIN_CYCLES = 6
 
 
+# VCMI is sampled where P1E falls (B <- VCMI opens there): vcmi_spread_mv is
+# max - min of VCMI at the last VCMI_SPREAD_CYCLES such instants, each of
+# which must lie after reset. It shows the cycle-to-cycle spread of the level
+# that the bottom plates take, which the within-cycle ripple does not reach
+# as long as the buffer has recovered by then (design review C4).
+VCMI_SPREAD_CYCLES = 20
+
+
+def p1e_falling(d, t):
+    """The sampling instants of VCMI: P1E's falling edges (half of its maximum)."""
+    return edges(t, _real(d, "p1e"), "p1e", rising=False)
+
+
+def vcmi_spread_mv(d, t):
+    fall = p1e_falling(d, t)
+    if fall.size < VCMI_SPREAD_CYCLES:
+        raise MeasureError(f"p1e: {fall.size} falling edges, at least {VCMI_SPREAD_CYCLES} "
+                           "needed for vcmi_spread_mv")
+    last = fall[-VCMI_SPREAD_CYCLES:]
+    if np.any(is_high(t, _real(d, "rsti"), "rsti", last)):
+        raise MeasureError(f"rsti is high at one of the last {VCMI_SPREAD_CYCLES} P1E "
+                           "falling edges: vcmi_spread_mv needs cycles after reset")
+    v = integrator.values_at(t, _real(d, "vcmi"), last)
+    return 1e3 * float(v.max() - v.min())
+
+
 def bench_ugf(folder):
-    cols = ["p1", "rsti", "outp", "outn", "ioutp", "ioutn", "inp", "inn", "xp", "xn", "vcmi"]
+    cols = ["p1", "p1e", "rsti", "outp", "outn", "ioutp", "ioutn", "inp", "inn", "xp", "xn",
+            "vcmi"]
     d, t = _tran(folder, cols)
     c, vid, vod, groups = _pm_groups(d, t, n_drop=5, n_min=UGF_MIN_CYCLES)
     s_pos, s_neg, v = _pm_slopes(c, t, vid, vod, groups)
@@ -169,6 +196,7 @@ def bench_ugf(folder):
     xcm = (_real(d, "xp") + _real(d, "xn")) / 2.0
     res["xcm_v"] = float(np.mean(integrator.values_at(t, xcm, at)))
     res["vcmi_v"] = float(np.mean(integrator.values_at(t, _real(d, "vcmi"), at)))
+    res["vcmi_spread_mv"] = vcmi_spread_mv(d, t)
     res["ncycles_pos"] = groups[1].size
     res["ncycles_neg"] = groups[-1].size
     res["fs_mhz"] = c.fs / 1e6
@@ -243,12 +271,20 @@ def bench_step(folder):
 BIAS_COLUMNS = ("vbp", "vbpc", "vbnc", "vbn", "vbg", "vcmi")
 STARTUP_CYCLES = 20
 BIAS_TOL_V = 1e-3
+# The bias outputs are read once a cycle, where P1E falls (the instant at
+# which the bottom plates take VCMI), not on the continuous waveform, whose
+# within-cycle kicks the circuits that use these levels never sample. A
+# figure needs the last BIAS_HOLD_SAMPLES samples inside the band: 5 cycles
+# (0.5 us at 10 MHz) is more than twice the plan's 0.2 us settling budget,
+# so a level that has settled within the budget has held for longer than it
+# took to get there, and one still moving by more than 1 mV in 4 cycles is
+# not taken for settled; the 3.3 us record leaves about 24 samples after
+# VDD reaches 90%.
+BIAS_HOLD_SAMPLES = 5
 
 
-def bench_startup(folder):
-    cols = ["vdd", "p1", "outp", "outn", "vcmo", "xp", "xn", *BIAS_COLUMNS]
-    d, t = _tran(folder, cols)
-    vdd = _real(d, "vdd")
+def _t90(t, vdd):
+    """The instant at which vdd first reaches 90% of its final value."""
     final = float(vdd[-1])
     if final <= 0.0:
         raise MeasureError(f"vdd: final value {final:g} V <= 0")
@@ -256,7 +292,13 @@ def bench_startup(folder):
     if up[0] == 0:
         raise MeasureError("vdd is at 90% of its final value at the first sample: no ramp")
     i = int(up[0])
-    t90 = float(t[i - 1] + (0.9 * final - vdd[i - 1]) / (vdd[i] - vdd[i - 1]) * (t[i] - t[i - 1]))
+    return float(t[i - 1] + (0.9 * final - vdd[i - 1]) / (vdd[i] - vdd[i - 1]) * (t[i] - t[i - 1]))
+
+
+def bench_startup(folder):
+    cols = ["vdd", "p1", "p1e", "outp", "outn", "vcmo", "xp", "xn", *BIAS_COLUMNS]
+    d, t = _tran(folder, cols)
+    t90 = _t90(t, _real(d, "vdd"))
     rise = edges(t, _real(d, "p1"), "p1", rising=True)
     after = rise[rise >= t90]
     if after.size < 2:
@@ -271,9 +313,15 @@ def bench_startup(folder):
     res = Result()
     res["cm_err_mv"] = 1e3 * abs(integrator.values_at(t, cm, t_cm)
                                  - integrator.values_at(t, _real(d, "vcmo"), t_cm))
-    settle = [integrator.settle_time(t, _real(d, n), float(d[n][-1]), BIAS_TOL_V, t90)
-              for n in BIAS_COLUMNS]
-    res["bias_settle_us"] = 1e6 * max(settle)
+    at = p1e_falling(d, t)
+    settle = {}
+    for n in BIAS_COLUMNS:
+        try:
+            settle[n] = integrator.settle_time(at, integrator.values_at(t, _real(d, n), at),
+                                               BIAS_TOL_V, t90, BIAS_HOLD_SAMPLES)
+        except MeasureError as exc:
+            raise MeasureError(f"{n} at P1E falling: {exc}") from None
+    res["bias_settle_us"] = 1e6 * max(settle.values())
     xcm = (_real(d, "xp") + _real(d, "xn")) / 2.0
     res["xcm_v"] = integrator.values_at(t, xcm, float(quiet(rise[-1])))
     return res

@@ -129,22 +129,60 @@ def test_step_figures_bad_inputs_raise():
         step_figures({**model_steps(0.0, 0.0), (1, 500): 0.0}, VID)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
+# samples once a cycle, at 47.05 ns of each 100 ns period (P1E falling)
+def p1e_times(n):
+    return np.arange(n) * 100e-9 + 47.05e-9
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
 def test_settle_time_exponential(sign):
-    tau, amp, tol, t0 = 20e-9, 0.5, 1e-3, 100e-9
-    t = np.linspace(0, 600e-9, 6001)
-    v = 0.7 + np.where(t < t0, 0.0, sign * amp * np.exp(-(t - t0) / tau))
-    exact = tau * math.log(amp / tol)            # 124.3 ns
-    assert settle_time(t, v, 0.7, tol, t0) == pytest.approx(exact, rel=0.01)
+    # 20 mV away at t0 = 0.9 us, tau = 100 ns: inside 1 mV from
+    # t0 + tau ln 20 = 1.1996 us on, so the first sample inside for good is
+    # the one at 1.24705 us: 0.34705 us after t0 (a factor of 2 in tau, or
+    # reading the continuous crossing, gives another figure)
+    tau, t0 = 100e-9, 0.9e-6
+    t = p1e_times(40)
+    v = 0.35 + sign * 20e-3 * np.exp(-np.clip(t - t0, 0.0, None) / tau)
+    assert settle_time(t, v, 1e-3, t0, 5) == pytest.approx(0.34705e-6, rel=1e-9)
+    assert settle_time(t, v, 2e-3, t0, 5) == pytest.approx(0.24705e-6, rel=1e-9)
 
 
-def test_settle_time_never_settled_raises():
-    t = np.linspace(0, 100e-9, 101)
-    v = 0.7 + 0.5 * np.exp(-t / 50e-9)
-    with pytest.raises(MeasureError):
-        settle_time(t, v, 0.7, 1e-3, 0.0)
-    with pytest.raises(MeasureError):
-        settle_time(t, v, 0.7, 1e-3, 200e-9)     # t_from outside the data
+def test_settle_time_inside_from_the_first_sample():
+    t = p1e_times(30)
+    v = np.full(t.size, 0.7)
+    v[:9] = 0.8                                  # far off, but before t_from
+    assert settle_time(t, v, 1e-3, 0.9e-6, 5) == pytest.approx(0.04705e-6, rel=1e-9)
+
+
+def test_settle_time_needs_the_hold():
+    t = p1e_times(30)
+    v = 0.7 + np.where(np.arange(30) < 25, 5e-3, 0.0)     # inside for the last 5 only
+    assert settle_time(t, v, 1e-3, 0.0, 5) == pytest.approx(t[25], rel=1e-9)
+    with pytest.raises(MeasureError, match="last 5 samples only, 6 needed"):
+        settle_time(t, v, 1e-3, 0.0, 6)
+    # still moving at the record's end: the last sample is inside by
+    # definition (it is the final value), the one before is not
+    ramp = 0.7 + 2e-3 * np.arange(30)
+    with pytest.raises(MeasureError, match="not shown to settle"):
+        settle_time(t, ramp, 1e-3, 0.0, 5)
+    # a ripple that alternates around the final value never holds
+    alt = 0.7 + 3e-3 * (-1.0) ** np.arange(30)
+    with pytest.raises(MeasureError, match="not shown to settle"):
+        settle_time(t, alt, 1e-3, 0.0, 5)
+
+
+@pytest.mark.parametrize("args, text", [
+    ((p1e_times(10), np.full(9, 0.7), 1e-3, 0.0, 5), "unequal length"),
+    ((p1e_times(10)[::-1], np.full(10, 0.7), 1e-3, 0.0, 5), "increasing"),
+    ((p1e_times(10), np.r_[np.full(9, 0.7), np.nan], 1e-3, 0.0, 5), "NaN"),
+    ((p1e_times(10), ["0.7"] * 9 + ["x"], 1e-3, 0.0, 5), "not numeric"),
+    ((p1e_times(10), np.full(10, 0.7), 0.0, 0.0, 5), "tol"),
+    ((p1e_times(10), np.full(10, 0.7), 1e-3, 0.0, 0), "n_hold"),
+    ((p1e_times(10), np.full(10, 0.7), 1e-3, 0.6e-6, 5), "4 samples at or after"),
+])
+def test_settle_time_bad_input_raises(args, text):
+    with pytest.raises(MeasureError, match=text):
+        settle_time(*args)
 
 
 def test_average_sine_and_square():

@@ -77,6 +77,8 @@ def cycle_record(vids, steps, reset, decoy=0.5e-3, vcm_out=0.6, vcm_in=0.55):
         b = k * T
         p.add("p1", b, 0.0), p.add("p1", b + 1.0 * NS, 0.0), p.add("p1", b + 1.1 * NS, VDD)
         p.add("p1", b + 48.0 * NS, VDD), p.add("p1", b + 48.1 * NS, 0.0)
+        add_p1e(p, b)
+        add_vcmi(p, b, k)
         vid = vids[min(k, n - 1)]
         s = steps[k] if k < n else 0.0
         # the input holds vid while P1 is high, with a kick of +30% from 0.1 ns
@@ -95,21 +97,47 @@ def cycle_record(vids, steps, reset, decoy=0.5e-3, vcm_out=0.6, vcm_in=0.55):
     for t, v in ((0.0, VDD), (t_rel - 0.1 * NS, VDD), (t_rel, 0.0), (t_end, 0.0)):
         p.add("rsti", t, v)
     p.add("p1", t_end, 0.0)
+    p.add("p1e", t_end, 0.0)
+    p.add("vcmi", t_end, vcmi_ramp(t_end))
     for t in (0.0, t_end):
         p.add("xcm", t, 0.45 + 1e-3 * t / T)
-        p.add("vcmi", t, 0.62 - 0.4e-3 * t / T)
     return p
+
+
+P1E_FALL = 47.05 * NS                            # P1E falls 1 ns before P1
+
+
+def add_p1e(p, b):
+    """P1E of the period starting at b: high from 1.1 to 47.0 ns."""
+    for dt, v in ((0, 0.0), (1.0, 0.0), (1.1, VDD), (47.0, VDD), (47.1, 0.0)):
+        p.add("p1e", b + dt * NS, v)
+
+
+def vcmi_ramp(t):
+    return 0.62 - 0.4e-3 * t / T
+
+
+def add_vcmi(p, b, k):
+    """VCMI: a ramp of -0.4 mV a period, plus a decoy kick of +-3 mV
+    (alternating sign by period) from 0.5 to 40 ns (over P1's and P1E's
+    rising edges) and from 47.5 to 49 ns (over P1's falling edge); nothing
+    at the quiet instants 1 ns before P1 rises and at P1E's falling edge."""
+    kick = 3e-3 * (-1) ** k
+    for dt, dv in ((0.0, 0.0), (0.4, 0.0), (0.5, kick), (40.0, kick), (40.1, 0.0),
+                   (47.4, 0.0), (47.5, kick), (49.0, kick), (49.1, 0.0)):
+        t = b + dt * NS
+        p.add("vcmi", t, vcmi_ramp(t) + dv)
 
 
 def write_cycles(folder, vids, steps, reset, columns):
     """tran.txt of an integrator bench with the given columns."""
     p = cycle_record(vids, steps, reset)
     tmp = Path(folder) / "raw.txt"
-    p.write(tmp, ["p1", "rsti", "vid", "vod", "xcm", "vcmi"])
-    t, p1, rsti, vid, vod, xcm, vcmi = np.loadtxt(tmp, skiprows=1, unpack=True)
+    p.write(tmp, ["p1", "p1e", "rsti", "vid", "vod", "xcm", "vcmi"])
+    t, p1, p1e, rsti, vid, vod, xcm, vcmi = np.loadtxt(tmp, skiprows=1, unpack=True)
     tmp.unlink()
     all_cols = {
-        "p1": p1, "rsti": rsti, "outp": 0.6 + vod / 2, "outn": 0.6 - vod / 2,
+        "p1": p1, "p1e": p1e, "rsti": rsti, "outp": 0.6 + vod / 2, "outn": 0.6 - vod / 2,
         "inp": 0.55 + vid / 2, "inn": 0.55 - vid / 2,
         "ioutp": 5e-6 + GM * vod / 2, "ioutn": 5e-6 - GM * vod / 2,
         "xp": xcm + 0.02, "xn": xcm - 0.02, "vcmi": vcmi,
@@ -134,7 +162,8 @@ def assert_fails(bench, folder, capsys, text=""):
 
 # ---- ugf and offset ---------------------------------------------------------------------
 
-UGF_COLS = ["p1", "rsti", "outp", "outn", "ioutp", "ioutn", "inp", "inn", "xp", "xn", "vcmi"]
+UGF_COLS = ["p1", "p1e", "rsti", "outp", "outn", "ioutp", "ioutn", "inp", "inn", "xp", "xn",
+            "vcmi"]
 
 
 def pm_input(reset, n_pos, n_neg, vos, n_settle, first=+1):
@@ -166,6 +195,42 @@ def test_ugf_known_answer(tmp_path, capsys, first):
     q = (R_EDGE - QUIET_LEAD_S) / T             # read 1 ns before each rising edge
     assert f["xcm_v"] == pytest.approx(np.mean(0.45 + 1e-3 * (k + q)), abs=1e-8)
     assert f["vcmi_v"] == pytest.approx(np.mean(0.62 - 0.4e-3 * (k + q)), abs=1e-8)
+    # the last 20 P1E falling edges span 19 periods of the -0.4 mV ramp; the
+    # +-3 mV decoy (a wrong edge) would add 6 mV, a factor of 2 gives 3.8 or 15.2
+    assert f["vcmi_spread_mv"] == pytest.approx(19 * 0.4, rel=1e-6)
+
+
+def test_ugf_vcmi_spread_picks_the_extremes_in_either_order(tmp_path, capsys):
+    write_cycles(tmp_path, *pm_input(4, 30, 30, 0.0, 5), reset=4, columns=UGF_COLS)
+    path = tmp_path / "tran.txt"
+    d = np.loadtxt(path, skiprows=1)
+    names = ["time"] + UGF_COLS
+    t, col = d[:, 0], names.index("vcmi")
+    falls = (np.arange(65) * T + P1E_FALL)[-20:]
+    for order in (+1, -1):
+        # flat VCMI with a +1.5 mV and a -0.5 mV sample at two of the last 20
+        # P1E falling edges, in either order
+        v = np.full(t.size, 0.35)
+        for tf, dv in zip((falls[3], falls[12]), (1.5e-3 * order, -0.5e-3 * order)):
+            v[np.abs(t - tf) < 0.2 * NS] = 0.35 + dv
+        e = d.copy()
+        e[:, col] = v
+        write_table(path, names, list(e.T))
+        rc, f, err = run("ugf", tmp_path, capsys)
+        assert rc == 0, err
+        assert f["vcmi_spread_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_ugf_without_p1e_fails(tmp_path, capsys):
+    write_cycles(tmp_path, *pm_input(4, 30, 30, 0.0, 5), reset=4,
+                 columns=[c for c in UGF_COLS if c != "p1e"])
+    assert_fails("ugf", tmp_path, capsys, "p1e")
+    path = tmp_path / "tran.txt"
+    write_cycles(tmp_path, *pm_input(4, 30, 30, 0.0, 5), reset=4, columns=UGF_COLS)
+    d = np.loadtxt(path, skiprows=1)
+    d[:, 1 + UGF_COLS.index("p1e")] = 0.0                       # no logic high
+    write_table(path, ["time"] + UGF_COLS, list(d.T))
+    assert_fails("ugf", tmp_path, capsys, "p1e")
 
 
 def test_ugf_reversed_integrator_fails(tmp_path, capsys):
@@ -320,14 +385,22 @@ def add_clock(p, periods, t_end):
     p.add("clk", t_end, 0.0)
 
 
-def write_startup(folder, tr_us, t_end_us=5.0, ramp=True):
-    """VDD 0 -> 1.2 V over 1 us; P1 scaled by VDD; the output common mode
-    off by 4 mV at t90 = 0.9 us, falling linearly to 0 at 4.9 us; bias
-    column n sits 10 mV off (alternating sign) at t90 and reaches its final
-    value linearly after tr_us[n]."""
+def write_startup(folder, tr_us, t_end_us=5.0, ramp=True, columns=None, drift=None):
+    """VDD 0 -> 1.2 V over 1 us; P1 and P1E scaled by VDD (P1E falls at
+    47.05 ns, P1 at 48.05 ns); the output common mode off by 4 mV at
+    t90 = 0.9 us, falling linearly to 0 at 4.9 us; bias column n sits 10 mV
+    off (alternating sign) at t90 and reaches its final value linearly after
+    tr_us[n], plus from t90 on a decoy kick of +-5 mV (alternating sign by
+    period) from 0.5 to 40 ns and from 47.5 to 49 ns of each period, which a
+    reading at any instant other than P1E's falling edge sees. drift =
+    (name, V per period) adds a drift from t90 on to that column.""" 
     p = Pwl()
     t_end = t_end_us * US
-    add_clock(p, int(round(t_end / T)), t_end)
+    periods = int(round(t_end / T))
+    add_clock(p, periods, t_end)
+    for k in range(periods):
+        add_p1e(p, k * T)
+    p.add("p1e", t_end, 0.0)
     t90 = 0.9 * US
     if ramp:
         for t, v in ((0.0, 0.0), (1 * US, VDD), (t_end, VDD)):
@@ -342,21 +415,40 @@ def write_startup(folder, tr_us, t_end_us=5.0, ramp=True):
     finals = [0.9, 0.75, 0.45, 0.35, 1.18, 0.62]
     for n, (name, tr, fin) in enumerate(zip(BIAS, tr_us, finals)):
         off = 10e-3 * (1 if n % 2 == 0 else -1)
-        for t, v in ((0.0, 0.0), (t90 - 1e-12, 0.9 * fin), (t90, fin + off),
-                     (t90 + tr * US, fin), (t_end, fin)):
+
+        def level(t):
+            return fin + off * max(0.0, 1.0 - (t - t90) / (tr * US))
+
+        for t, v in ((0.0, 0.0), (t90 - 1e-12, 0.9 * fin), (t90, fin + off)):
             p.add(name, t, v)
+        for k in range(int(t90 / T) + 1, periods):
+            kick = 5e-3 * (-1) ** k
+            for dt, dv in ((0.4, 0.0), (0.5, kick), (40.0, kick), (40.1, 0.0),
+                           (47.4, 0.0), (47.5, kick), (49.0, kick), (49.1, 0.0)):
+                t = k * T + dt * NS
+                p.add(name, t, level(t) + dv)
+        if tr * US < t_end - t90:
+            p.add(name, t90 + tr * US, fin)
+        p.add(name, t_end, level(t_end))
     tmp = Path(folder) / "raw.txt"
-    order = ["clk", "vdd", "cm_err", "vcmo", "xcm"] + BIAS
+    order = ["clk", "p1e", "vdd", "cm_err", "vcmo", "xcm"] + BIAS
     p.write(tmp, order)
     cols = dict(zip(["time"] + order, np.loadtxt(tmp, skiprows=1, unpack=True)))
     tmp.unlink()
     cm = cols["vcmo"] + cols["cm_err"]
-    out = {"vdd": cols["vdd"], "p1": cols["clk"] * cols["vdd"], "outp": cm + 0.1,
-           "outn": cm - 0.1, "vcmo": cols["vcmo"], "xp": cols["xcm"] + 0.01,
+    out = {"vdd": cols["vdd"], "p1": cols["clk"] * cols["vdd"], "p1e": cols["p1e"] * cols["vdd"] / VDD,
+           "outp": cm + 0.1, "outn": cm - 0.1, "vcmo": cols["vcmo"], "xp": cols["xcm"] + 0.01,
            "xn": cols["xcm"] - 0.01, **{b: cols[b] for b in BIAS}}
-    names = ["vdd", "p1", "outp", "outn", "vcmo", "xp", "xn"] + BIAS
+    if drift is not None:
+        out[drift[0]] = out[drift[0]] + drift[1] * np.clip(cols["time"] - t90, 0.0, None) / T
+    names = columns or ["vdd", "p1", "p1e", "outp", "outn", "vcmo", "xp", "xn"] + BIAS
     write_table(Path(folder) / "tran.txt", ["time"] + names,
                 [cols["time"]] + [out[n] for n in names])
+
+
+def first_sample_after(t):
+    """The first P1E falling edge at or after t."""
+    return math.ceil((t - P1E_FALL) / T) * T + P1E_FALL
 
 
 @pytest.mark.parametrize("tr_us", [[1.6, 0.8, 1.2, 0.3, 0.6, 0.4],     # worst first
@@ -367,8 +459,28 @@ def test_startup_known_answer(tmp_path, capsys, tr_us):
     assert rc == 0, err
     t_cm = 29 * T + R_EDGE - QUIET_LEAD_S       # 1 ns before the first P1 rising edge at or after 2.9 us
     assert f["cm_err_mv"] == pytest.approx(4.0 * (1 - (t_cm - 0.9 * US) / (4 * US)), rel=1e-5)
-    assert f["bias_settle_us"] == pytest.approx(0.9 * max(tr_us), rel=1e-5)
+    # within 1 mV of 10 mV from 0.9 tr after t90 on, seen at the next P1E
+    # falling edge: 1.44 us -> 2.34705 us, 1.53 us -> 2.44705 us
+    t90 = 0.9 * US
+    expect = first_sample_after(t90 + 0.9 * max(tr_us) * US) - t90
+    assert expect == pytest.approx({1.6: 1.44705, 1.7: 1.54705}[max(tr_us)] * US, rel=1e-9)
+    assert f["bias_settle_us"] == pytest.approx(expect / US, rel=1e-6)
     assert f["xcm_v"] == pytest.approx(0.5 + 0.01 * (49 * T + R_EDGE - QUIET_LEAD_S) / US, abs=1e-8)
+
+
+@pytest.mark.parametrize("rate_mv, ok", [(0.24, True), (0.3, False), (2.0, False)])
+def test_startup_not_held_fails(tmp_path, capsys, rate_mv, ok):
+    # vcmi drifts by rate_mv a period to the record's end: 0.24 mV keeps the
+    # last 5 P1E samples (4.54705-4.94705 us) within 1 mV of the last, so it
+    # reads 3.64705 us; 0.3 mV keeps only 4 and 2 mV only the last one
+    # (the first cut's 2.394 us, the record's end): those must fail
+    write_startup(tmp_path, [0.5, 0.8, 1.2, 0.3, 0.6, 0.4], drift=("vcmi", 1e-3 * rate_mv))
+    if ok:
+        rc, f, err = run("startup", tmp_path, capsys)
+        assert rc == 0, err
+        assert f["bias_settle_us"] == pytest.approx(3.64705, rel=1e-6)
+    else:
+        assert_fails("startup", tmp_path, capsys, "vcmi at P1E falling")
 
 
 def test_startup_short_record_and_no_ramp(tmp_path, capsys):
@@ -376,6 +488,18 @@ def test_startup_short_record_and_no_ramp(tmp_path, capsys):
     assert_fails("startup", tmp_path, capsys, "20 cycles")
     write_startup(tmp_path, [0.5] * 6, ramp=False)
     assert_fails("startup", tmp_path, capsys, "no ramp")
+
+
+def test_startup_missing_or_garbled_p1e(tmp_path, capsys):
+    names = ["vdd", "p1", "outp", "outn", "vcmo", "xp", "xn"] + BIAS
+    write_startup(tmp_path, [0.5] * 6, columns=names)
+    assert_fails("startup", tmp_path, capsys, "p1e")
+    write_startup(tmp_path, [0.5] * 6)
+    path = tmp_path / "tran.txt"
+    lines = path.read_text().splitlines()
+    lines[400] = lines[400].replace("e-0", "e-Q", 1).replace("e+0", "e+Q", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails("startup", tmp_path, capsys, "not a number")
 
 
 # ---- supply -------------------------------------------------------------------------------
