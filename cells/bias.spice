@@ -27,15 +27,16 @@
 *         wide NMOS (an overdrive that follows the tail's Vdsat) plus I*R
 *         (0.125 V swing plus margin), so that the gm tails stay saturated
 *         at VCMO - 0.125 V at every corner.
-*   VCMI  0.35 V: 2.5 uA * 140 kOhm (rppd) reference, copied to the pin by
-*         an NMOS source follower (replica at equal current density, 5 uA,
-*         under 15 kOhm), 2 pF MIM decoupling.
-* Budget: 45 uA including IREF; this cut draws about 44 uA at tt (IREF
-*   included), more at the fast corner.
+*   VCMI  0.35 V: 2.3 uA * 152 kOhm (rppd) reference, copied to the pin by
+*         a flipped voltage follower that sinks and a follower that sources
+*         (1-1.7 kOhm at low frequency), 6 pF MIM decoupling.
+* Budget: 45 uA including IREF; this cut draws 43.5 uA at tt, 40.8 at
+*   slow and 45.5 at fast (IREF included; DC operating point of this cell
+*   alone), 0.7-1.1 uA less than with the first cut's VCMI follower.
 * Target: every output within 1 mV of its final value 0.2 us after VDD
 *   reaches 90% of its value (VDD ramp of 1 us). VCMO, VBN and RY carry MIM
-*   decoupling against the cmfb switches; VCMI carries the 2 pF the plan
-*   asks for.
+*   decoupling against the cmfb switches; VCMI carries 6 pF (the plan asks
+*   for at least 2 pF).
 * Junctions as the kit's layout rule: one finger as=ad=W*0.34um,
 *   ps=pd=2(W+0.34um); two fingers with the drain in the middle
 *   as=W*0.34um ps=2W+1.36um ad=W*0.19um pd=W+0.76um (W total); four fingers
@@ -112,17 +113,49 @@ XMCD VCMO VSS cap_cmim w=25.8u l=25.8u
 XMCB VSS VSS cparasitic c=100f
 
 * ---- VCMI ----
-* reference: 2.5 uA from VBP through a follower replica (10/1 um, two
-* fingers) into 140 kOhm of rppd: VR = 0.35 V
-XIS VG VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* The switches of share dump about 60 fC a side into VCMI as P1 starts
+* (Cs charged from the input with its bottom plate on VCMI), take some back
+* in P2 and P3, and draw about 1.2 uA on average: VCMI needs a buffer that
+* sinks as well as it sources (design review C4). A flipped voltage
+* follower does: XF1 (gate VG, source VCMI) senses VCMI; when the switches
+* push VCMI up, XF1 lets its drain FD rise and the shunt XF2 sinks; when
+* they pull it down, XF1 pulls FD down and the plain follower XIF sources.
+* Its supply current comes from a local mirror on VBG, whose small gates
+* follow the VDD ramp within a few ns (a copy of VBP, with the OTA's
+* picofarads on it, lagged the ramp by about 1 mV at 0.15 us after VDD
+* reached 90% and the reference moved ten times that).
+* local mirror: 1.15 uA from VBG (1/5 um against the 4/2 um IREF diode at
+* 10 uA) into a PMOS diode of one 4/1 um finger; 4/1 um fingers, short and
+* small, for a gate node of about 40 fF
+XIQ QD VBG VSS VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIQP QD QD VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* reference: 2.3 uA (two 4/1 um fingers) through a replica of XF1 (10/1 um,
+* two fingers) into 152 kOhm of rppd (VR = 0.35 V at tt), VG = VR + Vgs
+XIS VG QD VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XIR VG VG VR VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XIRR VR VSS VSS rppd w=0.5u l=245u
-* output follower: twice the replica at twice its current (5 uA), so VCMI =
-* VR; weak inversion for gm (1/gm about 8 kOhm)
-XIF VDD VG VCMI VSS sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XIK1 VCMI VBG IK VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XIK2 IK VBG VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* decoupling: 2 pF MIM (36.5 um square), bottom plate on VSS
-XICD VCMI VSS cap_cmim w=36.5u l=36.5u
-XICB VSS VSS cparasitic c=200f
+XIRR VR VSS VSS rppd w=0.5u l=293u
+* flipped voltage follower: XF1 at the replica's current (2.3 uA from XFB)
+* holds VCMI at VR; XF2, long (1/6 um) so that its Vgs keeps XF1's drain
+* 0.20-0.21 V above VCMI at every corner (1/4 um left 0.14 V at fast), sinks
+* the 2.3 uA, XIF's current and what the switches push in. Low-frequency
+* source resistance about 1-2 kOhm (scratch AC runs of this cell)
+XFB FD QD VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XF1 FD VG VCMI VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XF2 VCMI FD VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the source side: a plain follower at a quarter of XF1's density (2.5/1
+* um, about 0.8 uA), whose current rises steeply when the switches pull
+* VCMI down
+XIF VDD VG VCMI VSS sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* FD's 0.25 pF MIM (12.9 um square) sets the loop's dominant pole: without
+* it the loop rings against VCMI's capacitance (a peak of the source
+* impedance near 14 MHz), with 0.5 pF it recovers too slowly after the
+* supply ramp. Bottom plate on VSS
+XCF FD VSS cap_cmim w=12.9u l=12.9u
+XCFB VSS VSS cparasitic c=25f
+* decoupling: 6 pF MIM (63.2 um square), bottom plate on VSS. The plan asks
+* for at least 2 pF; with 2 or 4 pF the part of each cycle's kick left at
+* P1E's opening changed by 2-7 mV when the reset released the summing
+* nodes (the charge per cycle changes there), with 6 pF by less than 1 mV
+XICD VCMI VSS cap_cmim w=63.2u l=63.2u
+XICB VSS VSS cparasitic c=600f
 .ends bias

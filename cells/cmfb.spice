@@ -24,7 +24,8 @@
 * Switches: transmission gates at the VCMO/OUT level (0.6-0.85 V, where a
 *   lone NMOS has little overdrive at 1.08 V); single NMOS at VBN/VCMFB
 *   (0.22-0.36 V). Minimum length and 0.5 um width: small charge injection
-*   onto VCMFB (about 0.1 fC against 0.5 pF).
+*   onto VCMFB (about 0.1 fC against 0.5 pF), and half of what the P3
+*   switch leaves there taken back by a half-size dummy on P3B.
 * Static current: none.
 * Junctions as the kit's layout rule: one finger as=ad=W*0.34um,
 *   ps=pd=2(W+0.34um).
@@ -54,6 +55,9 @@ XS1B RB P1 VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 * P3: RT <-> OUT (TG), RB <-> VCMFB (NMOS)
 XS3T RT OUT P3 P3B VDD VSS cmfb_tg
 XS3B RB P3 VCMFB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* dummy on VCMFB, half of XS3B, gate on P3B: takes back the half of XS3B's
+* channel charge that lands on VCMFB as P3 opens (design review C3)
+XS3D VCMFB P3B VCMFB VSS sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 * estimated wire loads: RT, RB 2 fF each
 XWT RT VSS cparasitic c=2f
 XWB RB VSS cparasitic c=2f

@@ -37,8 +37,9 @@
 *
 * Ports: VDD VSS INP INN XP XN OUTP OUTN VCMI VCMO P1 P1B P1E P1EB P2 P2B
 *        P2E P2EB P3 P3B RSTI RSTIB
-*   VCMO, P1EB, P2B, P2EB, P3B: not used by this cut (kept for the plan's port
-*   list, which the drawn block and the other configurations share).
+*   VCMO, P1EB, P2B, P2EB: not used by this cut (kept for the plan's port
+*   list, which the drawn block and the other configurations share); P3B
+*   drives the dummies on X.
 * Capacitors: cap_cmim from one 100 fF unit (8.16 x 8.16 um, 1.5 fF/um^2):
 *   Cs 2 units, Cshr 6 units, Cint 41 units a side (98 in all). Beside each
 *   unit its bottom-plate parasitic to the substrate, estimated at 2 fF (the
@@ -84,7 +85,7 @@ XSIP T P1B IN VDD sg13_lv_pmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 .ends share_ingate
 
 * one side of the network: input IN, summing node X, output OUT
-.subckt share_side VDD VSS IN X OUT VCMI P1 P1B P1E P2E P2D P3 RSTI
+.subckt share_side VDD VSS IN X OUT VCMI P1 P1B P1E P2E P2D P3 P3B RSTI
 * P1 input gate (share_ingate, above): T <- IN while P1
 XSI T IN P1 P1B VDD VSS share_ingate
 * B <- VCMI in P1 on the early phase: opens first and fixes B's charge. Near
@@ -101,6 +102,13 @@ XST3 T P3 VCMI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * B <-> X in P3: the transfer. Minimum length keeps its channel charge (part
 * of which lands on X) near 1 fC; the OTA holds X near VCMI - 60 mV
 XSX B P3 X VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dummy on X, half of XSX, source and drain on X, gate on P3B: as P3 opens
+* it takes back the half of XSX's channel charge that lands on X. Without
+* it that charge (common to both sides) moved X and, through Cint, both
+* outputs: the output common mode dropped 2-3 mV as P3 opened and was
+* still 2.3 mV low 1 ns before P1 (design review C3; scratch runs with
+* ideal phases, tt)
+XSXD X P3B X VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * reset: X <- VCMI while RSTI
 XSR X RSTI VCMI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Cs = 2 units: top plate T (driven), bottom plate B (shared)
@@ -131,8 +139,8 @@ XWX X VSS cparasitic c=10f
 .ends share_side
 
 .subckt share VDD VSS INP INN XP XN OUTP OUTN VCMI VCMO P1 P1B P1E P1EB P2 P2B P2E P2EB P3 P3B RSTI RSTIB
-XP VDD VSS INP XP OUTP VCMI P1 P1B P1E P2E P2D P3 RSTI share_side
-XN VDD VSS INN XN OUTN VCMI P1 P1B P1E P2E P2D P3 RSTI share_side
+XP VDD VSS INP XP OUTP VCMI P1 P1B P1E P2E P2D P3 P3B RSTI share_side
+XN VDD VSS INN XN OUTN VCMI P1 P1B P1E P2E P2D P3 P3B RSTI share_side
 * P2D: P2 delayed by about 1 ns at tt (two inverters, the second with a weak
 * long pull-up into the four T-switch gates), so T <- VCMI closes after the
 * join. Its late fall is harmless: T is on VCMI through P3 as well.
