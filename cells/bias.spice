@@ -152,13 +152,14 @@ XIF VDD VG VCMI VSS sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 * supply ramp. Bottom plate on VSS
 XCF FD VSS cap_cmim w=12.9u l=12.9u
 XCFB VSS VSS cparasitic c=25f
-* a weak diode (0.15/40 um, about 50 nA) gives FD a DC path of its own:
+* a weak diode (0.15/20 um, about 0.1 uA) gives FD a DC path of its own:
 * without it ngspice found no operating point of the whole IP at the slow
-* corner with VDD already up (gmin and source stepping failed, "trouble
-* with node iref", held-phase benches). It lowers the loop's gain a little
-* (VCMI settles in 0.26-0.36 us after the supply ramp instead of 0.06 us at
-* tt; scratch runs with ideal phases)
-XFK FD FD VSS VSS sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* corner (gmin and source stepping failed, "trouble with node iref"), and
+* with 0.15/40 um still none for the held-P1 point of ota_ac after its
+* transient; 0.15/20 and 0.15/10 um pass there. It lowers the loop's gain:
+* VCMI comes within 1 mV 0.46 us after VDD reaches 90% at tt (0.06 us
+* without it, 0.66 us with 0.15/10 um)
+XFK FD FD VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * decoupling: 6 pF MIM (63.2 um square), bottom plate on VSS. The plan asks
 * for at least 2 pF; with 2 or 4 pF the part of each cycle's kick left at
 * P1E's opening changed by 2-7 mV when the reset released the summing
