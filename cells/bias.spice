@@ -30,9 +30,9 @@
 *   VCMI  0.35 V: 2.3 uA * 152 kOhm (rppd) reference, copied to the pin by
 *         a flipped voltage follower that sinks and a follower that sources
 *         (1-1.7 kOhm at low frequency), 6 pF MIM decoupling.
-* Budget: 45 uA including IREF; this cut draws 43.5 uA at tt, 40.8 at
-*   slow and 45.5 at fast (IREF included; DC operating point of this cell
-*   alone), 0.7-1.1 uA less than with the first cut's VCMI follower.
+* Budget: 45 uA including IREF; this cut draws 43.4 uA at tt, 40.8 at
+*   slow and 45.4 at fast (IREF included; DC operating point of this cell
+*   alone), 0.8-1.1 uA less than with the first cut's VCMI follower.
 * Target: every output within 1 mV of its final value 0.2 us after VDD
 *   reaches 90% of its value (VDD ramp of 1 us). VCMO, VBN and RY carry MIM
 *   decoupling against the cmfb switches; VCMI carries 6 pF (the plan asks
@@ -136,9 +136,9 @@ XIR VG VG VR VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76
 XIRR VR VSS VSS rppd w=0.5u l=293u
 * flipped voltage follower: XF1 at the replica's current (2.3 uA from XFB)
 * holds VCMI at VR; XF2, long (1/6 um) so that its Vgs keeps XF1's drain
-* 0.20-0.21 V above VCMI at every corner (1/4 um left 0.14 V at fast), sinks
+* 0.18-0.20 V above VCMI at every corner (1/4 um left 0.14 V at fast), sinks
 * the 2.3 uA, XIF's current and what the switches push in. Low-frequency
-* source resistance about 1-2 kOhm (scratch AC runs of this cell)
+* source resistance a few kOhm (scratch AC runs of this cell)
 XFB FD QD VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XF1 FD VG VCMI VSS sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XF2 VCMI FD VSS VSS sg13_lv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -152,7 +152,7 @@ XIF VDD VG VCMI VSS sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 * supply ramp. Bottom plate on VSS
 XCF FD VSS cap_cmim w=12.9u l=12.9u
 XCFB VSS VSS cparasitic c=25f
-* a weak diode (0.15/20 um, about 0.1 uA) gives FD a DC path of its own:
+* a weak diode (0.15/20 um, 0.12-0.21 uA) gives FD a DC path of its own:
 * without it ngspice found no operating point of the whole IP at the slow
 * corner (gmin and source stepping failed, "trouble with node iref"), and
 * with 0.15/40 um still none for the held-P1 point of ota_ac after its
