@@ -53,7 +53,7 @@ VRXN rxn 0 0.6
 RRXN rxn ioutn 500
 XBIAS vdd 0 iref vbp vbpc vbnc vbn vbg vcmi vcmo bias
 XCLK vdd 0 clk rst_n p1 p1b p1e p2 p2e p3 p3b rsti rstib clkgen
-XSHR vdd 0 inp inn xp xn outp outn vcmi vcmo p1 p1b p1e p2 p2e p3 rsti rstib share
+XSHR vdd 0 inp inn xp xn outp outn vcmi vcmo p1 p1b p1e p2 p2e p3 p3b rsti rstib share
 VNS xp xpo dc 0 ac 0
 XOTA vdd 0 xpo xn oap oan vcmfb vbp vbpc vbnc vbn ota
 VIP oap xip dc 0 ac 0
