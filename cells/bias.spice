@@ -67,12 +67,12 @@ XNN1 VBNC VBNC VSS VSS sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.6
 
 * ---- VBN: half-scale replica of one OTA side ----
 * tail half (5 uA, two 40/2 um arrays on VBP) into an input device half
-* (24/1 um, two 12-um fingers) whose gate sits on VCMI, near the X level
+* (48/1 um, four 12-um fingers) whose gate sits on VCMI, near the X level
 XRT1 RCS VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XRT2 RCS VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XRI RF VCMI RCS VDD sg13_lv_pmos w=24u l=1u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-* one sink device (the OTA has two per side), gate VBN
-XRS RF VBNR VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRI RF VCMI RCS VDD sg13_lv_pmos w=48u l=1u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
+* one sink device (the OTA has two per side, 12/6 um in two fingers), gate VBN
+XRS RF VBNR VSS VSS sg13_lv_nmos w=12u l=6u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * booster copy at full current density, so RF sits at the OTA's fold level
 XRBA RB RF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRBC RG VBNC RB VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

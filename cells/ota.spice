@@ -29,25 +29,38 @@
 * Budget: 35 uA at tt. By design 20 uA tail + 2 x 5 uA output branches +
 *   2 x 1.25 uA boosters = 32.5 uA; the mirrors' Vds differences make it
 *   about 34 uA at tt.
-* Offset: input devices 48 um^2 each (2.2 mV*um / sqrt(48 um^2) = 0.32 mV
-*   sigma); sinks and loads long, their mismatch is divided by the input
-*   gm over their gm.
+* Offset (scratch, OTA alone at tt with the kit's mismatch models, 30
+*   samples, sigma at the OTA input): first cut 1.27 mV, of which the sinks
+*   0.98, the input pair 0.53, the PMOS loads 0.12, the NMOS cascodes and
+*   boosters 0.13, the tail 0; the integrator multiplies it by about 1/k = 4
+*   at its input. This cut: input 96 um^2, 0.35 mV; sinks 72 um^2, 0.36 mV.
 * Junctions as the kit's layout rule: one finger as=ad=W*0.34um,
 *   ps=pd=2(W+0.34um); two fingers with the drain in the middle
 *   as=W*0.34um ps=2W+1.36um ad=W*0.19um pd=W+0.76um (W total); four fingers
 *   of width Wf (sources outside) as=1.06um*Wf ps=6Wf+2.12um ad=0.76um*Wf
-*   pd=4Wf+1.52um, the kit's own formula.
+*   pd=4Wf+1.52um, the kit's own formula; eight fingers (sources outside)
+*   as=1.82um*Wf ps=10Wf+3.64um ad=1.52um*Wf pd=8Wf+3.04um.
 
 * one half: input device, sink, regulated NMOS cascode, PMOS cascode load
 .subckt ota_half VDD VSS X CS OUT VCMFB VBP VBPC VBNC VBN
-* input device: 48 x 1 um in four 12-um fingers, 48 um^2 for matching; weak
-* inversion at 10 uA (gm/I about 18/V) for gm and noise. Fingers stay under
+* input device: 96 x 1 um in eight 12-um fingers, 96 um^2 for matching;
+* weak inversion at 10 uA (gm/I about 20/V) for gm: the P3 settling of the
+* cmfb refresh capacitors' kick, which grows with the output level, sets the
+* step row's deviation at the slow corner (design review C1), and it shrinks
+* with gm (scratch whole-IP step runs at slow: 48 um^2 4.3%, 72 um^2 2.9%,
+* 96 um^2 0.9%, each with a stronger cmfb P3 switch). The price is P1 phase
+* margin at the fast corner (the fold node's capacitance). Fingers stay under
 * the kit model's 16 um width, above which the PMOS current density collapses
-XIN F X CS VDD sg13_lv_pmos w=48u l=1u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
-* sink: two 8/2 um devices, 7.5 uA each; L = 2 um for output resistance,
-* W/L = 4 keeps Vdsat near 0.18 V so the fold node near 0.3 V saturates them
-XSB F VBN VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XSC F VCMFB VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XIN F X CS VDD sg13_lv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.64u pd=99.04u
+* sink: two 12/6 um devices, 7.5 uA each, each in two 6-um fingers with the
+* drain in the middle (half the drain junction on the fold node). They set
+* the OTA's offset (design review C2): the 8/2 um first cut gave 0.98 mV
+* sigma at the OTA input of the whole OTA's 1.27 mV; 12/6 um (4.5 times the
+* area, W/L = 2 for a lower gm/I, Vdsat about 0.2 V under the fold node's
+* 0.23-0.38 V over corners) gives 0.36 mV. 8/4 um gave 0.54 mV but a slower
+* P3 settling at the ends (2.1% against 0.9% in the same scratch step run)
+XSB F VBN VSS VSS sg13_lv_nmos w=12u l=6u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XSC F VCMFB VSS VSS sg13_lv_nmos w=12u l=6u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * NMOS cascode, 5 uA: 8/1 um, weak inversion (Vdsat about 0.12 V) so the
 * output can go down to F + 0.15 V; its gm (about 110 uS) over the fold
 * node's 0.1 pF is the second pole, near 3 x the loop's unity gain in P1
