@@ -6,7 +6,7 @@
 * break-before-make phases, one integrator cycle per CLK period:
 *   P1 sample   : the CLK-high half
 *   P2 share    : the start of the CLK-low half, width set by an RC delay
-*                 (rppd and MIM; 9.8 ns at tt)
+*                 (rppd and MIM; 9.7 ns at tt)
 *   P3 transfer : the rest of the CLK-low half, ending when CLK rises
 * Each phase is requested only after the phase before it (its late, loaded
 * output) has been low for a delay (feedback non-overlap), so the gaps hold
@@ -58,9 +58,9 @@
 *   figure                        slow            tt              fast
 *                                 ss 1.08 V -40 C tt 1.20 V 27 C  ff 1.32 V 85 C
 *   P1 high (ns after CLK rise)   3.8 .. 52.0     2.9 .. 51.4     2.7 .. 51.1
-*   P2 high                       55.0 .. 67.6    53.5 .. 63.3    52.9 .. 61.1
-*   P3 high                       70.8 .. 101.0   65.6 .. 100.6   63.0 .. 100.4
-*   width P1 / P2 / P3 (ns)       48.2/12.5/30.2  48.5/9.7/35.0   48.4/8.3/37.4
+*   P2 high                       55.0 .. 67.5    53.5 .. 63.2    52.9 .. 61.1
+*   P3 high                       70.7 .. 101.0   65.5 .. 100.6   63.0 .. 100.4
+*   width P1 / P2 / P3 (ns)       48.2/12.5/30.2  48.5/9.7/35.1   48.4/8.3/37.4
 *   smallest gap (ns)
 *     P1-P2 / P2-P3 / P3-P1       2.63/2.78/2.35  1.89/1.99/1.95  1.57/1.59/2.03
 *   P1E / P2E fall lead (ns)      1.21 / 1.09     0.88 / 0.85     0.72 / 0.77
@@ -87,9 +87,9 @@
 * The flops start from reset, so no .ic is needed.
 * Cost, scratch, this cell alone with the port loads above, 25 cycles at tt
 * (tran 1n 2.5u as the benches, gear, reltol 1e-4, rshunt 1e12, RST_N
-* released at 300 ns), one core: 10,485 time points, 46.3 s; the first cut
+* released at 300 ns), one core: 10,549 time points, 48.6 s; the first cut
 * of this cell in the same deck, run at the same time on the same machine:
-* 12,720 points, 86.8 s. The cell has 210 MOS devices (the first cut 313).
+* 12,720 points, 90.8 s. The cell has 210 MOS devices (the first cut 313).
 *
 * Device conventions: sg13_lv_nmos/pmos with as/ad/ps/pd from a 0.34 um
 * diffusion length per single-finger side (0.38 um for a shared drain of a
@@ -249,7 +249,7 @@ Xw3 pe vss cparasitic c=3f $ estimated wire
 Xc1 CLK c1 VDD VSS clkgen_inv wn=0.3u wp=0.6u $ CLK input buffer: c1 = CLK low, drives the P2/P3 gates and the delay chain
 * P2 delay chain: c1 delayed by one RC stage, then squared up.
 * P2 = CLK low AND db (chain not yet through); P3 = CLK low AND d.
-Xd1 c1 d1 VDD VSS clkgen_rcdn rl=277u cw=7.4u $ 277 um of rppd (about 140 kOhm) into 82 fF: P2 about 9.8 ns at tt
+Xd1 c1 d1 VDD VSS clkgen_rcdn rl=276u cw=7.4u $ 276 um of rppd (about 140 kOhm) into 82 fF: P2 about 9.7 ns at tt
 Xdd d1 d VDD VSS clkgen_inv wn=0.15u wp=0.3u $ squares the slow RC edge, minimum for a small crowbar current: d = chain through
 Xdb d db VDD VSS clkgen_inv wn=0.15u wp=0.3u $ db = chain not yet through
 * non-overlap feedback from the late (loaded) phases: a phase is requested
