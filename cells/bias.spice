@@ -11,8 +11,9 @@
 *
 * Ports: VDD VSS IREF VBP VBPC VBNC VBN VBG VCMI VCMO
 *   IREF  10 uA into the pin from the bench (an NMOS diode sinks it).
-*   VBG   gate at which an sg13_lv_nmos 4/2 um carries 10 uA (the IREF diode
-*         itself, drain = gate, 0.34-0.45 V over corners); gm cell tails.
+*   VBG   gate at which an sg13_lv_nmos 4/2 um carries 10 uA (the reference
+*         diode, drain = gate, 0.34-0.45 V over corners, fed from IREF through
+*         a short rppd link); gm cell tails.
 *   VBP   OTA PMOS current sources: 10/2 um finger at 0.625 uA.
 *   VBPC  OTA PMOS cascodes: a PMOS diode whose Vsg is the cascode's Vsg plus
 *         about 0.13 V, the load devices' Vsd.
@@ -46,9 +47,12 @@
 .subckt bias VDD VSS IREF VBP VBPC VBNC VBN VBG VCMI VCMO
 * ---- reference: IREF diode = VBG ----
 * the gm cell's tail unit, 4/2 um at 10 uA, so VBG copies it exactly
-XREF IREF VBG VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* gate link: a short rppd strip (about 0.5 kOhm) carries no DC current, so
-* VBG = IREF; it separates the pin from the gate net for the layout
+XREF VBG VBG VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* pin link: a short rppd strip (about 0.5 kOhm) in series with the diode, so
+* the pin sits about 5 mV above VBG and the gate net is apart from the pin.
+* It carries the 10 uA: as a link that carried no current between the pin
+* and the gate, ngspice's time step collapsed at node iref in the whole IP
+* at fast with one clkgen delay 1 um longer (design notes)
 XRL IREF VBG VSS rppd w=0.5u l=1u
 
 * ---- VBP: PMOS diode, 8 fingers of 10/2 um at 5 uA ----
