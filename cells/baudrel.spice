@@ -19,12 +19,8 @@ XBIAS VDD VSS IREF VBP VBPC VBNC VBN VBG VCMI VCMO bias
 XCLK VDD VSS CLK RST_N P1 P1B P1E P2 P2E P3 P3B RSTI RSTIB clkgen
 XSHR VDD VSS INP INN XP XN OUTP OUTN VCMI VCMO P1 P1B P1E P2 P2E P3 P3B RSTI RSTIB share
 XOTA VDD VSS XP XN OUTP OUTN VCMFB VBP VBPC VBNC VBN ota
-* the cmfb refreshes its capacitors in P3 and joins them to the outputs in
-* P1, while X is isolated: the differential charge that the refresh
-* capacitors bring to the outputs (100 fF x Vod/2) then moves no charge off
-* Cint, where joined in P3 it left an unsettled X error on Cs as P3 opened,
-* a leak toward mid-scale of about 24 uV a cycle at 250 mV at slow (design
-* notes)
+* cmfb: its refresh phase PR on P3 and its join phase PJ on P1, so that the
+* refresh capacitors join the outputs while X is isolated (see the cmfb cell)
 XCMF VDD VSS OUTP OUTN VCMO VBN VCMFB P3 P3B P1 P1B cmfb
 XGM VDD VSS OUTP OUTN VBG IOUTP IOUTN gm
 .ends baudrel

@@ -2,30 +2,36 @@
 *
 * Sense capacitors Cc from OUTP and OUTN to VCMFB hold the output common
 * mode's offset from VCMFB; refresh capacitors Cr are charged to
-* (VCMO - VBN) in P1 and joined in parallel with the sense capacitors in P3
-* (top plate to OUT, bottom plate to VCMFB). In the steady state the sense
+* (VCMO - VBN) in the refresh phase PR and joined in parallel with the sense
+* capacitors in the join phase PJ (top plate to OUT, bottom plate to
+* VCMFB). The top connects PR to P3 and PJ to P1: joined while the
+* integrator's summing nodes are isolated (P1), the differential charge
+* that Cr brings to the outputs, Cr x Vod/2, moves no charge off Cint;
+* joined in P3 it left an unsettled summing-node error on Cs as P3 opened,
+* a leak toward mid-scale that failed the step row at slow (design notes). In the steady state the sense
 * capacitors hold VCMO - VBN, so
 *     (V(OUTP) + V(OUTN))/2 - VCMO = V(VCMFB) - VBN,
 * which the OTA drives to zero: its sink halves on VCMFB need VCMFB = VBN
 * when the output common mode is at VCMO (the bias cell's replica). A
 * common-mode error shrinks by Cc/(Cc+Cr) = 2/3 per cycle.
 * Differential signals see Cc in series (no effect on the common mode) and
-* Cr only in P3, where both Cr carry the same charge.
+* Cr only in PJ, where both Cr carry the same charge.
 *
-* Ports: VDD VSS OUTP OUTN VCMO VBN VCMFB P1 P1B P3 P3B
+* Ports: VDD VSS OUTP OUTN VCMO VBN VCMFB PR PRB PJ PJB
 *   OUTP OUTN  OTA outputs (0.575-0.825 V)
 *   VCMO VBN   references from the bias cell
 *   VCMFB      to the OTA's controlled sink halves (nominal VBN)
-*   P1 P1B     sample phase (about 1-48 ns of each 100 ns cycle) and
-*              complement; P3 P3B transfer phase (about 63-98 ns)
+*   PR PRB     refresh phase and complement (the top's P3, about 65-100 ns
+*              of each 100 ns cycle)
+*   PJ PJB     join phase and complement (the top's P1, about 3-51 ns)
 * Capacitors: cap_cmim 100 fF units (8.16 um square), Cc 2 units a side,
 *   Cr 1 unit a side; bottom plates on the driven side (OUT, VCMO), each
 *   with its bottom-plate parasitic of 2 fF per unit to VSS.
 * Switches: transmission gates at the VCMO/OUT level (0.6-0.85 V, where a
 *   lone NMOS has little overdrive at 1.08 V); single NMOS at VBN/VCMFB
 *   (0.22-0.36 V). Minimum length and 0.5 um width: small charge injection
-*   onto VCMFB (about 0.1 fC against 0.5 pF), and half of what the P3
-*   switch leaves there taken back by a half-size dummy on P3B.
+*   onto VCMFB (about 0.1 fC against 0.5 pF), and half of what the PJ
+*   switch leaves there taken back by a half-size dummy on PJB.
 * Static current: none.
 * Junctions as the kit's layout rule: one finger as=ad=W*0.34um,
 *   ps=pd=2(W+0.34um).
@@ -43,29 +49,29 @@ XP A ENB B VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends cmfb_tg
 
 * one side: sense cap, refresh cap and its four switches
-.subckt cmfb_side VDD VSS OUT VCMO VBN VCMFB P1 P1B P3 P3B
+.subckt cmfb_side VDD VSS OUT VCMO VBN VCMFB PR PRB PJ PJB
 * sense: Cc = 200 fF, top plate on VCMFB, bottom plate on the driven OUT
 XCC0 VCMFB OUT VSS cmfb_unit
 XCC1 VCMFB OUT VSS cmfb_unit
 * refresh: Cr = 100 fF, top plate RB (VBN side), bottom plate RT (VCMO side)
 XCR RB RT VSS cmfb_unit
-* P1: RT <- VCMO (TG), RB <- VBN (NMOS near 0.3 V)
-XS1T RT VCMO P1 P1B VDD VSS cmfb_tg
-XS1B RB P1 VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* P3: RT <-> OUT (TG), RB <-> VCMFB (NMOS)
-XS3T RT OUT P3 P3B VDD VSS cmfb_tg
-XS3B RB P3 VCMFB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* dummy on VCMFB, half of XS3B, gate on P3B: takes back the half of XS3B's
-* channel charge that lands on VCMFB as P3 opens (design review C3)
-XS3D VCMFB P3B VCMFB VSS sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* PR: RT <- VCMO (TG), RB <- VBN (NMOS near 0.3 V)
+XS1T RT VCMO PR PRB VDD VSS cmfb_tg
+XS1B RB PR VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* PJ: RT <-> OUT (TG), RB <-> VCMFB (NMOS)
+XS3T RT OUT PJ PJB VDD VSS cmfb_tg
+XS3B RB PJ VCMFB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* dummy on VCMFB, half of XS3B, gate on PJB: takes back the half of XS3B's
+* channel charge that lands on VCMFB as PJ opens (design review C3)
+XS3D VCMFB PJB VCMFB VSS sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 * estimated wire loads: RT, RB 2 fF each
 XWT RT VSS cparasitic c=2f
 XWB RB VSS cparasitic c=2f
 .ends cmfb_side
 
-.subckt cmfb VDD VSS OUTP OUTN VCMO VBN VCMFB P1 P1B P3 P3B
-XSP VDD VSS OUTP VCMO VBN VCMFB P1 P1B P3 P3B cmfb_side
-XSN VDD VSS OUTN VCMO VBN VCMFB P1 P1B P3 P3B cmfb_side
+.subckt cmfb VDD VSS OUTP OUTN VCMO VBN VCMFB PR PRB PJ PJB
+XSP VDD VSS OUTP VCMO VBN VCMFB PR PRB PJ PJB cmfb_side
+XSN VDD VSS OUTN VCMO VBN VCMFB PR PRB PJ PJB cmfb_side
 * estimated wire load: VCMFB route to the OTA's four sink gates, 5 fF
 XWV VCMFB VSS cparasitic c=5f
 .ends cmfb
