@@ -54,6 +54,15 @@ XREF VBG VBG VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * and the gate, ngspice's time step collapsed at node iref in the whole IP
 * at fast with one clkgen delay 1 um longer (design notes)
 XRL IREF VBG VSS rppd w=0.5u l=1u
+* VBG decoupling, 1 pF MIM (25.8 um square), bottom plate on VSS: with the
+* link it filters the pin (a pole near 300 MHz) and gives the reference
+* node a capacitance of its own against the pin's current step
+XGCD VBG VSS cap_cmim w=25.8u l=25.8u
+XGCB VSS VSS cparasitic c=100f
+* the pin itself: 0.5 pF MIM (18.3 um square), so that the node that the
+* reference current enters is never held by a junction alone
+XICP IREF VSS cap_cmim w=18.3u l=18.3u
+XICPB VSS VSS cparasitic c=50f
 
 * ---- VBP: PMOS diode, 8 fingers of 10/2 um at 5 uA ----
 * sink: two 4/2 um devices in series on VBG, about 5 uA (a 4/4 um device)

@@ -119,6 +119,119 @@ project's benches, and are given only to explain a choice.
    against 83 dB at mid-scale (ota_ac). At OUT = 0.85 V (VCMO 0.723 V at
    slow, +125 mV) only 0.11 V is left across the PMOS load and 0.12 V across
    its cascode at VDD = 1.08 V. The leak toward mid-scale that this gives,
-   about 24 uV a cycle at 250 mV, makes dev_pct 9.9% at slow. Open: a
-   lower VCMO at slow, a gain-boosted PMOS cascode, or k raised to 1/3 as
-   the plan allows (the leak is Vod/(k A)); see the pending list.
+   about 24 uV a cycle at 250 mV, makes dev_pct 9.9% at slow. This reading
+   of the cause was wrong: see note 20.
+
+## Corners, mismatch and the cost of a cycle (second landing)
+
+Runs named "scratch" below are decks outside the project's benches: a
+block alone, or the whole IP with ideal phase sources in place of clkgen,
+or a bench deck with more nodes saved; everything else is
+`signoff sim signoff/baudrel.toml BENCH --corner C` on the schematic.
+
+20. **The step row failed at slow from a settling leak, not from the OTA's
+   gain** (design review C1). The held-phase gain at the swing ends was
+   never low: `ota_ac` with the output held at about +-300 mV read 76.8 dB
+   at slow with the first-cut cells (83.5 dB at mid-scale), and a scratch
+   DC sweep of the OTA alone 81.0 dB at -125 mV per output at slow. A
+   scratch copy of the step deck at slow with X saved (first-cut cells)
+   showed the cause: at P3's start the cmfb's refresh capacitors Cr
+   (100 fF, charged to VCMO - VBN) joined outputs that stood +-137 mV from
+   the common mode, a kick of Cr x Vod/2 that moved X by 11.4 mV
+   differentially; the OTA settled it with a time constant of 7-9 ns, so
+   X was still 470-920 uV off when P3 opened, against 20 uV at mid-P3, and
+   Cs carried that error away every cycle: the 24 uV a cycle toward
+   mid-scale. (The OTA helper's scratch runs found the same kick, and a
+   slow tail through the cmfb P3 transmission gate's PMOS, whose Vsg is
+   about 0.6 V at the low output end at slow.) Fix: the cmfb's join phase
+   moved to P1 and its refresh to P3, in the top; in P1 X is isolated, so
+   the kick moves no charge off Cint. The same scratch deck then gave steps
+   of +265.6 / -263.6 uV at -273 mV against +-264.8 uV at mid-scale
+   (0.3-0.4%), and `step` at slow with this landing's cells 0.33%. Tried
+   and dropped: wider cmfb P3 gates (N 3/0.5, P 9/0.5 um) with the old
+   phases: the OTA helper's scratch runs gave 1.3% at slow, but the
+   `startup` bench gave cm_err_mv 15.4 mV at tt and 9.3 mV at fast, from
+   the wide gates' charge.
+21. **The swap of the cmfb phases costs the common-mode start-up row**
+   (design review C3). With the join in P1, the common-mode disturbance
+   at P3's start (the charge of B joining X, about 8 mV on the output
+   common mode at cycle 30 of `startup` at tt) recovers in P3 only through
+   the sense capacitors, and is still -3.4 mV when P3 opens. cm_err_mv with
+   this landing's cells: 3.6 / 1.9 / 4.8 mV at tt / slow / fast (`startup`),
+   where the same cells with the join in P3 gave 0.43 mV at tt (and the cm
+   helper's cut 0.48 / 0.05 / 1.21 mV), but 85% on `step` at slow. Tried
+   in `startup` at tt and fast with the join in P1: Cc doubled (3.7 /
+   3.8 mV), Cc four times (25.4 / 21.8 mV: the refresh then converges
+   slower), Cr doubled or four times (4.0-4.9 mV). Open: a faster common-
+   mode loop in P3 (the larger sinks of note 24 load VCMFB with about 1 pF
+   of gate), or a P3 that starts with the summing nodes' common mode
+   already at the plates' level; listed in the pending list.
+22. **The held operating point failed at slow** (`ota_ac` at slow with the
+   three output levels): at the mid-scale P1 point gmin stepping, source
+   stepping and the transient operating point all failed with ngspice's
+   sparse solver, and op.txt got an empty value (the measure failed the
+   run). Fix: KLU for the held operating point and AC (a scratch copy of
+   that point converged with it); .noise goes back to the sparse solver.
+23. **The clock generator cost three quarters of a cycle** (design review
+   C5). Fix (clk helper): 313 MOS devices to 210; the reset flops' clock
+   taken from P3's end and stopped once RSTI has fallen; smaller flops with
+   a shared clock pair; every delay slow one way only; the P2 delay one
+   rppd-MIM stage; P3 without an early/late split; P1EB, P2B and P2EB no
+   longer made. One integrator cycle of `ugf` at tt went from 4.74 s to
+   2.69 s (old and new cells run at the same time, one core each: ugf
+   1038.7 s against 588.8 s, offset 209.7 s against 124.7 s); every figure
+   of `ugf`, `offset`, `ota_ac` at tt moved by less than 0.5% but vos_mv
+   (0.03 uV, at the simulator's tolerance) and cm_err_mv (3.29 to 2.90 mV,
+   from the phases' new edges). Failures met on the way: a parameter named
+   `ln` clashed with ngspice's ln(); a two-stage long-channel P2 delay
+   spread 1.9 times over the corners (replaced by one RC stage); with the
+   flops clocked from the P1 request RSTI fell after P1 (now at P3's end,
+   1.5 ns before P1); three margins at ff, -40 C (lengths raised).
+24. **The offset was set by the OTA's sinks** (design review C2). Each
+   group's share, sigma at the integrator's input at tt (ota helper):
+   OTA sinks 3.93 mV, OTA input pair 2.12, PMOS loads and cascodes 0.48,
+   NMOS cascodes and boosters 0.50, tail 0 (OTA alone, DC, kit mismatch
+   libraries, 30 seeds, times 1/k = 4); capacitors 0.29, share switches
+   0.21, cmfb switches 0.002, bias 0.001, gm about 0 (scratch whole-IP
+   offset deck with ideal phases, mm_ok=0 on the rest, 12 samples); the
+   whole OTA 6.17 mV in that deck, which agrees with the DC estimate
+   within its sampling error. Fix: sinks 12/6 um (two 6-um fingers; 4.5
+   times the area, lower gm/I) and input pair 96/1 um (eight 12-um
+   fingers); the VBN replica follows. The ota helper's offset row on its
+   branch (before the phase swap and the cm changes): 7.55 mV (mean -0.41,
+   sigma 2.38) over 30 samples. Cost: the larger fold-node capacitance
+   takes the P1 phase margin at fast to about 57 deg (the plan's budget is
+   60; the locked row 55).
+25. **VCMI from a buffer that only sourced** (design review C4). Fix (cm
+   helper): a flipped voltage follower that sinks through a shunt, a
+   2.5/1 um follower that sources, currents from a local mirror on VBG,
+   6 pF decoupling; its one-cycle ripple went from 33.5 mV to 14.0 /
+   12.7 / 14.9 mV at tt / slow / fast (`startup`, cm helper's branch).
+   Failures met: the plain flipped follower rang near 13 MHz; a reference
+   fed from VBP lagged the supply ramp ten times; 2-4 pF let VCMI step
+   2-7 mV when reset released; no operating point at slow until a weak
+   0.15/20 um diode on the buffer's inner node (0.15/40 um still failed in
+   the held P1 point).
+26. **The bias-settling figure measured the record's length** (design
+   review C4). Fix: it reads each bias output once a cycle where P1E falls
+   and fails unless the last five readings are inside the 1 mV band (a
+   level still moving by 1 mV over five cycles, 0.5 us, is not settled).
+   Under the new measure the first cut read 1.16 us at tt, not 2.39.
+27. **The output common mode 3.3 mV off at the read instant** (design
+   review C3, first cut): most of the step as P3 opened was the X switch's
+   channel charge landing on X and reaching both outputs through Cint, not
+   the cmfb's own switch. Fix (cm helper): half-size dummy switches on
+   P3B, 0.5/0.13 um on each X and 0.25/0.13 um on VCMFB; a full-size dummy
+   over-corrected to +1.9 mV. With the join moved to P1 (note 21) the row
+   is open again for another cause.
+28. **A reference link that carried no current stalled ngspice.** With the
+   clkgen's P2 delay resistor 1 um longer, `offset` at fast stopped with a
+   time step too small at node iref (clk helper); an ideal resistor in place
+   of the zero-current rppd link between IREF and VBG ran. First fix: the
+   link carries the 10 uA into the reference diode (the pin sits about 5 mV
+   above VBG). It was not enough: `ugf` at slow stopped at 674 ns and
+   `ota_ac` at tt at 805 ns with the same message at node iref, a node that
+   the bench's ideal current source fed with only the link's and a
+   junction's capacitance. Fix: 0.5 pF MIM on the pin and 1 pF MIM on VBG
+   (with the link a filter near 300 MHz); a scratch copy of `ugf` at slow,
+   cut to 2.5 us, then ran past that instant to its end.
