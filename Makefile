@@ -15,9 +15,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 C ?= tt
-# cores of each configuration's run when they run side by side (8 in all)
-J_baudrel ?= 6
-J_baudrel_schematic ?= 2
+# cores of each configuration's run when they run side by side: each takes
+# all of them, so that the larger one has every core once the smaller ends
+J_baudrel ?= 8
+J_baudrel_schematic ?= 8
 
 .PHONY: deps ugf test unit sim signoff
 
