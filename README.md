@@ -11,10 +11,12 @@ input on Cs = 200 fF, shares it with Cshr = 600 fF and passes only the
 charge left on Cs to Cint: an effective input capacitance of 50 fF against
 Cint = 4.1 pF a side, where a conventional integrator would need 16 pF.
 
-This is the first cut: every block is hand-written SPICE on the kit's
-sg13_lv devices, cap_cmim and rppd, simulated as a schematic with junction
-areas, estimated wire loads and MIM bottom-plate parasitics. Nothing is
-drawn yet, and there is no model or RTL yet (see `signoff/pending`).
+Every block is hand-written SPICE on the kit's sg13_lv devices, cap_cmim
+and rppd, simulated as a schematic with junction areas, estimated wire
+loads and MIM bottom-plate parasitics. This second landing closes the
+corners and the mismatch run on the schematic (design review C1-C6);
+nothing is drawn yet, and there is no model or RTL yet (see
+`signoff/pending`).
 
 ## Block diagram
 
@@ -22,18 +24,18 @@ drawn yet, and there is no model or RTL yet (see `signoff/pending`).
  INP/INN --> share --XP/XN--> ota --OUTP/OUTN--> gm --> IOUTP/IOUTN (to the receiver input)
  (LA out)   Cs,Cshr,Cint  ^      ^ VCMFB   |        rppd degeneration
             switches      |      +-- cmfb <+
- CLK 10 MHz --> clkgen -- P1 P1E P2 P2E P3 RSTI (each with its complement)
+ CLK 10 MHz --> clkgen -- P1 P1B P1E P2 P2E P3 P3B RSTI RSTIB
  RST_N -------+           one integrator cycle per CLK period
- IREF 10 uA --> bias -- VBP VBPC VBNC VBN VBG, VCMI 0.35 V (follower), VCMO 0.70 V
+ IREF 10 uA --> bias -- VBP VBPC VBNC VBN VBG, VCMI 0.35 V (sinks and sources), VCMO 0.70 V
 ```
 
 | cell | file | what it is |
 |---|---|---|
-| `share` | cells/share.spice | the charge-sharing switch network and capacitor array: P1 input gate sized at the slow corner, sharing through Cs's bottom plate, Cint 41 units a side |
-| `clkgen` | cells/clkgen.spice | P1 in the CLK-high half, P2 and P3 in the CLK-low half split by a long-channel delay chain, break-before-make, early P1E/P2E, two-flop reset synchroniser and 8-cycle RSTI count |
-| `ota` | cells/ota.spice | PMOS-input folded cascode with gain-boosted NMOS cascodes |
-| `cmfb` | cells/cmfb.spice | switched-capacitor common-mode feedback |
-| `bias` | cells/bias.spice | mirrors from the 10 uA reference, VCMI follower, VCMO replica |
+| `share` | cells/share.spice | the charge-sharing switch network and capacitor array: P1 input gate sized at the slow corner, sharing through Cs's bottom plate, Cint 41 units a side, half-size dummies on the summing nodes |
+| `clkgen` | cells/clkgen.spice | P1 in the CLK-high half, P2 and P3 in the CLK-low half split by one rppd-MIM delay, break-before-make, early P1E/P2E, two-flop reset synchroniser and 8-cycle RSTI count whose clock stops once RSTI has fallen |
+| `ota` | cells/ota.spice | PMOS-input folded cascode with gain-boosted NMOS cascodes; 96/1 um input pair and 12/6 um sinks for the offset |
+| `cmfb` | cells/cmfb.spice | switched-capacitor common-mode feedback, refreshed in P3 and joined to the outputs in P1 |
+| `bias` | cells/bias.spice | mirrors from the 10 uA reference, VCMI from a flipped voltage follower that sinks and a follower that sources, VCMO replica |
 | `gm` | cells/gm.spice | NMOS pair with rppd degeneration, one 10 uA tail a side |
 | `baudrel` | cells/baudrel.spice | the top: connects the six cells |
 

@@ -162,8 +162,10 @@ or a bench deck with more nodes saved; everything else is
    helper's cut 0.48 / 0.05 / 1.21 mV), but 85% on `step` at slow. Tried
    in `startup` at tt and fast with the join in P1: Cc doubled (3.7 /
    3.8 mV), Cc four times (25.4 / 21.8 mV: the refresh then converges
-   slower), Cr doubled or four times (4.0-4.9 mV). Open: a faster common-
-   mode loop in P3 (the larger sinks of note 24 load VCMFB with about 1 pF
+   slower), Cr doubled or four times (4.0-4.9 mV). Both sink halves of
+   the OTA on VCMFB (a scratch copy, `startup` at each corner): 2.4 / 0.32 /
+   3.3 mV at tt / slow / fast, better but not enough, and not kept.
+   Open: a faster common-mode loop in P3 (the larger sinks of note 24 load VCMFB with about 1 pF
    of gate), or a P3 that starts with the summing nodes' common mode
    already at the plates' level; listed in the pending list.
 22. **The held operating point failed at slow** (`ota_ac` at slow with the
@@ -200,8 +202,10 @@ or a bench deck with more nodes saved; everything else is
    fingers); the VBN replica follows. The ota helper's offset row on its
    branch (before the phase swap and the cm changes): 7.55 mV (mean -0.41,
    sigma 2.38) over 30 samples. Cost: the larger fold-node capacitance
-   takes the P1 phase margin at fast to about 57 deg (the plan's budget is
-   60; the locked row 55).
+   took the P1 phase margin at fast to 56.9 deg in the ota helper's
+   `ota_ac` run on its branch (the plan's budget is 60; the locked row 55);
+   with the cmfb joined in P1 and the rest of this landing's cells,
+   `ota_ac` at fast read 63.7 deg.
 25. **VCMI from a buffer that only sourced** (design review C4). Fix (cm
    helper): a flipped voltage follower that sinks through a shunt, a
    2.5/1 um follower that sources, currents from a local mirror on VBG,
