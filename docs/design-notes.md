@@ -239,3 +239,12 @@ or a bench deck with more nodes saved; everything else is
    junction's capacitance. Fix: 0.5 pF MIM on the pin and 1 pF MIM on VBG
    (with the link a filter near 300 MHz); a scratch copy of `ugf` at slow,
    cut to 2.5 us, then ran past that instant to its end.
+29. **Two mismatch samples stop ngspice** (`offset` at tt, 30 samples, this
+   landing's cells): sample 3 stops at 100.45 ns, as RST_N is released,
+   with "time step too small" at node clk; sample 8 at the first time
+   point, at node iref. The same two stop with itl4=100 (a scratch copy of
+   the offset deck, eight samples); the other 28 samples give |mean| +
+   3 sigma = 8.14 mV. Before the reference pin and VBG got their
+   decoupling (note 28), sample 24 stopped at 170 ns at node iref instead.
+   Open: the offset row stays in the pending list as not measured until
+   every sample runs.
