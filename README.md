@@ -42,59 +42,73 @@ nothing is drawn yet, and there is no model or RTL yet (see
 ## Results
 
 Every figure below is from the schematic (no part is drawn or extracted
-yet), made by the CI run of this landing, `signoff run
-signoff/baudrel.toml` on a clean clone on 2026-12-25 (report in
-`build/signoff/baudrel/report.json` of that run), at the three corners of
-the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs),
-fast (ff, 1.32 V, 85 C, passives bcs). None comes from the model.
+yet) and none from the model, made by the CI run of this landing: `.ci/run`
+on a clean clone of commit 69d6709 with an empty HOME on 2026-12-25, which
+ran `signoff run` on `signoff/baudrel.toml` and
+`signoff/baudrel_schematic.toml` side by side (reports in
+`build/signoff/NAME/report.json` of that run), at the three corners of the
+locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs),
+fast (ff, 1.32 V, 85 C, passives bcs). `baudrel.toml` ended SIGNOFF OPEN
+(every failed item on the pending list), `baudrel_schematic.toml` SIGNOFF
+PASS.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| `ugf` unity-gain frequency (kHz) | 17-23 | 20.14 | 20.98 | 20.16 | met |
+| `ugf` unity-gain frequency (kHz) | 17-23 | 20.13 | 20.40 | 20.14 | met (both configurations) |
 | `function_tt` correction-current ramp at +-20 mV (uA/ms) | 85.4-115.6, tt | 101.3 | | | met |
-| `function` the same at every corner (uA/ms) | 68.3-138.7 | 101.3 | 104.4 | 103.4 | met |
-| `offset` untrimmed, \|mean\| + 3 sigma of 30 samples (mV) | 15 | 17.19 | | | unmet (pending) |
-| `offset_stretch` (mV, stretch) | 8 | 17.19 | | | unmet (stretch) |
-| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.50 | 9.89 | 0.15 | unmet at slow (pending) |
-| `ota_gain` loop gain at 100 Hz, worst phase (dB) | 60 | 88.1 | 83.1 | 86.5 | met |
-| `ota_pm` differential phase margin, worst phase (deg) | 55 | 65.8 | 67.6 | 62.5 | met |
-| `cm_pm` common-mode phase margin, worst phase (deg) | 55 | 78.5 | 78.1 | 78.2 | met |
-| `cm_startup` output common mode 20 cycles after power-up (mV) | 1 | 3.29 | 1.71 | 4.92 | unmet (pending) |
-| `noise_stretch` OTA input noise at 1 MHz, .noise estimate (nV/rtHz) | 30 | 24.3 | 20.2 | 27.6 | met (stretch) |
+| `function` the same at every corner (uA/ms) | 68.3-138.7 | 101.3 | 101.6 | 103.3 | met |
+| `offset` untrimmed, \|mean\| + 3 sigma of 30 samples (mV) | 15 | not measured: 2 of 30 samples stop ngspice; the other 28 give 8.14 | | | pending |
+| `offset_stretch` (mV, stretch) | 8 | as `offset` | | | not measured (stretch) |
+| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.15 | 0.26 | 0.10 | met |
+| `ota_gain` loop gain at 100 Hz, worst of P1, P3 at -250, 0, +250 mV (dB) | 60 | 88.5 | 80.3 | 85.1 | met |
+| `ota_pm` differential phase margin, worst point (deg) | 55 | 69.1 | 68.2 | 63.7 | met |
+| `cm_pm` common-mode phase margin, worst point (deg) | 55 | 84.6 | 83.3 | 84.6 | met |
+| `cm_startup` output common mode 20 cycles after power-up (mV) | 1 | 3.61 | not measured (ngspice stopped) | 4.76 | unmet (pending) |
+| `noise_stretch` OTA input noise at 1 MHz, .noise estimate (nV/rtHz) | 30 | 20.5 | 16.8 | 23.7 | met (stretch) |
 | `gm` output transconductance (uA/V) | 32-48 | 40.04 | 39.64 | 40.65 | met |
-| `supply` VDD + IREF + gm tails (uA) | 160, tt | 103.9 | | | met |
+| `supply` VDD + IREF + gm tails (uA) | 160, tt | 102.5 | | | met (both configurations) |
 | `input_switch_r` P1 input gate over 0.3-0.9 V (kOhm), project row (R4) | 10 | 1.64 | 3.99 | 1.14 | met |
 | `clock_rate` integrator cycle rate at the 10 MHz CLK (MHz), project row | 9.99-10.01 | 10.000 | 10.000 | 10.000 | met |
+| `ugf_short` unity-gain frequency from the offset bench's short run (kHz), project row | 17-23, tt | 20.13 | | | met |
 | `model_ugf`, `logic_bench`, `flow_*` | | | | | not built (pending) |
 
-Printed beside the rows (same run): the summing nodes' common mode `xcm_v`
-0.291 / 0.286 / 0.283 V (ugf) and 0.330 / 0.331 / 0.322 V 20 cycles after
-power-up (startup, still settling with its 20-cycle time constant); VCMI
-`vcmi_v` 0.352 / 0.349 / 0.347 V; `leak_mv` 0.08 / -1.89 / 0.03 mV;
-`bias_settle_us` 2.39 us at every corner (the plan's budget is 0.2 us);
-`op_err_mv` of the held operating points 0.001-0.003 mV; gm at +-250 mV
-37.98 / 38.01 / 35.07 uA/V.
+Faults (same run): both caught, `cint_miscount` by `ugf_short` and
+`gm_short_degeneration` by `gm` (163 s).
 
-Cost and CI time (design review R8): one integrator cycle of the whole IP
-costs about 6 s of one core at typical (ugf bench: 1338 s for 219 cycles,
-with eight runs sharing the eight cores); the whole CI run (`.ci/run` on a clean clone with an empty HOME) took
-3642 s, 61 minutes: 2602 s for the rows, 1036 s for the two faults.
-That is longer than the plan's 30-minute aim: the offset row's 30 samples
-(about 1,230 cycles) and the ugf and step benches (about 220 and 263 cycles
-at each corner) dominate.
+Printed beside the rows (same run, tt / slow / fast): the summing nodes'
+common mode `xcm_v` 0.285 / 0.286 / 0.273 V (ugf); VCMI `vcmi_v` 0.346 /
+0.347 / 0.337 V and its spread where P1E falls over the last 20 cycles
+`vcmi_spread_mv` 0.002 / 0.003 / 0.004 mV (ugf); `leak_mv` -0.03 / 0.05 /
+0.02 mV (step); `bias_settle_us` 1.26 us at tt and fast (startup; the
+plan's budget is 0.2 us); the held output levels of `ota_ac` +-257.5 /
++-275.0 / +-256.9 mV and `op_err_mv` 0.001-0.006 mV; gm at +-250 mV
+37.98 / 38.01 / 35.07 uA/V. The offset figures come from the 28 samples
+that ran (mean 0.57 mV, sigma 2.52 mV).
+
+Cost and CI time (design review R8, C5, D3): one integrator cycle of the
+whole IP costs 2.69 s of one core at typical with this landing's clkgen,
+against 4.74 s with the first cut's (the ugf bench, 219 cycles, old and new
+cells run at the same time on one core each: 1038.7 s against 588.8 s, a
+ratio of 1.76; every figure of that run moved by less than 0.5% but a
+0.03 uV change of vos_mv). In the CI run, with both configurations' runs
+sharing the eight cores, the serial path is the ugf bench (1038-1092 s at
+each corner), then ota_ac (820-896 s); the rows took 2020 s, the faults
+163 s, `make test` 2187 s and the whole `.ci/run` 36.5 minutes, over the
+plan's 30-minute aim (pending `baudrel-ci-time`).
 
 ## Set-up
 
 The project needs the sign-off command `signoff` (installed on the
 machine, not part of this repository), ngspice 45, the IHP SG13G2 kit under
 `PDK_ROOT`, GNU make and Python 3 with numpy and pytest. Only a run whose
-last line is `SIGNOFF PASS` is signed off; this first cut ends `SIGNOFF
+last line is `SIGNOFF PASS` is signed off; `signoff/baudrel.toml` still ends `SIGNOFF
 OPEN`, with every unmet row and every part not built in `signoff/pending`.
 
     make ugf     # the main job: the ugf bench (whole IP, +-20 mV) at typical
-    make test    # the tests: unit tests of the measure code, then signoff run on each configuration in signoff/
+    make test    # the tests: unit tests of the measure code, then signoff run on each configuration in signoff/, side by side
 
-`.ci/run` installs what these use and runs `make test`.
+Both install the Python packages that they import (numpy, pytest) when
+they are missing; `.ci/run` installs what it uses and runs `make test`.
 
 ## Layout of the repository
 

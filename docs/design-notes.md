@@ -156,8 +156,10 @@ or a bench deck with more nodes saved; everything else is
    (design review C3). With the join in P1, the common-mode disturbance
    at P3's start (the charge of B joining X, about 8 mV on the output
    common mode at cycle 30 of `startup` at tt) recovers in P3 only through
-   the sense capacitors, and is still -3.4 mV when P3 opens. cm_err_mv with
-   this landing's cells: 3.6 / 1.9 / 4.8 mV at tt / slow / fast (`startup`),
+   the sense capacitors, and is still -3.4 mV when P3 opens. cm_err_mv:
+   3.6 / 1.9 / 4.8 mV at tt / slow / fast (`startup` runs on the commit
+   before the reference's decoupling; the CI run: 3.61 / not measured /
+   4.76 mV),
    where the same cells with the join in P3 gave 0.43 mV at tt (and the cm
    helper's cut 0.48 / 0.05 / 1.21 mV), but 85% on `step` at slow. Tried
    in `startup` at tt and fast with the join in P1: Cc doubled (3.7 /
@@ -246,5 +248,9 @@ or a bench deck with more nodes saved; everything else is
    the offset deck, eight samples); the other 28 samples give |mean| +
    3 sigma = 8.14 mV. Before the reference pin and VBG got their
    decoupling (note 28), sample 24 stopped at 170 ns at node iref instead.
-   Open: the offset row stays in the pending list as not measured until
-   every sample runs.
+   In the CI run of this landing the same two samples stopped, and so did
+   `startup` at slow, at 1.66 us at node iref (a single run of it on the
+   commit before the decoupling had passed, 1.88 mV). Open: the cause is
+   not found; the offset row stays in the pending list as not measured
+   until every sample runs, and the cm_startup row (unmet anyway) says that
+   slow was not measured.
