@@ -43,13 +43,12 @@
 
 * one half: input device, sink, regulated NMOS cascode, PMOS cascode load
 .subckt ota_half VDD VSS X CS OUT VCMFB VBP VBPC VBNC VBN
-* input device: 96 x 1 um in eight 12-um fingers, 96 um^2 for matching;
-* weak inversion at 10 uA (gm/I about 20/V) for gm: the P3 settling of the
-* cmfb refresh capacitors' kick, which grows with the output level, sets the
-* step row's deviation at the slow corner (design review C1), and it shrinks
-* with gm (scratch whole-IP step runs at slow: 48 um^2 4.3%, 72 um^2 2.9%,
-* 96 um^2 0.9%, each with a stronger cmfb P3 switch). The price is P1 phase
-* margin at the fast corner (the fold node's capacitance). Fingers stay under
+* input device: 96 x 1 um in eight 12-um fingers, 96 um^2 for matching
+* (design review C2: 0.35 mV sigma at the OTA input against 0.53 mV for
+* 48/1 um, OTA alone, DC, kit mismatch libraries); weak inversion at 10 uA
+* for gm, which also speeds the P3 settling. The price is P1 phase margin at
+* the fast corner (the fold node's capacitance): 63.7 deg in ota_ac at fast
+* (CI run of the second landing) against 62.5 for the first cut. Fingers stay under
 * the kit model's 16 um width, above which the PMOS current density collapses
 XIN F X CS VDD sg13_lv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.64u pd=99.04u
 * sink: two 12/6 um devices, 7.5 uA each, each in two 6-um fingers with the
@@ -57,8 +56,7 @@ XIN F X CS VDD sg13_lv_pmos w=96u l=1u ng=8 as=21.84p ad=18.24p ps=123.64u pd=99
 * the OTA's offset (design review C2): the 8/2 um first cut gave 0.98 mV
 * sigma at the OTA input of the whole OTA's 1.27 mV; 12/6 um (4.5 times the
 * area, W/L = 2 for a lower gm/I, Vdsat about 0.2 V under the fold node's
-* 0.23-0.38 V over corners) gives 0.36 mV. 8/4 um gave 0.54 mV but a slower
-* P3 settling at the ends (2.1% against 0.9% in the same scratch step run)
+* 0.23-0.38 V over corners) gives 0.36 mV; 8/4 um gave 0.54 mV
 XSB F VBN VSS VSS sg13_lv_nmos w=12u l=6u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XSC F VCMFB VSS VSS sg13_lv_nmos w=12u l=6u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * NMOS cascode, 5 uA: 8/1 um, weak inversion (Vdsat about 0.12 V) so the
