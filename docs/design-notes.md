@@ -248,9 +248,15 @@ or a bench deck with more nodes saved; everything else is
    the offset deck, eight samples); the other 28 samples give |mean| +
    3 sigma = 8.14 mV. Before the reference pin and VBG got their
    decoupling (note 28), sample 24 stopped at 170 ns at node iref instead.
-   In the CI run of this landing the same two samples stopped, and so did
+   In a first CI run of this landing (commit 69d6709) the same two
+   samples stopped, and so did
    `startup` at slow, at 1.66 us at node iref (a single run of it on the
-   commit before the decoupling had passed, 1.88 mV). Open: the cause is
-   not found; the offset row stays in the pending list as not measured
-   until every sample runs, and the cm_startup row (unmet anyway) says that
-   slow was not measured.
+   commit before the decoupling had passed, 1.88 mV). Cause, found from
+   the three decks of that run cut to their first 0.4 or 2 us (scratch
+   copies): the CLK and RST_N pins held only gate capacitance behind 50 Ohm
+   and 1 kOhm, and sample 8 had no operating point at all (gmin and source
+   stepping and the transient operating point failed). Each deck ran
+   through with 100 fF on those two pins, or with KLU; the trapezoidal
+   method mended sample 3 only, and itl4=100 neither sample. Fix: 100 fF
+   on each pin in the fixture of the whole-IP benches (the pad and route
+   that a real source drives).
