@@ -43,7 +43,7 @@ nothing is drawn yet, and there is no model or RTL yet (see
 
 Every figure below is from the schematic (no part is drawn or extracted
 yet) and none from the model, made by the CI run of this landing: `.ci/run`
-on a clean clone of commit 69d6709 with an empty HOME on 2026-12-25, which
+on a clean clone of commit 39593c0 with an empty HOME on 2026-12-25, which
 ran `signoff run` on `signoff/baudrel.toml` and
 `signoff/baudrel_schematic.toml` side by side (reports in
 `build/signoff/NAME/report.json` of that run), at the three corners of the
@@ -54,16 +54,16 @@ PASS.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| `ugf` unity-gain frequency (kHz) | 17-23 | 20.13 | 20.40 | 20.14 | met (both configurations) |
+| `ugf` unity-gain frequency (kHz) | 17-23 | 20.13 | 20.39 | 20.14 | met (both configurations) |
 | `function_tt` correction-current ramp at +-20 mV (uA/ms) | 85.4-115.6, tt | 101.3 | | | met |
-| `function` the same at every corner (uA/ms) | 68.3-138.7 | 101.3 | 101.6 | 103.3 | met |
-| `offset` untrimmed, \|mean\| + 3 sigma of 30 samples (mV) | 15 | not measured: 2 of 30 samples stop ngspice; the other 28 give 8.14 | | | pending |
-| `offset_stretch` (mV, stretch) | 8 | as `offset` | | | not measured (stretch) |
-| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.15 | 0.26 | 0.10 | met |
+| `function` the same at every corner (uA/ms) | 68.3-138.7 | 101.3 | 101.5 | 103.3 | met |
+| `offset` untrimmed, \|mean\| + 3 sigma of 30 samples (mV) | 15 | 7.94 | | | met |
+| `offset_stretch` (mV, stretch) | 8 | 7.94 | | | met (stretch) |
+| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.14 | 0.30 | 0.10 | met |
 | `ota_gain` loop gain at 100 Hz, worst of P1, P3 at -250, 0, +250 mV (dB) | 60 | 88.5 | 80.3 | 85.1 | met |
 | `ota_pm` differential phase margin, worst point (deg) | 55 | 69.1 | 68.2 | 63.7 | met |
 | `cm_pm` common-mode phase margin, worst point (deg) | 55 | 84.6 | 83.3 | 84.6 | met |
-| `cm_startup` output common mode 20 cycles after power-up (mV) | 1 | 3.61 | not measured (ngspice stopped) | 4.76 | unmet (pending) |
+| `cm_startup` output common mode 20 cycles after power-up (mV) | 1 | 3.62 | 1.87 | 4.78 | unmet (pending) |
 | `noise_stretch` OTA input noise at 1 MHz, .noise estimate (nV/rtHz) | 30 | 20.5 | 16.8 | 23.7 | met (stretch) |
 | `gm` output transconductance (uA/V) | 32-48 | 40.04 | 39.64 | 40.65 | met |
 | `supply` VDD + IREF + gm tails (uA) | 160, tt | 102.5 | | | met (both configurations) |
@@ -73,17 +73,17 @@ PASS.
 | `model_ugf`, `logic_bench`, `flow_*` | | | | | not built (pending) |
 
 Faults (same run): both caught, `cint_miscount` by `ugf_short` and
-`gm_short_degeneration` by `gm` (163 s).
+`gm_short_degeneration` by `gm` (106 s).
 
 Printed beside the rows (same run, tt / slow / fast): the summing nodes'
 common mode `xcm_v` 0.285 / 0.286 / 0.273 V (ugf); VCMI `vcmi_v` 0.346 /
 0.347 / 0.337 V and its spread where P1E falls over the last 20 cycles
-`vcmi_spread_mv` 0.002 / 0.003 / 0.004 mV (ugf); `leak_mv` -0.03 / 0.05 /
-0.02 mV (step); `bias_settle_us` 1.26 us at tt and fast (startup; the
+`vcmi_spread_mv` 0.002 / 0.004 / 0.005 mV (ugf); `leak_mv` from the step
+bench; `bias_settle_us` 1.26 us at every corner (startup; the
 plan's budget is 0.2 us); the held output levels of `ota_ac` +-257.5 /
 +-275.0 / +-256.9 mV and `op_err_mv` 0.001-0.006 mV; gm at +-250 mV
-37.98 / 38.01 / 35.07 uA/V. The offset figures come from the 28 samples
-that ran (mean 0.57 mV, sigma 2.52 mV).
+37.98 / 38.01 / 35.07 uA/V. The offset's 30 samples: mean 0.46 mV, sigma 2.49 mV
+(the first cut: 17.19 mV).
 
 Cost and CI time (design review R8, C5, D3): one integrator cycle of the
 whole IP costs 2.69 s of one core at typical with this landing's clkgen,
@@ -91,9 +91,9 @@ against 4.74 s with the first cut's (the ugf bench, 219 cycles, old and new
 cells run at the same time on one core each: 1038.7 s against 588.8 s, a
 ratio of 1.76; every figure of that run moved by less than 0.5% but a
 0.03 uV change of vos_mv). In the CI run, with both configurations' runs
-sharing the eight cores, the serial path is the ugf bench (1038-1092 s at
-each corner), then ota_ac (820-896 s); the rows took 2020 s, the faults
-163 s, `make test` 2187 s and the whole `.ci/run` 36.5 minutes, over the
+sharing the eight cores, the serial path is the ugf bench, then ota_ac
+(their times are in the pending row `baudrel-ci-time`); the rows took 2146 s, the faults
+106 s, `make test` 2257 s and the whole `.ci/run` 37.6 minutes, over the
 plan's 30-minute aim (pending `baudrel-ci-time`).
 
 ## Set-up

@@ -16,21 +16,21 @@ sim signoff/baudrel.toml BENCH --corner CORNER` on this landing's cells.
 |---|---|---|---|
 | R1 | the X common mode floated after reset | `ugf` and `startup` print `xcm_v` (the summing nodes' common mode); the 500-cycle slow-corner run at Vicm 0.75 V | sharing through the bottom plate with the top plate always driven is built (share); `xcm_v` 0.285 / 0.286 / 0.273 V at tt / slow / fast after 200 cycles (ugf, CI run), inside the 0.24-0.33 V range; the 500-cycle slow-corner run at Vicm 0.75 V is not made yet (pending `baudrel-run-r1-500-cycles`) |
 | R2 | bottom-plate sampling did not protect the shared charge | systematic offset from `offset` without mismatch at Vicm 0.45 and 0.75 V, within 1 mV of each other | the early phases and the delayed top-plate switch are built (clkgen, share); the two-Vicm offset run is not made yet (pending `baudrel-run-r2-vicm`) |
-| R3 | VCMI was a resistor node loaded by the switches | `ugf` prints `vcmi_v`; the R1 run at Vicm 0.75 V | VCMI comes from a flipped voltage follower that sinks and a follower that sources, 6 pF MIM (bias, design review C4); `vcmi_v` 0.346 / 0.347 / 0.337 V and its spread at P1E's fall over the last 20 cycles 0.002-0.004 mV (ugf, CI run); the Vicm 0.75 V run is not made yet |
+| R3 | VCMI was a resistor node loaded by the switches | `ugf` prints `vcmi_v`; the R1 run at Vicm 0.75 V | VCMI comes from a flipped voltage follower that sinks and a follower that sources, 6 pF MIM (bias, design review C4); `vcmi_v` 0.346 / 0.347 / 0.337 V and its spread at P1E's fall over the last 20 cycles 0.002-0.005 mV (ugf, CI run); the Vicm 0.75 V run is not made yet |
 | R4 | minimum-length gates have a dead band at the slow corner | bench `switch_r`, the project's row `input_switch_r` (at most 10 kOhm over 0.3-0.9 V, every corner) | met: 1.64 / 3.99 / 1.14 kOhm at tt / slow / fast (CI run) |
-| R5 | reset ended before the bias had settled | `startup` prints `bias_settle_us` and `cm_err_mv` (locked row `cm_startup`) | RSTI falls 8 cycles after the synchronised release at every corner, now at P3's end 1.5 ns before P1 (clkgen alone, the clk helper's scratch runs); `cm_startup` unmet: 3.61 / not measured (ngspice stopped) / 4.76 mV (CI run, pending); `bias_settle_us` 1.26 us against 0.2 us (pending `baudrel-budget-bias-settle`) |
-| R6 | the step figure hid the finite-gain leak | locked row `step` with `dev_pct` per polarity against the differenced mid-scale step, `leak_mv` printed | met: `step` 0.15 / 0.26 / 0.10 % (CI run), `leak_mv` -0.03 / 0.05 / 0.02 mV; see C1 |
+| R5 | reset ended before the bias had settled | `startup` prints `bias_settle_us` and `cm_err_mv` (locked row `cm_startup`) | RSTI falls 8 cycles after the synchronised release at every corner, now at P3's end 1.5 ns before P1 (clkgen alone, the clk helper's scratch runs); `cm_startup` unmet: 3.62 / 1.87 / 4.78 mV (CI run, pending); `bias_settle_us` 1.26 us against 0.2 us (pending `baudrel-budget-bias-settle`) |
+| R6 | the step figure hid the finite-gain leak | locked row `step` with `dev_pct` per polarity against the differenced mid-scale step, `leak_mv` printed | met: `step` 0.14 / 0.30 / 0.10 % (CI run); see C1 |
 | R7 | the held-phase AC benches had no valid operating point | `ota_ac` and `noise` pin each capacitor-only node (X, VCMFB) and the OTA outputs at their settled transient voltages through 10 kOhm and 1 GH (open at AC, a 2.5 Hz resonance with Cint), set clkgen's flops through state-hold resistors, and fail when the operating point of the OTA's fold nodes, VCMI or RSTI differs from the settled transient by more than 5 mV (`op_err_mv`) | `op_err_mv` 0.001-0.006 mV at every corner (ota_ac, noise, CI run); the held operating point now uses KLU (design notes 22); `ota_gain` 88.5 / 80.3 / 85.1 dB, `ota_pm` 69.1 / 68.2 / 63.7 deg, `cm_pm` 84.6 / 83.3 / 84.6 deg, each the worst of six held points: met. The plan's 10 GOhm holds could not give a valid point (design notes 15): the bench pins those nodes through 1 GH inductors instead |
-| R8 | CI time did not close | the cost of one cycle at typical and the whole CI time, reported with each landing | one cycle costs 2.69 s of one core at typical (4.74 s with the first cut's clkgen, same run); the CI run took 36.5 minutes, over the 30-minute aim: not met (README, pending `baudrel-ci-time`) |
-| C1 | the OTA's gain at the swing ends at slow, and the gain row never looked there | `ota_ac` holds the output at -250, 0 and +250 mV in both held phases and reports the worst of the six points, with each point's held level checked; `step` at slow | the gain was not the cause: `ota_gain` at the swing ends 88.5 / 80.3 / 85.1 dB (CI run; the first cut read 76.8 dB at slow there). The step failure was the cmfb's refresh charge joining the outputs in P3 and leaving an unsettled X error on Cs (a scratch step deck at slow with X saved, design notes 20); the cmfb now joins in P1: `step` 0.15 / 0.26 / 0.10 % (CI run), met. k stays 0.25 |
-| C2 | the offset's sigma twice the budget | each device group's share with mismatch on that group alone (design notes 24); the `offset` row and its stretch row | shares found: OTA sinks 3.93 mV, input pair 2.12 mV, the rest under 0.5 mV each (sigma at the input, tt); sinks 12/6 um and input pair 96/1 um; `offset` 8.14 mV over the 28 of 30 samples that ran (mean 0.57, sigma 2.52; CI run), against 15 mV, aim 12 mV, stretch 8 mV; the row is pending as not measured because two samples stop ngspice (design notes 29) |
-| C3 | the output common mode 3.3 mV from VCMO at the read instant | `cm_startup` at every corner; the common mode over one settled cycle (design notes 27) | unmet: half-size dummies on X and VCMFB took it to 0.48 / 0.05 / 1.21 mV with the cmfb joined in P3 (cm helper's branch), but the join moved to P1 for C1, and the row is 3.61 / not measured / 4.76 mV (CI run; design notes 21, pending) |
-| C4 | VCMI ripples by 25-30 mV a cycle, and the settling figure measured the record's length | `startup` `bias_settle_us` read where P1E falls, failing unless the last five readings hold the 1 mV band (unit tests of that case); `ugf` prints `vcmi_spread_mv` | VCMI buffer that sinks and sources built; one-cycle ripple 14.0 / 12.7 / 14.9 mV (cm helper's runs); `vcmi_spread_mv` 0.002-0.004 mV (CI run); `bias_settle_us` 1.26 us against 0.2 us (CI run, VBN and VCMI set it; pending `baudrel-budget-bias-settle`) |
-| C5 | CI took 61 minutes; clkgen cost three quarters of a cycle | cost per cycle as a ratio in one run, old deck against new; CI time with each landing | clkgen 313 to 210 devices, its reset clock stopped after RSTI, one-way delays: ugf 1038.7 s against 588.8 s for 219 cycles (ratio 1.76, figures moved under 0.5%); step ramps with +-0.5 V (180 cycles, was 263); the Cint fault aimed at `ugf_short` (one offset run); CI 36.5 minutes, over 30 (pending `baudrel-ci-time`) |
+| R8 | CI time did not close | the cost of one cycle at typical and the whole CI time, reported with each landing | one cycle costs 2.69 s of one core at typical (4.74 s with the first cut's clkgen, same run); the CI run took 37.6 minutes, over the 30-minute aim: not met (README, pending `baudrel-ci-time`) |
+| C1 | the OTA's gain at the swing ends at slow, and the gain row never looked there | `ota_ac` holds the output at -250, 0 and +250 mV in both held phases and reports the worst of the six points, with each point's held level checked; `step` at slow | the gain was not the cause: `ota_gain` at the swing ends 88.5 / 80.3 / 85.1 dB (CI run; the first cut read 76.8 dB at slow there). The step failure was the cmfb's refresh charge joining the outputs in P3 and leaving an unsettled X error on Cs (a scratch step deck at slow with X saved, design notes 20); the cmfb now joins in P1: `step` 0.14 / 0.30 / 0.10 % (CI run), met. k stays 0.25 |
+| C2 | the offset's sigma twice the budget | each device group's share with mismatch on that group alone (design notes 24); the `offset` row and its stretch row | shares found: OTA sinks 3.93 mV, input pair 2.12 mV, the rest under 0.5 mV each (sigma at the input, tt); sinks 12/6 um and input pair 96/1 um; `offset` 7.94 mV over 30 samples (mean 0.46, sigma 2.49; CI run), against 15 mV, aim 12 mV, stretch 8 mV: met |
+| C3 | the output common mode 3.3 mV from VCMO at the read instant | `cm_startup` at every corner; the common mode over one settled cycle (design notes 27) | unmet: half-size dummies on X and VCMFB took it to 0.48 / 0.05 / 1.21 mV with the cmfb joined in P3 (cm helper's branch), but the join moved to P1 for C1, and the row is 3.62 / 1.87 / 4.78 mV (CI run; design notes 21, pending) |
+| C4 | VCMI ripples by 25-30 mV a cycle, and the settling figure measured the record's length | `startup` `bias_settle_us` read where P1E falls, failing unless the last five readings hold the 1 mV band (unit tests of that case); `ugf` prints `vcmi_spread_mv` | VCMI buffer that sinks and sources built; one-cycle ripple 14.0 / 12.7 / 14.9 mV (cm helper's runs); `vcmi_spread_mv` 0.002-0.005 mV (CI run); `bias_settle_us` 1.26 us against 0.2 us (CI run, VBN and VCMI set it; pending `baudrel-budget-bias-settle`) |
+| C5 | CI took 61 minutes; clkgen cost three quarters of a cycle | cost per cycle as a ratio in one run, old deck against new; CI time with each landing | clkgen 313 to 210 devices, its reset clock stopped after RSTI, one-way delays: ugf 1038.7 s against 588.8 s for 219 cycles (ratio 1.76, figures moved under 0.5%); step ramps with +-0.5 V (180 cycles, was 263); the Cint fault aimed at `ugf_short` (one offset run); CI 37.6 minutes, over 30 (pending `baudrel-ci-time`) |
 | C6 | the held-phase benches copy the top's connections | tests/test_held_netlist.py compares bench/held.sp's instances with cells/baudrel.spice net by net, but for the named probe nets, with spoiled copies that must fail | built; passes (CI run's unit tests) |
 | D1 | once share is drawn, a fault in its schematic reaches nothing | the faults caught with share drawn | not yet applicable: share is not drawn (pending `baudrel-cell-share`, `baudrel-fault-layout`) |
 | D2 | the rules script cannot be a command bench of the analog configuration | the rules rows in `baudrel.toml` with `no_corners` | not built yet (pending `baudrel-rules-script`) |
-| D3 | 30 minutes do not close by per-cycle speed alone | ota_ac's cycle budget, configurations side by side, the Cint fault on a short row, bench minutes from measured times, the serial path reported | built: ota_ac 212 cycles for six points, `make test` runs the two configurations at once, the Cint fault on `ugf_short`, minutes about three times each bench's time; serial path the ugf bench (1038-1092 s); CI 36.5 minutes, not met (pending `baudrel-ci-time`) |
-| D4 | one share netlist cannot serve both LVS and the schematic rows | the schematic configuration from a generated netlist, with a test | the schematic configuration `signoff/baudrel_schematic.toml` is built and passes (ugf 20.13 / 20.40 / 20.14 kHz, supply 102.5 uA, CI run); the generated netlist comes with the drawn share (pending `baudrel-cell-share`) |
+| D3 | 30 minutes do not close by per-cycle speed alone | ota_ac's cycle budget, configurations side by side, the Cint fault on a short row, bench minutes from measured times, the serial path reported | built: ota_ac 212 cycles for six points, `make test` runs the two configurations at once, the Cint fault on `ugf_short`, minutes about three times each bench's time; serial path the ugf bench (1038-1092 s); CI 37.6 minutes, not met (pending `baudrel-ci-time`) |
+| D4 | one share netlist cannot serve both LVS and the schematic rows | the schematic configuration from a generated netlist, with a test | the schematic configuration `signoff/baudrel_schematic.toml` is built and passes (ugf 20.13 / 20.39 / 20.14 kHz, supply 102.5 uA, CI run); the generated netlist comes with the drawn share (pending `baudrel-cell-share`) |
 | D5 | a crossing kept as a corner spreads to every locked row | the crossing rows or records | the crossings are not run yet (pending `baudrel-run-crossings`) |
 | case 1 (second review) | at the specified 10 MHz clock the unity-gain frequency was 6.6 kHz | the project's row `clock_rate` (fs from the `ugf` bench, 10 MHz +-0.1%) with the locked `ugf` row, all at a 10 MHz CLK | fixed: one integrator cycle per CLK period (clkgen); see doc/design_review.rst |
