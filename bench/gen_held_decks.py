@@ -32,7 +32,8 @@ MARK = "* control section: typed out by bench/gen_held_decks.py; edit that scrip
 # about 28 cycles after RSTI falls (near cycle 11), and then the input is
 # 0 V for the last five cycles. Runs of the ota_ac bench on the first-cut
 # cells: the drive ending at cycle 41 held 284 mV at tt, at cycle 39 306 mV
-# at slow; ending at cycle 38 it should hold about 255 and 295 mV (not run).
+# at slow; ending at cycle 38 the cells of the second landing hold 257.5 /
+# 275.0 / 256.9 mV at tt / slow / fast (its CI run).
 # Mid-scale needs no drive and runs MID_CYCLES.
 # Six points cost 2 x (43 + 20 + 43) = 212 cycles, against about 200 that
 # the cycle budget of design review D3 gives.
