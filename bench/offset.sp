@@ -1,13 +1,15 @@
 * offset: input-referred offset of the whole IP (one mismatch sample a run)
 *
-* A short reset (RST_N released at 100 ns; RSTI ends about 11 cycles
-* later), then +20 mV differential input for 14 cycles and -20 mV for 14,
+* A short reset (RST_N released at 100 ns; RSTI falls at about 1.0 us,
+* just before the eleventh P1), then +20 mV differential input for 12
+* sampled cycles and -20 mV for 12 (the plan's bench table), the input
+* flipping 72 ns after the twelfth cycle's P1 rises (in its P3),
 * the input at 0.6 V common mode through 1 kOhm, the receiver on the
 * outputs. The measure (measure.post offset) drops the first 2 cycles after
 * reset and after the flip and prints vos_mv from the differenced steps.
 .include $ROOT/cells/baudrel.spice
 .include $ROOT/bench/fixture.sp
-.param vdd0={vdd} tvdd=1n trst=100n vid=0.02 tflip=2.68u
+.param vdd0={vdd} tvdd=1n trst=100n vid=0.02 tflip=2.18u
 * rshunt: 1 TOhm from every node to ground; without it ngspice finds no
 * operating point at the slow corner (design notes). From X at 0.3 V it
 * leaks 0.03 aC a cycle, 1e-4 of the charge that 20 mV moves.
@@ -15,7 +17,7 @@
 VD vd 0 PWL(0 {vid} {tflip} {vid} {tflip+1n} {-vid})
 .control
 save v(xdut.p1) v(xdut.rsti) v(xdut.outp) v(xdut.outn) v(inp) v(inn)
-tran 1n 4.1u
+tran 1n 3.45u
 let p1 = v(xdut.p1)
 let rsti = v(xdut.rsti)
 let outp = v(xdut.outp)
