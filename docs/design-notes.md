@@ -260,3 +260,23 @@ or a bench deck with more nodes saved; everything else is
    method mended sample 3 only, and itl4=100 neither sample. Fix: 100 fF
    on each pin in the fixture of the whole-IP benches (the pad and route
    that a real source drives).
+
+## The drawn core and the runs outside CI (third landing)
+
+30. **The common-mode start-up error is the summing nodes' common mode
+   converging after reset** (design review C3, read again). The `startup`
+   record at tt of CI run 39593c0 (the output common mode less VCMO and
+   the summing nodes' common mode, 1 ns before each P1; read from that
+   run's waveform with a short script, not a bench): while RSTI is high X
+   is held at VCMI (0.346 V) and the output error falls to -0.15 mV;
+   after RSTI falls (2.05 us) X's common mode moves about 2.3 mV a cycle
+   toward the level that B brings it each P3, VCMI - k (Vicm - VCMI),
+   about 0.28 V (R1: a time constant of Cint/Cs = 20 cycles), and the
+   output common mode reads -4.2 mV at the first cycle after reset and
+   -3.3 mV eleven cycles later, shrinking as X converges. The common-mode
+   charge lands in P3 and the cmfb, which joins in P1 (note 21), restores
+   it only after the read instant. So the row's error is a start-up term
+   of the reset level, not a steady kick. Not mended in this landing: a
+   reset level for X at the plates' own level needs a node at the input
+   common mode, which the share has not (its top plates go to VCMI in P2
+   and P3, design review R1, R2).
