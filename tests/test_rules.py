@@ -129,6 +129,24 @@ def test_lu_b_what_is_not_n_plus_or_not_a_tie(tmp_path):
     assert f["lu_b_max_um"] == pytest.approx(math.hypot(202 - 15, 0.5), abs=0.003)
 
 
+def test_lu_b_no_tie_at_all(tmp_path):
+    # two N+ areas and no contacted tie: both out of reach, no finite
+    # distance (printed as inf, which no row can take for a number)
+    f = figures(gds(tmp_path, nplus(0, 0) + nplus(10, 0) + tie(5, 0.5, contact=False)))
+    assert f["lu_b_violations"] == 2
+    assert math.isinf(f["lu_b_max_um"])
+
+
+def test_lu_b_part_outside_a_well(tmp_path):
+    # an Activ area at x 30..50, under NWell from x = 40: only x 30..40 is N+
+    # area outside a well, whose far edge lies 31 um from the tie at x 8..9
+    # (the covered half would reach 41 um)
+    boxes = [box(ACTIV, 30, 0, 50, 2), box(NWELL, 40, -1, 60, 3)] + tie(8.0, -0.5, h=3.0)
+    f = figures(gds(tmp_path, boxes))
+    assert f["lu_b_violations"] == 1
+    assert f["lu_b_max_um"] == pytest.approx(31.0, abs=0.003)
+
+
 def test_lu_b_inside_a_subcell(tmp_path):
     # the N+ area sits in a cell placed 21 um off: flattening must move it
     boxes = {"boxes": tie(0, -0.5, h=3.0), "cells": {"nmos": {"boxes": nplus(0, 0), "at": [[21.0, 0]]}}}
