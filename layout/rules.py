@@ -157,8 +157,7 @@ def regions(layout, top, numbers, known):
     used = []
     for li in layout.layer_indexes():
         info = layout.get_info(li)
-        if db.Region(top.begin_shapes_rec(li)).is_empty() and \
-                db.Texts(top.begin_shapes_rec(li)).is_empty():
+        if top.bbox(li).empty():          # nothing on it under the top cell
             continue
         if (info.layer, info.datatype) not in known:
             raise Unmeasurable(f"layer {info.layer}/{info.datatype} under {top.name} is not "
@@ -181,10 +180,15 @@ def regions(layout, top, numbers, known):
 
 def disk(radius):
     """A polygon inscribed in the circle of `radius` (dbu) around the origin,
-    with enough vertices that it falls short of the circle by at most 1 dbu:
-    a tie's reach grown by it never exceeds the true distance."""
-    n = max(8, math.ceil(math.pi / math.acos(max(-1.0, 1.0 - 1.0 / radius)))) if radius > 1 else 8
-    n += n % 2
+    with enough vertices that it falls short of the circle by at most 1 dbu
+    up to a radius of 53 um (316 vertices at the 20 um of LU.b), so that a
+    tie's reach grown by it does not exceed the true distance; at most 512
+    vertices (10 nm short at 500 um, where only the largest distance is
+    asked for)."""
+    n = 8
+    if radius > 1:
+        n = max(8, math.ceil(math.pi / math.acos(1.0 - 1.0 / radius)))
+    n = min(512, n + n % 2)
     pts = [db.Point(int(math.floor(radius * math.cos(2 * math.pi * k / n) + 0.5)),
                     int(math.floor(radius * math.sin(2 * math.pi * k / n) + 0.5)))
            for k in range(n)]

@@ -285,6 +285,20 @@ def test_text_file(tmp_path):
     assert_fails(run(bad), "cannot read")
 
 
+def test_empty_file(tmp_path):
+    bad = tmp_path / "empty.gds"
+    bad.write_bytes(b"")
+    assert_fails(run(bad), "cannot read")
+
+
+def test_truncated_file(tmp_path):
+    good = gds(tmp_path, pair(M1, 0.5, 0.21) + pair(M3, 0.5, 0.23), name="good.gds")
+    bad = tmp_path / "bad.gds"
+    data = good.read_bytes()
+    bad.write_bytes(data[:len(data) // 2])
+    assert_fails(run(bad), "cannot read")
+
+
 def test_missing_top_cell(tmp_path):
     assert_fails(run(gds(tmp_path, pair(M1, 0.5, 0.3)), "share"), "no cell share")
 
