@@ -38,6 +38,13 @@ definitions in its KLayout DRC deck (read, not copied): PWell is what lies
 outside NWell and PWell:block; N+ Activ is Activ not covered by pSD or
 nSD:block; p+ Activ is Activ under pSD. Only drawing layers are read (the
 kit's rules read drawing, not fill or pin shapes). The layout is flattened.
+
+Why the project measures these itself: the kit's KLayout deck, run (tables
+latchup, metal1, metaln, topmetal2; KLayout 0.30.12) on a layout of the
+test cases below, flagged none of them. Its wide-line checks separate the
+metal from its own opened copy with shielding on, and the line's own edges
+shield every gap; its LU.b flags an N+ area only when no part of it lies
+within reach of a tie, where the specification asks for every part.
 """
 
 import math
@@ -226,19 +233,24 @@ def lu_b(r, dbu):
     limit = int(round(LU_B_UM / dbu))
     far = (nplus - reach(ties, limit)).merged()
     # largest distance: the least radius whose reach covers every N+ area,
-    # by bisection to 1 dbu
+    # by bisection to 1 dbu. `rest` keeps the N+ parts farther than `lo`
+    # (only they can hold the largest distance), and each step grows only
+    # the ties near them (within the square-cornered sizing, a superset).
     box = nplus.bbox() + ties.bbox()
     lo, hi = 0, int(math.hypot(box.width(), box.height())) + 2
+    rest = nplus
     if far.is_empty():
         hi = limit
     else:
-        lo = limit
+        lo, rest = limit, far
     while hi - lo > 1:
         mid = (lo + hi) // 2
-        if (nplus - reach(ties, mid)).is_empty():
+        near = ties.interacting(rest.sized(mid))
+        left = (rest - reach(near, mid)).merged()
+        if left.is_empty():
             hi = mid
         else:
-            lo = mid
+            lo, rest = mid, left
     return far.count(), hi * dbu, far
 
 
@@ -278,6 +290,7 @@ def wide_space(metal, wider, run, space, dbu):
         return []
     outline = wide.edges()
     gaps = metal.space_check(d, False, db.Metrics.Projection, None, runmin + 1, None)
+    gaps = gaps.interacting(wide)      # only a gap that touches a wide part can count
     kept = []
     for pair in gaps.each():
         for a, b in ((pair.first, pair.second), (pair.second, pair.first)):
