@@ -2,7 +2,7 @@
 
     $PYTHON_EXE layout/rules.py [GDS [TOPCELL]]     (default build/gds/share.gds)
 
-The specification's section on the layout asks, on IHP, for two of the
+The specification's section 'The check' asks, on IHP, for two of the
 kit's rules to be measured in a script of the project's own as well:
 
   "Every part of an N+ area outside a well lies within 20 um of a substrate
@@ -16,7 +16,8 @@ It prints, as "name = number" (the rules bench's figures; design review D2):
 
   lu_b_violations              N+ area parts farther than 20 um from every tie
   lu_b_max_um                  largest distance from a point of N+ area outside
-                               a well to its nearest tie (um)
+                               a well to its nearest tie (um; inf with no tie,
+                               which no row takes for a number)
   m1_wide_space_violations     Metal1 gaps under 0.22 um beside a line wider
                                than 0.3 um, run above 1 um (M1.e)
   m2_m5_wide_space_violations  the same on Metal2..Metal5, 0.24 um beside a
@@ -41,10 +42,11 @@ kit's rules read drawing, not fill or pin shapes). The layout is flattened.
 
 Why the project measures these itself: the kit's KLayout deck, run (tables
 latchup, metal1, metaln, topmetal2; KLayout 0.30.12) on a layout of the
-test cases below, flagged none of them. Its wide-line checks separate the
-metal from its own opened copy with shielding on, and the line's own edges
-shield every gap; its LU.b flags an N+ area only when no part of it lies
-within reach of a tie, where the specification asks for every part.
+cases that the script's tests draw, flagged none of them. Its wide-line
+checks separate the metal from its own opened copy with shielding on, and
+the line's own edges shield every gap; its LU.b flags an N+ area only when
+no part of it lies within reach of a tie, where the specification asks for
+every part.
 """
 
 import math
