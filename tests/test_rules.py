@@ -113,9 +113,9 @@ def test_lu_b_worst_of_two_areas(tmp_path, order):
 
 
 def test_lu_b_what_is_not_n_plus_or_not_a_tie(tmp_path):
-    boxes = (nplus(0, 0)                                     # 12 um from the tie
+    boxes = (nplus(0, 0)                                     # about 14 um from the tie
              + tie(14, 0.5)
-             # an ntap: N+ Activ inside NWell, 40 um off, is not an N+ area outside a well
+             # an ntap: N+ Activ inside NWell, 35 um off, is not an N+ area outside a well
              + [box(ACTIV, 50, 0, 52, 2), box(NWELL, 49, -1, 53, 3)]
              # a pmos p+ area inside NWell right beside a far N+ area is no tie
              + nplus(100, 0) + [box(ACTIV, 103, 0, 104, 1), box(PSD, 102.8, -0.2, 104.2, 1.2),
