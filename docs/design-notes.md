@@ -280,3 +280,19 @@ or a bench deck with more nodes saved; everything else is
    reset level for X at the plates' own level needs a node at the input
    common mode, which the share has not (its top plates go to VCMI in P2
    and P3, design review R1, R2).
+31. **The kit's own rule deck reports none of the wide-line or LU.b cases
+   of the project's rules tests** (rules helper, scratch: the kit's
+   `run_drc.py` with its latchup, metal1, metaln and topmetal2 tables,
+   KLayout 0.30.12, one core, on a GDS of the test cases of
+   tests/test_rules.py). The project's script finds 2 LU.b, 2 Metal1,
+   1 Metal3, 1 ten-micron and 1 TopMetal2 violation there. Causes, read in
+   the deck: it separates each metal from its own opened copy with
+   shielding on, so the line's own edges hide every gap (a scratch rule
+   script gave 0 errors shielded and 4 transparent); and it flags an N+
+   area only when no part of it is within reach of a tie, where the
+   specification asks for every part. So a clean kit DRC says nothing on
+   these two rules; the project's script (layout/rules.py) measures them
+   on its own, and its first cut, which separated the wide copy with
+   default shielding as well, also found nothing until its space check
+   ran on the metal itself and kept the gaps whose edge lies on the wide
+   outline over more than the run.
