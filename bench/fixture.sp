@@ -6,10 +6,11 @@
 *   {vdd} (a flat supply);
 * - CLK at 10 MHz, 50% duty, from a source through 50 Ohm with 1 ns edges;
 * - RST_N through 1 kOhm, low from 0 and released at {trst};
-* - 100 fF on each of these two pins, the pad and route that a real source
-*   drives; without it the pins held only gate capacitance, and ngspice's
-*   time step collapsed in two offset samples and in startup at slow
-*   (design notes 29);
+* - 100 fF on each of these two pins and on the reference pin IREF, the
+*   pad and route that a real source drives; without it the pins held only
+*   gate capacitance, and ngspice's time step collapsed in two offset
+*   samples and in startup at slow (design notes 29), and, at IREF, in
+*   `ugf` at slow with the drawn share (design notes 32);
 * - the input pins through 1 kOhm each, at 0.6 V common mode, carrying the
 *   differential input v(vd) of the deck's own source VD;
 * - the receiver model on the outputs: each IOUT pin into 500 Ohm to 0.6 V
@@ -24,6 +25,7 @@ CCLKP clk 0 100f
 VRST rsts 0 PWL(0 0 {trst} 0 {trst+1n} {vdd})
 RRST rsts rst_n 1k
 CRSTP rst_n 0 100f
+CIREFP iref 0 100f
 VCM cm 0 0.6
 EINP inps cm vd 0 0.5
 EINN inns cm vd 0 -0.5

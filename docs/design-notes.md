@@ -296,3 +296,28 @@ or a bench deck with more nodes saved; everything else is
    default shielding as well, also found nothing until its space check
    ran on the metal itself and kept the gaps whose edge lies on the wide
    outline over more than the run.
+32. **ngspice stopped at node iref in `ugf` at slow with the drawn share**
+   (layout helper's runs of the whole IP with share extracted: "time step
+   too small" at 4.76 us and, with another cut of the layout, at 10.06 us;
+   the runs helper met the same stop in its 500-cycle deck at slow). Fix:
+   100 fF on the IREF pin in the fixture, the pad and route of that pin as
+   on CLK and RST_N (note 29). Two scratch copies of `ugf` at slow with the
+   layout helper's GDS of 17:08 then ran to the end, one with ngspice's
+   default solver and one with KLU (33.68 and 33.68 kHz: see note 33 for
+   why not 20).
+33. **The drawn share gave 33.7 kHz at slow** (the two runs of note 32;
+   20.5 kHz at tt, layout helper's run). The share_ceff bench on share
+   alone showed the same: effective input capacitance 113 fF a side at
+   slow against 54.9 at tt (extracted) and 58.4 at slow (schematic).
+   Cause, from a scratch copy of that bench at slow with the nodes saved:
+   the delayed P2 (P2D), which closes the top plate T onto VCMI in P2,
+   carried 25 fF of extracted wiring against the 3 fF estimate, so its
+   weak 0.3/1 um pull-up raised it about 2.5 ns later than on the
+   schematic; with the 1/0.13 um T switch at slow, T was still 27 mV
+   above VCMI when P2E opened (0.373 V against 0.326 on the schematic),
+   and P3 then moved that rest of T's step, undivided by k, into X. Fix:
+   the pull-up 0.3/0.5 um and the T switch in P2 2/0.13 um; in the same
+   scratch copy P2D then crosses 0.85 V 2.5 / 1.8 / 1.35 ns after P2E at
+   slow / tt / fast, B's lowest point is 0.24 V (no dip below ground), T
+   is within 5 mV of VCMI when P2 ends, and Ceff reads 60.5 / 54.9 /
+   50.1 fF (f_u from share alone 20.9 / 20.8 / 21.0 kHz).
