@@ -10,11 +10,17 @@
 *   drives; without it the pins held only gate capacitance, and ngspice's
 *   time step collapsed in two offset samples and in startup at slow
 *   (design notes 29);
-* - the input pins through 1 kOhm each, at 0.6 V common mode, carrying the
-*   differential input v(vd) of the deck's own source VD;
-* - the receiver model on the outputs: each IOUT pin into 500 Ohm to 0.6 V
-*   (a differential TIA input).
+* - the input pins through 1 kOhm each, at the common mode {vicm} (0.6 V;
+*   the pins' range is 0.45-0.75 V), carrying the differential input v(vd)
+*   of the deck's own source VD;
+* - the receiver model on the outputs: each IOUT pin into 500 Ohm to the
+*   receiver node {vrx} (0.6 V; the pins' range is 0.4-0.9 V), a
+*   differential TIA input.
+* The two levels are parameters so that a run can sweep them over the
+* pins' ranges (signoff sim ... --at vicm=0.45,0.75 or --at vrx=0.4,0.9);
+* the defaults are the levels that every CI bench runs at.
 * Currents into the IP's pins: -i(VDD), -i(VREFS), -i(VRXP), -i(VRXN).
+.param vicm=0.6 vrx=0.6
 VDD vdd 0 PWL(0 {vdd0} {tvdd} {vdd})
 VREFS vrs 0 PWL(0 {vdd0} {tvdd} {vdd})
 IREF vrs iref 10u
@@ -24,13 +30,13 @@ CCLKP clk 0 100f
 VRST rsts 0 PWL(0 0 {trst} 0 {trst+1n} {vdd})
 RRST rsts rst_n 1k
 CRSTP rst_n 0 100f
-VCM cm 0 0.6
+VCM cm 0 {vicm}
 EINP inps cm vd 0 0.5
 EINN inns cm vd 0 -0.5
 RINP inps inp 1k
 RINN inns inn 1k
-VRXP rxp 0 0.6
+VRXP rxp 0 {vrx}
 RRXP rxp ioutp 500
-VRXN rxn 0 0.6
+VRXN rxn 0 {vrx}
 RRXN rxn ioutn 500
 XDUT vdd 0 clk rst_n iref inp inn ioutp ioutn baudrel

@@ -521,10 +521,74 @@ def bench_noise(folder):
     return res
 
 
+# ---- r1_cm: the common modes over a long run (design review R1) -----------------
+
+# The levels that the run is judged against. X: the OTA's input common-mode
+# range as the plan's pin-level table and the OTA cell give it (PMOS input
+# pair, 0.24-0.33 V; the pair's ceiling is about 0.43 V). Output: within
+# OCM_TOL_MV of VCMO, a tenth of the 0.1 V that the slow corner leaves across
+# the OTA's PMOS load and its cascode at the high swing end (design notes 19).
+XCM_RANGE_V = (0.24, 0.33)
+OCM_TOL_MV = 10.0
+# The deck runs 512 CLK periods, about 500 cycles after reset: fewer than
+# R1_MIN_CYCLES means that the run was cut short. The drift is the change
+# over the last R1_DRIFT_CYCLES cycles.
+R1_MIN_CYCLES = 400
+R1_DRIFT_CYCLES = 100
+
+
+def r1_traces(folder):
+    """The per-cycle common modes of the r1_cm bench: (times, xcm, ocm,
+    vcmo, vcmi) read at the quiet instant before each P1 rising edge that
+    starts or ends a cycle after reset (within-cycle kicks are not read).
+    Raises on a record that does not start in reset, that has a reset cycle
+    after the first valid one, or fewer than R1_MIN_CYCLES cycles after reset."""
+    d, t = _tran(folder, ["p1", "rsti", "outp", "outn", "xp", "xn", "vcmo", "vcmi"])
+    c = integrator_cycles(t, _real(d, "p1"), _real(d, "rsti"))
+    if c.valid[0]:
+        raise MeasureError("the record does not start in reset (RSTI low at the first cycle)")
+    kept = np.flatnonzero(c.valid)
+    if kept.size < R1_MIN_CYCLES:
+        raise MeasureError(f"{kept.size} cycles after reset, at least {R1_MIN_CYCLES} needed")
+    if np.any(np.diff(kept) != 1):
+        raise MeasureError("RSTI rises again after the first cycle out of reset")
+    at = quiet(np.append(c.start[kept], c.end[kept[-1]]))
+
+    def cm(a, b):
+        return integrator.values_at(t, (_real(d, a) + _real(d, b)) / 2.0, at)
+
+    return (at, cm("xp", "xn"), cm("outp", "outn"), integrator.values_at(t, _real(d, "vcmo"), at),
+            integrator.values_at(t, _real(d, "vcmi"), at))
+
+
+def bench_r1_cm(folder):
+    at, xcm, ocm, vcmo, vcmi = r1_traces(folder)
+    err_mv = 1e3 * (ocm - vcmo)
+    lo, hi = XCM_RANGE_V
+    res = Result()
+    res["ncycles"] = at.size - 1
+    res["xcm_end_v"] = float(xcm[-1])
+    res["xcm_min_v"] = float(xcm.min())
+    res["xcm_max_v"] = float(xcm.max())
+    res["xcm_drift_mv"] = 1e3 * float(xcm[-1] - xcm[-1 - R1_DRIFT_CYCLES])
+    res["x_in_range"] = int(bool(np.all((xcm >= lo) & (xcm <= hi))))
+    res["ocm_end_v"] = float(ocm[-1])
+    res["ocm_min_v"] = float(ocm.min())
+    res["ocm_max_v"] = float(ocm.max())
+    res["ocm_drift_mv"] = 1e3 * float(ocm[-1] - ocm[-1 - R1_DRIFT_CYCLES])
+    res["ocm_err_end_mv"] = float(err_mv[-1])
+    res["ocm_err_max_mv"] = float(err_mv[np.argmax(np.abs(err_mv))])
+    res["ocm_in_range"] = int(bool(np.all(np.abs(err_mv) <= OCM_TOL_MV)))
+    res["vcmo_end_v"] = float(vcmo[-1])
+    res["vcmi_end_v"] = float(vcmi[-1])
+    return res
+
+
 BENCHES = {
     "ugf": bench_ugf, "offset": bench_offset, "step": bench_step,
     "startup": bench_startup, "supply": bench_supply, "gm": bench_gm,
     "switch_r": bench_switch_r, "ota_ac": bench_ota_ac, "noise": bench_noise,
+    "r1_cm": bench_r1_cm,
 }
 
 
