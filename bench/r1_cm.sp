@@ -19,13 +19,17 @@
 .param vdd0={vdd} tvdd=1n trst=100n
 * rshunt: 1 TOhm from every node to ground, as in every whole-IP bench
 * (without it ngspice finds no operating point at the slow corner).
-* KLU: with ngspice's default sparse solver this deck stopped at the slow
-* corner with a time step too small, at 2.56 us at node iref with
-* vicm = 0.75 V and at 0.26 us at node clk with vicm = 0.6 V (scratch copies
-* cut to 4 us); with KLU the vicm = 0.75 V copy ran through, and so did one
-* with 100 fF on the IREF pin. KLU is a solver choice and leaves the
-* circuit as every other bench has it.
+* KLU and 100 fF on the IREF pin: with ngspice's default sparse solver
+* this deck stopped at the slow corner with a time step too small, at
+* 2.56 us at node iref with vicm = 0.75 V and at 0.26 us at node clk with
+* vicm = 0.6 V (scratch copies cut to 4 us); with KLU alone it stopped at
+* 12.4 us at node iref (this deck, vicm = 0.75 V). A scratch copy with the
+* 100 fF and the default solver ran through 4 us. The 100 fF is the pad and
+* route of the IREF pin, as the fixture has on CLK and RST_N (design notes
+* 29); it is here and not in the fixture, where it would move the figures
+* of every CI bench. KLU is a solver choice.
 .options reltol=1e-4 method=gear rshunt=1e12 klu
+CIREFP iref 0 100f
 VD vd 0 0
 .control
 save v(xdut.p1) v(xdut.rsti) v(xdut.outp) v(xdut.outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmo) v(xdut.vcmi)
