@@ -523,13 +523,20 @@ def bench_noise(folder):
 
 # ---- r1_cm: the common modes over a long run (design review R1) -----------------
 
-# The levels that the run is judged against. X: the OTA's input common-mode
-# range as the plan's pin-level table and the OTA cell give it (PMOS input
-# pair, 0.24-0.33 V; the pair's ceiling is about 0.43 V). Output: within
-# OCM_TOL_MV of VCMO, a tenth of the 0.1 V that the slow corner leaves across
-# the OTA's PMOS load and its cascode at the high swing end (design notes 19).
+# The levels that the run is judged against, from cycle R1_SETTLE_CYCLES after
+# reset on: X within the OTA's input common-mode range as the plan's pin-level
+# table and the OTA cell give it (PMOS input pair, 0.24-0.33 V; the pair's
+# ceiling is about 0.43 V); the output within OCM_TOL_MV of VCMO, a tenth of
+# the 0.1 V that the slow corner leaves across the OTA's PMOS load and its
+# cascode at the high swing end (design notes 19). The first cycles are left
+# out of that judgement: reset leaves X on VCMI (0.35 V) by design and each
+# P3 pulls it to its level with a time constant of about 20 cycles (design
+# review R1), and the output common mode comes from wherever reset left it;
+# R1_SETTLE_CYCLES is five such time constants. The extremes over every
+# cycle after reset are printed as well.
 XCM_RANGE_V = (0.24, 0.33)
 OCM_TOL_MV = 10.0
+R1_SETTLE_CYCLES = 100
 # The deck runs 512 CLK periods, about 500 cycles after reset: fewer than
 # R1_MIN_CYCLES means that the run was cut short. The drift is the change
 # over the last R1_DRIFT_CYCLES cycles.
@@ -564,25 +571,28 @@ def r1_traces(folder):
 def bench_r1_cm(folder):
     at, xcm, ocm, vcmo, vcmi = r1_traces(folder)
     err_mv = 1e3 * (ocm - vcmo)
+    late = slice(R1_SETTLE_CYCLES, None)
     lo, hi = XCM_RANGE_V
     res = Result()
     res["ncycles"] = at.size - 1
     res["xcm_end_v"] = float(xcm[-1])
     res["xcm_min_v"] = float(xcm.min())
     res["xcm_max_v"] = float(xcm.max())
+    res["xcm_late_min_v"] = float(xcm[late].min())
+    res["xcm_late_max_v"] = float(xcm[late].max())
     res["xcm_drift_mv"] = 1e3 * float(xcm[-1] - xcm[-1 - R1_DRIFT_CYCLES])
-    res["x_in_range"] = int(bool(np.all((xcm >= lo) & (xcm <= hi))))
+    res["x_in_range"] = int(bool(np.all((xcm[late] >= lo) & (xcm[late] <= hi))))
     res["ocm_end_v"] = float(ocm[-1])
     res["ocm_min_v"] = float(ocm.min())
     res["ocm_max_v"] = float(ocm.max())
     res["ocm_drift_mv"] = 1e3 * float(ocm[-1] - ocm[-1 - R1_DRIFT_CYCLES])
     res["ocm_err_end_mv"] = float(err_mv[-1])
     res["ocm_err_max_mv"] = float(err_mv[np.argmax(np.abs(err_mv))])
-    res["ocm_in_range"] = int(bool(np.all(np.abs(err_mv) <= OCM_TOL_MV)))
+    res["ocm_err_late_max_mv"] = float(err_mv[late][np.argmax(np.abs(err_mv[late]))])
+    res["ocm_in_range"] = int(bool(np.all(np.abs(err_mv[late]) <= OCM_TOL_MV)))
     res["vcmo_end_v"] = float(vcmo[-1])
     res["vcmi_end_v"] = float(vcmi[-1])
     return res
-
 
 BENCHES = {
     "ugf": bench_ugf, "offset": bench_offset, "step": bench_step,

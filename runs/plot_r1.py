@@ -14,7 +14,7 @@ import argparse
 import sys
 
 from measure import MeasureError
-from measure.post import OCM_TOL_MV, XCM_RANGE_V, r1_traces
+from measure.post import OCM_TOL_MV, R1_SETTLE_CYCLES, XCM_RANGE_V, r1_traces
 
 
 def main(argv=None):
@@ -48,6 +48,9 @@ def main(argv=None):
         ax1.set_title(args.title, fontsize=9)
     for ax in (ax1, ax2):
         ax.grid(True, color="0.8", linewidth=0.5)
+        ax.axvline(R1_SETTLE_CYCLES, color="0.5", linestyle=":", linewidth=1)
+    ax2.annotate("ranges judged from here", (R1_SETTLE_CYCLES, -OCM_TOL_MV), xytext=(4, 4),
+                 textcoords="offset points", fontsize=7, color="0.4")
     fig.tight_layout()
     fig.savefig(args.png)
     return 0

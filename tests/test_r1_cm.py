@@ -12,7 +12,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.post import OCM_TOL_MV, R1_DRIFT_CYCLES, R1_MIN_CYCLES, XCM_RANGE_V
+from measure.post import (OCM_TOL_MV, R1_DRIFT_CYCLES, R1_MIN_CYCLES, R1_SETTLE_CYCLES,
+                          XCM_RANGE_V)
 from test_post import NS, T, VDD, assert_fails, run, write_table
 
 RESET, PERIODS = 12, 512
@@ -21,13 +22,15 @@ VCMO = 0.70
 
 
 def xcm_of(k):
-    """X common mode: from 0.31 V at reset down to 0.25 V, tau 20 cycles."""
-    return 0.25 + 0.06 * np.exp(-np.asarray(k, dtype=float) / 20.0)
+    """X common mode: from VCMI (0.35 V, above the range) at reset down to
+    0.25 V, tau 20 cycles."""
+    return 0.25 + 0.10 * np.exp(-(np.asarray(k, dtype=float) - RESET) / 20.0)
 
 
 def err_of(k):
-    """Output common mode - VCMO: -3 mV settling to -1 mV, tau 30 cycles."""
-    return -1e-3 - 2e-3 * np.exp(-np.asarray(k, dtype=float) / 30.0)
+    """Output common mode - VCMO: +25 mV after reset (out of range) settling
+    to -1 mV, tau 15 cycles."""
+    return -1e-3 + 26e-3 * np.exp(-(np.asarray(k, dtype=float) - RESET) / 15.0)
 
 
 def write_r1(folder, xcm=xcm_of, err=err_of, periods=PERIODS, reset=RESET, columns=None,
@@ -68,16 +71,22 @@ def test_r1_known_answer(tmp_path, capsys):
     k = np.arange(RESET, PERIODS)               # the edges read: start of each kept cycle and the last end
     assert f["ncycles"] == KEPT
     assert f["xcm_end_v"] == pytest.approx(xcm_of(PERIODS - 1), abs=1e-9)
-    assert f["xcm_max_v"] == pytest.approx(xcm_of(RESET), abs=1e-9)      # not the +80 mV kick
+    assert f["xcm_max_v"] == pytest.approx(0.35, abs=1e-9)      # not the +80 mV kick
     assert f["xcm_min_v"] == pytest.approx(xcm_of(PERIODS - 1), abs=1e-9)
+    # judged from R1_SETTLE_CYCLES after reset on: the start above the range is left out
+    assert f["xcm_late_max_v"] == pytest.approx(xcm_of(RESET + R1_SETTLE_CYCLES), abs=1e-9)
+    assert f["xcm_late_min_v"] == pytest.approx(xcm_of(PERIODS - 1), abs=1e-9)
     assert f["xcm_drift_mv"] == pytest.approx(
         1e3 * (xcm_of(PERIODS - 1) - xcm_of(PERIODS - 1 - R1_DRIFT_CYCLES)), abs=1e-6)
     assert f["x_in_range"] == 1 and f["ocm_in_range"] == 1
     assert f["ocm_end_v"] == pytest.approx(VCMO + err_of(PERIODS - 1), abs=1e-9)
-    assert f["ocm_min_v"] == pytest.approx(VCMO + err_of(RESET), abs=1e-9)
+    assert f["ocm_max_v"] == pytest.approx(VCMO + 0.025, abs=1e-9)
+    assert f["ocm_min_v"] == pytest.approx(VCMO + err_of(PERIODS - 1), abs=1e-9)
     assert f["ocm_err_end_mv"] == pytest.approx(1e3 * err_of(PERIODS - 1), abs=1e-6)
     assert f["ocm_err_end_mv"] < 0                       # the sign: below VCMO
-    assert f["ocm_err_max_mv"] == pytest.approx(1e3 * err_of(RESET), abs=1e-6)
+    assert f["ocm_err_max_mv"] == pytest.approx(25.0, abs=1e-6)
+    # after settling the error crosses zero to -1 mV: the largest magnitude is the end's
+    assert f["ocm_err_late_max_mv"] == pytest.approx(1e3 * err_of(PERIODS - 1), abs=1e-6)
     assert f["vcmo_end_v"] == pytest.approx(VCMO) and f["vcmi_end_v"] == pytest.approx(0.35)
     assert k.size == KEPT + 1
 
@@ -87,12 +96,13 @@ def test_r1_worst_error_keeps_its_sign_in_either_order(tmp_path, capsys, big):
     # two excursions, one of each sign, the larger one first or last
     def err(k):
         k = np.asarray(k)
-        return np.where(k == 100, big, np.where(k == 300, -big * 0.75, 0.0))
+        return np.where(k == 200, big, np.where(k == 300, -big * 0.75, 0.0))
 
     write_r1(tmp_path, err=err)
     rc, f, msg = run("r1_cm", tmp_path, capsys)
     assert rc == 0, msg
     assert f["ocm_err_max_mv"] == pytest.approx(1e3 * big, abs=1e-6)
+    assert f["ocm_err_late_max_mv"] == pytest.approx(1e3 * big, abs=1e-6)
     assert f["ocm_in_range"] == 1
 
 
@@ -116,6 +126,19 @@ def test_r1_output_range(tmp_path, capsys, sign, mv, ok):
     assert rc == 0, msg
     assert f["ocm_in_range"] == ok
     assert math.copysign(1, f["ocm_err_end_mv"]) == sign
+
+
+@pytest.mark.parametrize("cycle, ok", [(RESET + R1_SETTLE_CYCLES - 1, 1),
+                                       (RESET + R1_SETTLE_CYCLES, 0)])
+def test_r1_range_judged_after_settling(tmp_path, capsys, cycle, ok):
+    # one cycle 12 mV off VCMO and X at 0.40 V: before the settling cycles
+    # it only shows in the extremes, from them on it fails both ranges
+    write_r1(tmp_path, xcm=lambda k: np.where(np.asarray(k) == cycle, 0.40, 0.29),
+             err=lambda k: np.where(np.asarray(k) == cycle, 12e-3, 0.0))
+    rc, f, msg = run("r1_cm", tmp_path, capsys)
+    assert rc == 0, msg
+    assert (f["x_in_range"], f["ocm_in_range"]) == (ok, ok)
+    assert f["xcm_max_v"] == pytest.approx(0.40) and f["ocm_err_max_mv"] == pytest.approx(12.0)
 
 
 def test_r1_short_run_fails(tmp_path, capsys):
