@@ -1,0 +1,224 @@
+# Runs outside CI
+
+Runs that CI does not make: the crossings of process, supply, temperature and
+passives (design review D5), the ends of the pins' ranges, and the long
+common-mode run and the offset spread of design review R1 and R2. Each is a
+make target (`make crossings`, `make pins`, `make r1`, `make r2`, or
+`make runs` for all); each target writes its commands, their output and
+exit status to `build/runs/NAME.txt` (through `runs/record.sh`) and fails
+when one of its commands failed. Every figure below is from the schematic
+(the six cells' hand-written netlists with junction areas, wire-load
+estimates and MIM bottom-plate parasitics; nothing is drawn), none from a
+model; all were run on 2026-12-25 with `signoff sim` on this machine,
+without mismatch (`--samples 0`), one ngspice thread a run. The runs were
+started by hand with the commands given under each table (the same
+commands as the make targets, some with fewer cores or split by corner so
+that they could share the cores); every run simulated the cells and
+benches of commit 4a9f61d (the later commits change no cell and no bench
+but `bench/r1_cm.sp`, whose run is that of commit 0ff7761).
+
+Corners: `tt` (1.2 V, 27 C), `slow` (ss, 1.08 V, -40 C, passives wcs) and
+`fast` (ff, 1.32 V, 85 C, passives bcs) of the locked limits;
+`fast --at vdd=1.08` is the fast corner with VDD at 1.08 V; `ss_bcs` (ss,
+1.08 V, -40 C, rppd and MIM bcs) and `ff_wcs` (ff, 1.32 V, 85 C, rppd and
+MIM wcs) are the two corners of `runs/crossings.toml`, a configuration of
+the project's own outside `signoff/`, which CI does not run.
+
+## Bench parameters
+
+`bench/fixture.sp` has `.param vicm=0.6 vrx=0.6` (the input common mode and
+the receiver node) and `bench/gm.sp` `.param vrx=0.6`; `--at vicm=...` and
+`--at vrx=...` sweep them. The defaults leave the netlists' values as they
+were. Checked on the two benches that take a second:
+
+| figure | CI run of the second landing | this run | command |
+|---|---|---|---|
+| `gm.gm_ua_v`, tt | 40.04 | 40.035 | `signoff sim signoff/baudrel.toml gm switch_r --corner tt -j 2 --out build/runs/sim_default_check` |
+| `switch_r.r_max_kohm`, tt | 1.64 | 1.641 | same run |
+
+## Crossings (`make crossings`)
+
+Each block's shortest bench. Limits: the locked rows (`signoff/baudrel.limits.toml`)
+and the project's rows (`signoff/baudrel.toml`); `ugf_short` holds the offset
+bench's `ugf_khz` at tt only, and is compared here with the locked
+unity-gain row's 17-23 kHz.
+
+| figure | limit | slow | fast, VDD 1.08 V | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| `switch_r.r_max_kohm` (kOhm) | 10 | 3.989 | 1.638 | 3.989 | 1.139 |
+| `gm.gm_ua_v` (uA/V) | 32-48 | 39.64 | 40.65 | 45.86 | 35.32 |
+| `gm.gm_low_ua_v` / `gm_high_ua_v` at -+250 mV | printed | 38.01 | 35.07 | 42.73 | 30.94 |
+| `ota_ac.gain_db` (dB) | 60 | 80.25 | 78.15 | **failed** | 87.26 |
+| `ota_ac.pm_deg` (deg) | 55 | 68.23 | 64.40 | **failed** | 67.18 |
+| `ota_ac.cm_pm_deg` (deg) | 55 | 83.26 | 84.99 | **failed** | 83.95 |
+| `ota_ac.op_err_mv` (mV) | 5 (bench check) | 0.001 | 0.006 | **failed** | 0.006 |
+| `startup.cm_err_mv` (mV) | 1 | 1.862 (unmet, pending row) | 4.041 (unmet, pending row) | **failed** | 3.984 (unmet, pending row) |
+| `startup.bias_settle_us` (us) | printed | 1.256 | 1.256 | **failed** | 0.356 |
+| `startup.xcm_v` (V) | printed | 0.310 | 0.293 | **failed** | 0.385 |
+| `offset.vos_mv` (mV), no mismatch | printed | -0.0032 | 0.00005 | -0.0022 | -0.00024 |
+| `offset.ugf_khz` (kHz) | 17-23 | 20.39 | 20.11 | 20.19 | 20.07 |
+
+Commands (recorded in `build/runs/crossings.txt`):
+
+    signoff sim signoff/baudrel.toml switch_r gm ota_ac startup offset --corner slow --samples 0 -j 2 --out build/runs/sim_cross_slow
+    signoff sim signoff/baudrel.toml switch_r gm ota_ac startup offset --corner fast --at vdd=1.08 --samples 0 -j 1 --out build/runs/sim_cross_fast_1v08
+    signoff sim runs/crossings.toml switch_r gm ota_ac startup offset --corner ss_bcs,ff_wcs --samples 0 -j 1 --out build/runs/sim_cross_passives
+
+`--corner fast --at vdd=1.08` works with `signoff sim`: the decks ran on the
+ff models at 85 C with `.param vdd=1.08` last (so the fixture's supply and
+clock and `ota_ac`'s held levels `.csparam vddc={vdd}` are 1.08 V).
+
+Failures at ss_bcs:
+
+- **`startup` at ss_bcs: the whole IP falls into a common-mode limit cycle
+  after the supply ramp.** The measure stopped the run (VBP not shown to
+  settle). The waveform: from the ramp on, the output common mode swings
+  between about 0.32 and 0.90 V with a period of about five cycles, the
+  summing nodes' common mode between -0.13 and 0.42 V, VBN between 0.23
+  and 0.47 V and VCMO by +-20 mV, through reset and after it to the end of
+  the record (3.3 us). From a flat supply the same corner settles (the
+  offset bench at ss_bcs: 20.19 kHz, outputs steady at 0.696 V), and the
+  bias cell alone at ss_bcs, ramped the same way, settles (VBN 0.380 V,
+  VCMI 0.291 V, VCMO 0.697 V; scratch deck of the bias cell alone). So the
+  IP has a second, oscillating state at ss_bcs that the power-up path
+  reaches; the cmfb's refresh capacitors, charged to VCMO - VBN in P3 and
+  joined to VCMFB in P1, then kick VBN by tens of mV a cycle. Not mended:
+  the cause inside the common-mode loop (the cmfb, the VBN servo of the
+  bias cell and VCMI, which is 0.29 V at ss_bcs against 0.35 V at tt) was
+  not found in the time of this block.
+- **`ota_ac` at ss_bcs: ngspice stopped** (time step too small at node
+  iref at 0.87 us of the third held point's transient). A scratch copy of
+  that deck with KLU for the transients as well ran past that point (its
+  figures are in the hand-back report if it ended); a copy with 100 fF on
+  the CLK, RST_N and IREF pins stopped in the same way at 0.67 us.
+
+## Ends of the pins' ranges (`make pins`, `make r2`)
+
+### Input common mode 0.45 and 0.75 V: ugf and offset
+
+| figure | limit | tt, 0.45 V | tt, 0.75 V | slow, 0.45 V | slow, 0.75 V |
+|---|---|---|---|---|---|
+| `ugf.ugf_khz` (kHz) | 17-23 | 20.138 | 20.133 | 20.132 | 21.670 |
+| `ugf.irate_ua_ms` (uA/ms) | 68.3-138.7 (85.4-115.6 at tt) | 101.31 | 101.28 | 100.23 | 107.88 |
+| `ugf.xcm_v` (V) | printed | 0.3222 | 0.2470 | 0.3241 | 0.2469 |
+| `ugf.vcmi_v` (V) | printed | 0.3470 | 0.3447 | 0.3483 | 0.3456 |
+| `ugf.vcmi_spread_mv` (mV) | printed | 0.0019 | 0.0029 | 0.0031 | 0.0057 |
+| `ugf.vos_mv` (mV) | printed | -0.0011 | -0.0010 | -0.0027 | -0.0098 |
+| `ugf.fs_mhz` (MHz) | 9.99-10.01 | 10.000 | 10.000 | 10.000 | 10.000 |
+| `offset.vos_mv` (mV) | R2: within 1 mV | -0.00010 | -0.00099 | 0.00050 | -0.01801 |
+| `offset.ugf_khz` (kHz) | 17-23 | 20.137 | 20.133 | 20.135 | 21.620 |
+
+Commands (`make pins` runs ugf on all four points in one command; these
+runs were split by corner):
+
+    signoff sim signoff/baudrel.toml ugf --corner tt --at vicm=0.45,0.75 --samples 0 -j 2 --out build/runs/sim_ugf_tt      (542 s)
+    signoff sim signoff/baudrel.toml ugf --corner slow --at vicm=0.45,0.75 --samples 0 -j 1 --out build/runs/sim_ugf_slow  (1054 s)
+    signoff sim signoff/baudrel.toml offset --corner tt,slow --at vicm=0.45,0.75 --samples 0 -j 1 --out build/runs/sim_r2   (build/runs/r2.txt)
+
+Every row holds at both ends. At slow the integrator's gain rises with the
+input common mode: 20.13 kHz at 0.45 V, 20.39 kHz at 0.6 V (CI run of the
+second landing), 21.67 kHz at 0.75 V (+7.6%; the row's top is 23 kHz),
+while at tt it is flat within 0.03%. Scratch copies of the offset deck at
+slow, cut to 2 us with the share cell's inner nodes saved: the differential
+voltage on B at the end of P2 is 0.245 times the input's at 0.45 V and
+0.263 times at 0.75 V, so the sharing step itself changes; the top plate T
+is within 0.06 mV of VCMI at the end of P2 in both, and B stays above
+0.22 V, so neither T's settling nor a forward-biased junction on B is the
+cause. Cause not found.
+
+### R2: systematic offset at both ends (`make r2`)
+
+`python3 -m measure.r2 build/runs/sim_r2/spec/offset` (recorded in
+`build/runs/r2.txt`):
+
+| corner | vos_mv at 0.45 V | vos_mv at 0.75 V | difference (mV) | bar | met |
+|---|---|---|---|---|---|
+| tt | -0.000097 | -0.000994 | -0.00090 | 1 mV | yes |
+| slow | 0.000498 | -0.018007 | -0.01850 | 1 mV | yes |
+
+### Receiver node 0.4 and 0.9 V: gm
+
+| corner | vrx (V) | `gm_ua_v` (32-48) | `gm_low_ua_v` / `gm_high_ua_v` | `lin_pct` | status |
+|---|---|---|---|---|---|
+| tt | 0.4 | 27.72 | 24.71 | 10.9 | **missed** |
+| tt | 0.9 | 40.45 | 38.63 | 4.5 | met |
+| slow | 0.4 | 38.98 | 28.90 | 25.9 | met |
+| slow | 0.9 | 40.07 | 38.45 | 4.0 | met |
+| fast | 0.4 | 15.06 | 20.64 | 37.0 | **missed** |
+| fast | 0.9 | 41.32 | 39.22 | 5.1 | met |
+| tt | 0.45 / 0.5 / 0.55 | 36.71 / 39.57 / 39.93 | 27.70 / 32.16 / 36.34 | | met |
+| slow | 0.45 / 0.5 / 0.55 | 39.38 / 39.48 / 39.56 | 34.63 / 37.57 / 37.92 | | met |
+| fast | 0.45 / 0.5 / 0.55 | 23.82 / 33.22 / 39.02 | 24.61 / 27.52 / 31.07 | | 0.45: **missed**; 0.5, 0.55: met |
+
+Commands (recorded in `build/runs/pins.txt`):
+
+    signoff sim signoff/baudrel.toml gm --corner tt,slow,fast --at vrx=0.4,0.9 -j 2 --out build/runs/sim_pins_gm
+    signoff sim signoff/baudrel.toml gm --corner tt,slow,fast --at vrx=0.45,0.5,0.55 -j 2 --out build/runs/sim_pins_gm_low
+
+**The transconductor holds its row from a receiver node of 0.5 V up to
+0.9 V, not from 0.4 V.** Cause: the input pair's sources sit at the gate
+level less one Vgs, 0.276 / 0.329 / 0.353 V at slow / tt / fast with the
+gates at 0.70 V (scratch operating points of the gm bench's deck at
+vrx = 0.4 V), so a drain at 0.395 V leaves 0.12 / 0.07 / 0.04 V across the
+input devices: they leave saturation and the degeneration no longer sets
+Gm. VCMO is built as the gm device's Vgs plus the tail's headroom plus the
+swing margin (the bias cell), so the sources sit about 0.3 V up by design
+and a 0.4 V drain cannot be served with the gates at VCMO. Not mended: a
+fix needs a lower gate level for the gm pair (a level shift between the
+OTA outputs and the gm gates, or a lower VCMO for the whole integrator),
+which moves every CI figure; not attempted in the time of this block.
+
+## R1: 500 cycles at slow, input common mode 0.75 V (`make r1`)
+
+Deck `bench/r1_cm.sp`: the whole IP through the fixture from reset, no
+mismatch, with no differential input (so that only the common-mode paths
+act and no swing end enters the figures; in a circuit without mismatch the
+differential output stays at 0), 512 CLK periods (501 integrator cycles
+after reset); KLU and 100 fF on the IREF pin (see the deck: without them
+it stopped at slow with a time step too small). The measure
+`measure.post r1_cm` reads the common modes once a cycle, 1 ns before P1
+rises (no switch kick in the sample), judges the ranges from 100 cycles
+after reset on (reset leaves X on VCMI, 0.35 V, by design, and the output
+common mode where the short reset left it), and prints the extremes over
+every cycle after reset.
+
+    signoff sim runs/r1.toml r1_cm --corner slow --at vicm=0.75 --samples 0 --out build/runs/sim_r1    (1209 s, commit 0ff7761)
+    python3 -m measure.post r1_cm --dir build/runs/sim_r1/spec/r1_cm/slow_vicm_0.75                   (the measure of commit acc9d2d)
+
+| figure | value | range |
+|---|---|---|
+| `ncycles` | 501 | |
+| `xcm_end_v` (V) | 0.24687 | 0.24-0.33 (the OTA's input level range) |
+| `xcm_min_v` / `xcm_max_v`, every cycle (V) | 0.24685 / 0.34065 (first cycle after reset) | |
+| `xcm_late_min_v` / `xcm_late_max_v`, from cycle 100 (V) | 0.24685 / 0.24755 | |
+| `xcm_drift_mv`, last 100 cycles (mV) | -0.017 | |
+| `x_in_range` | 1 | |
+| `ocm_end_v` (V) | 0.72238 | VCMO +- 10 mV |
+| `ocm_min_v` / `ocm_max_v`, every cycle (V) | 0.72087 / 0.75526 (first cycle after reset) | |
+| `ocm_err_end_mv` (mV) | -0.42 | |
+| `ocm_err_max_mv`, every cycle (mV) | +26.70 (first cycle after reset) | |
+| `ocm_err_late_max_mv`, from cycle 100 (mV) | -0.46 | |
+| `ocm_drift_mv`, last 100 cycles (mV) | -0.013 | |
+| `ocm_in_range` | 1 | |
+| `vcmo_end_v`, `vcmi_end_v` (V) | 0.72280, 0.34561 | |
+
+Both common modes settle and stay: X at 0.247 V (the plan's
+VCMI - k(Vicm - VCMI) = 0.346 - 0.25 x 0.404 = 0.245 V), drifting by
+17 uV over the last 100 cycles; the output common mode 0.4 mV under VCMO.
+X sits 7 mV above the bottom of the 0.24-0.33 V range at this corner and
+input common mode.
+
+![R1 run](r1-common-mode.png)
+
+`docs/r1-common-mode.png` is generated by `runs/plot_r1.py` from the run's
+`tran.txt` (`python3 -m runs.plot_r1 build/runs/sim_r1/spec/r1_cm/slow_vicm_0.75 docs/r1-common-mode.png --title ...`).
+
+## Not run
+
+- `ugf` and `offset` at the input common-mode ends at fast, at ss_bcs or
+  ff_wcs; `ota_ac` and `step` at the input common-mode ends; `gm` at the
+  receiver-node ends at the passive crossings.
+- The R1 run at any other corner or input common mode (at ff_wcs VCMI is
+  higher: the startup bench printed `xcm_v` 0.385 V at 0.6 V input common
+  mode, above the 0.33 V range).
+- Any run with mismatch.
