@@ -75,22 +75,46 @@ Failures at ss_bcs:
   settle). The waveform: from the ramp on, the output common mode swings
   between about 0.32 and 0.90 V with a period of about five cycles, the
   summing nodes' common mode between -0.13 and 0.42 V, VBN between 0.23
-  and 0.47 V and VCMO by +-20 mV, through reset and after it to the end of
-  the record (3.3 us). From a flat supply the same corner settles (the
-  offset bench at ss_bcs: 20.19 kHz, outputs steady at 0.696 V), and the
-  bias cell alone at ss_bcs, ramped the same way, settles (VBN 0.380 V,
-  VCMI 0.291 V, VCMO 0.697 V; scratch deck of the bias cell alone). So the
-  IP has a second, oscillating state at ss_bcs that the power-up path
-  reaches; the cmfb's refresh capacitors, charged to VCMO - VBN in P3 and
-  joined to VCMFB in P1, then kick VBN by tens of mV a cycle. Not mended:
-  the cause inside the common-mode loop (the cmfb, the VBN servo of the
-  bias cell and VCMI, which is 0.29 V at ss_bcs against 0.35 V at tt) was
-  not found in the time of this block.
+  and 0.47 V and VCMO by +-20 mV, through reset and after it; a scratch
+  copy of the deck run to 8 us still swung at its end (where ngspice
+  stopped, time step too small at node iref). From a flat supply the same
+  corner settles (the offset bench at ss_bcs: 20.19 kHz, outputs steady at
+  0.696 V), and so does the bias cell alone, ramped the same way or kicked
+  (scratch decks of the bias cell alone: VBN 0.380 V, VCMI 0.291 V, VCMO
+  0.697 V; a 30 mV step on VBN rings once and settles in 0.3 us).
+  Cause (scratch copies of the startup deck at ss_bcs): it is the VBN
+  servo of the bias cell. With the OTA and the cmfb fed from an ideal VBN
+  the outputs settled, while the bias cell's own VBN, loaded by nothing,
+  still swung; its replica's fold node RF swung from 0.08 to 1.07 V and the
+  replica booster's output RG from 0.01 to 1.07 V: the servo slews between
+  its rails in a relaxation cycle that the power-up path starts and the
+  share cell's kicks keep up. With the share cell fed from an ideal VCMI
+  it still swung. With the servo's integrating capacitor (RY) at 2 pF or
+  4 pF in place of 1 pF the same deck settled (VBN 0.380 V from reset on;
+  cm_err_mv 2.38 / 1.20 mV, bias_settle_us 1.356 / 1.356 us at 2 / 4 pF).
+  Mend tried: 2 pF, committed and reverted, because the `ugf` bench at
+  slow then stopped at 0.97 us (ngspice: time step too small at node
+  iref). 4 pF: see the hand-back report (under test on a scratch copy of
+  the project when this was written). Open: not mended on this branch.
 - **`ota_ac` at ss_bcs: ngspice stopped** (time step too small at node
   iref at 0.87 us of the third held point's transient). A scratch copy of
-  that deck with KLU for the transients as well ran past that point (its
-  figures are in the hand-back report if it ended); a copy with 100 fF on
-  the CLK, RST_N and IREF pins stopped in the same way at 0.67 us.
+  that deck with KLU for the transients as well ran through: gain_db
+  82.79, pm_deg 64.90, cm_pm_deg 84.00, op_err_mv 0.001, every held level
+  within 12 mV of +-250 mV (all met); a copy with 100 fF on the CLK, RST_N
+  and IREF pins stopped in the same way at 0.67 us. The stops at node iref
+  (here, in the R1 deck before its KLU and pin capacitance, in a first
+  confirmation run of the 2 pF servo capacitor, and in design notes 28 and
+  29) come and go with small changes of the netlist: the time step at that
+  node is fragile in ngspice.
+
+Also seen at the passive crossings: VCMI follows rppd (2.3 uA through
+152 kOhm): 0.291 V at ss_bcs (bias cell alone, scratch), and about 0.43 V
+at ff_wcs (from the printed `xcm_v`). The summing nodes' level
+VCMI - k(Vicm - VCMI) then leaves the 0.24-0.33 V range: 0.385 V at ff_wcs
+with 0.6 V input common mode (`startup.xcm_v`), and by the formula 0.213 V
+at ss_bcs (the scratch start-up runs with the larger servo capacitor were
+still falling at their end: 0.247 / 0.232 V at 3.3 us) and about 0.18 V
+with 0.75 V input common mode (not run).
 
 ## Ends of the pins' ranges (`make pins`, `make r2`)
 
