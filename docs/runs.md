@@ -14,8 +14,12 @@ without mismatch (`--samples 0`), one ngspice thread a run. The runs were
 started by hand with the commands given under each table (the same
 commands as the make targets, some with fewer cores or split by corner so
 that they could share the cores); every run simulated the cells and
-benches of commit 4a9f61d (the later commits change no cell and no bench
-but `bench/r1_cm.sp`, whose run is that of commit 0ff7761).
+benches of commit 4a9f61d (the later commits leave the cells and the
+benches as they were but for `bench/r1_cm.sp`, whose run is that of commit
+0ff7761; a larger servo capacitor in the bias cell was committed and
+reverted, see the failures at ss_bcs). Figures marked scratch come from
+copies of a run's deck changed as said beside them, outside the project's
+benches.
 
 Corners: `tt` (1.2 V, 27 C), `slow` (ss, 1.08 V, -40 C, passives wcs) and
 `fast` (ff, 1.32 V, 85 C, passives bcs) of the locked limits;
@@ -48,11 +52,11 @@ unity-gain row's 17-23 kHz.
 | `switch_r.r_max_kohm` (kOhm) | 10 | 3.989 | 1.638 | 3.989 | 1.139 |
 | `gm.gm_ua_v` (uA/V) | 32-48 | 39.64 | 40.65 | 45.86 | 35.32 |
 | `gm.gm_low_ua_v` / `gm_high_ua_v` at -+250 mV | printed | 38.01 | 35.07 | 42.73 | 30.94 |
-| `ota_ac.gain_db` (dB) | 60 | 80.25 | 78.15 | **failed** | 87.26 |
-| `ota_ac.pm_deg` (deg) | 55 | 68.23 | 64.40 | **failed** | 67.18 |
-| `ota_ac.cm_pm_deg` (deg) | 55 | 83.26 | 84.99 | **failed** | 83.95 |
-| `ota_ac.op_err_mv` (mV) | 5 (bench check) | 0.001 | 0.006 | **failed** | 0.006 |
-| `startup.cm_err_mv` (mV) | 1 | 1.862 (unmet, pending row) | 4.041 (unmet, pending row) | **failed** | 3.984 (unmet, pending row) |
+| `ota_ac.gain_db` (dB) | 60 | 80.25 | 78.15 | **failed** (82.79 scratch, KLU) | 87.26 |
+| `ota_ac.pm_deg` (deg) | 55 | 68.23 | 64.40 | **failed** (64.90 scratch, KLU) | 67.18 |
+| `ota_ac.cm_pm_deg` (deg) | 55 | 83.26 | 84.99 | **failed** (84.00 scratch, KLU) | 83.95 |
+| `ota_ac.op_err_mv` (mV) | 5 (bench check) | 0.001 | 0.006 | **failed** (0.001 scratch, KLU) | 0.006 |
+| `startup.cm_err_mv` (mV) | 1 | 1.862 (unmet, pending row) | 4.041 (unmet, pending row) | **failed**: limit cycle | 3.984 (unmet, pending row) |
 | `startup.bias_settle_us` (us) | printed | 1.256 | 1.256 | **failed** | 0.356 |
 | `startup.xcm_v` (V) | printed | 0.310 | 0.293 | **failed** | 0.385 |
 | `offset.vos_mv` (mV), no mismatch | printed | -0.0032 | 0.00005 | -0.0022 | -0.00024 |
