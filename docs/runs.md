@@ -85,7 +85,7 @@ Failures at ss_bcs:
   corner settles (the offset bench at ss_bcs: 20.19 kHz, outputs steady at
   0.696 V), and so does the bias cell alone, ramped the same way or kicked
   (scratch decks of the bias cell alone: VBN 0.380 V, VCMI 0.291 V, VCMO
-  0.697 V; a 30 mV step on VBN rings once and settles in 0.3 us).
+  0.697 V; a 19 mV step on VBN rings once and settles in 0.3 us).
   Cause (scratch copies of the startup deck at ss_bcs): it is the VBN
   servo of the bias cell. With the OTA and the cmfb fed from an ideal VBN
   the outputs settled, while the bias cell's own VBN, loaded by nothing,
