@@ -96,10 +96,23 @@ Failures at ss_bcs:
   it still swung. With the servo's integrating capacitor (RY) at 2 pF or
   4 pF in place of 1 pF the same deck settled (VBN 0.380 V from reset on;
   cm_err_mv 2.38 / 1.20 mV, bias_settle_us 1.356 / 1.356 us at 2 / 4 pF).
-  Mend tried: 2 pF, committed and reverted, because the `ugf` bench at
+  Mends tried: 2 pF, committed and reverted, because the `ugf` bench at
   slow then stopped at 0.97 us (ngspice: time step too small at node
-  iref). 4 pF: see the hand-back report (under test on a scratch copy of
-  the project when this was written). Open: not mended on this branch.
+  iref). 4 pF (51.6 um square), on a scratch copy of the project at
+  commit 820dcc7 with only that change, every bench of the locked rows at
+  tt, slow and fast (`signoff sim signoff/baudrel.toml ugf ota_ac step
+  startup offset noise supply gm switch_r --corner slow,tt,fast --samples 0
+  -j 4`): ugf 20.134 / 20.394 / 20.143 kHz, function 101.29 / 101.53 /
+  103.30 uA/ms, step 0.153 / 0.309 / 0.098 %, ota_ac at tt and slow 88.50
+  / 80.24 dB, 69.13 / 68.23 deg, 84.59 / 83.23 deg, noise 20.48 / 16.77 /
+  23.69 nV/rtHz, supply 102.46 uA at tt, gm 40.04 / 39.64 / 40.65 uA/V,
+  offset's ugf 20.134 / 20.389 / 20.143 kHz (tt / slow / fast; each within
+  0.1% of the CI run of the second landing); but `ota_ac` at fast stopped
+  at 1.005 us (time step too small at node iref), and cm_err_mv rose to
+  3.96 / 3.43 / 4.88 mV (CI run: 3.62 / 1.87 / 4.78; the row is on the
+  pending list at every corner), so 4 pF was not kept either. Open: not
+  mended on this branch; a larger servo capacitor mends the limit cycle
+  once the ngspice stops at node iref are mended.
 - **`ota_ac` at ss_bcs: ngspice stopped** (time step too small at node
   iref at 0.87 us of the third held point's transient). A scratch copy of
   that deck with KLU for the transients as well ran through: gain_db
