@@ -262,4 +262,9 @@ input common mode.
 - The R1 run at any other corner or input common mode (at ff_wcs VCMI is
   higher: the startup bench printed `xcm_v` 0.385 V at 0.6 V input common
   mode, above the 0.33 V range).
-- Any run with mismatch.
+- Any run with mismatch: neither the 30-sample offset row nor mismatch at
+  the crossings or the pins' ends, and none with the larger servo
+  capacitors.
+- `make crossings`, `make pins`, `make r1`, `make r2` and `make runs` as
+  whole targets: their commands were run one by one as given above (with
+  fewer cores), not through make.
