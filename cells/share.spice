@@ -42,19 +42,19 @@
 *   on X. The phase complements that no switch here uses (P1EB, P2B, P2EB)
 *   are not ports: clkgen no longer makes them (design review C5).
 * Capacitors: cap_cmim from one 100 fF unit (8.16 x 8.16 um, 1.5 fF/um^2):
-*   Cs 2 units, Cshr 6 units, Cint 41 units a side (98 in all). Beside each
-*   unit its bottom-plate parasitic to the substrate, estimated at 2 fF (the
-*   Metal5 plate's area and fringe capacitance; cap_cmim leaves it out).
-* Wire loads: the kit's cparasitic, estimates named beside each.
+*   Cs 2 units, Cshr 6 units, Cint 41 units a side (98 in all).
+* Layout: drawn (layout/share.py). This netlist is the one that LVS compares
+*   with it, so it holds no estimated loads: the wire loads and each unit's
+*   bottom-plate parasitic come from the extraction of the layout. The
+*   schematic configuration simulates a copy with the estimates added back.
 * Static current: none.
 * Junctions as the kit's layout rule: one finger as=ad=W*0.34um,
 * ps=pd=2(W+0.34um).
 
-* one 100 fF unit capacitor with its bottom-plate parasitic
+* one 100 fF unit capacitor (VSS: the substrate under its bottom plate,
+* whose parasitic the extraction gives)
 .subckt share_unit TOP BOT VSS
 XC TOP BOT cap_cmim w=8.16u l=8.16u
-* bottom plate (Metal5) to substrate, estimated 2% of the unit
-XCB BOT VSS cparasitic c=2f
 .ends share_unit
 
 * ten units in parallel: a tenth of one side's Cint (400 fF)
@@ -132,11 +132,6 @@ XCI1 X OUT VSS share_unit10
 XCI2 X OUT VSS share_unit10
 XCI3 X OUT VSS share_unit10
 XCI4 X OUT VSS share_unit
-* estimated wire loads: T 8 fF (input route), B 5 fF, M 3 fF, X 10 fF
-XWT T VSS cparasitic c=8f
-XWB B VSS cparasitic c=5f
-XWM M VSS cparasitic c=3f
-XWX X VSS cparasitic c=10f
 .ends share_side
 
 .subckt share VDD VSS INP INN XP XN OUTP OUTN VCMI VCMO P1 P1B P1E P2 P2E P3 P3B RSTI RSTIB
@@ -154,8 +149,4 @@ XD2P P2D P2DB VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * NMOS would have little overdrive
 XSON OUTP RSTI OUTN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSOP OUTP RSTIB OUTN VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* estimated wire loads: outputs 10 fF each (the Cint array's common rail)
-XWOP OUTP VSS cparasitic c=10f
-XWON OUTN VSS cparasitic c=10f
-XWD P2D VSS cparasitic c=3f
 .ends share

@@ -1,0 +1,442 @@
+"""share: the charge-sharing switch network and its capacitor array, drawn
+from the IHP SG13G2 kit's PCells (cmim, nmos, pmos, ptap1, ntap1, via_stack).
+
+Run:  $PYTHON_EXE layout/share.py [--png docs/share-layout.png]
+Writes build/gds/share.gds (cell share). The netlist that LVS compares it to
+is the hand-written schematic of the same block (cells/share.spice).
+
+Floorplan (y up):
+    capacitor array: the units in rows and columns, a ring of dummies
+        round them; beside each column a channel of Metal4 tracks
+    upper buses: Metal3, one a net, full width
+    switch row: P side left of the centre line, N side its mirror image
+        on the right, the shared devices (P2 delay, output short) between
+    gate buses: Metal3, one a phase, full width
+Every connection is a straight Metal2 (switch row) or Metal4 (array) run
+onto a bus: no router.
+"""
+import math
+import os
+import sys
+
+# ---- the one table: units of 100 fF a side ---------------------------------
+# Cs samples, Cshr shares (k = Cs/(Cs+Cshr) = 0.25), Cint integrates; a
+# change of k or of Cint is a change of these numbers.
+UNITS = {"Cs": 2, "Cshr": 6, "Cint": 41}
+PRODUCT = {"Cs": 2, "Cshr": 6, "Cint": 41}   # the counts of this product
+UNIT_UM = 8.16      # cap_cmim side: 8.16^2 um^2 * 1.5 fF/um^2 = 100 fF
+
+# plates of each capacitor, per side (top plate first, as cap_cmim has it)
+PLATES = {"Cs": ("T", "B"), "Cshr": ("M", "VCMI"), "Cint": ("X", "OUT")}
+
+
+def side_net(net, side):
+    """Layout net of a per-side name: T -> T_P; shared nets stay."""
+    return net if net in ("VCMI", "VSS") else net + "_" + side
+
+
+# ---- array plan: common centroid --------------------------------------------
+def plan_array(units):
+    """Return (cols, rows, grid) where grid[(i, j)] = (capacitor, side) or
+    None (dummy), with i, j about the centre (0, 0). Both dimensions are
+    odd so that a centre exists; the centre is a dummy. Each capacitor gets
+    pairs (p, -p), and an odd count also a trio (a, b, -(a+b)) whose mirror
+    (-a, -b, a+b) goes to the other side, so every centroid is the centre."""
+    total = 2 * sum(units.values())
+    n = total + 1
+    cols = 1
+    while True:
+        rows = math.ceil(n / cols)
+        rows += 1 - rows % 2
+        if rows <= cols + 2:     # columns cost a channel each: rows >= cols
+            break
+        cols += 2
+    hx, hy = cols // 2, rows // 2
+    free = {(i, j) for i in range(-hx, hx + 1) for j in range(-hy, hy + 1)}
+    free.discard((0, 0))
+    dist = lambda p: (p[0] ** 2 + p[1] ** 2, p[1], p[0])
+    grid = {p: None for p in free}
+    grid[(0, 0)] = None
+
+    def take(p, owner):
+        free.discard(p)
+        grid[p] = owner
+
+    # smallest capacitors nearest the centre, P and N alternating
+    for cap in sorted(units, key=lambda c: units[c]):
+        cnt = units[cap]
+        if cnt % 2:
+            trio = None
+            cand = sorted(free, key=dist)
+            for a in cand:
+                for b in cand:
+                    c = (-a[0] - b[0], -a[1] - b[1])
+                    six = {a, b, c, (-a[0], -a[1]), (-b[0], -b[1]), (-c[0], -c[1])}
+                    if len(six) == 6 and six <= free:
+                        score = max(dist(q)[0] for q in six)
+                        if trio is None or score < trio[0]:
+                            trio = (score, a, b, c)
+                if trio and dist(a)[0] > trio[0]:
+                    break
+            if trio:
+                for q in trio[1:]:
+                    take(q, (cap, "P"))
+                    take((-q[0], -q[1]), (cap, "N"))
+                cnt -= 3
+            else:
+                print(f"warning: no trio left for {cap}; its centroid is off",
+                      file=sys.stderr)
+        for k in range(2 * (cnt // 2)):
+            side = "PN"[k % 2]
+            p = min(free, key=dist) if free else None
+            if p is None:
+                sys.exit("array plan: no position left")
+            take(p, (cap, side))
+            q = (-p[0], -p[1])
+            if q in free:
+                take(q, (cap, side))
+        if cnt % 2:          # odd and no trio: one more each, best effort
+            for side in "PN":
+                take(min(free, key=dist), (cap, side))
+    return cols, rows, grid
+
+
+def centroids(grid):
+    acc = {}
+    for p, o in grid.items():
+        if o:
+            s = acc.setdefault(o, [0, 0, 0])
+            s[0] += p[0]
+            s[1] += p[1]
+            s[2] += 1
+    return {o: (s[0] / s[2], s[1] / s[2], s[2]) for o, s in acc.items()}
+
+
+# ---- geometry (um); rules quoted from the kit's DRC deck --------------------
+# Unit cell: cap_cmim puts MIM at (0,0)-(8.16,8.16), its Metal5 bottom plate
+# 0.6 beyond (MIM.c), its TopMetal1 top plate 0.3 inside.
+M5_OUT = 0.6
+TRACK0 = 9.75       # first channel track: its 0.62 Metal5 pad stays 0.68 off the plate
+TRACK_P = 0.5       # Metal4 tracks 0.24 wide at 0.5 (Mn.a 0.2, Mn.b 0.21)
+TRACK_W = 0.24
+CHANNEL = ["T_P", "T_N", "VSS", "X_P", "OUT_P", "OUT_N", "X_N", "VSS2",
+           "B_P", "B_N", "M_P", "M_N", "VCMI"]
+# the summing nodes X sit between a VSS shield and their own output (a
+# coupling to OUT only adds to Cint); T, driven by the input in P1, is kept
+# away from X so that no input charge reaches X outside Cs
+PX = TRACK0 + TRACK_P * (len(CHANNEL) - 1) + 2.2   # TopMetal1 stub end 1.64+ off the next plate (TM1.b)
+PY = 10.0           # Metal5 plates 0.64 apart; TopMetal1 plates 2.44 apart
+BOT_Y = 2.0         # bottom-plate Metal5 stub, 0.4 wide
+TOP_Y = 5.82        # top-plate TopMetal1 stub, 1.64 wide (TM1.a), TopVia1 down at the track
+
+UPPER = ["VDD", "VSS", "INP", "INN", "P2DB", "P2D", "VCMI", "T_P", "T_N",
+         "B_P", "B_N", "M_P", "M_N", "X_P", "X_N", "OUT_P", "OUT_N"]
+GATES = ["P1", "P1B", "P1E", "P2E", "P2D", "P3", "P3B", "RSTI", "RSTIB",
+         "P2", "P2DB"]
+BUS_P = 0.6         # Metal3 buses 0.3 wide at 0.6
+BUS_W = 0.3
+UPPER_Y0 = 10.3     # above the tallest device (9 um) and its via
+GATE_Y0 = -1.3      # below the gate contacts at -0.5
+GATE_VIA_Y = -0.5   # poly contact 0.42 below the active (Cnt.e 0.14)
+SD_VIA_UP = 0.2     # S/D via 0.2 above the active, Metal1 strip extended
+
+# switch row, P side from the centre line outwards (N side mirrors it):
+# (name, kind, w, l, left net, gate net, right net). ptaps every few
+# devices keep every N+ area within 8 um of a tie (LU.b allows 20).
+SIDE_ROW = [
+    ("ptap", "ptap"),
+    ("XSR", "nmos", "1u", "0.13u", "X", "RSTI", "VCMI"),
+    ("XSXD", "nmos", "0.5u", "0.13u", "X", "P3B", "X"),
+    ("XSX", "nmos", "1u", "0.13u", "X", "P3", "B"),
+    ("ptap", "ptap"),
+    ("XST3", "nmos", "1u", "0.13u", "T", "P3", "VCMI"),
+    ("XST2", "nmos", "1u", "0.13u", "T", "P2D", "VCMI"),
+    ("XSJ", "nmos", "1u", "0.13u", "M", "P2E", "B"),
+    ("ptap", "ptap"),
+    ("XSM", "nmos", "1u", "0.13u", "M", "P1", "VCMI"),
+    ("XSB", "nmos", "1u", "0.13u", "B", "P1E", "VCMI"),
+    ("XSIN", "nmos", "3u", "0.5u", "T", "P1", "IN"),
+    ("ptap", "ptap"),
+    ("well",),
+    ("XSIP", "pmos", "9u", "0.5u", "T", "P1B", "IN"),
+    ("ntap", "ntap"),
+    ("endwell",),
+    ("ptap", "ptap"),
+]
+# shared devices on the centre line, left to right
+MID_ROW = [
+    ("ptap", "ptap"),
+    ("XD1N", "nmos", "0.3u", "0.13u", "VSS", "P2", "P2DB"),
+    ("XD2N", "nmos", "0.3u", "0.13u", "P2D", "P2DB", "VSS"),
+    ("bridge", "P2DB"),
+    ("bridge", "P2D"),
+    ("XSON", "nmos", "1u", "0.13u", "OUT_P", "RSTI", "OUT_N"),
+    ("ptap", "ptap"),
+    ("well",),
+    ("ntap", "ntap"),
+    ("XD1P", "pmos", "0.6u", "0.13u", "VDD", "P2", "P2DB"),
+    ("XD2P", "pmos", "0.3u", "1u", "P2D", "P2DB", "VDD"),
+    ("XSOP", "pmos", "2u", "0.13u", "OUT_P", "RSTIB", "OUT_N"),
+    ("endwell",),
+    ("ptap", "ptap"),
+]
+GAP = 1.0           # between devices: Activ 0.21, stubs 0.5+ apart
+WELL_GAP = 2.5      # NWell edge to N+ (NW.c, and NBL.e 1.0 from the ntap's nBuLay)
+
+PORTS = ["VDD", "VSS", "INP", "INN", "XP", "XN", "OUTP", "OUTN", "VCMI",
+         "VCMO", "P1", "P1B", "P1E", "P2", "P2E", "P3", "P3B", "RSTI", "RSTIB"]
+PORT_NET = {"XP": "X_P", "XN": "X_N", "OUTP": "OUT_P", "OUTN": "OUT_N"}
+
+
+def n_side(net):
+    """N-side name of a P-side switch net."""
+    if net == "IN":
+        return "INN"
+    if net in ("T", "B", "M", "X", "OUT"):
+        return net + "_N"
+    return net
+
+
+def p_side(net):
+    if net == "IN":
+        return "INP"
+    if net in ("T", "B", "M", "X", "OUT"):
+        return net + "_P"
+    return net
+
+
+def main():
+    png = None
+    if "--png" in sys.argv:
+        png = sys.argv[sys.argv.index("--png") + 1]
+    kl = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    os.environ.setdefault("KLAYOUT_PATH", kl)
+    sys.path.append(os.path.join(kl, "python"))
+    sys.path.append(os.path.join(kl, "python", "pycell4klayout-api", "source", "python"))
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev PCells
+
+    cols, rows, grid = plan_array(UNITS)
+    cen = centroids(grid)
+    worst = max(math.hypot(c[0], c[1]) for c in cen.values())
+    for o in sorted(cen):
+        print(f"{o[0]:5s}{o[1]}: {cen[o][2]:3d} units, centroid "
+              f"({cen[o][0]:+.4f}, {cen[o][1]:+.4f}) pitches")
+    if UNITS == PRODUCT:
+        assert worst < 1e-9, "common centroid broken for the product's counts"
+    elif worst > 1e-9:
+        print(f"warning: centroid residual {worst:.3f} pitch", file=sys.stderr)
+    ncols, nrows = cols + 2, rows + 2          # a ring of dummies
+    print(f"array {rows} x {cols} units, {nrows} x {ncols} with the dummy ring")
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    ly.technology_name = "sg13g2"
+    top = ly.create_cell("share")
+    L = {}
+
+    def layer(name, gds, dt=0):
+        if name not in L:
+            L[name] = ly.layer(gds, dt)
+        return L[name]
+
+    lay = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+           "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+           "TopMetal1": (126, 0), "NWell": (31, 0), "Metal3.pin": (30, 2)}
+
+    def box(name, x1, y1, x2, y2):
+        top.shapes(layer(name, *lay[name])).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    pcells = {}
+
+    def pcell(name, **p):
+        # one PCell variant at a time, kept for reuse
+        key = (name, tuple(sorted(p.items())))
+        if key not in pcells:
+            pcells[key] = ly.create_cell(name, "SG13_dev", p)
+        return pcells[key]
+
+    def place(cell, x, y):
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+    def via(b, t, x, y):
+        place(pcell("via_stack", b_layer=b, t_layer=t, vn_columns=1, vn_rows=1,
+                    vt1_columns=1, vt1_rows=1), x, y)
+
+    # ---- buses --------------------------------------------------------------
+    uy = {n: UPPER_Y0 + BUS_P * k for k, n in enumerate(UPPER)}
+    gy = {n: GATE_Y0 - BUS_P * k for k, n in enumerate(GATES)}
+    y0 = uy[UPPER[-1]] + 3.0          # first unit's MIM corner
+    arr_w = ncols * PX
+    xc = (ncols - 1) * PX / 2 + UNIT_UM / 2   # centre line: the middle unit's centre
+
+    # ---- capacitor array ----------------------------------------------------
+    cmim = pcell("cmim", w=f"{UNIT_UM}u", l=f"{UNIT_UM}u")
+    used = {}                     # (column, channel net) -> lowest/highest y
+    hx, hy = cols // 2, rows // 2
+    plan_rows = []
+    for r in range(nrows):
+        line = ""
+        for c in range(ncols):
+            i, j = c - 1 - hx, r - 1 - hy
+            o = grid.get((i, j)) if abs(i) <= hx and abs(j) <= hy else None
+            if o:
+                tn, bn = (side_net(n, o[1]) for n in PLATES[o[0]])
+                line += {"Cs": "s", "Cshr": "h", "Cint": "i"}[o[0]] + o[1]
+            else:
+                tn = bn = "VSS"   # dummy: both plates on VSS, dropped by LVS
+                line += " ."
+            ux, uyy = c * PX, y0 + r * PY
+            place(cmim, ux, uyy)
+            # top plate: TopMetal1 stub to the track, TopVia1+Via4 down to Metal4
+            tt = "VSS2" if tn == "VSS" else tn
+            xt = ux + TRACK0 + TRACK_P * CHANNEL.index(tt)
+            box("TopMetal1", ux + 6.0, uyy + TOP_Y - 0.82, xt + 0.82, uyy + TOP_Y + 0.82)
+            via("Metal4", "TopMetal1", xt, uyy + TOP_Y)
+            used.setdefault((c, tt), []).append(uyy + TOP_Y)
+            # bottom plate: Metal5 stub to the track, Via4 down to Metal4
+            xb = ux + TRACK0 + TRACK_P * CHANNEL.index(bn)
+            box("Metal5", ux + UNIT_UM, uyy + BOT_Y - 0.2, xb + 0.145, uyy + BOT_Y + 0.2)
+            via("Metal4", "Metal5", xb, uyy + BOT_Y)
+            used.setdefault((c, bn), []).append(uyy + BOT_Y)
+        plan_rows.append(line)
+    for line in reversed(plan_rows):
+        print(line)
+    # channel tracks: Metal4 from the net's bus up to its highest unit
+    for (c, tn), ys in sorted(used.items()):
+        net = "VSS" if tn == "VSS2" else tn
+        x = c * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
+        box("Metal4", x - TRACK_W / 2, uy[net] - 0.2, x + TRACK_W / 2, max(ys) + 0.2)
+        via("Metal3", "Metal4", x, uy[net])
+
+    # ---- switch row ---------------------------------------------------------
+    stubs = []          # (x, y_from, net, up): Metal2 runs onto the buses
+    wells = []          # (x1, x2, height) of each NWell
+
+    def lay_row(items, x, mirror, netmap, draw=True):
+        """Place items left to right from x (mirror: right to left); return
+        the x where the next item would start."""
+        sgn = -1 if mirror else 1
+        well_x, well_h, prev = None, 0.0, None
+        for it in items:
+            kind = it[0] if it[0] in ("well", "endwell", "bridge") else it[1]
+            if kind == "well":
+                well_x, well_h = x, 0.0
+                x += sgn * 0.8   # NWell 0.8 beyond its actives (pmos PCell: 0.31)
+            elif kind == "endwell":
+                x += sgn * 0.0
+                if draw:
+                    wells.append((min(well_x, x), max(well_x, x), well_h))
+                x += sgn * WELL_GAP
+            elif kind == "bridge":     # a net on both bus groups: one Metal2 run
+                if draw:
+                    stubs.append((x + sgn * 0.15, None, netmap(it[1]), None))
+                x += sgn * (0.3 + GAP)
+            elif kind == "ptap":
+                w = 0.78
+                x0 = x if not mirror else x - w
+                if draw:
+                    place(pcell("ptap1", w="0.78u", l="0.78u"), x0, 0.0)
+                    via("Metal1", "Metal2", x0 + 0.39, 0.39)
+                    stubs.append((x0 + 0.39, 0.39, "VSS", True))
+                x += sgn * (w + GAP)
+            elif kind == "ntap":
+                w = 1.0          # an ntap1 1 um wide (NBL.a); 1 um off P+ (NBL.f)
+                if prev == "pmos":
+                    x += sgn * 0.7
+                x0 = x if not mirror else x - w
+                if draw:
+                    place(pcell("ntap1", w="1u", l="1u"), x0, 0.0)
+                    via("Metal1", "Metal2", x0 + 0.5, 0.5)
+                    stubs.append((x0 + 0.5, 0.5, "VDD", True))
+                well_h = max(well_h, w)
+                x += sgn * (w + (0.7 if prev != "pmos" else 0.0))
+            else:
+                name, typ, w, l, ln, gn, rn = it
+                wum, lum = float(w[:-1]), float(l[:-1])
+                act = 0.68 + lum         # the PCell's active: 0.34 S/D each side
+                x0 = x if not mirror else x - act
+                if mirror:
+                    ln, rn = rn, ln
+                ln, gn, rn = netmap(ln), netmap(gn), netmap(rn)
+                if draw:
+                    place(pcell(typ, w=w, l=l, ng="1"), x0, 0.0)
+                    for xs, net in ((x0 + 0.15, ln), (x0 + act - 0.15, rn)):
+                        box("Metal1", xs - 0.08, wum - 0.01, xs + 0.08, wum + SD_VIA_UP + 0.105)
+                        via("Metal1", "Metal2", xs, wum + SD_VIA_UP)
+                        stubs.append((xs, wum + SD_VIA_UP, net, True))
+                    xg = x0 + 0.34 + lum / 2
+                    # gate run down to a poly contact; Metal1 0.3 square (M1.d 0.09 um^2)
+                    box("GatPoly", xg - lum / 2, -0.1, xg + lum / 2, GATE_VIA_Y)
+                    box("Metal1", xg - 0.15, GATE_VIA_Y - 0.15, xg + 0.15, GATE_VIA_Y + 0.15)
+                    via("GatPoly", "Metal2", xg, GATE_VIA_Y)
+                    stubs.append((xg, GATE_VIA_Y, gn, False))
+                well_h = max(well_h, wum)
+                x += sgn * (act + GAP)
+            prev = kind
+        return x
+
+    # shared devices centred on the centre line, the sides mirrored beside them
+    mid_w = lay_row(MID_ROW, 0.0, False, p_side, draw=False)
+    lay_row(MID_ROW, xc - mid_w / 2, False, p_side)
+    lay_row(SIDE_ROW, xc - mid_w / 2 - 1.0, True, p_side)    # P: to the left
+    right = lay_row(SIDE_ROW, xc + mid_w / 2 + 1.0, False, n_side)
+    left = 2 * xc - right
+    for x1, x2, h in wells:
+        box("NWell", x1, -0.9, x2, h + 0.8)
+
+    for x, yf, net, up in stubs:
+        if up is None:
+            box("Metal2", x - 0.1, gy[net] - 0.15, x + 0.1, uy[net] + 0.15)
+            via("Metal2", "Metal3", x, gy[net])
+            via("Metal2", "Metal3", x, uy[net])
+        elif up:
+            box("Metal2", x - 0.1, yf, x + 0.1, uy[net] + 0.1)
+            via("Metal2", "Metal3", x, uy[net])
+        else:
+            box("Metal2", x - 0.1, gy[net] - 0.1, x + 0.1, yf)
+            via("Metal2", "Metal3", x, gy[net])
+
+    # ---- buses and ports ----------------------------------------------------
+    bx1 = min(left, -M5_OUT) - 1.0
+    bx2 = max(right, arr_w) + 1.0
+    for net, y in list(uy.items()) + list(gy.items()):
+        box("Metal3", bx1, y - BUS_W / 2, bx2, y + BUS_W / 2)
+    pin = layer("Metal3.pin", 30, 2)
+    for port in PORTS:
+        net = PORT_NET.get(port, port)
+        if port == "VCMO":
+            # unused in this cut: a labelled Metal3 stub below the gate buses
+            y = min(gy.values()) - 1.0
+            box("Metal3", bx1, y - BUS_W / 2, bx1 + 2.0, y + BUS_W / 2)
+        else:
+            y = uy[net] if net in uy else gy[net]
+        top.shapes(pin).insert(db.DBox(bx1, y - BUS_W / 2, bx1 + 1.0, y + BUS_W / 2))
+        top.shapes(pin).insert(db.DText(port, db.DTrans(bx1 + 0.5, y)))
+
+    bb = top.dbbox()
+    print(f"share: {bb.width():.1f} x {bb.height():.1f} um = {bb.area():.0f} um^2")
+    out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+    os.makedirs(out, exist_ok=True)
+    gds = os.path.join(out, "share.gds")
+    ly.write(gds)
+    print("wrote", os.path.normpath(gds))
+    if png:
+        plot(gds, png, kl)
+
+
+def plot(gds, png, kl):
+    """A small picture of the layout, drawn by KLayout with the kit's colours."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(kl, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(png, 1000, 800, 0, 0, 0, None, True)
+    print("wrote", png)
+
+
+if __name__ == "__main__":
+    main()
