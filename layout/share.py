@@ -62,7 +62,10 @@ def plan_array(units):
         free.discard(p)
         grid[p] = owner
 
-    # smallest capacitors nearest the centre, P and N alternating
+    # smallest capacitors nearest the centre. Off the axes the positions
+    # come in quads (+-i, +-j): P takes one diagonal pair, N the other, so
+    # the two sides' units sit in the same rows and columns (equal track
+    # lengths); positions on an axis pair only with their opposite.
     for cap in sorted(units, key=lambda c: units[c]):
         cnt = units[cap]
         if cnt % 2:
@@ -86,15 +89,33 @@ def plan_array(units):
             else:
                 print(f"warning: no trio left for {cap}; its centroid is off",
                       file=sys.stderr)
-        for k in range(2 * (cnt // 2)):
-            side = "PN"[k % 2]
-            p = min(free, key=dist) if free else None
-            if p is None:
+        pairs = cnt // 2                  # pairs still owed to each side
+        need = {"P": pairs, "N": pairs}
+        while need["P"] and need["N"]:
+            quads = [p for p in free if p[0] > 0 and p[1] > 0 and
+                     {(-p[0], -p[1]), (-p[0], p[1]), (p[0], -p[1])} <= free]
+            if not quads:
+                break
+            i0, j0 = min(quads, key=dist)
+            a, b = ("P", "N") if (i0 + j0) % 2 == 0 else ("N", "P")  # a checkerboard
+            for q in ((i0, j0), (-i0, -j0)):
+                take(q, (cap, a))
+            for q in ((-i0, j0), (i0, -j0)):
+                take(q, (cap, b))
+            need["P"] -= 1
+            need["N"] -= 1
+        k = 0
+        while need["P"] or need["N"]:     # axis pairs, P and N alternating
+            side = "PN"[k % 2] if need["PN"[k % 2]] else "PN"[(k + 1) % 2]
+            k += 1
+            if not free:
                 sys.exit("array plan: no position left")
+            p = min(free, key=dist)
             take(p, (cap, side))
             q = (-p[0], -p[1])
             if q in free:
                 take(q, (cap, side))
+            need[side] -= 1
         if cnt % 2:          # odd and no trio: one more each, best effort
             for side in "PN":
                 take(min(free, key=dist), (cap, side))
@@ -119,18 +140,32 @@ M5_OUT = 0.6
 TRACK0 = 9.75       # first channel track: its 0.62 Metal5 pad stays 0.68 off the plate
 TRACK_P = 0.5       # Metal4 tracks 0.24 wide at 0.5 (Mn.a 0.2, Mn.b 0.21)
 TRACK_W = 0.24
-CHANNEL = ["T_P", "T_N", "VSS", "X_P", "OUT_P", "OUT_N", "X_N", "VSS2",
-           "B_P", "B_N", "M_P", "M_N", "VCMI"]
-# the summing nodes X sit between a VSS shield and their own output (a
-# coupling to OUT only adds to Cint); T, driven by the input in P1, is kept
-# away from X so that no input charge reaches X outside Cs
+CHANNEL = ["B_P", None, "M_P", None, "X_P", None, "OUT_P", None, "OUT_N",
+           None, "X_N", None, "M_N", None, "B_N", None, "VCMI", "VSS", None,
+           "T_P", "T_N"]
+# One slot a net (None: an empty slot, Metal4 0.76 apart in place of 0.26,
+# which in Magic's extraction halves the coupling). P nets on the left, N
+# nets mirrored on the right, so that no charge node (B, M, X) of one side
+# runs beside one of the other. A unit's top plate T (Cs, driven by the
+# input) goes to the channel on its LEFT, its bottom plate B to the one on
+# its right: a T-B coupling is a capacitor across Cs (a first run with T and
+# B side by side put 38 fF there, 19% of Cs). Each fF on B adds about 0.3%
+# to the charge per cycle, so B has empty slots round it; X sits between
+# empty slots, beside its own output only past a gap (a coupling that adds
+# to Cint). The two outputs have a gap between them too (side by side they
+# coupled 257 fF, a load across the OTA's outputs).
+T_NETS = ("T_P", "T_N")
 PX = TRACK0 + TRACK_P * (len(CHANNEL) - 1) + 2.2   # TopMetal1 stub end 1.64+ off the next plate (TM1.b)
 PY = 10.0           # Metal5 plates 0.64 apart; TopMetal1 plates 2.44 apart
 BOT_Y = 2.0         # bottom-plate Metal5 stub, 0.4 wide
-TOP_Y = 5.82        # top-plate TopMetal1 stub, 1.64 wide (TM1.a), TopVia1 down at the track
+TOP_Y = 6.5         # top-plate TopMetal1 stub, 1.64 wide (TM1.a), TopVia1 down at the track
+LEFT_Y = 3.2        # a T stub to the left channel: 1.66 below the right stubs (TM1.b)
 
-UPPER = ["VDD", "VSS", "INP", "INN", "P2DB", "P2D", "VCMI", "T_P", "T_N",
-         "B_P", "B_N", "M_P", "M_N", "X_P", "X_N", "OUT_P", "OUT_N"]
+UPPER = ["VDD", "VSS", "INP", None, "INN", None, "T_P", "T_N", None,
+         "P2DB", "P2D", "VCMI", None, "B_P", None, "M_P", None, "M_N", None,
+         "B_N", None, "X_P", None, "OUT_P", "OUT_N", None, "X_N"]
+# upper buses, from the switch row up; each runs only as far as its
+# connections, so P and N buses overlap only under the middle columns
 GATES = ["P1", "P1B", "P1E", "P2E", "P2D", "P3", "P3B", "RSTI", "RSTIB",
          "P2", "P2DB"]
 BUS_P = 0.6         # Metal3 buses 0.3 wide at 0.6
@@ -265,11 +300,17 @@ def main():
                     vt1_columns=1, vt1_rows=1), x, y)
 
     # ---- buses --------------------------------------------------------------
-    uy = {n: UPPER_Y0 + BUS_P * k for k, n in enumerate(UPPER)}
+    uy = {n: UPPER_Y0 + BUS_P * k for k, n in enumerate(UPPER) if n}
     gy = {n: GATE_Y0 - BUS_P * k for k, n in enumerate(GATES)}
-    y0 = uy[UPPER[-1]] + 3.0          # first unit's MIM corner
+    y0 = max(uy.values()) + 3.0          # first unit's MIM corner
     arr_w = ncols * PX
     xc = (ncols - 1) * PX / 2 + UNIT_UM / 2   # centre line: the middle unit's centre
+
+    span = {}                     # bus net -> [x min, x max] of its connections
+
+    def reach(net, x):
+        s_ = span.setdefault(net, [x, x])
+        s_[0], s_[1] = min(s_[0], x), max(s_[1], x)
 
     # ---- capacitor array ----------------------------------------------------
     cmim = pcell("cmim", w=f"{UNIT_UM}u", l=f"{UNIT_UM}u")
@@ -290,11 +331,16 @@ def main():
             ux, uyy = c * PX, y0 + r * PY
             place(cmim, ux, uyy)
             # top plate: TopMetal1 stub to the track, TopVia1+Via4 down to Metal4
-            tt = "VSS2" if tn == "VSS" else tn
-            xt = ux + TRACK0 + TRACK_P * CHANNEL.index(tt)
-            box("TopMetal1", ux + 6.0, uyy + TOP_Y - 0.82, xt + 0.82, uyy + TOP_Y + 0.82)
-            via("Metal4", "TopMetal1", xt, uyy + TOP_Y)
-            used.setdefault((c, tt), []).append(uyy + TOP_Y)
+            if tn in T_NETS:      # to the channel of the column on the left
+                xt = (c - 1) * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
+                box("TopMetal1", xt - 0.82, uyy + LEFT_Y - 0.82, ux + 2.0, uyy + LEFT_Y + 0.82)
+                via("Metal4", "TopMetal1", xt, uyy + LEFT_Y)
+                used.setdefault((c - 1, tn), []).append(uyy + LEFT_Y)
+            else:
+                xt = ux + TRACK0 + TRACK_P * CHANNEL.index(tn)
+                box("TopMetal1", ux + 6.0, uyy + TOP_Y - 0.82, xt + 0.82, uyy + TOP_Y + 0.82)
+                via("Metal4", "TopMetal1", xt, uyy + TOP_Y)
+                used.setdefault((c, tn), []).append(uyy + TOP_Y)
             # bottom plate: Metal5 stub to the track, Via4 down to Metal4
             xb = ux + TRACK0 + TRACK_P * CHANNEL.index(bn)
             box("Metal5", ux + UNIT_UM, uyy + BOT_Y - 0.2, xb + 0.145, uyy + BOT_Y + 0.2)
@@ -305,10 +351,11 @@ def main():
         print(line)
     # channel tracks: Metal4 from the net's bus up to its highest unit
     for (c, tn), ys in sorted(used.items()):
-        net = "VSS" if tn == "VSS2" else tn
+        net = tn
         x = c * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
         box("Metal4", x - TRACK_W / 2, uy[net] - 0.2, x + TRACK_W / 2, max(ys) + 0.2)
         via("Metal3", "Metal4", x, uy[net])
+        reach(net, x)
 
     # ---- switch row ---------------------------------------------------------
     stubs = []          # (x, y_from, net, up): Metal2 runs onto the buses
@@ -391,29 +438,38 @@ def main():
             box("Metal2", x - 0.1, gy[net] - 0.15, x + 0.1, uy[net] + 0.15)
             via("Metal2", "Metal3", x, gy[net])
             via("Metal2", "Metal3", x, uy[net])
+            reach(("g", net), x)
+            reach(net, x)
         elif up:
             box("Metal2", x - 0.1, yf, x + 0.1, uy[net] + 0.1)
             via("Metal2", "Metal3", x, uy[net])
+            reach(net, x)
         else:
             box("Metal2", x - 0.1, gy[net] - 0.1, x + 0.1, yf)
             via("Metal2", "Metal3", x, gy[net])
+            reach(("g", net), x)
 
     # ---- buses and ports ----------------------------------------------------
-    bx1 = min(left, -M5_OUT) - 1.0
-    bx2 = max(right, arr_w) + 1.0
-    for net, y in list(uy.items()) + list(gy.items()):
-        box("Metal3", bx1, y - BUS_W / 2, bx2, y + BUS_W / 2)
+    # each bus from its first to its last connection (0.5 beyond: via ends)
+    ends = {}
+    for key, (x1, x2) in span.items():
+        net, y = (key[1], gy[key[1]]) if isinstance(key, tuple) else (key, uy[key])
+        box("Metal3", x1 - 0.5, y - BUS_W / 2, x2 + 0.5, y + BUS_W / 2)
+        ends[key] = (x1 - 0.5, x2 + 0.5, y)
     pin = layer("Metal3.pin", 30, 2)
     for port in PORTS:
         net = PORT_NET.get(port, port)
         if port == "VCMO":
-            # unused in this cut: a labelled Metal3 stub below the gate buses
-            y = min(gy.values()) - 1.0
-            box("Metal3", bx1, y - BUS_W / 2, bx1 + 2.0, y + BUS_W / 2)
+            # unused in this cut: a labelled Metal3 stub left of the gate buses
+            x1 = min(e[0] for e in ends.values()) - 4.0
+            y = min(gy.values())
+            box("Metal3", x1, y - BUS_W / 2, x1 + 2.0, y + BUS_W / 2)
         else:
-            y = uy[net] if net in uy else gy[net]
-        top.shapes(pin).insert(db.DBox(bx1, y - BUS_W / 2, bx1 + 1.0, y + BUS_W / 2))
-        top.shapes(pin).insert(db.DText(port, db.DTrans(bx1 + 0.5, y)))
+            x1, x2, y = ends[net] if net in uy else ends[("g", net)]
+            if net.endswith("_N") or net == "INN":
+                x1 = x2 - 1.0        # N-side ports at the right-hand end
+        top.shapes(pin).insert(db.DBox(x1, y - BUS_W / 2, x1 + 1.0, y + BUS_W / 2))
+        top.shapes(pin).insert(db.DText(port, db.DTrans(x1 + 0.5, y)))
 
     bb = top.dbbox()
     print(f"share: {bb.width():.1f} x {bb.height():.1f} um = {bb.area():.0f} um^2")
@@ -427,14 +483,28 @@ def main():
 
 
 def plot(gds, png, kl):
-    """A small picture of the layout, drawn by KLayout with the kit's colours."""
+    """A small picture of the layout: KLayout draws the main layers flat."""
+    import klayout.db as db
     import klayout.lay as lay
     view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
     view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(kl, "tech", "sg13g2.lyp"))
+    view.clear_layers()
+    for name, (ln, dt), color in [
+            ("NWell", (31, 0), 0xc0c0c0), ("Activ", (1, 0), 0x00a000),
+            ("GatPoly", (5, 0), 0xd00000), ("Metal1", (8, 0), 0x0000ff),
+            ("Metal2", (10, 0), 0xb000b0), ("Metal3", (30, 0), 0x008080),
+            ("Metal4", (50, 0), 0xe08000), ("Metal5", (67, 0), 0x808000),
+            ("MIM", (36, 0), 0x804000), ("TopMetal1", (126, 0), 0x606060)]:
+        lp = lay.LayerPropertiesNode()
+        lp.source = f"{ln}/{dt}@1"
+        lp.name = name
+        lp.fill_color = lp.frame_color = color
+        lp.dither_pattern = 1 if name in ("MIM", "TopMetal1", "Metal5") else 0
+        view.insert_layer(view.end_layers(), lp)
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(png, 1000, 800, 0, 0, 0, None, True)
+    view.save_image_with_options(png, 900, 640, 0, 0, 0, db.DBox(), False)
     print("wrote", png)
 
 
