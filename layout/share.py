@@ -8,10 +8,10 @@ is the hand-written schematic of the same block (cells/share.spice).
 Floorplan (y up):
     capacitor array: the units in rows and columns, a ring of dummies
         round them; beside each column a channel of Metal4 tracks
-    upper buses: Metal3, one a net, full width
+    upper buses: Metal3, one a net, each only as long as its connections
     switch row: P side left of the centre line, N side its mirror image
         on the right, the shared devices (P2 delay, output short) between
-    gate buses: Metal3, one a phase, full width
+    gate buses: Metal3, one a phase
 Every connection is a straight Metal2 (switch row) or Metal4 (array) run
 onto a bus: no router.
 """
@@ -41,7 +41,8 @@ def plan_array(units):
     None (dummy), with i, j about the centre (0, 0). Both dimensions are
     odd so that a centre exists; the centre is a dummy. Each capacitor gets
     pairs (p, -p), and an odd count also a trio (a, b, -(a+b)) whose mirror
-    (-a, -b, a+b) goes to the other side, so every centroid is the centre."""
+    (-a, -b, a+b) goes to the other side, so every centroid is the centre.
+    Positions left over (other counts) are dummies."""
     total = 2 * sum(units.values())
     n = total + 1
     cols = 1
@@ -359,6 +360,7 @@ def main():
 
     # ---- switch row ---------------------------------------------------------
     stubs = []          # (x, y_from, net, up): Metal2 runs onto the buses
+    nplus, ties = [], []  # N+ actives outside a well, substrate ties (LU.b)
     wells = []          # (x1, x2, height) of each NWell
 
     def lay_row(items, x, mirror, netmap, draw=True):
@@ -385,6 +387,7 @@ def main():
                 x0 = x if not mirror else x - w
                 if draw:
                     place(pcell("ptap1", w="0.78u", l="0.78u"), x0, 0.0)
+                    ties.append((x0, 0.0, x0 + w, w))
                     via("Metal1", "Metal2", x0 + 0.39, 0.39)
                     stubs.append((x0 + 0.39, 0.39, "VSS", True))
                 x += sgn * (w + GAP)
@@ -409,6 +412,8 @@ def main():
                 ln, gn, rn = netmap(ln), netmap(gn), netmap(rn)
                 if draw:
                     place(pcell(typ, w=w, l=l, ng="1"), x0, 0.0)
+                    if typ == "nmos":
+                        nplus.append((x0, 0.0, x0 + act, wum))
                     for xs, net in ((x0 + 0.15, ln), (x0 + act - 0.15, rn)):
                         box("Metal1", xs - 0.08, wum - 0.01, xs + 0.08, wum + SD_VIA_UP + 0.105)
                         via("Metal1", "Metal2", xs, wum + SD_VIA_UP)
@@ -430,6 +435,12 @@ def main():
     lay_row(SIDE_ROW, xc - mid_w / 2 - 1.0, True, p_side)    # P: to the left
     right = lay_row(SIDE_ROW, xc + mid_w / 2 + 1.0, False, n_side)
     left = 2 * xc - right
+    # the farthest corner of an N+ active from its nearest tie (LU.b: 20 um)
+    def gap(px, py, t):
+        return math.hypot(max(t[0] - px, 0, px - t[2]), max(t[1] - py, 0, py - t[3]))
+    far = max(min(gap(px, py, t) for t in ties)
+              for a in nplus for px in (a[0], a[2]) for py in (a[1], a[3]))
+    print(f"N+ to the nearest substrate tie: at most {far:.1f} um")
     for x1, x2, h in wells:
         box("NWell", x1, -0.9, x2, h + 0.8)
 
