@@ -45,8 +45,9 @@
 *   Cs 2 units, Cshr 6 units, Cint 41 units a side (98 in all).
 * Layout: drawn (layout/share.py). This netlist is the one that LVS compares
 *   with it, so it holds no estimated loads: the wire loads and each unit's
-*   bottom-plate parasitic come from the extraction of the layout. The
-*   schematic configuration simulates a copy with the estimates added back.
+*   bottom-plate parasitic come from the extraction of the layout. A
+*   simulation of this schematic alone needs the estimates added back
+*   (design review D4).
 * Static current: none.
 * Junctions as the kit's layout rule: one finger as=ad=W*0.34um,
 * ps=pd=2(W+0.34um).

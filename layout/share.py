@@ -105,21 +105,22 @@ def plan_array(units):
                 take(q, (cap, b))
             need["P"] -= 1
             need["N"] -= 1
+        # the rest in units: axis pairs, P and N alternating; a lone unit
+        # (odd count with no trio, or no partner left) is best effort
+        need = {side: 2 * need[side] + cnt % 2 for side in "PN"}
         k = 0
-        while need["P"] or need["N"]:     # axis pairs, P and N alternating
+        while need["P"] or need["N"]:
             side = "PN"[k % 2] if need["PN"[k % 2]] else "PN"[(k + 1) % 2]
             k += 1
             if not free:
-                sys.exit("array plan: no position left")
+                sys.exit(f"array plan: no position left for {cap}")
             p = min(free, key=dist)
             take(p, (cap, side))
-            q = (-p[0], -p[1])
-            if q in free:
-                take(q, (cap, side))
             need[side] -= 1
-        if cnt % 2:          # odd and no trio: one more each, best effort
-            for side in "PN":
-                take(min(free, key=dist), (cap, side))
+            q = (-p[0], -p[1])
+            if need[side] and q in free:
+                take(q, (cap, side))
+                need[side] -= 1
     return cols, rows, grid
 
 
@@ -137,7 +138,6 @@ def centroids(grid):
 # ---- geometry (um); rules quoted from the kit's DRC deck --------------------
 # Unit cell: cap_cmim puts MIM at (0,0)-(8.16,8.16), its Metal5 bottom plate
 # 0.6 beyond (MIM.c), its TopMetal1 top plate 0.3 inside.
-M5_OUT = 0.6
 TRACK0 = 9.75       # first channel track: its 0.62 Metal5 pad stays 0.68 off the plate
 TRACK_P = 0.5       # Metal4 tracks 0.24 wide at 0.5 (Mn.a 0.2, Mn.b 0.21)
 TRACK_W = 0.24
@@ -304,7 +304,6 @@ def main():
     uy = {n: UPPER_Y0 + BUS_P * k for k, n in enumerate(UPPER) if n}
     gy = {n: GATE_Y0 - BUS_P * k for k, n in enumerate(GATES)}
     y0 = max(uy.values()) + 3.0          # first unit's MIM corner
-    arr_w = ncols * PX
     xc = (ncols - 1) * PX / 2 + UNIT_UM / 2   # centre line: the middle unit's centre
 
     span = {}                     # bus net -> [x min, x max] of its connections
