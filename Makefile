@@ -6,7 +6,6 @@
 #                   the configurations side by side (design review D3)
 #   make unit       the unit tests alone
 #   make sim B=x C=y  one bench at one corner (default corner tt)
-#   make layout     draws share (layout/share.py) into build/gds/share.gds
 #
 # Each target first installs the Python packages that the measure code and
 # its tests import, if they are missing. The sign-off command is `signoff`
@@ -21,7 +20,7 @@ C ?= tt
 J_baudrel ?= 8
 J_baudrel_schematic ?= 8
 
-.PHONY: deps ugf test unit sim signoff layout
+.PHONY: deps ugf test unit sim signoff
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
@@ -54,8 +53,9 @@ sim: deps
 	@test -n "$(B)" || { echo "usage: make sim B=bench [C=corner]"; exit 2; }
 	signoff sim signoff/baudrel.toml $(B) --corner $(C)
 
-# the drawn share: the kit's KLayout PCells need KLAYOUT_PATH and the
-# Python that has the klayout module
+# make layout: draws share (layout/share.py) into build/gds/share.gds; the
+# kit's KLayout PCells need KLAYOUT_PATH and the Python that has klayout
 PYTHON_EXE ?= python3
+.PHONY: layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/share.py
