@@ -141,30 +141,38 @@ def centroids(grid):
 TRACK0 = 9.75       # first channel track: its 0.62 Metal5 pad stays 0.68 off the plate
 TRACK_P = 0.5       # Metal4 tracks 0.24 wide at 0.5 (Mn.a 0.2, Mn.b 0.21)
 TRACK_W = 0.24
-CHANNEL = ["B_P", None, "M_P", None, "X_P", None, "OUT_P", None, "OUT_N",
-           None, "X_N", None, "M_N", None, "B_N", None, "VCMI", "VSS", None,
-           "T_P", "T_N"]
-# One slot a net (None: an empty slot, Metal4 0.76 apart in place of 0.26,
-# which in Magic's extraction halves the coupling). P nets on the left, N
-# nets mirrored on the right, so that no charge node (B, M, X) of one side
-# runs beside one of the other. A unit's top plate T (Cs, driven by the
-# input) goes to the channel on its LEFT, its bottom plate B to the one on
-# its right: a T-B coupling is a capacitor across Cs (a first run with T and
-# B side by side put 38 fF there, 19% of Cs). Each fF on B adds about 0.3%
-# to the charge per cycle, so B has empty slots round it; X sits between
-# empty slots, beside its own output only past a gap (a coupling that adds
-# to Cint). The two outputs have a gap between them too (side by side they
-# coupled 257 fF, a load across the OTA's outputs).
-T_NETS = ("T_P", "T_N")
-PX = TRACK0 + TRACK_P * (len(CHANNEL) - 1) + 2.2   # TopMetal1 stub end 1.64+ off the next plate (TM1.b)
+CHANNEL = ["B_N", None, "M_N", None, "X_N", None, "T_N", None, "OUT_N",
+           None, "VSS", "VCMI", "VSS_b", None, "OUT_P", None, "T_P", None,
+           "X_P", None, "M_P", None, "B_P"]
+# One slot a net in the channel between two columns (None: an empty slot,
+# Metal4 0.76 apart in place of 0.26, which in Magic's extraction halves
+# the coupling). An N unit (and a dummy) wires to the channel on its right,
+# a P unit to the one on its left, so that the two sides' wiring is one
+# pattern mirrored: the order is symmetric, N nets near the left column, P
+# nets near the right one. B and M (the nodes that float in P2) have only
+# their own side's nets and empty slots beside them: a coupling from T (the
+# input) or from the other side into B or M acts as a capacitor in Cs (a
+# first run with T beside B put 38 fF there, 19% of Cs), and each fF to
+# ground on B adds about 0.3% to the charge per cycle. X sits between empty
+# slots (a coupling to its own output adds to Cint). The outputs have VSS
+# beside them, one track each (a dummy's top plate on VSS, its bottom
+# plate on VSS_b), with VCMI between; the stubs to the left and to the
+# right sit at different heights, so any order of slots can be wired.
+TRACK_N = len(CHANNEL)
+# the channel symmetric between the plates: the last slot as far from the
+# right-hand plate (Metal5 at PX - 0.6) as the first from the left-hand one
+PX = 2 * TRACK0 + TRACK_P * (TRACK_N - 1) - UNIT_UM
 PY = 10.0           # Metal5 plates 0.64 apart; TopMetal1 plates 2.44 apart
-BOT_Y = 2.0         # bottom-plate Metal5 stub, 0.4 wide
-TOP_Y = 6.5         # top-plate TopMetal1 stub, 1.64 wide (TM1.a), TopVia1 down at the track
-LEFT_Y = 3.2        # a T stub to the left channel: 1.66 below the right stubs (TM1.b)
+BOT_Y = 2.0         # bottom-plate Metal5 stub to the right, 0.4 wide
+BOT_L = 1.2         # the same to the left, 0.4 below (Mn.e 0.24)
+TOP_Y = 6.5         # top-plate TopMetal1 stub to the right, 1.64 wide (TM1.a), TopVia1 at the track
+TOP_L = 3.2         # the same to the left, 1.66 below the right-going ones (TM1.b)
 
-UPPER = ["VDD", "VSS", "INP", None, "INN", None, "T_P", "T_N", None,
-         "P2DB", "P2D", "VCMI", None, "B_P", None, "M_P", None, "M_N", None,
-         "B_N", None, "X_P", None, "OUT_P", "OUT_N", None, "X_N"]
+UPPER = ["VDD", "VSS", "INP", None, "INN", None, "T_P", None, "T_N", None,
+         "P2DB", "P2D", None, "X_P", None, "B_P", None, "M_P", None, "VCMI",
+         None, "M_N", None, "B_N", None, "X_N", None, "OUT_P", None, "OUT_N"]
+# P and N in the same order about VCMI, so that B and M of each side have
+# like neighbours over like lengths
 # upper buses, from the switch row up; each runs only as far as its
 # connections, so P and N buses overlap only under the middle columns
 GATES = ["P1", "P1B", "P1E", "P2E", "P2D", "P3", "P3B", "RSTI", "RSTIB",
@@ -326,32 +334,33 @@ def main():
                 tn, bn = (side_net(n, o[1]) for n in PLATES[o[0]])
                 line += {"Cs": "s", "Cshr": "h", "Cint": "i"}[o[0]] + o[1]
             else:
-                tn = bn = "VSS"   # dummy: both plates on VSS, dropped by LVS
+                tn, bn = "VSS", "VSS_b"   # dummy: both plates on VSS, dropped by LVS
                 line += " ."
             ux, uyy = c * PX, y0 + r * PY
             place(cmim, ux, uyy)
-            # top plate: TopMetal1 stub to the track, TopVia1+Via4 down to Metal4
-            if tn in T_NETS:      # to the channel of the column on the left
-                xt = (c - 1) * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
-                box("TopMetal1", xt - 0.82, uyy + LEFT_Y - 0.82, ux + 2.0, uyy + LEFT_Y + 0.82)
-                via("Metal4", "TopMetal1", xt, uyy + LEFT_Y)
-                used.setdefault((c - 1, tn), []).append(uyy + LEFT_Y)
-            else:
-                xt = ux + TRACK0 + TRACK_P * CHANNEL.index(tn)
-                box("TopMetal1", ux + 6.0, uyy + TOP_Y - 0.82, xt + 0.82, uyy + TOP_Y + 0.82)
-                via("Metal4", "TopMetal1", xt, uyy + TOP_Y)
-                used.setdefault((c, tn), []).append(uyy + TOP_Y)
-            # bottom plate: Metal5 stub to the track, Via4 down to Metal4
-            xb = ux + TRACK0 + TRACK_P * CHANNEL.index(bn)
-            box("Metal5", ux + UNIT_UM, uyy + BOT_Y - 0.2, xb + 0.145, uyy + BOT_Y + 0.2)
-            via("Metal4", "Metal5", xb, uyy + BOT_Y)
-            used.setdefault((c, bn), []).append(uyy + BOT_Y)
+            if o and o[1] == "P":     # to the channel on the left
+                ch, ty, by = c - 1, TOP_L, BOT_L
+                xt = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
+                xb = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(bn)
+                box("TopMetal1", xt - 0.82, uyy + ty - 0.82, ux + 2.0, uyy + ty + 0.82)
+                box("Metal5", xb - 0.145, uyy + by - 0.2, ux, uyy + by + 0.2)
+            else:                     # to the channel on the right
+                ch, ty, by = c, TOP_Y, BOT_Y
+                xt = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
+                xb = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(bn)
+                box("TopMetal1", ux + 6.0, uyy + ty - 0.82, xt + 0.82, uyy + ty + 0.82)
+                box("Metal5", ux + UNIT_UM, uyy + by - 0.2, xb + 0.145, uyy + by + 0.2)
+            # TopVia1 + Via4 down from the top plate, Via4 from the bottom plate
+            via("Metal4", "TopMetal1", xt, uyy + ty)
+            via("Metal4", "Metal5", xb, uyy + by)
+            used.setdefault((ch, tn), []).append(uyy + ty)
+            used.setdefault((ch, bn), []).append(uyy + by)
         plan_rows.append(line)
     for line in reversed(plan_rows):
         print(line)
     # channel tracks: Metal4 from the net's bus up to its highest unit
     for (c, tn), ys in sorted(used.items()):
-        net = tn
+        net = "VSS" if tn == "VSS_b" else tn
         x = c * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
         box("Metal4", x - TRACK_W / 2, uy[net] - 0.2, x + TRACK_W / 2, max(ys) + 0.2)
         via("Metal3", "Metal4", x, uy[net])
