@@ -171,10 +171,10 @@ TOP_L = 3.2         # the same to the left, 1.66 below the right-going ones (TM1
 UPPER = ["VDD", "VSS", "INP", None, "INN", None, "T_P", None, "T_N", None,
          "P2DB", "P2D", None, "X_P", None, "B_P", None, "M_P", None, "VCMI",
          None, "M_N", None, "B_N", None, "X_N", None, "OUT_P", None, "OUT_N"]
-# P and N in the same order about VCMI, so that B and M of each side have
-# like neighbours over like lengths
-# upper buses, from the switch row up; each runs only as far as its
-# connections, so P and N buses overlap only under the middle columns
+# upper buses, from the switch row up. P and N in the same order about
+# VCMI, so that B and M of each side have like neighbours; each bus runs
+# only as far as its connections (the sides mirrored: like lengths), so P
+# and N buses overlap only under the middle columns
 GATES = ["P1", "P1B", "P1E", "P2E", "P2D", "P3", "P3B", "RSTI", "RSTIB",
          "P2", "P2DB"]
 BUS_P = 0.6         # Metal3 buses 0.3 wide at 0.6
@@ -185,8 +185,9 @@ GATE_VIA_Y = -0.5   # poly contact 0.42 below the active (Cnt.e 0.14)
 SD_VIA_UP = 0.2     # S/D via 0.2 above the active, Metal1 strip extended
 
 # switch row, P side from the centre line outwards (N side mirrors it):
-# (name, kind, w, l, left net, gate net, right net). ptaps every few
-# devices keep every N+ area within 8 um of a tie (LU.b allows 20).
+# (name, kind, w, l, left net, gate net, right net). A ptap every two or
+# three devices keeps every N+ corner within 3.6 um of a tie (LU.b allows
+# 20; the script prints the farthest).
 SIDE_ROW = [
     ("ptap", "ptap"),
     ("XSR", "nmos", "1u", "0.13u", "X", "RSTI", "VCMI"),
@@ -258,7 +259,17 @@ def main():
     sys.path.append(os.path.join(kl, "python"))
     sys.path.append(os.path.join(kl, "python", "pycell4klayout-api", "source", "python"))
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev PCells
+    import shutil
+    import tempfile
+    # the kit's library writes preprocessed PCell code into the temporary
+    # folder and deletes it: a folder of its own keeps two runs apart
+    tmp = tempfile.mkdtemp(prefix="share-pcells-")
+    tempfile.tempdir = tmp
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev PCells
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(tmp, ignore_errors=True)
 
     cols, rows, grid = plan_array(UNITS)
     cen = centroids(grid)
