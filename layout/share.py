@@ -168,15 +168,18 @@ BOT_L = 1.2         # the same to the left, 0.4 below (Mn.e 0.24)
 TOP_Y = 6.5         # top-plate TopMetal1 stub to the right, 1.64 wide (TM1.a), TopVia1 at the track
 TOP_L = 3.2         # the same to the left, 1.66 below the right-going ones (TM1.b)
 
-UPPER = ["VDD", "VSS", "INP", None, "INN", None, "T_P", None, "T_N", None,
-         "P2DB", "P2D", None, "X_P", None, "B_P", None, "M_P", None, "VCMI",
-         None, "M_N", None, "B_N", None, "X_N", None, "OUT_P", None, "OUT_N"]
+UPPER = ["P2D", None, "VDD", "VSS", "INP", None, "INN", None, "T_P", None,
+         "T_N", None, "P2DB", None, "X_P", None, "B_P", None, "M_P", None,
+         "VCMI", None, "M_N", None, "B_N", None, "X_N", None, "OUT_P", None,
+         "OUT_N"]
 # upper buses, from the switch row up. P and N in the same order about
 # VCMI, so that B and M of each side have like neighbours; each bus runs
 # only as far as its connections (the sides mirrored: like lengths), so P
 # and N buses overlap only under the middle columns
-GATES = ["P1", "P1B", "P1E", "P2E", "P2D", "P3", "P3B", "RSTI", "RSTIB",
-         "P2", "P2DB"]
+GATES = ["P2D", None, "P1", "P1B", "P1E", "P2E", "P3", "P3B", "RSTI",
+         "RSTIB", "P2", "P2DB"]
+# P2D, the weakly driven delayed phase, nearest the row on both sides (a
+# short bridge between its buses) with an empty slot beside it
 BUS_P = 0.6         # Metal3 buses 0.3 wide at 0.6
 BUS_W = 0.3
 UPPER_Y0 = 10.3     # above the tallest device (9 um) and its via
@@ -190,12 +193,12 @@ SD_VIA_UP = 0.2     # S/D via 0.2 above the active, Metal1 strip extended
 # 20; the script prints the farthest).
 SIDE_ROW = [
     ("ptap", "ptap"),
+    # (XST2, on P2D, sits in the middle row beside the P2 delay)
+    ("XST3", "nmos", "1u", "0.13u", "T", "P3", "VCMI"),
     ("XSR", "nmos", "1u", "0.13u", "X", "RSTI", "VCMI"),
+    ("ptap", "ptap"),
     ("XSXD", "nmos", "0.5u", "0.13u", "X", "P3B", "X"),
     ("XSX", "nmos", "1u", "0.13u", "X", "P3", "B"),
-    ("ptap", "ptap"),
-    ("XST3", "nmos", "1u", "0.13u", "T", "P3", "VCMI"),
-    ("XST2", "nmos", "1u", "0.13u", "T", "P2D", "VCMI"),
     ("XSJ", "nmos", "1u", "0.13u", "M", "P2E", "B"),
     ("ptap", "ptap"),
     ("XSM", "nmos", "1u", "0.13u", "M", "P1", "VCMI"),
@@ -211,10 +214,16 @@ SIDE_ROW = [
 # shared devices on the centre line, left to right
 MID_ROW = [
     ("ptap", "ptap"),
+    # both sides' XST2 (T <- VCMI on P2D) beside the P2 delay: P2D is driven
+    # by a weak pull-up (about 1 ns into 10 fF at tt). A first layout with
+    # XST2 in the side rows put 27 fF of wiring on P2D, and at slow f_u rose
+    # by 65% (T still floating when B joined M, so Cs kept its charge)
+    ("XST2", "nmos", "1u", "0.13u", "T_P", "P2D", "VCMI"),
+    ("bridge", "P2DB"),
     ("XD1N", "nmos", "0.3u", "0.13u", "VSS", "P2", "P2DB"),
     ("XD2N", "nmos", "0.3u", "0.13u", "P2D", "P2DB", "VSS"),
-    ("bridge", "P2DB"),
-    ("bridge", "P2D"),
+    ("bridge", "P2D"),       # away from P2DB's, which falls as P2D rises
+    ("XST2", "nmos", "1u", "0.13u", "VCMI", "P2D", "T_N"),
     ("XSON", "nmos", "1u", "0.13u", "OUT_P", "RSTI", "OUT_N"),
     ("ptap", "ptap"),
     ("well",),
@@ -321,7 +330,7 @@ def main():
 
     # ---- buses --------------------------------------------------------------
     uy = {n: UPPER_Y0 + BUS_P * k for k, n in enumerate(UPPER) if n}
-    gy = {n: GATE_Y0 - BUS_P * k for k, n in enumerate(GATES)}
+    gy = {n: GATE_Y0 - BUS_P * k for k, n in enumerate(GATES) if n}
     y0 = max(uy.values()) + 3.0          # first unit's MIM corner
     xc = (ncols - 1) * PX / 2 + UNIT_UM / 2   # centre line: the middle unit's centre
 
@@ -506,7 +515,9 @@ def main():
     out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
     os.makedirs(out, exist_ok=True)
     gds = os.path.join(out, "share.gds")
-    ly.write(gds)
+    opts = db.SaveLayoutOptions()
+    opts.gds2_write_timestamps = False     # the same table gives the same file
+    ly.write(gds, opts)
     print("wrote", os.path.normpath(gds))
     if png:
         plot(gds, png, kl)
