@@ -43,17 +43,18 @@
 *   are not ports: clkgen no longer makes them (design review C5).
 * Capacitors: cap_cmim from one 100 fF unit (8.16 x 8.16 um, 1.5 fF/um^2):
 *   Cs 2 units, Cshr 6 units, Cint 41 units a side (98 in all).
-* Layout: drawn (layout/share.py). This netlist is the one that LVS compares
-*   with it, so it holds no estimated loads: the wire loads and each unit's
-*   bottom-plate parasitic come from the extraction of the layout. A
-*   simulation of this schematic alone needs the estimates added back
-*   (design review D4).
+* Parasitics: none here. This netlist serves LVS against the drawn share,
+*   whose extraction brings the plates' and wires' capacitance. The
+*   schematic configuration simulates cells/share_loaded.spice, which
+*   cells/gen_share_loaded.py makes from this file and a typed table of the
+*   estimated loads (the MIM bottom plate, 2 fF a unit, which cap_cmim leaves
+*   out, and the wires) (design review D4).
 * Static current: none.
 * Junctions as the kit's layout rule: one finger as=ad=W*0.34um,
 * ps=pd=2(W+0.34um).
 
-* one 100 fF unit capacitor (VSS: the substrate under its bottom plate,
-* whose parasitic the extraction gives)
+* one 100 fF unit capacitor (VSS: its bottom plate's parasitic in the
+* loaded netlist)
 .subckt share_unit TOP BOT VSS
 XC TOP BOT cap_cmim w=8.16u l=8.16u
 .ends share_unit

@@ -260,3 +260,39 @@ or a bench deck with more nodes saved; everything else is
    method mended sample 3 only, and itl4=100 neither sample. Fix: 100 fF
    on each pin in the fixture of the whole-IP benches (the pad and route
    that a real source drives).
+
+## The drawn core and the runs outside CI (third landing)
+
+30. **The common-mode start-up error is the summing nodes' common mode
+   converging after reset** (design review C3, read again). The `startup`
+   record at tt of CI run 39593c0 (the output common mode less VCMO and
+   the summing nodes' common mode, 1 ns before each P1; read from that
+   run's waveform with a short script, not a bench): while RSTI is high X
+   is held at VCMI (0.346 V) and the output error falls to -0.15 mV;
+   after RSTI falls (2.05 us) X's common mode moves about 2.3 mV a cycle
+   toward the level that B brings it each P3, VCMI - k (Vicm - VCMI),
+   about 0.28 V (R1: a time constant of Cint/Cs = 20 cycles), and the
+   output common mode reads -4.2 mV at the first cycle after reset and
+   -3.3 mV eleven cycles later, shrinking as X converges. The common-mode
+   charge lands in P3 and the cmfb, which joins in P1 (note 21), restores
+   it only after the read instant. So the row's error is a start-up term
+   of the reset level, not a steady kick. Not mended in this landing: a
+   reset level for X at the plates' own level needs a node at the input
+   common mode, which the share has not (its top plates go to VCMI in P2
+   and P3, design review R1, R2).
+31. **The kit's own rule deck reports none of the wide-line or LU.b cases
+   of the project's rules tests** (rules helper, scratch: the kit's
+   `run_drc.py` with its latchup, metal1, metaln and topmetal2 tables,
+   KLayout 0.30.12, one core, on a GDS of the test cases of
+   tests/test_rules.py). The project's script finds 2 LU.b, 2 Metal1,
+   1 Metal3, 1 ten-micron and 1 TopMetal2 violation there. Causes, read in
+   the deck: it separates each metal from its own opened copy with
+   shielding on, so the line's own edges hide every gap (a scratch rule
+   script gave 0 errors shielded and 4 transparent); and it flags an N+
+   area only when no part of it is within reach of a tie, where the
+   specification asks for every part. So a clean kit DRC says nothing on
+   these two rules; the project's script (layout/rules.py) measures them
+   on its own, and its first cut, which separated the wide copy with
+   default shielding as well, also found nothing until its space check
+   ran on the metal itself and kept the gaps whose edge lies on the wide
+   outline over more than the run.
