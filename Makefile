@@ -1,10 +1,12 @@
 # Baudrel: make targets around the benches and the sign-off.
 #
 #   make ugf        the main job: the ugf bench (whole IP, +-20 mV) at typical
-#   make test       the test command: unit tests of the measure code, then
-#                   the whole sign-off of every configuration in signoff/,
-#                   the configurations side by side (design review D3)
+#   make test       the test command: unit tests of the measure code, the
+#                   drawn share (make layout), then the whole sign-off of
+#                   every configuration in signoff/, the configurations side
+#                   by side (design review D3)
 #   make unit       the unit tests alone
+#   make layout     draws share (layout/share.py) into build/gds/share.gds
 #   make sim B=x C=y  one bench at one corner (default corner tt)
 #
 # Runs outside CI (recorded in docs/runs.md; each writes its commands,
@@ -37,7 +39,7 @@ C ?= tt
 J_baudrel ?= 8
 J_baudrel_schematic ?= 8
 
-.PHONY: deps deps_plot ugf test unit sim signoff crossings pins r1 r2 runs
+.PHONY: deps deps_plot ugf test unit sim signoff layout crossings pins r1 r2 runs
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
@@ -51,8 +53,9 @@ unit: deps
 
 # every configuration at once, each with its share of the cores; each run's
 # output goes to build/NAME.log, printed whole when all have ended; the
-# target fails if any run failed
-signoff:
+# target fails if any run failed. The drawn share's GDS comes first: the
+# share configuration and the rules bench read it.
+signoff: layout
 	@mkdir -p build
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  j=$$(case $$n in baudrel) echo $(J_baudrel);; baudrel_schematic) echo $(J_baudrel_schematic);; *) echo 2;; esac); \
@@ -64,7 +67,7 @@ signoff:
 	  echo "== $$c: exit $$rc"; [ "$$rc" = 0 ] || status=1; \
 	done; exit $$status
 
-test: unit signoff
+test: unit layout signoff
 
 sim: deps
 	@test -n "$(B)" || { echo "usage: make sim B=bench [C=corner]"; exit 2; }
@@ -111,3 +114,9 @@ r1: deps_plot
 	  --title "R1 run: whole IP, schematic, slow (ss, 1.08 V, -40 C), input common mode 0.75 V"
 
 runs: crossings pins r1
+
+# make layout: draws share (layout/share.py) into build/gds/share.gds; the
+# kit's KLayout PCells need KLAYOUT_PATH and the Python that has klayout
+PYTHON_EXE ?= python3
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/share.py

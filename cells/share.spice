@@ -100,7 +100,10 @@ XSM M P1 VCMI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSJ B P2E M VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * T <- VCMI in P2 (delayed gate) and in P3: T swings from the input level to
 * VCMI, the source side stays near 0.35 V, so one NMOS serves
-XST2 T P2D VCMI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2/0.13 um: T must reach VCMI before P2E opens; at slow with the drawn
+* share's wiring, 1 um left T 27 mV high when P2 ended, and P3 moved that
+* rest into X undivided by k (design notes 33)
+XST2 T P2D VCMI VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XST3 T P3 VCMI VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * B <-> X in P3: the transfer. Minimum length keeps its channel charge (part
 * of which lands on X) near 1 fC; the OTA holds X near VCMI - 60 mV
@@ -139,14 +142,17 @@ XCI4 X OUT VSS share_unit
 .subckt share VDD VSS INP INN XP XN OUTP OUTN VCMI VCMO P1 P1B P1E P2 P2E P3 P3B RSTI RSTIB
 XP VDD VSS INP XP OUTP VCMI P1 P1B P1E P2E P2D P3 P3B RSTI share_side
 XN VDD VSS INN XN OUTN VCMI P1 P1B P1E P2E P2D P3 P3B RSTI share_side
-* P2D: P2 delayed by about 1 ns at tt (two inverters, the second with a weak
+* P2D: P2 delayed by about 2 ns at tt (two inverters, the second with a weak
 * long pull-up into the four T-switch gates), so T <- VCMI closes after the
 * join. Its late fall is harmless: T is on VCMI through P3 as well.
 XD1N P2DB P2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XD1P P2DB P2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-* weak pull-up, 0.3/1 um: about 1 ns into 10 fF at tt
+* weak pull-up, 0.3/0.5 um: P2D crosses 0.85 V 1.35 / 1.8 / 2.5 ns after
+* P2E at fast / tt / slow with the drawn share (after the join, so B stays
+* above ground: 0.24 V at its lowest); 0.3/1 um was 2.5 ns later at slow
+* and T did not settle in P2 (design notes 33)
 XD2N P2D P2DB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XD2P P2D P2DB VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XD2P P2D P2DB VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * output short while RSTI: a transmission gate at VCMO (0.7 V), where a lone
 * NMOS would have little overdrive
 XSON OUTP RSTI OUTN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

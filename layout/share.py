@@ -1,0 +1,554 @@
+"""share: the charge-sharing switch network and its capacitor array, drawn
+from the IHP SG13G2 kit's PCells (cmim, nmos, pmos, ptap1, ntap1, via_stack).
+
+Run:  $PYTHON_EXE layout/share.py [--png docs/share-layout.png]
+Writes build/gds/share.gds (cell share). The netlist that LVS compares it to
+is the hand-written schematic of the same block (cells/share.spice).
+
+Floorplan (y up):
+    capacitor array: the units in rows and columns, a ring of dummies
+        round them; beside each column a channel of Metal4 tracks
+    upper buses: Metal3, one a net, each only as long as its connections
+    switch row: P side left of the centre line, N side its mirror image
+        on the right, the shared devices (P2 delay, output short) between
+    gate buses: Metal3, one a phase
+Every connection is a straight Metal2 (switch row) or Metal4 (array) run
+onto a bus: no router.
+"""
+import math
+import os
+import sys
+
+# ---- the one table: units of 100 fF a side ---------------------------------
+# Cs samples, Cshr shares (k = Cs/(Cs+Cshr) = 0.25), Cint integrates; a
+# change of k or of Cint is a change of these numbers.
+UNITS = {"Cs": 2, "Cshr": 6, "Cint": 41}
+PRODUCT = {"Cs": 2, "Cshr": 6, "Cint": 41}   # the counts of this product
+UNIT_UM = 8.16      # cap_cmim side: 8.16^2 um^2 * 1.5 fF/um^2 = 100 fF
+
+# plates of each capacitor, per side (top plate first, as cap_cmim has it)
+PLATES = {"Cs": ("T", "B"), "Cshr": ("M", "VCMI"), "Cint": ("X", "OUT")}
+
+
+def side_net(net, side):
+    """Layout net of a per-side name: T -> T_P; shared nets stay."""
+    return net if net in ("VCMI", "VSS") else net + "_" + side
+
+
+# ---- array plan: common centroid --------------------------------------------
+def plan_array(units):
+    """Return (cols, rows, grid) where grid[(i, j)] = (capacitor, side) or
+    None (dummy), with i, j about the centre (0, 0). Both dimensions are
+    odd so that a centre exists; the centre is a dummy. Each capacitor gets
+    pairs (p, -p), and an odd count also a trio (a, b, -(a+b)) whose mirror
+    (-a, -b, a+b) goes to the other side, so every centroid is the centre.
+    Positions left over (other counts) are dummies."""
+    total = 2 * sum(units.values())
+    n = total + 1
+    cols = 1
+    while True:
+        rows = math.ceil(n / cols)
+        rows += 1 - rows % 2
+        if rows <= cols + 2:     # columns cost a channel each: rows >= cols
+            break
+        cols += 2
+    hx, hy = cols // 2, rows // 2
+    free = {(i, j) for i in range(-hx, hx + 1) for j in range(-hy, hy + 1)}
+    free.discard((0, 0))
+    dist = lambda p: (p[0] ** 2 + p[1] ** 2, p[1], p[0])
+    grid = {p: None for p in free}
+    grid[(0, 0)] = None
+
+    def take(p, owner):
+        free.discard(p)
+        grid[p] = owner
+
+    # smallest capacitors nearest the centre. Off the axes the positions
+    # come in quads (+-i, +-j): P takes one diagonal pair, N the other, so
+    # the two sides' units sit in the same rows and columns (equal track
+    # lengths); positions on an axis pair only with their opposite.
+    for cap in sorted(units, key=lambda c: units[c]):
+        cnt = units[cap]
+        if cnt % 2:
+            trio = None
+            cand = sorted(free, key=dist)
+            for a in cand:
+                for b in cand:
+                    c = (-a[0] - b[0], -a[1] - b[1])
+                    six = {a, b, c, (-a[0], -a[1]), (-b[0], -b[1]), (-c[0], -c[1])}
+                    if len(six) == 6 and six <= free:
+                        score = max(dist(q)[0] for q in six)
+                        if trio is None or score < trio[0]:
+                            trio = (score, a, b, c)
+                if trio and dist(a)[0] > trio[0]:
+                    break
+            if trio:
+                for q in trio[1:]:
+                    take(q, (cap, "P"))
+                    take((-q[0], -q[1]), (cap, "N"))
+                cnt -= 3
+            else:
+                print(f"warning: no trio left for {cap}; its centroid is off",
+                      file=sys.stderr)
+        pairs = cnt // 2                  # pairs still owed to each side
+        need = {"P": pairs, "N": pairs}
+        while need["P"] and need["N"]:
+            quads = [p for p in free if p[0] > 0 and p[1] > 0 and
+                     {(-p[0], -p[1]), (-p[0], p[1]), (p[0], -p[1])} <= free]
+            if not quads:
+                break
+            i0, j0 = min(quads, key=dist)
+            a, b = ("P", "N") if (i0 + j0) % 2 == 0 else ("N", "P")  # a checkerboard
+            for q in ((i0, j0), (-i0, -j0)):
+                take(q, (cap, a))
+            for q in ((-i0, j0), (i0, -j0)):
+                take(q, (cap, b))
+            need["P"] -= 1
+            need["N"] -= 1
+        # the rest in units: axis pairs, P and N alternating; a lone unit
+        # (odd count with no trio, or no partner left) is best effort
+        need = {side: 2 * need[side] + cnt % 2 for side in "PN"}
+        k = 0
+        while need["P"] or need["N"]:
+            side = "PN"[k % 2] if need["PN"[k % 2]] else "PN"[(k + 1) % 2]
+            k += 1
+            if not free:
+                sys.exit(f"array plan: no position left for {cap}")
+            p = min(free, key=dist)
+            take(p, (cap, side))
+            need[side] -= 1
+            q = (-p[0], -p[1])
+            if need[side] and q in free:
+                take(q, (cap, side))
+                need[side] -= 1
+    return cols, rows, grid
+
+
+def centroids(grid):
+    acc = {}
+    for p, o in grid.items():
+        if o:
+            s = acc.setdefault(o, [0, 0, 0])
+            s[0] += p[0]
+            s[1] += p[1]
+            s[2] += 1
+    return {o: (s[0] / s[2], s[1] / s[2], s[2]) for o, s in acc.items()}
+
+
+# ---- geometry (um); rules quoted from the kit's DRC deck --------------------
+# Unit cell: cap_cmim puts MIM at (0,0)-(8.16,8.16), its Metal5 bottom plate
+# 0.6 beyond (MIM.c), its TopMetal1 top plate 0.3 inside.
+TRACK0 = 9.75       # first channel track: its 0.62 Metal5 pad stays 0.68 off the plate
+TRACK_P = 0.5       # Metal4 tracks 0.24 wide at 0.5 (Mn.a 0.2, Mn.b 0.21)
+TRACK_W = 0.24
+CHANNEL = ["B_N", None, "M_N", None, "X_N", None, "T_N", None, "OUT_N",
+           None, "VSS", "VCMI", "VSS_b", None, "OUT_P", None, "T_P", None,
+           "X_P", None, "M_P", None, "B_P"]
+# One slot a net in the channel between two columns (None: an empty slot,
+# Metal4 0.76 apart in place of 0.26, which in Magic's extraction halves
+# the coupling). An N unit (and a dummy) wires to the channel on its right,
+# a P unit to the one on its left, so that the two sides' wiring is one
+# pattern mirrored: the order is symmetric, N nets near the left column, P
+# nets near the right one. B and M (the nodes that float in P2) have only
+# their own side's nets and empty slots beside them: a coupling from T (the
+# input) or from the other side into B or M acts as a capacitor in Cs (a
+# first run with T beside B put 38 fF there, 19% of Cs), and each fF to
+# ground on B adds about 0.3% to the charge per cycle. X sits between empty
+# slots (a coupling to its own output adds to Cint). The outputs have VSS
+# beside them, one track each (a dummy's top plate on VSS, its bottom
+# plate on VSS_b), with VCMI between; the stubs to the left and to the
+# right sit at different heights, so any order of slots can be wired.
+TRACK_N = len(CHANNEL)
+# the channel symmetric between the plates: the last slot as far from the
+# right-hand plate (Metal5 at PX - 0.6) as the first from the left-hand one
+PX = 2 * TRACK0 + TRACK_P * (TRACK_N - 1) - UNIT_UM
+PY = 10.0           # Metal5 plates 0.64 apart; TopMetal1 plates 2.44 apart
+BOT_Y = 2.0         # bottom-plate Metal5 stub to the right, 0.4 wide
+BOT_L = 1.2         # the same to the left, 0.4 below (Mn.e 0.24)
+TOP_Y = 6.5         # top-plate TopMetal1 stub to the right, 1.64 wide (TM1.a), TopVia1 at the track
+TOP_L = 3.2         # the same to the left, 1.66 below the right-going ones (TM1.b)
+
+UPPER = ["P2D", None, "VDD", "VSS", "INP", None, "INN", None, "T_P", None,
+         "T_N", None, "P2DB", None, "X_P", None, "B_P", None, "M_P", None,
+         "VCMI", None, "M_N", None, "B_N", None, "X_N", None, "OUT_P", None,
+         "OUT_N"]
+# upper buses, from the switch row up. P and N in the same order about
+# VCMI, so that B and M of each side have like neighbours; each bus runs
+# only as far as its connections (the sides mirrored: like lengths), so P
+# and N buses overlap only under the middle columns
+GATES = ["P2D", None, "P1", "P1B", "P1E", "P2E", "P3", "P3B", "RSTI",
+         "RSTIB", "P2", "P2DB"]
+# P2D, the weakly driven delayed phase, nearest the row on both sides (a
+# short bridge between its buses) with an empty slot beside it
+BUS_P = 0.6         # Metal3 buses 0.3 wide at 0.6
+BUS_W = 0.3
+UPPER_Y0 = 10.3     # above the tallest device (9 um) and its via
+GATE_Y0 = -1.3      # below the gate contacts at -0.5
+GATE_VIA_Y = -0.5   # poly contact 0.42 below the active (Cnt.e 0.14)
+SD_VIA_UP = 0.2     # S/D via 0.2 above the active, Metal1 strip extended
+
+# switch row, P side from the centre line outwards (N side mirrors it):
+# (name, kind, w, l, left net, gate net, right net). A ptap every two or
+# three devices keeps every N+ corner within 3.6 um of a tie (LU.b allows
+# 20; the script prints the farthest).
+SIDE_ROW = [
+    ("ptap", "ptap"),
+    # (XST2, on P2D, sits in the middle row beside the P2 delay)
+    ("XST3", "nmos", "1u", "0.13u", "T", "P3", "VCMI"),
+    ("XSR", "nmos", "1u", "0.13u", "X", "RSTI", "VCMI"),
+    ("ptap", "ptap"),
+    ("XSXD", "nmos", "0.5u", "0.13u", "X", "P3B", "X"),
+    ("XSX", "nmos", "1u", "0.13u", "X", "P3", "B"),
+    ("XSJ", "nmos", "1u", "0.13u", "M", "P2E", "B"),
+    ("ptap", "ptap"),
+    ("XSM", "nmos", "1u", "0.13u", "M", "P1", "VCMI"),
+    ("XSB", "nmos", "1u", "0.13u", "B", "P1E", "VCMI"),
+    ("XSIN", "nmos", "3u", "0.5u", "T", "P1", "IN"),
+    ("ptap", "ptap"),
+    ("well",),
+    ("XSIP", "pmos", "9u", "0.5u", "T", "P1B", "IN"),
+    ("ntap", "ntap"),
+    ("endwell",),
+    ("ptap", "ptap"),
+]
+# shared devices on the centre line, left to right
+MID_ROW = [
+    ("ptap", "ptap"),
+    # both sides' XST2 (T <- VCMI on P2D) beside the P2 delay: P2D is driven
+    # by a weak pull-up (0.3/0.5 um). A first layout with XST2 in the side
+    # rows put 27 fF of wiring on P2D, and at slow f_u rose by 65% (T still
+    # floating when B joined M, so Cs kept its charge); XST2 is 2 um wide so
+    # that T settles within P2 at slow (design notes 33)
+    ("XST2", "nmos", "2u", "0.13u", "T_P", "P2D", "VCMI"),
+    ("bridge", "P2DB"),
+    ("XD1N", "nmos", "0.3u", "0.13u", "VSS", "P2", "P2DB"),
+    ("XD2N", "nmos", "0.3u", "0.13u", "P2D", "P2DB", "VSS"),
+    ("bridge", "P2D"),       # away from P2DB's, which falls as P2D rises
+    ("XST2", "nmos", "2u", "0.13u", "VCMI", "P2D", "T_N"),
+    ("XSON", "nmos", "1u", "0.13u", "OUT_P", "RSTI", "OUT_N"),
+    ("ptap", "ptap"),
+    ("well",),
+    ("ntap", "ntap"),
+    ("XD1P", "pmos", "0.6u", "0.13u", "VDD", "P2", "P2DB"),
+    ("XD2P", "pmos", "0.3u", "0.5u", "P2D", "P2DB", "VDD"),
+    ("XSOP", "pmos", "2u", "0.13u", "OUT_P", "RSTIB", "OUT_N"),
+    ("endwell",),
+    ("ptap", "ptap"),
+]
+GAP = 1.0           # between devices: Activ 0.21, stubs 0.5+ apart
+WELL_GAP = 2.5      # NWell edge to N+ (NW.c, and NBL.e 1.0 from the ntap's nBuLay)
+
+PORTS = ["VDD", "VSS", "INP", "INN", "XP", "XN", "OUTP", "OUTN", "VCMI",
+         "VCMO", "P1", "P1B", "P1E", "P2", "P2E", "P3", "P3B", "RSTI", "RSTIB"]
+PORT_NET = {"XP": "X_P", "XN": "X_N", "OUTP": "OUT_P", "OUTN": "OUT_N"}
+
+
+def n_side(net):
+    """N-side name of a P-side switch net."""
+    if net == "IN":
+        return "INN"
+    if net in ("T", "B", "M", "X", "OUT"):
+        return net + "_N"
+    return net
+
+
+def p_side(net):
+    if net == "IN":
+        return "INP"
+    if net in ("T", "B", "M", "X", "OUT"):
+        return net + "_P"
+    return net
+
+
+def main():
+    png = None
+    if "--png" in sys.argv:
+        png = sys.argv[sys.argv.index("--png") + 1]
+    kl = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    os.environ.setdefault("KLAYOUT_PATH", kl)
+    sys.path.append(os.path.join(kl, "python"))
+    sys.path.append(os.path.join(kl, "python", "pycell4klayout-api", "source", "python"))
+    import klayout.db as db
+    import shutil
+    import tempfile
+    # the kit's library writes preprocessed PCell code into the temporary
+    # folder and deletes it: a folder of its own keeps two runs apart
+    tmp = tempfile.mkdtemp(prefix="share-pcells-")
+    tempfile.tempdir = tmp
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev PCells
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(tmp, ignore_errors=True)
+
+    cols, rows, grid = plan_array(UNITS)
+    cen = centroids(grid)
+    worst = max(math.hypot(c[0], c[1]) for c in cen.values())
+    for o in sorted(cen):
+        print(f"{o[0]:5s}{o[1]}: {cen[o][2]:3d} units, centroid "
+              f"({cen[o][0]:+.4f}, {cen[o][1]:+.4f}) pitches")
+    if UNITS == PRODUCT:
+        assert worst < 1e-9, "common centroid broken for the product's counts"
+    elif worst > 1e-9:
+        print(f"warning: centroid residual {worst:.3f} pitch", file=sys.stderr)
+    ncols, nrows = cols + 2, rows + 2          # a ring of dummies
+    print(f"array {rows} x {cols} units, {nrows} x {ncols} with the dummy ring")
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    ly.technology_name = "sg13g2"
+    top = ly.create_cell("share")
+    L = {}
+
+    def layer(name, gds, dt=0):
+        if name not in L:
+            L[name] = ly.layer(gds, dt)
+        return L[name]
+
+    lay = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+           "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+           "TopMetal1": (126, 0), "NWell": (31, 0), "Metal3.pin": (30, 2)}
+
+    def box(name, x1, y1, x2, y2):
+        top.shapes(layer(name, *lay[name])).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    pcells = {}
+
+    def pcell(name, **p):
+        # one PCell variant at a time, kept for reuse
+        key = (name, tuple(sorted(p.items())))
+        if key not in pcells:
+            pcells[key] = ly.create_cell(name, "SG13_dev", p)
+        return pcells[key]
+
+    def place(cell, x, y):
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+    def via(b, t, x, y):
+        place(pcell("via_stack", b_layer=b, t_layer=t, vn_columns=1, vn_rows=1,
+                    vt1_columns=1, vt1_rows=1), x, y)
+
+    # ---- buses --------------------------------------------------------------
+    uy = {n: UPPER_Y0 + BUS_P * k for k, n in enumerate(UPPER) if n}
+    gy = {n: GATE_Y0 - BUS_P * k for k, n in enumerate(GATES) if n}
+    y0 = max(uy.values()) + 3.0          # first unit's MIM corner
+    xc = (ncols - 1) * PX / 2 + UNIT_UM / 2   # centre line: the middle unit's centre
+
+    span = {}                     # bus net -> [x min, x max] of its connections
+
+    def reach(net, x):
+        s_ = span.setdefault(net, [x, x])
+        s_[0], s_[1] = min(s_[0], x), max(s_[1], x)
+
+    # ---- capacitor array ----------------------------------------------------
+    cmim = pcell("cmim", w=f"{UNIT_UM}u", l=f"{UNIT_UM}u")
+    used = {}                     # (column, channel net) -> lowest/highest y
+    hx, hy = cols // 2, rows // 2
+    plan_rows = []
+    for r in range(nrows):
+        line = ""
+        for c in range(ncols):
+            i, j = c - 1 - hx, r - 1 - hy
+            o = grid.get((i, j)) if abs(i) <= hx and abs(j) <= hy else None
+            if o:
+                tn, bn = (side_net(n, o[1]) for n in PLATES[o[0]])
+                line += {"Cs": "s", "Cshr": "h", "Cint": "i"}[o[0]] + o[1]
+            else:
+                tn, bn = "VSS", "VSS_b"   # dummy: both plates on VSS, dropped by LVS
+                line += " ."
+            ux, uyy = c * PX, y0 + r * PY
+            place(cmim, ux, uyy)
+            if o and o[1] == "P":     # to the channel on the left
+                ch, ty, by = c - 1, TOP_L, BOT_L
+                xt = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
+                xb = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(bn)
+                box("TopMetal1", xt - 0.82, uyy + ty - 0.82, ux + 2.0, uyy + ty + 0.82)
+                box("Metal5", xb - 0.145, uyy + by - 0.2, ux, uyy + by + 0.2)
+            else:                     # to the channel on the right
+                ch, ty, by = c, TOP_Y, BOT_Y
+                xt = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
+                xb = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(bn)
+                box("TopMetal1", ux + 6.0, uyy + ty - 0.82, xt + 0.82, uyy + ty + 0.82)
+                box("Metal5", ux + UNIT_UM, uyy + by - 0.2, xb + 0.145, uyy + by + 0.2)
+            # TopVia1 + Via4 down from the top plate, Via4 from the bottom plate
+            via("Metal4", "TopMetal1", xt, uyy + ty)
+            via("Metal4", "Metal5", xb, uyy + by)
+            used.setdefault((ch, tn), []).append(uyy + ty)
+            used.setdefault((ch, bn), []).append(uyy + by)
+        plan_rows.append(line)
+    for line in reversed(plan_rows):
+        print(line)
+    # channel tracks: Metal4 from the net's bus up to its highest unit
+    for (c, tn), ys in sorted(used.items()):
+        net = "VSS" if tn == "VSS_b" else tn
+        x = c * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
+        box("Metal4", x - TRACK_W / 2, uy[net] - 0.2, x + TRACK_W / 2, max(ys) + 0.2)
+        via("Metal3", "Metal4", x, uy[net])
+        reach(net, x)
+
+    # ---- switch row ---------------------------------------------------------
+    stubs = []          # (x, y_from, net, up): Metal2 runs onto the buses
+    nplus, ties = [], []  # N+ actives outside a well, substrate ties (LU.b)
+    wells = []          # (x1, x2, height) of each NWell
+
+    def lay_row(items, x, mirror, netmap, draw=True):
+        """Place items left to right from x (mirror: right to left); return
+        the x where the next item would start."""
+        sgn = -1 if mirror else 1
+        well_x, well_h, prev = None, 0.0, None
+        for it in items:
+            kind = it[0] if it[0] in ("well", "endwell", "bridge") else it[1]
+            if kind == "well":
+                well_x, well_h = x, 0.0
+                x += sgn * 0.8   # NWell 0.8 beyond its actives (pmos PCell: 0.31)
+            elif kind == "endwell":
+                x += sgn * 0.0
+                if draw:
+                    wells.append((min(well_x, x), max(well_x, x), well_h))
+                x += sgn * WELL_GAP
+            elif kind == "bridge":     # a net on both bus groups: one Metal2 run
+                if draw:
+                    stubs.append((x + sgn * 0.15, None, netmap(it[1]), None))
+                x += sgn * (0.3 + GAP)
+            elif kind == "ptap":
+                w = 0.78
+                x0 = x if not mirror else x - w
+                if draw:
+                    place(pcell("ptap1", w="0.78u", l="0.78u"), x0, 0.0)
+                    ties.append((x0, 0.0, x0 + w, w))
+                    via("Metal1", "Metal2", x0 + 0.39, 0.39)
+                    stubs.append((x0 + 0.39, 0.39, "VSS", True))
+                x += sgn * (w + GAP)
+            elif kind == "ntap":
+                w = 1.0          # an ntap1 1 um wide (NBL.a); 1 um off P+ (NBL.f)
+                if prev == "pmos":
+                    x += sgn * 0.7
+                x0 = x if not mirror else x - w
+                if draw:
+                    place(pcell("ntap1", w="1u", l="1u"), x0, 0.0)
+                    via("Metal1", "Metal2", x0 + 0.5, 0.5)
+                    stubs.append((x0 + 0.5, 0.5, "VDD", True))
+                well_h = max(well_h, w)
+                x += sgn * (w + (0.7 if prev != "pmos" else 0.0))
+            else:
+                name, typ, w, l, ln, gn, rn = it
+                wum, lum = float(w[:-1]), float(l[:-1])
+                act = 0.68 + lum         # the PCell's active: 0.34 S/D each side
+                x0 = x if not mirror else x - act
+                if mirror:
+                    ln, rn = rn, ln
+                ln, gn, rn = netmap(ln), netmap(gn), netmap(rn)
+                if draw:
+                    place(pcell(typ, w=w, l=l, ng="1"), x0, 0.0)
+                    if typ == "nmos":
+                        nplus.append((x0, 0.0, x0 + act, wum))
+                    for xs, net in ((x0 + 0.15, ln), (x0 + act - 0.15, rn)):
+                        box("Metal1", xs - 0.08, wum - 0.01, xs + 0.08, wum + SD_VIA_UP + 0.105)
+                        via("Metal1", "Metal2", xs, wum + SD_VIA_UP)
+                        stubs.append((xs, wum + SD_VIA_UP, net, True))
+                    xg = x0 + 0.34 + lum / 2
+                    # gate run down to a poly contact; Metal1 0.3 square (M1.d 0.09 um^2)
+                    box("GatPoly", xg - lum / 2, -0.1, xg + lum / 2, GATE_VIA_Y)
+                    box("Metal1", xg - 0.15, GATE_VIA_Y - 0.15, xg + 0.15, GATE_VIA_Y + 0.15)
+                    via("GatPoly", "Metal2", xg, GATE_VIA_Y)
+                    stubs.append((xg, GATE_VIA_Y, gn, False))
+                well_h = max(well_h, wum)
+                x += sgn * (act + GAP)
+            prev = kind
+        return x
+
+    # shared devices centred on the centre line, the sides mirrored beside them
+    mid_w = lay_row(MID_ROW, 0.0, False, p_side, draw=False)
+    lay_row(MID_ROW, xc - mid_w / 2, False, p_side)
+    lay_row(SIDE_ROW, xc - mid_w / 2 - 1.0, True, p_side)    # P: to the left
+    right = lay_row(SIDE_ROW, xc + mid_w / 2 + 1.0, False, n_side)
+    left = 2 * xc - right
+    # the farthest corner of an N+ active from its nearest tie (LU.b: 20 um)
+    def gap(px, py, t):
+        return math.hypot(max(t[0] - px, 0, px - t[2]), max(t[1] - py, 0, py - t[3]))
+    far = max(min(gap(px, py, t) for t in ties)
+              for a in nplus for px in (a[0], a[2]) for py in (a[1], a[3]))
+    print(f"N+ to the nearest substrate tie: at most {far:.1f} um")
+    for x1, x2, h in wells:
+        box("NWell", x1, -0.9, x2, h + 0.8)
+
+    for x, yf, net, up in stubs:
+        if up is None:
+            box("Metal2", x - 0.1, gy[net] - 0.15, x + 0.1, uy[net] + 0.15)
+            via("Metal2", "Metal3", x, gy[net])
+            via("Metal2", "Metal3", x, uy[net])
+            reach(("g", net), x)
+            reach(net, x)
+        elif up:
+            box("Metal2", x - 0.1, yf, x + 0.1, uy[net] + 0.1)
+            via("Metal2", "Metal3", x, uy[net])
+            reach(net, x)
+        else:
+            box("Metal2", x - 0.1, gy[net] - 0.1, x + 0.1, yf)
+            via("Metal2", "Metal3", x, gy[net])
+            reach(("g", net), x)
+
+    # ---- buses and ports ----------------------------------------------------
+    # each bus from its first to its last connection (0.5 beyond: via ends)
+    ends = {}
+    for key, (x1, x2) in span.items():
+        net, y = (key[1], gy[key[1]]) if isinstance(key, tuple) else (key, uy[key])
+        box("Metal3", x1 - 0.5, y - BUS_W / 2, x2 + 0.5, y + BUS_W / 2)
+        ends[key] = (x1 - 0.5, x2 + 0.5, y)
+    pin = layer("Metal3.pin", 30, 2)
+    for port in PORTS:
+        net = PORT_NET.get(port, port)
+        if port == "VCMO":
+            # unused in this cut: a labelled Metal3 stub left of the gate buses
+            x1 = min(e[0] for e in ends.values()) - 4.0
+            y = min(gy.values())
+            box("Metal3", x1, y - BUS_W / 2, x1 + 2.0, y + BUS_W / 2)
+        else:
+            x1, x2, y = ends[net] if net in uy else ends[("g", net)]
+            if net.endswith("_N") or net == "INN":
+                x1 = x2 - 1.0        # N-side ports at the right-hand end
+        top.shapes(pin).insert(db.DBox(x1, y - BUS_W / 2, x1 + 1.0, y + BUS_W / 2))
+        top.shapes(pin).insert(db.DText(port, db.DTrans(x1 + 0.5, y)))
+
+    bb = top.dbbox()
+    print(f"share: {bb.width():.1f} x {bb.height():.1f} um = {bb.area():.0f} um^2")
+    out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+    os.makedirs(out, exist_ok=True)
+    gds = os.path.join(out, "share.gds")
+    opts = db.SaveLayoutOptions()
+    opts.gds2_write_timestamps = False     # the same table gives the same file
+    ly.write(gds, opts)
+    print("wrote", os.path.normpath(gds))
+    if png:
+        plot(gds, png, kl)
+
+
+def plot(gds, png, kl):
+    """A small picture of the layout: KLayout draws the main layers flat."""
+    import klayout.db as db
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.load_layout(gds, True)
+    view.clear_layers()
+    for name, (ln, dt), color in [
+            ("NWell", (31, 0), 0xc0c0c0), ("Activ", (1, 0), 0x00a000),
+            ("GatPoly", (5, 0), 0xd00000), ("Metal1", (8, 0), 0x0000ff),
+            ("Metal2", (10, 0), 0xb000b0), ("Metal3", (30, 0), 0x008080),
+            ("Metal4", (50, 0), 0xe08000), ("Metal5", (67, 0), 0x808000),
+            ("MIM", (36, 0), 0x804000), ("TopMetal1", (126, 0), 0x606060)]:
+        lp = lay.LayerPropertiesNode()
+        lp.source = f"{ln}/{dt}@1"
+        lp.name = name
+        lp.fill_color = lp.frame_color = color
+        lp.dither_pattern = 1 if name in ("MIM", "TopMetal1", "Metal5") else 0
+        view.insert_layer(view.end_layers(), lp)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(png, 900, 640, 0, 0, 0, db.DBox(), False)
+    print("wrote", png)
+
+
+if __name__ == "__main__":
+    main()
