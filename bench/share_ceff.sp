@@ -61,6 +61,11 @@ VINN inns 0 PWL(0 {vcm-vstep} 358n {vcm-vstep} 359n {vcm+vstep})
 RINP inps inp 1k
 RINN inns inn 1k
 XDUT vdd 0 inp inn xp xn outp outn vcmi vcmo p1 p1b p1e p2 p2e p3 p3b rsti rstib share
+* rshunt: at t = 0 every phase is low, so T, B and M hold only capacitors
+* and the operating point needs ngspice's transient fallback without a path
+* to ground; 1 TOhm from each node (as in the whole-IP benches) moves 0.3 aC
+* a cycle from a node at 0.3 V, 1e-5 of the charges read here
+.options rshunt=1e12
 .tran 0.05n 760n
 * charge into each summing node over one whole cycle (from the middle of P2
 * to the middle of P2 of the next), the third cycle at the first level and
