@@ -243,21 +243,22 @@ PORTS = ["VDD", "VSS", "INP", "INN", "XP", "XN", "OUTP", "OUTN", "VCMI",
 PORT_NET = {"XP": "X_P", "XN": "X_N", "OUTP": "OUT_P", "OUTN": "OUT_N"}
 
 
-def n_side(net):
-    """N-side name of a P-side switch net."""
+def switch_net(net, side):
+    """Layout net of a switch row's net name on side P or N: IN -> INP,
+    T -> T_P; shared nets stay."""
     if net == "IN":
-        return "INN"
+        return "IN" + side
     if net in ("T", "B", "M", "X", "OUT"):
-        return net + "_N"
+        return net + "_" + side
     return net
 
 
 def p_side(net):
-    if net == "IN":
-        return "INP"
-    if net in ("T", "B", "M", "X", "OUT"):
-        return net + "_P"
-    return net
+    return switch_net(net, "P")
+
+
+def n_side(net):
+    return switch_net(net, "N")
 
 
 def main():

@@ -11,7 +11,7 @@ when one of its commands failed. Every figure below is from the schematic
 estimates and MIM bottom-plate parasitics; nothing is drawn), none from a
 model; all were run on 2026-12-25 with `signoff sim` on this machine,
 without mismatch (`--samples 0`), one ngspice thread a run. The runs were
-started by hand with the commands given under each table (the same
+started one by one with the commands given under each table (the same
 commands as the make targets, some with fewer cores or split by corner so
 that they could share the cores); every run simulated the cells and
 benches of commit 4a9f61d (the later commits leave the cells and the
@@ -20,6 +20,15 @@ benches as they were but for `bench/r1_cm.sp`, whose run is that of commit
 reverted, see the failures at ss_bcs). Figures marked scratch come from
 copies of a run's deck changed as said beside them, outside the project's
 benches.
+
+Not rerun since: these runs were made before share was drawn. Since
+then `signoff/baudrel.toml` (and `runs/r1.toml`, which includes it)
+simulates the drawn share's extraction, so the make targets that use it
+(the slow and fast crossings, the pins, R1, R2) now run on the extracted
+share; `runs/crossings.toml` keeps the schematic with its estimated loads.
+The share's P2-phase top-plate switch and P2D pull-up were resized for the
+drawn share (design notes 33), and the fixture gained 100 fF on the IREF
+pin (design notes 32). None of the runs below was repeated on those cells.
 
 Corners: `tt` (1.2 V, 27 C), `slow` (ss, 1.08 V, -40 C, passives wcs) and
 `fast` (ff, 1.32 V, 85 C, passives bcs) of the locked limits;
