@@ -321,3 +321,24 @@ or a bench deck with more nodes saved; everything else is
    slow / tt / fast, B's lowest point is 0.24 V (no dip below ground), T
    is within 5 mV of VCMI when P2 ends, and Ceff reads 60.5 / 54.9 /
    50.1 fF (f_u from share alone 20.9 / 20.8 / 21.0 kHz).
+34. **A common-mode limit cycle after power-up at ss devices with bcs
+   passives** (runs helper: `startup` in `runs/crossings.toml` at ss_bcs,
+   schematic; docs/runs.md). The bias cell's VBN servo slewed between its
+   rails and took VBN (0.23-0.47 V) and the outputs' common mode
+   (0.32-0.90 V) with it, to the end of an 8 us run; the cell alone
+   settled. Fix: the servo's integrating MIM 1 pF to 2 pF. The runs helper
+   first reverted it, because `ugf` at slow then stopped in ngspice at
+   node iref; with the fixture's 100 fF on IREF (note 32) and the drawn
+   share, scratch copies of the project gave: startup at ss_bcs 2.38 mV of
+   common-mode error with no limit cycle, `ugf` at slow 20.82 kHz (20.83
+   with 1 pF), `ota_ac` at fast 85.15 dB and 75.6 deg, both ran through.
+35. **The step row at slow with the drawn share** (`step` at slow, share
+   extracted, this landing's cells but the 1 pF servo): 2.28% against 2%,
+   where the schematic gives 0.30%. At both swing ends both polarities'
+   steps move up by 2.4-4.2 uV (an even-order term, with a smaller leak
+   toward mid-scale on top). Not the wiring loads to ground: scratch
+   copies of the schematic `step` at slow with 290 fF on each output (the
+   extraction's 293 fF) or 225 fF on each summing node (its 224-228 fF)
+   read 0.27% and 0.26%. The cause is not found; the extraction's
+   couplings between the two sides' nodes, which the schematic has not,
+   are the next place to look.
