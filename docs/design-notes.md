@@ -339,6 +339,21 @@ or a bench deck with more nodes saved; everything else is
    toward mid-scale on top). Not the wiring loads to ground: scratch
    copies of the schematic `step` at slow with 290 fF on each output (the
    extraction's 293 fF) or 225 fF on each summing node (its 224-228 fF)
-   read 0.27% and 0.26%. The cause is not found; the extraction's
+   read 0.27% and 0.26%. In the CI run of commit 6793a69 (share extracted
+   in every whole-IP bench, the 2 pF servo) step read 2.68 / 2.34 /
+   2.02% at tt / slow / fast. The cause is not found; the extraction's
    couplings between the two sides' nodes, which the schematic has not,
-   are the next place to look.
+   are the next place to look. Until it is mended the whole-IP benches
+   simulate share's loaded schematic (pending
+   `baudrel-share-extracted-in-ip`).
+36. **ota_ac's held P3 mid-scale point lost its operating point with the
+   drawn share** (CI run of commit 6793a69, share extracted, tt): the
+   operating point put both summing nodes at 0.581 V and both outputs at
+   0.775 V, where the settled transient had 0.309 V and 0.696 V, so the
+   bench's operating-point check failed (272 mV against 5 mV); the other
+   five held points, and all six at slow and fast, held within 0.007 mV,
+   and a scratch copy of the project at fast had run through. The noise
+   bench, which holds the same point, failed in the same way. In the same
+   run one offset sample of 30 (sample 26) stopped with no operating point
+   (time step too small in ngspice's transient fallback). Not mended:
+   listed with the drawn share's place in the whole-IP benches.
