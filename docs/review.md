@@ -14,8 +14,8 @@ sim signoff/baudrel.toml BENCH --corner CORNER` on this landing's cells.
 
 | | finding | test or run | status |
 |---|---|---|---|
-| R1 | the X common mode floated after reset | `ugf` and `startup` print `xcm_v` (the summing nodes' common mode); the 500-cycle slow-corner run at Vicm 0.75 V | sharing through the bottom plate with the top plate always driven is built (share); `xcm_v` 0.285 / 0.286 / 0.273 V at tt / slow / fast after 200 cycles (ugf, CI run), inside the 0.24-0.33 V range; the 500-cycle slow-corner run at Vicm 0.75 V is not made yet (pending `baudrel-run-r1-500-cycles`) |
-| R2 | bottom-plate sampling did not protect the shared charge | systematic offset from `offset` without mismatch at Vicm 0.45 and 0.75 V, within 1 mV of each other | the early phases and the delayed top-plate switch are built (clkgen, share); the two-Vicm offset run is not made yet (pending `baudrel-run-r2-vicm`) |
+| R1 | the X common mode floated after reset | `ugf` and `startup` print `xcm_v` (the summing nodes' common mode); the 500-cycle slow-corner run at Vicm 0.75 V (`make r1`, docs/runs.md, plot docs/r1-common-mode.png) | sharing through the bottom plate with the top plate always driven is built (share); the 500-cycle run at slow, Vicm 0.75 V (schematic, runs helper, before share was drawn): the summing nodes' common mode ends at 0.2469 V, 17 uV of drift over the last 100 cycles, inside 0.24-0.33 V, and the outputs' common mode 0.42 mV below VCMO, both in range from cycle 100 on (reset holds X at VCMI before that, design notes 30): met |
+| R2 | bottom-plate sampling did not protect the shared charge | systematic offset from `offset` without mismatch at Vicm 0.45 and 0.75 V, within 1 mV of each other (`make r2`, docs/runs.md) | met: the two ends differ by 0.0009 mV at tt and 0.0185 mV at slow (schematic, runs helper, before share was drawn) |
 | R3 | VCMI was a resistor node loaded by the switches | `ugf` prints `vcmi_v`; the R1 run at Vicm 0.75 V | VCMI comes from a flipped voltage follower that sinks and a follower that sources, 6 pF MIM (bias, design review C4); `vcmi_v` 0.346 / 0.347 / 0.337 V and its spread at P1E's fall over the last 20 cycles 0.002-0.005 mV (ugf, CI run); the Vicm 0.75 V run is not made yet |
 | R4 | minimum-length gates have a dead band at the slow corner | bench `switch_r`, the project's row `input_switch_r` (at most 10 kOhm over 0.3-0.9 V, every corner) | met: 1.64 / 3.99 / 1.14 kOhm at tt / slow / fast (CI run) |
 | R5 | reset ended before the bias had settled | `startup` prints `bias_settle_us` and `cm_err_mv` (locked row `cm_startup`) | RSTI falls 8 cycles after the synchronised release at every corner, now at P3's end 1.5 ns before P1 (clkgen alone, the clk helper's scratch runs); `cm_startup` unmet: 3.62 / 1.87 / 4.78 mV (CI run, pending); `bias_settle_us` 1.26 us against 0.2 us (pending `baudrel-budget-bias-settle`) |
@@ -28,9 +28,9 @@ sim signoff/baudrel.toml BENCH --corner CORNER` on this landing's cells.
 | C4 | VCMI ripples by 25-30 mV a cycle, and the settling figure measured the record's length | `startup` `bias_settle_us` read where P1E falls, failing unless the last five readings hold the 1 mV band (unit tests of that case); `ugf` prints `vcmi_spread_mv` | VCMI buffer that sinks and sources built; one-cycle ripple 14.0 / 12.7 / 14.9 mV (cm helper's runs); `vcmi_spread_mv` 0.002-0.005 mV (CI run); `bias_settle_us` 1.26 us against 0.2 us (CI run, VBN and VCMI set it; pending `baudrel-budget-bias-settle`) |
 | C5 | CI took 61 minutes; clkgen cost three quarters of a cycle | cost per cycle as a ratio in one run, old deck against new; CI time with each landing | clkgen 313 to 210 devices, its reset clock stopped after RSTI, one-way delays: ugf 1038.7 s against 588.8 s for 219 cycles (ratio 1.76, figures moved under 0.5%); step ramps with +-0.5 V (180 cycles, was 263); the Cint fault aimed at `ugf_short` (one offset run); CI 37.6 minutes, over 30 (pending `baudrel-ci-time`) |
 | C6 | the held-phase benches copy the top's connections | tests/test_held_netlist.py compares bench/held.sp's instances with cells/baudrel.spice net by net, but for the named probe nets, with spoiled copies that must fail | built; passes (CI run's unit tests) |
-| D1 | once share is drawn, a fault in its schematic reaches nothing | the faults caught with share drawn | not yet applicable: share is not drawn (pending `baudrel-cell-share`, `baudrel-fault-layout`) |
-| D2 | the rules script cannot be a command bench of the analog configuration | the rules rows in `baudrel.toml` with `no_corners` | not built yet (pending `baudrel-rules-script`) |
+| D1 | once share is drawn, a fault in its schematic reaches nothing | the faults caught with share drawn | the Cint fault patches the layout script's unit table and both share netlists with `build = "make layout"` (caught by `ugf_short`: 27.46 kHz with share extracted in the CI run of commit 6793a69); the layout fault (Cshr's bottom plates on VSS, `build = "make layout"`) is caught by LVS in `signoff/share.toml` (both CI runs of this landing). The whole-IP benches still simulate share's schematic (pending `baudrel-share-extracted-in-ip`), so in this landing's final CI run the Cint fault reaches them through the patched loaded schematic |
+| D2 | the rules script cannot be a command bench of the analog configuration | the rules rows in `baudrel.toml` with `no_corners` | built: `layout/rules.py` (LU.b and the wide-line space rules, measured on build/gds/share.gds) as the command bench `rules` with six rows at tt; 55 unit tests on small layouts made in the test (inside and outside each rule, missing and garbled input); on the drawn share 0 violations and 6.3 um to the farthest tie (CI runs); the kit's own deck reports none of the test cases' violations (design notes 31) |
 | D3 | 30 minutes do not close by per-cycle speed alone | ota_ac's cycle budget, configurations side by side, the Cint fault on a short row, bench minutes from measured times, the serial path reported | built: ota_ac 212 cycles for six points, `make test` runs the two configurations at once, the Cint fault on `ugf_short`, minutes about three times each bench's time; serial path the ugf bench (1038-1092 s); CI 37.6 minutes, not met (pending `baudrel-ci-time`) |
-| D4 | one share netlist cannot serve both LVS and the schematic rows | the schematic configuration from a generated netlist, with a test | the schematic configuration `signoff/baudrel_schematic.toml` is built and passes (ugf 20.13 / 20.39 / 20.14 kHz, supply 102.5 uA, CI run); the generated netlist comes with the drawn share (pending `baudrel-cell-share`) |
-| D5 | a crossing kept as a corner spreads to every locked row | the crossing rows or records | the crossings are not run yet (pending `baudrel-run-crossings`) |
+| D4 | one share netlist cannot serve both LVS and the schematic rows | the schematic configuration from a generated netlist, with a test | built: `cells/gen_share_loaded.py` makes `cells/share_loaded.spice` from `cells/share.spice` (the LVS netlist) and a typed table of eight estimated loads; tests/test_share_loaded.py holds that the committed file is the generator's output and that the two differ only in those loads; `signoff/baudrel_schematic.toml` simulates it |
+| D5 | a crossing kept as a corner spreads to every locked row | the crossing rows or records | the crossings are run and recorded (`make crossings`, docs/runs.md; schematic, before share was drawn): every row holds at slow, at fast with VDD 1.08 V and at ff_wcs but cm_startup (pending); at ss_bcs the IP fell into a common-mode limit cycle after power-up, mended (the bias servo's 2 pF, design notes 34) and kept as the row `crossing_startup_settles` in the small configuration `signoff/baudrel_crossing.toml`; ota_ac at ss_bcs stopped in ngspice (pending `baudrel-crossing-ss-bcs-ota-ac`); at the pins' ends gm misses its row with the receiver node at 0.4 V and holds from 0.5 V (pending `baudrel-pin-receiver-node`) |
 | case 1 (second review) | at the specified 10 MHz clock the unity-gain frequency was 6.6 kHz | the project's row `clock_rate` (fs from the `ugf` bench, 10 MHz +-0.1%) with the locked `ugf` row, all at a 10 MHz CLK | fixed: one integrator cycle per CLK period (clkgen); see doc/design_review.rst |
