@@ -326,12 +326,14 @@ or a bench deck with more nodes saved; everything else is
    schematic; docs/runs.md). The bias cell's VBN servo slewed between its
    rails and took VBN (0.23-0.47 V) and the outputs' common mode
    (0.32-0.90 V) with it, to the end of an 8 us run; the cell alone
-   settled. Fix: the servo's integrating MIM 1 pF to 2 pF. The runs helper
-   first reverted it, because `ugf` at slow then stopped in ngspice at
-   node iref; with the fixture's 100 fF on IREF (note 32) and the drawn
-   share, scratch copies of the project gave: startup at ss_bcs 2.38 mV of
-   common-mode error with no limit cycle, `ugf` at slow 20.82 kHz (20.83
-   with 1 pF), `ota_ac` at fast 85.15 dB and 75.6 deg, both ran through.
+   settled. The servo's integrating MIM at 2 pF settles it: scratch copies
+   of the project with 2 pF, the drawn share in the whole-IP decks and the
+   fixture's 100 fF on IREF gave startup at ss_bcs 2.38 mV of common-mode
+   error with no limit cycle, `ugf` at slow 20.82 kHz, `ota_ac` at fast
+   85.15 dB and 75.6 deg. But in the two CI runs with 2 pF (commits
+   6793a69, share extracted, and 8aa26d5, share's schematic) `ota_ac`'s
+   held operating point failed at tt and at fast (note 36). Not mended: the
+   cell keeps 1 pF and the crossing is listed as unmet.
 35. **The step row at slow with the drawn share** (`step` at slow, share
    extracted, this landing's cells but the 1 pF servo): 2.28% against 2%,
    where the schematic gives 0.30%. At both swing ends both polarities'
@@ -346,14 +348,18 @@ or a bench deck with more nodes saved; everything else is
    are the next place to look. Until it is mended the whole-IP benches
    simulate share's loaded schematic (pending
    `baudrel-share-extracted-in-ip`).
-36. **ota_ac's held P3 mid-scale point lost its operating point with the
-   drawn share** (CI run of commit 6793a69, share extracted, tt): the
-   operating point put both summing nodes at 0.581 V and both outputs at
-   0.775 V, where the settled transient had 0.309 V and 0.696 V, so the
-   bench's operating-point check failed (272 mV against 5 mV); the other
-   five held points, and all six at slow and fast, held within 0.007 mV,
-   and a scratch copy of the project at fast had run through. The noise
-   bench, which holds the same point, failed in the same way. In the same
-   run one offset sample of 30 (sample 26) stopped with no operating point
-   (time step too small in ngspice's transient fallback). Not mended:
-   listed with the drawn share's place in the whole-IP benches.
+36. **ota_ac's held operating point failed with the bias servo at 2 pF**
+   (the CI runs of commits 6793a69 and 8aa26d5). At tt the operating
+   point of one P3 point (mid-scale in 6793a69, share extracted; -250 mV in
+   8aa26d5, share's schematic) put both summing nodes about 0.27-0.36 V
+   away from the settled transient and the outputs about 80 mV above it,
+   so the bench's operating-point check failed (272 and 359 mV against
+   5 mV); fast failed too in 8aa26d5 (its held transient ended with RSTI
+   high at one point). The noise bench, which holds the same P3 point, failed
+   at tt in 6793a69. The runs with 1 pF (the CI run of 39593c0) held every
+   point within 0.006 mV. A scratch copy with 2 pF at fast had run
+   through, so the failure comes and goes between runs. The first reading
+   of 6793a69 blamed the drawn share; 8aa26d5 showed the same failure on
+   share's schematic. Fix for now: the servo back to 1 pF (note 34). In
+   6793a69 one offset sample of 30 (sample 26, share extracted) also stopped
+   with no operating point; in 8aa26d5 all 30 ran.
