@@ -32,5 +32,5 @@ sim signoff/baudrel.toml BENCH --corner CORNER` on this landing's cells.
 | D2 | the rules script cannot be a command bench of the analog configuration | the rules rows in `baudrel.toml` with `no_corners` | built: `layout/rules.py` (LU.b and the wide-line space rules, measured on build/gds/share.gds) as the command bench `rules` with six rows at tt; 55 unit tests on small layouts made in the test (inside and outside each rule, missing and garbled input); on the drawn share 0 violations and 6.3 um to the farthest tie (CI runs); the kit's own deck reports none of the test cases' violations (design notes 31) |
 | D3 | 30 minutes do not close by per-cycle speed alone | ota_ac's cycle budget, configurations side by side, the Cint fault on a short row, bench minutes from measured times, the serial path reported | built: ota_ac 212 cycles for six points, `make test` runs the two configurations at once, the Cint fault on `ugf_short`, minutes about three times each bench's time; serial path the ugf bench (1038-1092 s); CI 37.6 minutes, not met (pending `baudrel-ci-time`) |
 | D4 | one share netlist cannot serve both LVS and the schematic rows | the schematic configuration from a generated netlist, with a test | built: `cells/gen_share_loaded.py` makes `cells/share_loaded.spice` from `cells/share.spice` (the LVS netlist) and a typed table of eight estimated loads; tests/test_share_loaded.py holds that the committed file is the generator's output and that the two differ only in those loads; `signoff/baudrel_schematic.toml` simulates it |
-| D5 | a crossing kept as a corner spreads to every locked row | the crossing rows or records | the crossings are run and recorded (`make crossings`, docs/runs.md; schematic, before share was drawn): every row holds at slow, at fast with VDD 1.08 V and at ff_wcs but cm_startup (pending); at ss_bcs the IP fell into a common-mode limit cycle after power-up, mended (the bias servo's 2 pF, design notes 34) and kept as the row `crossing_startup_settles` in the small configuration `signoff/baudrel_crossing.toml`; ota_ac at ss_bcs stopped in ngspice (pending `baudrel-crossing-ss-bcs-ota-ac`); at the pins' ends gm misses its row with the receiver node at 0.4 V and holds from 0.5 V (pending `baudrel-pin-receiver-node`) |
+| D5 | a crossing kept as a corner spreads to every locked row | the crossing rows or records | the crossings are run and recorded (`make crossings`, docs/runs.md; schematic, before share was drawn): every row holds at slow, at fast with VDD 1.08 V and at ff_wcs but cm_startup (pending); at ss_bcs the IP fell into a common-mode limit cycle after power-up, which the bias servo at 2 pF mends, but with 2 pF ota_ac's held operating point failed at tt and fast in two CI runs, so the servo stays at 1 pF and the case is listed (pending `baudrel-crossing-ss-bcs-startup`, design notes 34, 36); ota_ac at ss_bcs stopped in ngspice (pending `baudrel-crossing-ss-bcs-ota-ac`); at the pins' ends gm misses its row with the receiver node at 0.4 V and holds from 0.5 V (pending `baudrel-pin-receiver-node`) |
 | case 1 (second review) | at the specified 10 MHz clock the unity-gain frequency was 6.6 kHz | the project's row `clock_rate` (fs from the `ugf` bench, 10 MHz +-0.1%) with the locked `ugf` row, all at a 10 MHz CLK | fixed: one integrator cycle per CLK period (clkgen); see doc/design_review.rst |

@@ -81,14 +81,13 @@ Commands (recorded in `build/runs/crossings.txt`):
 ff models at 85 C with `.param vdd=1.08` last (so the fixture's supply and
 clock and `ota_ac`'s held levels `.csparam vddc={vdd}` are 1.08 V).
 
-Failures at ss_bcs (the start-up one is mended since: the bias servo's
-integrating MIM is 2 pF in this landing, design notes 34; scratch copies of
-the project with that cell, the drawn share in the whole-IP decks and the
+Failures at ss_bcs (the start-up one has a mend that is not kept: the bias
+servo's integrating MIM at 2 pF settles it, and scratch copies of the
+project with that cell, the drawn share in the whole-IP decks and the
 fixture's 100 fF on IREF gave startup at ss_bcs `cm_err_mv` 2.38 mV and
-`bias_settle_us` 1.36 us with no limit cycle, `ugf` at slow 20.82 kHz and
-`ota_ac` at fast 85.15 dB / 75.6 deg, each run through; the case is kept as
-the row `crossing_startup_settles` of `signoff/baudrel_crossing.toml`, which
-CI runs):
+`bias_settle_us` 1.36 us with no limit cycle; but in two CI runs with 2 pF
+ota_ac's held operating point failed at tt and fast, so the cell keeps
+1 pF and the case is listed as unmet, design notes 34, 36):
 
 - **`startup` at ss_bcs: the whole IP falls into a common-mode limit cycle
   after the supply ramp.** The measure stopped the run (VBP not shown to
