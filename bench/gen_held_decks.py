@@ -4,7 +4,8 @@
 Both decks hold the integrator of bench/held.sp in a phase, pin the nodes
 that need it at their settled transient voltages, solve the operating point,
 write op.txt (each checked node's operating point beside its settled
-transient value) and then run AC (ota_ac: four Middlebrook injections at
+transient value) and tend.txt (each held transient's last time beside its
+stop time), and then run AC (ota_ac: four Middlebrook injections at
 each of six held points, P1 and P3 with the output at -250, 0 and +250 mV)
 or .noise (noise: P3 at mid-scale). The sections are regular, so this script
 writes them; the text above `.control` in each deck is hand-written and kept.
@@ -70,7 +71,13 @@ def held(phase, level, first):
         vd = VDRIVE if level > 0 else -VDRIVE
         t_d = DRIVE_END_CYCLE * TC_NS + 80
         lines.append(f"alter @vdif[pwl] = [ 0 {vd} {t_d}n {vd} {t_d + 1}n 0 ]")
-    lines += [f"tran 1n {t_end}n", "let n = length(time)"]
+    # tend.txt: the held transient's last time beside its stop time; ngspice
+    # goes on with the control section after a transient that stopped (a
+    # time step too small), so the measure fails a point whose record ends
+    # early
+    redirect = ">" if first else ">>"
+    lines += [f"tran 1n {t_end}n", "let n = length(time)", "let t_last = time[n-1]",
+              f'echo "{t} {t_end}e-9 $&t_last" {redirect} tend.txt']
     for name, expr in CHECKED:
         lines += [f"let t_{name} = {expr}[n-1]", f'set s_{name} = "$&t_{name}"']
     lines.append("* pins at the settled voltages, held levels, state holds")

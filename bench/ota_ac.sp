@@ -25,7 +25,12 @@
 * rshunt: 1 TOhm from every node to ground; without it ngspice finds no
 * operating point at the slow corner (design notes); the pins of
 * bench/held.sp hold every node that it could move.
-.options reltol=1e-4 method=gear rshunt=1e12
+* vntol=1e-5 (ngspice's default 1 uV): at 1 uV Newton's iterate at the IREF
+* pin, a node of about 100 uS that an ideal current source feeds, kept
+* moving by more than its tolerance (1e-4 x 0.4 V + vntol) at clock edges,
+* and the time step collapsed there (design notes 37); 10 uV is a quarter
+* of reltol's part at any node above 0.4 V.
+.options reltol=1e-4 method=gear rshunt=1e12 vntol=1e-5
 .csparam vddc={vdd}
 * control section: typed out by bench/gen_held_decks.py; edit that script
 .control
@@ -37,6 +42,8 @@ alter @vclks[pwl] = [ 0 0 4300n 0 4301n $&vddc ]
 alter @vdif[pwl] = [ 0 -0.7 3880n -0.7 3881n 0 ]
 tran 1n 6300n
 let n = length(time)
+let t_last = time[n-1]
+echo "p1_m250 6300e-9 $&t_last" > tend.txt
 let t_outp = v(outp)[n-1]
 set s_outp = "$&t_outp"
 let t_outn = v(outn)[n-1]
@@ -145,6 +152,8 @@ alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n 20 ]
 alter @vclks[pwl] = [ 0 0 2000n 0 2001n $&vddc ]
 tran 1n 4000n
 let n = length(time)
+let t_last = time[n-1]
+echo "p1_0 4000e-9 $&t_last" >> tend.txt
 let t_outp = v(outp)[n-1]
 set s_outp = "$&t_outp"
 let t_outn = v(outn)[n-1]
@@ -254,6 +263,8 @@ alter @vclks[pwl] = [ 0 0 4300n 0 4301n $&vddc ]
 alter @vdif[pwl] = [ 0 0.7 3880n 0.7 3881n 0 ]
 tran 1n 6300n
 let n = length(time)
+let t_last = time[n-1]
+echo "p1_p250 6300e-9 $&t_last" >> tend.txt
 let t_outp = v(outp)[n-1]
 set s_outp = "$&t_outp"
 let t_outn = v(outn)[n-1]
@@ -363,6 +374,8 @@ alter @vclks[pwl] = [ 0 0 6300n 0 ]
 alter @vdif[pwl] = [ 0 -0.7 3880n -0.7 3881n 0 ]
 tran 1n 6300n
 let n = length(time)
+let t_last = time[n-1]
+echo "p3_m250 6300e-9 $&t_last" >> tend.txt
 let t_outp = v(outp)[n-1]
 set s_outp = "$&t_outp"
 let t_outn = v(outn)[n-1]
@@ -470,6 +483,8 @@ alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n 20 ]
 alter @vclks[pwl] = [ 0 0 4000n 0 ]
 tran 1n 4000n
 let n = length(time)
+let t_last = time[n-1]
+echo "p3_0 4000e-9 $&t_last" >> tend.txt
 let t_outp = v(outp)[n-1]
 set s_outp = "$&t_outp"
 let t_outn = v(outn)[n-1]
@@ -578,6 +593,8 @@ alter @vclks[pwl] = [ 0 0 6300n 0 ]
 alter @vdif[pwl] = [ 0 0.7 3880n 0.7 3881n 0 ]
 tran 1n 6300n
 let n = length(time)
+let t_last = time[n-1]
+echo "p3_p250 6300e-9 $&t_last" >> tend.txt
 let t_outp = v(outp)[n-1]
 set s_outp = "$&t_outp"
 let t_outn = v(outn)[n-1]

@@ -23,7 +23,7 @@ from measure import MeasureError, ac, finite_array, increasing, integrator
 from measure.cycles import edges, integrator_cycles, is_high, sign_runs
 from measure.spicedata import read_table
 
-TRAN, DC, NOISE, OP = "tran.txt", "dc.txt", "noise.txt", "op.txt"
+TRAN, DC, NOISE, OP, TEND = "tran.txt", "dc.txt", "noise.txt", "op.txt", "tend.txt"
 AC_PHASES = (1, 3)                      # the held phases of the ota_ac bench
 AC_LEVELS = {-250: "m250", 0: "0", 250: "p250"}   # its held output levels, mV differential
 AC_LEVEL_TOL_MV = 60.0                  # a held output this far from its level fails
@@ -404,6 +404,7 @@ def bench_switch_r(folder):
 
 GAIN_FREQ_HZ = 100.0
 OP_LIMIT_MV = 5.0                       # design review R7
+TEND_TOL_S = 0.5e-9                     # a held transient ending earlier than this stopped
 NOISE_FREQ_HZ = 1e6
 
 
@@ -438,6 +439,34 @@ def read_op(path):
     if not rows:
         raise MeasureError(f"{path}: no operating-point line")
     return rows
+
+
+def check_tend(path, tags):
+    """tend.txt: one line a held transient, `tag stop_s last_s`. Raises
+    unless every tag in `tags` has a line and its record reaches its stop
+    time (within TEND_TOL_S): ngspice goes on with the control section after
+    a transient that stopped early, and the held point would then be taken
+    at that instant."""
+    path = Path(path)
+    try:
+        lines = path.read_text(encoding="ascii").splitlines()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise MeasureError(f"{path}: cannot read: {exc}") from exc
+    ends = {}
+    for n, line in enumerate(lines, start=1):
+        f = line.split()
+        if not f:
+            continue
+        if len(f) != 3:
+            raise MeasureError(f"{path}:{n}: {len(f)} fields, 'tag stop_s last_s' expected")
+        ends[f[0]] = finite_array(f"{path}:{n}", _floats(f[1:], f"{path}:{n}"), 2)
+    for t in tags:
+        if t not in ends:
+            raise MeasureError(f"{path}: no line {t}")
+        stop, last = ends[t]
+        if last < stop - TEND_TOL_S:
+            raise MeasureError(f"held transient {t} stopped at {1e6 * last:.4f} us of "
+                               f"{1e6 * stop:.4f} us (ngspice stopped; see the run's log)")
 
 
 def _floats(fields, where):
@@ -477,6 +506,7 @@ def bench_ota_ac(folder):
         gain[t] = at_log_f(f, 20.0 * np.log10(np.abs(t_dm)), GAIN_FREQ_HZ, f"ac_{t} gain")
         pm[t] = ac.margins(f, t_dm)[2]
         cm_pm[t] = ac.margins(f, t_cm)[2]
+    check_tend(Path(folder) / TEND, [t for t, _, _ in ac_points()])
     op = read_op(Path(folder) / OP)
     vod = {t: _held_vod_mv(op, t) for t, _, _ in ac_points()}
     where = {t: (ph, lv) for t, ph, lv in ac_points()}
@@ -514,6 +544,7 @@ def bench_noise(folder):
     vn = _real(d, "inoise_spectrum")
     if np.any(vn <= 0.0):
         raise MeasureError("inoise_spectrum: values <= 0")
+    check_tend(Path(folder) / TEND, ["p3_0"])
     op = read_op(Path(folder) / OP)
     res = Result()
     res["vn_nv"] = 1e9 * at_log_f(d["scale"], vn, NOISE_FREQ_HZ, "inoise_spectrum")

@@ -643,6 +643,18 @@ def write_ac(folder, key_of, op_text):
                 names += [n, n]
         write_table(Path(folder) / f"ac_{t}.txt", names, cols)
     (Path(folder) / "op.txt").write_text(op_text)
+    (Path(folder) / "tend.txt").write_text(tend_lines(key_of))
+
+
+def tend_lines(tags, stopped=None):
+    """tend.txt: each held transient reaching its stop time (6.3 us, 4 us at
+    mid-scale) to ngspice's last digit, but `stopped` = {tag: last_s}."""
+    stopped = stopped or {}
+    lines = []
+    for t in tags:
+        stop = 4000e-9 if t.endswith("_0") else 6300e-9
+        lines.append(f"{t} {stop:g} {stopped.get(t, stop * (1 - 1e-12)):.10g}")
+    return "\n".join(lines) + "\n"
 
 
 # the worst gain, pm and cm pm each at another point, in two orders
@@ -698,7 +710,29 @@ def test_ota_ac_held_level_just_inside_passes(tmp_path, capsys):
     assert rc == 0, err
 
 
+@pytest.mark.parametrize("tag, last", [("p1_p250", 1.00543e-6), ("p3_0", 3.9990e-6),
+                                       ("p1_m250", 0.0)])
+def test_ota_ac_stopped_held_transient_fails(tmp_path, capsys, tag, last):
+    # the CI run of commit 992a6ed at fast: ngspice stopped p1_p250's
+    # transient at 1.00543 us and the deck went on to its operating point
+    write_ac(tmp_path, KEYS_1, op_lines())
+    (tmp_path / "tend.txt").write_text(tend_lines(TAGS, {tag: last}))
+    assert_fails("ota_ac", tmp_path, capsys, f"held transient {tag} stopped")
+
+
+def test_ota_ac_transient_just_at_its_end_passes(tmp_path, capsys):
+    write_ac(tmp_path, KEYS_1, op_lines())
+    (tmp_path / "tend.txt").write_text(tend_lines(TAGS, {"p1_p250": 6300e-9 - 0.4e-9}))
+    rc, f, err = run("ota_ac", tmp_path, capsys)
+    assert rc == 0, err
+
+
 @pytest.mark.parametrize("spoil, text", [
+    (lambda d: (d / "tend.txt").unlink(), "tend.txt"),
+    (lambda d: (d / "tend.txt").write_text(tend_lines(TAGS[:5])), "no line p3_p250"),
+    (lambda d: (d / "tend.txt").write_text("p1_m250 6.3e-6\n"), "2 fields"),
+    (lambda d: (d / "tend.txt").write_text(tend_lines(TAGS).replace("6.3e-06", "6.3e-O6", 1)),
+     "not a number"),
     (lambda d: (d / "ac_p3_0.txt").unlink(), "ac_p3_0.txt: no such file"),
     (lambda d: (d / "ac_p1_p250.txt").unlink(), "ac_p1_p250.txt: no such file"),
     (lambda d: (d / "op.txt").unlink(), "op.txt"),
@@ -734,6 +768,15 @@ def write_noise(folder, f_hi=1e8):
     vn = 8e-9 + 1e-9 * np.log10(f / 1e3)                       # linear in log f
     write_table(Path(folder) / "noise.txt", ["frequency", "inoise_spectrum"], [f, vn])
     (Path(folder) / "op.txt").write_text(OP_OK)
+    (Path(folder) / "tend.txt").write_text(tend_lines(["p3_0"]))
+
+
+def test_noise_stopped_held_transient_fails(tmp_path, capsys):
+    write_noise(tmp_path)
+    (tmp_path / "tend.txt").write_text(tend_lines(["p3_0"], {"p3_0": 1.2e-6}))
+    assert_fails("noise", tmp_path, capsys, "held transient p3_0 stopped")
+    (tmp_path / "tend.txt").unlink()
+    assert_fails("noise", tmp_path, capsys, "tend.txt")
 
 
 def test_noise_known_answer(tmp_path, capsys):

@@ -363,3 +363,35 @@ or a bench deck with more nodes saved; everything else is
    share's schematic. Fix for now: the servo back to 1 pF (note 34). In
    6793a69 one offset sample of 30 (sample 26, share extracted) also stopped
    with no operating point; in 8aa26d5 all 30 ran.
+37. **ngspice stopped at node iref again, and a held point took the
+   stopped record** (the CI run of commit 992a6ed: `ota_ac` failed at
+   fast, and `step` at slow stopped with "time step too small at node
+   iref" at 0.674 us). Scratch runs of this landing (run folders of
+   `signoff sim signoff/baudrel.toml ota_ac --corner fast` and `step
+   --corner slow`, schematic): the held transient of ota_ac's +250 mV P1
+   point stopped with the same message at 1.005 us, as CLK rose with the
+   reset count at seven; the deck went on, so that point's operating point
+   was solved at that instant with RSTI still high and the outputs shorted,
+   and only the operating-point check (RSTI 1.32 V in the record, 0 in the
+   pinned operating point) failed it. So note 36's ota_ac failures at fast
+   were this stop (the same signature); its tt failures (the summing nodes
+   0.27-0.36 V off) were not run again. Tried, each a scratch copy of the
+   failing deck: the pin on the reference diode itself (no rppd link) ran
+   the +250 mV point and step at slow through (0.263%), but the -250 mV
+   points of ota_ac at fast then stopped at 0.905 us at node iref; KLU ran
+   both through, but with it the operating point of `step` at tt failed
+   (gmin and source stepping), the transient started from that state and
+   the IP fell into the common-mode limit cycle of note 34 (outputs' common
+   mode 0.30-0.91 V, period about 7 us, to the end of the run); itl4=40
+   and the trapezoidal method still stopped; gmin=1e-11 and vntol=1e-5
+   each ran the -250 mV point through. Cause: at the IREF pin, about
+   100 uS that an ideal current source feeds, Newton's iterate kept moving
+   by a little more than its tolerance (1e-4 x 0.4 V + 1 uV = 41 uV) at
+   clock edges, so the step was cut to nothing. Fix: vntol=1e-5 in every
+   whole-IP deck (46 uV there; the link is kept). With it ota_ac met its
+   rows at tt, slow, fast and at ss_bcs (the crossing that had stopped the
+   same way), step at slow read 0.268% and at tt 0.148% against 0.143%
+   without it (every step within 0.01 uV). The held decks now also write
+   each held transient's last time beside its stop time (tend.txt), and
+   the measure fails a point whose record ends early (unit tests with the
+   stop of this run).
