@@ -7,8 +7,10 @@ is the hand-written schematic of the same block (cells/share.spice).
 
 Floorplan (y up):
     capacitor array: the units in rows and columns, a ring of dummies
-        round them; beside each column a channel of Metal4 tracks
-    upper buses: Metal3, one a net, each only as long as its connections
+        round them, the plan a mirror image about the centre column (P
+        and N swapped); beside each column a channel of Metal4 tracks
+    upper buses: Metal3, one a net, each only as long as its connections,
+        P below VCMI and N above in mirror order
     switch row: P side left of the centre line, N side its mirror image
         on the right, the shared devices (P2 delay, output short) between
     gate buses: Metal3, one a phase
@@ -39,10 +41,14 @@ def side_net(net, side):
 def plan_array(units):
     """Return (cols, rows, grid) where grid[(i, j)] = (capacitor, side) or
     None (dummy), with i, j about the centre (0, 0). Both dimensions are
-    odd so that a centre exists; the centre is a dummy. Each capacitor gets
-    pairs (p, -p), and an odd count also a trio (a, b, -(a+b)) whose mirror
-    (-a, -b, a+b) goes to the other side, so every centroid is the centre.
-    Positions left over (other counts) are dummies."""
+    odd so that a centre exists; the centre is a dummy. The plan is a
+    mirror image about the centre column: a P unit at (i, j) has an N unit
+    of the same capacitor at (-i, j), so the two sides' plates have like
+    neighbours and their wiring is one pattern mirrored (only the centre
+    column, its own mirror, holds units of both sides). Off the axes the
+    units come in quads; what is left goes on the axes, placed so that
+    every centroid is the centre. Positions left over (other counts) are
+    dummies."""
     total = 2 * sum(units.values())
     n = total + 1
     cols = 1
@@ -65,34 +71,12 @@ def plan_array(units):
 
     # smallest capacitors nearest the centre. Off the axes the positions
     # come in quads (+-i, +-j): P takes one diagonal pair, N the other, so
-    # the two sides' units sit in the same rows and columns (equal track
-    # lengths); positions on an axis pair only with their opposite.
+    # the two sides' units sit in the same rows and columns and mirror each
+    # other. An odd count keeps three units a side for the axes.
     for cap in sorted(units, key=lambda c: units[c]):
         cnt = units[cap]
-        if cnt % 2:
-            trio = None
-            cand = sorted(free, key=dist)
-            for a in cand:
-                for b in cand:
-                    c = (-a[0] - b[0], -a[1] - b[1])
-                    six = {a, b, c, (-a[0], -a[1]), (-b[0], -b[1]), (-c[0], -c[1])}
-                    if len(six) == 6 and six <= free:
-                        score = max(dist(q)[0] for q in six)
-                        if trio is None or score < trio[0]:
-                            trio = (score, a, b, c)
-                if trio and dist(a)[0] > trio[0]:
-                    break
-            if trio:
-                for q in trio[1:]:
-                    take(q, (cap, "P"))
-                    take((-q[0], -q[1]), (cap, "N"))
-                cnt -= 3
-            else:
-                print(f"warning: no trio left for {cap}; its centroid is off",
-                      file=sys.stderr)
-        pairs = cnt // 2                  # pairs still owed to each side
-        need = {"P": pairs, "N": pairs}
-        while need["P"] and need["N"]:
+        left = cnt % 2 * 3 if cnt > 2 else cnt % 2     # units a side for the axes
+        while cnt - left > 1:
             quads = [p for p in free if p[0] > 0 and p[1] > 0 and
                      {(-p[0], -p[1]), (-p[0], p[1]), (p[0], -p[1])} <= free]
             if not quads:
@@ -103,25 +87,69 @@ def plan_array(units):
                 take(q, (cap, a))
             for q in ((-i0, j0), (i0, -j0)):
                 take(q, (cap, b))
-            need["P"] -= 1
-            need["N"] -= 1
-        # the rest in units: axis pairs, P and N alternating; a lone unit
-        # (odd count with no trio, or no partner left) is best effort
-        need = {side: 2 * need[side] + cnt % 2 for side in "PN"}
-        k = 0
-        while need["P"] or need["N"]:
-            side = "PN"[k % 2] if need["PN"[k % 2]] else "PN"[(k + 1) % 2]
-            k += 1
-            if not free:
-                sys.exit(f"array plan: no position left for {cap}")
-            p = min(free, key=dist)
-            take(p, (cap, side))
-            need[side] -= 1
-            q = (-p[0], -p[1])
-            if need[side] and q in free:
-                take(q, (cap, side))
-                need[side] -= 1
+            cnt -= 2
+        if cnt:
+            place_axes(cap, cnt, free, take, hx, hy)
     return cols, rows, grid
+
+
+def place_axes(cap, left, free, take, hx, hy):
+    """Put `left` units a side of cap on the axes: on the centre row P at
+    (k, 0) or (-k, 0) and N at its mirror, on the centre column P and N
+    units, so that every centroid is the centre (the signed k sum to zero,
+    the column's P rows and N rows each sum to zero). Of such plans, the
+    one whose centre column is most even is taken: as many P as N plate
+    edges facing a dummy, and facing their own side. Else the nearest, with
+    a warning. At most PLANS_MAX plans are looked at."""
+    import itertools
+    ks = [k for k in range(1, hx + 1) if (k, 0) in free and (-k, 0) in free]
+    js = sorted((j for j in range(-hy, hy + 1) if j and (0, j) in free), key=abs)
+
+    def plans():
+        for m in range(min(left, len(ks)), -1, -1):
+            c = left - m
+            if 2 * c > len(js):
+                continue
+            for kset in itertools.combinations(ks, m):
+                for signs in itertools.product((1, -1), repeat=m):
+                    for jp in itertools.combinations(js, c):
+                        rest = [j for j in js if j not in jp]
+                        for jn in itertools.combinations(rest, c):
+                            yield kset, signs, jp, jn
+
+    def score(plan):
+        kset, signs, jp, jn = plan
+        err = abs(sum(k * s_ for k, s_ in zip(kset, signs))) + abs(sum(jp)) + abs(sum(jn))
+        own = {j: "P" for j in jp}
+        own.update({j: "N" for j in jn})
+        edges = {(sd, nb): 0 for sd in "PN" for nb in ("dummy", "own")}
+        for j, sd in own.items():
+            for d in (-1, 1):
+                nb = own.get(j + d)
+                if nb is None:
+                    edges[(sd, "dummy")] += 1
+                elif nb == sd:
+                    edges[(sd, "own")] += 1
+        odd = sum(abs(edges[("P", nb)] - edges[("N", nb)]) for nb in ("dummy", "own"))
+        return (err, odd)
+
+    best = min(itertools.islice(plans(), PLANS_MAX), key=score, default=None)
+    if best is None:
+        sys.exit(f"array plan: no position left for {cap}")
+    if score(best)[0]:
+        print(f"warning: {cap} on the axes off the centre by {score(best)[0]} pitches",
+              file=sys.stderr)
+    kset, signs, jp, jn = best
+    for k, s_ in zip(kset, signs):
+        take((s_ * k, 0), (cap, "P"))
+        take((-s_ * k, 0), (cap, "N"))
+    for j in jp:
+        take((0, j), (cap, "P"))
+    for j in jn:
+        take((0, j), (cap, "N"))
+
+
+PLANS_MAX = 200000
 
 
 def centroids(grid):
@@ -156,26 +184,52 @@ CHANNEL = ["B_N", None, "M_N", None, "X_N", None, "T_N", None, "OUT_N",
 # ground on B adds about 0.3% to the charge per cycle. X sits between empty
 # slots (a coupling to its own output adds to Cint). The outputs have VSS
 # beside them, one track each (a dummy's top plate on VSS, its bottom
-# plate on VSS_b), with VCMI between; the stubs to the left and to the
-# right sit at different heights, so any order of slots can be wired.
+# plate on VSS_b, or the mirror image), with VCMI between. A unit's stubs
+# sit at one height whichever way they run, so that a P unit's wiring is
+# the mirror image of its N partner's (the first cut put the left-going
+# stubs lower, 2 um apart in place of 4.5: each P unit's top-plate stub
+# then coupled more to its own bottom plate's, X_P to OUT_P 2.4 fF more
+# than X_N to OUT_N in a scratch extraction of 2026-12-25); the two
+# sides' TopMetal1 stubs stay 3.4 um apart across the channel (TM1.b
+# 1.64), their Metal5 stubs 1.2 (VCMI meets VCMI). The dummies' stubs,
+# which reach the middle slots, sit lower.
 TRACK_N = len(CHANNEL)
 # the channel symmetric between the plates: the last slot as far from the
 # right-hand plate (Metal5 at PX - 0.6) as the first from the left-hand one
 PX = 2 * TRACK0 + TRACK_P * (TRACK_N - 1) - UNIT_UM
 PY = 10.0           # Metal5 plates 0.64 apart; TopMetal1 plates 2.44 apart
-BOT_Y = 2.0         # bottom-plate Metal5 stub to the right, 0.4 wide
-BOT_L = 1.2         # the same to the left, 0.4 below (Mn.e 0.24)
-TOP_Y = 6.5         # top-plate TopMetal1 stub to the right, 1.64 wide (TM1.a), TopVia1 at the track
-TOP_L = 3.2         # the same to the left, 1.66 below the right-going ones (TM1.b)
+BOT_Y = 2.0         # a unit's bottom-plate Metal5 stub, 0.4 wide
+BOT_D = 1.2         # a dummy's, 0.4 below (Mn.e 0.24)
+TOP_Y = 6.5         # a unit's top-plate TopMetal1 stub, 1.64 wide (TM1.a), TopVia1 at the track
+TOP_D = 3.2         # a dummy's, 1.66 below the units' (TM1.b)
 
-UPPER = ["P2D", None, "VDD", "VSS", "INP", None, "INN", None, "T_P", None,
-         "T_N", None, "P2DB", None, "X_P", None, "B_P", None, "M_P", None,
-         "VCMI", None, "M_N", None, "B_N", None, "X_N", None, "OUT_P", None,
-         "OUT_N"]
-# upper buses, from the switch row up. P and N in the same order about
-# VCMI, so that B and M of each side have like neighbours; each bus runs
-# only as far as its connections (the sides mirrored: like lengths), so P
-# and N buses overlap only under the middle columns
+UPPER = ["P2D", None, "VDD", None, "P2DB", None, ("INP", "INN"), "VSS", None,
+         "T_P", None, "OUT_P", None, "X_P", None, "B_P", None, "M_P", None,
+         "VCMI",
+         None, "M_N", None, "B_N", None, "X_N", None, "OUT_N", None, "T_N", None,
+         "VSS_u"]
+# upper buses, from the switch row up. The two sides' buses overlap under
+# the middle columns, so they cannot share a height; the list is a mirror
+# image about VCMI (P below, N above, like nets at like distances), so
+# that each bus has its mirror's neighbours: B and M beside their own
+# side's X and M/VCMI only, T (the input) apart from X and B. A VSS bus
+# closes the list at each end, an empty slot inside it (VSS_u: joined to
+# VSS by the array's VSS tracks). INP and INN share a height: each runs
+# only under its own side row, the two never meet. Every vertical run of
+# a net between the two VSS buses (a Metal2 stub up from the row, a Metal4
+# track down from the array) spans all of them, VSS to VSS_u, with its via
+# on its own bus: a P run then crosses the same buses as its N mirror. The
+# first cut (one order for both sides, X_N beside OUT_P at the top, each
+# run only as far as its own bus) left the extracted P and N capacitances
+# apart (the extraction of 2026-12-25: X_N to OUT_P 12.0 fF, X_P to
+# OUT_N 4.6 fF; B, T, M by 0.8-1.9 fF in total): the common-mode drift
+# of the summing nodes after reset then became a differential charge,
+# and the whole-IP step row missed (the scratch runs of 2026-12-25: 2.61%
+# drawn, 0.19% with the extracted capacitances made symmetric, 0.14% on
+# the schematic). With the runs
+# across the whole list B, M and T carry 8-13 fF more wiring than in the
+# first cut, alike on both sides (Ceff about 1.5% up). Shared nets lie
+# below the list: P2D (weakly driven) nearest the row
 GATES = ["P2D", None, "P1", "P1B", "P1E", "P2E", "P3", "P3B", "RSTI",
          "RSTIB", "P2", "P2DB"]
 # P2D, the weakly driven delayed phase, nearest the row on both sides (a
@@ -211,7 +265,13 @@ SIDE_ROW = [
     ("endwell",),
     ("ptap", "ptap"),
 ]
-# shared devices on the centre line, left to right
+# shared devices on the centre line, left to right. Both ends are one
+# pattern mirrored (a tie, XST2, a tie), so that each side's T and VCMI
+# stubs have like neighbours; the shared P2 delay and the output short lie
+# between the two inner ties. (The first cut had XST2_P beside the tie and
+# the P2DB bridge, XST2_N beside the P2D bridge and the output short: T_N
+# took 0.7 fF more from P2DB and OUT than T_P in the extraction of
+# 2026-12-25.)
 MID_ROW = [
     ("ptap", "ptap"),
     # both sides' XST2 (T <- VCMI on P2D) beside the P2 delay: P2D is driven
@@ -220,11 +280,11 @@ MID_ROW = [
     # floating when B joined M, so Cs kept its charge); XST2 is 2 um wide so
     # that T settles within P2 at slow (design notes 33)
     ("XST2", "nmos", "2u", "0.13u", "T_P", "P2D", "VCMI"),
+    ("ptap", "ptap"),
     ("bridge", "P2DB"),
     ("XD1N", "nmos", "0.3u", "0.13u", "VSS", "P2", "P2DB"),
     ("XD2N", "nmos", "0.3u", "0.13u", "P2D", "P2DB", "VSS"),
     ("bridge", "P2D"),       # away from P2DB's, which falls as P2D rises
-    ("XST2", "nmos", "2u", "0.13u", "VCMI", "P2D", "T_N"),
     ("XSON", "nmos", "1u", "0.13u", "OUT_P", "RSTI", "OUT_N"),
     ("ptap", "ptap"),
     ("well",),
@@ -233,6 +293,8 @@ MID_ROW = [
     ("XD2P", "pmos", "0.3u", "0.5u", "P2D", "P2DB", "VDD"),
     ("XSOP", "pmos", "2u", "0.13u", "OUT_P", "RSTIB", "OUT_N"),
     ("endwell",),
+    ("ptap", "ptap"),
+    ("XST2", "nmos", "2u", "0.13u", "VCMI", "P2D", "T_N"),
     ("ptap", "ptap"),
 ]
 GAP = 1.0           # between devices: Activ 0.21, stubs 0.5+ apart
@@ -331,9 +393,28 @@ def main():
                     vt1_columns=1, vt1_rows=1), x, y)
 
     # ---- buses --------------------------------------------------------------
-    uy = {n: UPPER_Y0 + BUS_P * k for k, n in enumerate(UPPER) if n}
+    uy = {n: UPPER_Y0 + BUS_P * k for k, e in enumerate(UPPER) if e
+          for n in (e if isinstance(e, tuple) else (e,))}
+
+    # the stack: the buses between the two VSS buses, P below VCMI, N above
+    stack = [n for n in uy if uy["VSS"] < uy[n] < uy["VSS_u"]]
+
+    def run_y(net):
+        """The lowest and highest bus that a net's vertical runs reach: a
+        stub up from the row and a track down from the array of a net of
+        the stack span it all, from VSS to VSS_u (the via on the net's own
+        bus), so that each crosses every bus of the stack in its reach and
+        a P run the same buses as its N mirror. Other nets: their own bus."""
+        if net in stack:
+            return uy["VSS"], uy["VSS_u"]
+        return uy[net], uy[net]
     gy = {n: GATE_Y0 - BUS_P * k for k, n in enumerate(GATES) if n}
-    y0 = max(uy.values()) + 3.0          # first unit's MIM corner
+    # first unit's MIM corner: 5 um above the last bus, so that the array's
+    # plates stay beyond most of the extraction's reach (Magic's sidehalo:
+    # 8 um) from T_N and OUT_N, as the switch row is from T_P and OUT_P
+    # (3 um put 0.10 fF more between T_N and VSS than T_P and VSS in a
+    # scratch extraction of 2026-12-25)
+    y0 = max(uy.values()) + 5.0
     xc = (ncols - 1) * PX / 2 + UNIT_UM / 2   # centre line: the middle unit's centre
 
     span = {}                     # bus net -> [x min, x max] of its connections
@@ -346,47 +427,79 @@ def main():
     cmim = pcell("cmim", w=f"{UNIT_UM}u", l=f"{UNIT_UM}u")
     used = {}                     # (column, channel net) -> lowest/highest y
     hx, hy = cols // 2, rows // 2
+
+    def stub(c, ux, uyy, side, tn, bn, dummy=False):
+        """A unit's two plates onto their channel tracks: a P unit (side P)
+        to the channel on its left, an N unit to the one on its right."""
+        ty, by = (TOP_D, BOT_D) if dummy else (TOP_Y, BOT_Y)
+        if side == "P":
+            ch = c - 1
+            xt = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
+            xb = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(bn)
+            box("TopMetal1", xt - 0.82, uyy + ty - 0.82, ux + 2.0, uyy + ty + 0.82)
+            box("Metal5", xb - 0.145, uyy + by - 0.2, ux, uyy + by + 0.2)
+        else:
+            ch = c
+            xt = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
+            xb = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(bn)
+            box("TopMetal1", ux + 6.0, uyy + ty - 0.82, xt + 0.82, uyy + ty + 0.82)
+            box("Metal5", ux + UNIT_UM, uyy + by - 0.2, xb + 0.145, uyy + by + 0.2)
+        # TopVia1 + Via4 down from the top plate, Via4 from the bottom plate
+        via("Metal4", "TopMetal1", xt, uyy + ty)
+        via("Metal4", "Metal5", xb, uyy + by)
+        used.setdefault((ch, tn), []).append(uyy + ty)
+        used.setdefault((ch, bn), []).append(uyy + by)
+
     plan_rows = []
     for r in range(nrows):
         line = ""
         for c in range(ncols):
             i, j = c - 1 - hx, r - 1 - hy
             o = grid.get((i, j)) if abs(i) <= hx and abs(j) <= hy else None
-            if o:
-                tn, bn = (side_net(n, o[1]) for n in PLATES[o[0]])
-                line += {"Cs": "s", "Cshr": "h", "Cint": "i"}[o[0]] + o[1]
-            else:
-                tn, bn = "VSS", "VSS_b"   # dummy: both plates on VSS, dropped by LVS
-                line += " ."
             ux, uyy = c * PX, y0 + r * PY
             place(cmim, ux, uyy)
-            if o and o[1] == "P":     # to the channel on the left
-                ch, ty, by = c - 1, TOP_L, BOT_L
-                xt = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
-                xb = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(bn)
-                box("TopMetal1", xt - 0.82, uyy + ty - 0.82, ux + 2.0, uyy + ty + 0.82)
-                box("Metal5", xb - 0.145, uyy + by - 0.2, ux, uyy + by + 0.2)
-            else:                     # to the channel on the right
-                ch, ty, by = c, TOP_Y, BOT_Y
-                xt = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
-                xb = ch * PX + TRACK0 + TRACK_P * CHANNEL.index(bn)
-                box("TopMetal1", ux + 6.0, uyy + ty - 0.82, xt + 0.82, uyy + ty + 0.82)
-                box("Metal5", ux + UNIT_UM, uyy + by - 0.2, xb + 0.145, uyy + by + 0.2)
-            # TopVia1 + Via4 down from the top plate, Via4 from the bottom plate
-            via("Metal4", "TopMetal1", xt, uyy + ty)
-            via("Metal4", "Metal5", xb, uyy + by)
-            used.setdefault((ch, tn), []).append(uyy + ty)
-            used.setdefault((ch, bn), []).append(uyy + by)
+            if o:
+                line += {"Cs": "s", "Cshr": "h", "Cint": "i"}[o[0]] + o[1]
+                stub(c, ux, uyy, o[1], *(side_net(n, o[1]) for n in PLATES[o[0]]))
+                continue
+            # a dummy: both plates on VSS (dropped by LVS), wired as the
+            # mirror image of its mirror: to the left in the left half, to
+            # the right in the right half, both ways on the centre column,
+            # the ring's outer columns inwards. (The first cut wired every
+            # dummy to the right: the bottom ring's stubs then crossed the N
+            # side's tracks and not the P side's.)
+            line += " ."
+            if c == 0 or 2 * c > ncols - 1 and c < ncols - 1:
+                sides = "N"
+            elif c == ncols - 1 or 2 * c < ncols - 1:
+                sides = "P"
+            else:
+                sides = "PN"
+            for sd in sides:
+                stub(c, ux, uyy, sd, *(("VSS", "VSS_b") if sd == "N" else ("VSS_b", "VSS")),
+                     dummy=True)
         plan_rows.append(line)
     for line in reversed(plan_rows):
         print(line)
-    # channel tracks: Metal4 from the net's bus up to its highest unit
+    # channel tracks: Metal4 from the net's bus up to its highest unit, each
+    # as long as its mirror (channel ncols - 2 - c, the slot mirrored): from
+    # the lower of the two buses to the higher of the two tops. VSS tracks
+    # join both VSS buses.
     for (c, tn), ys in sorted(used.items()):
         net = "VSS" if tn == "VSS_b" else tn
         x = c * PX + TRACK0 + TRACK_P * CHANNEL.index(tn)
-        box("Metal4", x - TRACK_W / 2, uy[net] - 0.2, x + TRACK_W / 2, max(ys) + 0.2)
-        via("Metal3", "Metal4", x, uy[net])
-        reach(net, x)
+        twin = used.get((ncols - 2 - c, CHANNEL[TRACK_N - 1 - CHANNEL.index(tn)]), [])
+        y_top = max(ys + twin)
+        if net == "VSS":
+            y_bot = uy["VSS"]
+            for bus in ("VSS", "VSS_u"):
+                via("Metal3", "Metal4", x, uy[bus])
+                reach(bus, x)
+        else:
+            y_bot = run_y(net)[0]
+            via("Metal3", "Metal4", x, uy[net])
+            reach(net, x)
+        box("Metal4", x - TRACK_W / 2, y_bot - 0.2, x + TRACK_W / 2, y_top + 0.2)
 
     # ---- switch row ---------------------------------------------------------
     stubs = []          # (x, y_from, net, up): Metal2 runs onto the buses
@@ -460,8 +573,9 @@ def main():
         return x
 
     # shared devices centred on the centre line, the sides mirrored beside them
+    # (the row's drawn extent, without the gap after its last item)
     mid_w = lay_row(MID_ROW, 0.0, False, p_side, draw=False)
-    lay_row(MID_ROW, xc - mid_w / 2, False, p_side)
+    lay_row(MID_ROW, xc - (mid_w - GAP) / 2, False, p_side)
     lay_row(SIDE_ROW, xc - mid_w / 2 - 1.0, True, p_side)    # P: to the left
     right = lay_row(SIDE_ROW, xc + mid_w / 2 + 1.0, False, n_side)
     left = 2 * xc - right
@@ -482,7 +596,7 @@ def main():
             reach(("g", net), x)
             reach(net, x)
         elif up:
-            box("Metal2", x - 0.1, yf, x + 0.1, uy[net] + 0.1)
+            box("Metal2", x - 0.1, yf, x + 0.1, run_y(net)[1] + 0.1)
             via("Metal2", "Metal3", x, uy[net])
             reach(net, x)
         else:

@@ -35,7 +35,7 @@ There is no model or RTL yet (see `signoff/pending`).
 
 | cell | file | what it is |
 |---|---|---|
-| `share` | cells/share.spice, layout/share.py | the charge-sharing switch network and capacitor array: P1 input gate sized at the slow corner, sharing through Cs's bottom plate, Cint 41 units a side, half-size dummies on the summing nodes; drawn (240 x 168 um, docs/share-layout.png) |
+| `share` | cells/share.spice, layout/share.py | the charge-sharing switch network and capacitor array: P1 input gate sized at the slow corner, sharing through Cs's bottom plate, Cint 41 units a side, half-size dummies on the summing nodes; drawn (233 x 171 um, docs/share-layout.png) |
 | `clkgen` | cells/clkgen.spice | P1 in the CLK-high half, P2 and P3 in the CLK-low half split by one rppd-MIM delay, break-before-make, early P1E/P2E, two-flop reset synchroniser and 8-cycle RSTI count whose clock stops once RSTI has fallen |
 | `ota` | cells/ota.spice | PMOS-input folded cascode with gain-boosted NMOS cascodes; 96/1 um input pair and 12/6 um sinks for the offset |
 | `cmfb` | cells/cmfb.spice | switched-capacitor common-mode feedback, refreshed in P3 and joined to the outputs in P1 |
