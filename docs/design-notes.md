@@ -363,3 +363,29 @@ or a bench deck with more nodes saved; everything else is
    share's schematic. Fix for now: the servo back to 1 pF (note 34). In
    6793a69 one offset sample of 30 (sample 26, share extracted) also stopped
    with no operating point; in 8aa26d5 all 30 ran.
+37. **The drawn share's P/N asymmetry beyond its bus order** (share alone,
+   `signoff extract signoff/share.toml share` on the extracted layout, the
+   P/N table of each node's capacitances). Besides the upper bus order and
+   the middle row, three causes: the array plan was point-symmetric, not a
+   mirror image (the odd count's trio and the axis pairs put both (+-1, 0)
+   on P's Cint, so both sides' Cs bottom plates had OUT_P plates beside
+   them: B_P to OUT_P 2.7 fF, B_N to OUT_N 0.9 fF); the left-going stubs
+   sat lower than the right-going ones, 2 um apart in place of 4.5 (X_P to
+   OUT_P 2.4 fF more than X_N to OUT_N); and a vertical run that stops at
+   its own bus crosses its own side's buses below it on one side and the
+   other side's above it on the other (M to VCMI 0.19 fF, T 0.11 fF apart).
+   With those mended, Magic's 8 um side halo still reached T_N from the
+   array's bottom plates 3.6 um above (T_N to VSS 0.10 fF more than T_P).
+   Fix (commit df8d04b): the plan a mirror image about the centre column,
+   one stub height for both sides' units, the dummies wired as mirrored,
+   every run of a net of the bus list across the whole list, the array
+   2 um higher. After, in that commit's extraction: every node's total
+   within 0.011 fF of its mirror but OUT (0.19 fF), every term of B, T, M
+   within 0.073 fF; share_ceff_match 0.00014 / 0.0015 / 0.0026% at tt /
+   slow / fast (`signoff run signoff/share.toml`, extracted), from 0.66 /
+   0.63 / 0.67%. The cost: B, M and T carry 8-13 fF more wiring, alike on
+   both sides, and share_ceff reads 56.70 fF at tt and 61.36 fF at slow
+   (from 55.56 / 55.92 and 60.68 / 61.06; the row's limit 63). What is
+   left is the centre column (its own mirror: its P units wire left, its
+   N units right) and the shared P2 delay and output short in the middle
+   row (OUT_P to VDD 0.54 fF, OUT_N to VDD 0.14 fF).
