@@ -343,11 +343,7 @@ or a bench deck with more nodes saved; everything else is
    extraction's 293 fF) or 225 fF on each summing node (its 224-228 fF)
    read 0.27% and 0.26%. In the CI run of commit 6793a69 (share extracted
    in every whole-IP bench, the 2 pF servo) step read 2.68 / 2.34 /
-   2.02% at tt / slow / fast. The cause is not found; the extraction's
-   couplings between the two sides' nodes, which the schematic has not,
-   are the next place to look. Until it is mended the whole-IP benches
-   simulate share's loaded schematic (pending
-   `baudrel-share-extracted-in-ip`).
+   2.02% at tt / slow / fast. Cause and fix: note 38.
 36. **ota_ac's held operating point failed with the bias servo at 2 pF**
    (the CI runs of commits 6793a69 and 8aa26d5). At tt the operating
    point of one P3 point (mid-scale in 6793a69, share extracted; -250 mV in
@@ -395,3 +391,51 @@ or a bench deck with more nodes saved; everything else is
    each held transient's last time beside its stop time (tend.txt), and
    the measure fails a point whose record ends early (unit tests with the
    stop of this run).
+38. **The step row failed with the drawn share: a P/N asymmetry of the
+   extraction, not a gain term** (note 35 continued; scratch runs of the
+   whole-IP `step` at tt with share extracted from the layout of commit
+   ad61f2d, schematic elsewhere: 2.61%, steps +6 uV at both swing ends in
+   both polarities). Read cycle by cycle, the steps at mid-scale (cycles
+   10-28) drift: the +20 mV step grows from 261.9 to 264.8 uV and the
+   -20 mV step shrinks from 264.0 to 262.6 uV, and at the swing ends
+   (cycles 69 on) the additive part has reached +6 uV a cycle. It is an
+   offset that settles after reset, not a dependence on the output level:
+   the summing nodes' common mode moves from VCMI to about 0.28 V over some
+   50 cycles (note 30), each cycle B swings from VCMI (P1E) to X (P3), and
+   a P/N difference in the capacitance of B, T, M and X turns that common-
+   mode swing into a differential charge (about 0.4 fF on B gives 6 uV a
+   cycle at 66 mV of common mode). The extraction had B +1.87 fF, T +1.62,
+   M +0.81 and X +3.85 fF more on N than on P (share_ceff_match 0.66%).
+   Scratch copies of the extracted netlist: every coupling moved to ground
+   2.71%, only the P-N couplings 2.63%, only the signal couplings 2.73%,
+   the devices with pre_layout=1 2.65% (so neither couplings nor the
+   device model); every capacitance at the mean of itself and its P/N
+   mirror 0.19%, only those of B, T and M 0.71%. Fix: the drawn share made
+   a mirror image in its surroundings (note 39); the whole-IP benches of
+   `signoff/baudrel.toml` take share's extraction.
+39. **The drawn share's P/N asymmetry beyond its bus order** (share alone,
+   `signoff extract signoff/share.toml share` on the extracted layout, the
+   P/N table of each node's capacitances). Besides the upper bus order and
+   the middle row, three causes: the array plan was point-symmetric, not a
+   mirror image (the odd count's trio and the axis pairs put both (+-1, 0)
+   on P's Cint, so both sides' Cs bottom plates had OUT_P plates beside
+   them: B_P to OUT_P 2.7 fF, B_N to OUT_N 0.9 fF); the left-going stubs
+   sat lower than the right-going ones, 2 um apart in place of 4.5 (X_P to
+   OUT_P 2.4 fF more than X_N to OUT_N); and a vertical run that stops at
+   its own bus crosses its own side's buses below it on one side and the
+   other side's above it on the other (M to VCMI 0.19 fF, T 0.11 fF apart).
+   With those mended, Magic's 8 um side halo still reached T_N from the
+   array's bottom plates 3.6 um above (T_N to VSS 0.10 fF more than T_P).
+   Fix (commit df8d04b): the plan a mirror image about the centre column,
+   one stub height for both sides' units, the dummies wired as mirrored,
+   every run of a net of the bus list across the whole list, the array
+   2 um higher. After, in that commit's extraction: every node's total
+   within 0.011 fF of its mirror but OUT (0.19 fF), every term of B, T, M
+   within 0.073 fF; share_ceff_match 0.00014 / 0.0015 / 0.0026% at tt /
+   slow / fast (`signoff run signoff/share.toml`, extracted), from 0.66 /
+   0.63 / 0.67%. The cost: B, M and T carry 8-13 fF more wiring, alike on
+   both sides, and share_ceff reads 56.70 fF at tt and 61.36 fF at slow
+   (from 55.56 / 55.92 and 60.68 / 61.06; the row's limit 63). What is
+   left is the centre column (its own mirror: its P units wire left, its
+   N units right) and the shared P2 delay and output short in the middle
+   row (OUT_P to VDD 0.54 fF, OUT_N to VDD 0.14 fF).
