@@ -97,17 +97,17 @@ XRPC RY VBPC RA VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=4
 XRNC RY RG RF VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * RY integrates the replica's current error (it rises while the sink is too
 * weak); a follower takes it down by one Vgs to the sink gate VBNR. RY's
-* 1 pF MIM (10 units) sets the servo's dominant pole. At ss devices with
-* bcs passives (a crossing run outside CI) the whole IP then falls into a
-* common-mode limit cycle after the supply ramp, the servo slewing between
-* its rails; 2 pF settles it there, but with 2 pF ota_ac's held operating
-* point failed at tt and fast in two CI runs, so 1 pF stays and the
-* crossing is listed as unmet (design notes 34)
+* 2 pF MIM (36.5 um square) sets the servo's dominant pole. With 1 pF, at
+* ss devices with bcs passives (a crossing run outside CI), the whole IP
+* fell into a common-mode limit cycle after the supply ramp, the servo
+* slewing between its rails; 2 pF settles it (design notes 34). The
+* ota_ac failures once laid on 2 pF were ngspice stopping at the IREF pin
+* (design notes 36, 37)
 XRF VDD RY VBNR VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRFS VBNR VBG VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCY RY VSS cap_cmim w=25.8u l=25.8u
+XCY RY VSS cap_cmim w=36.5u l=36.5u
 * its bottom plate is on VSS, so the plate parasitic (10%) is shorted
-XCYB VSS VSS cparasitic c=100f
+XCYB VSS VSS cparasitic c=200f
 * VBN output = VBNR through a short rppd strip, with 1 pF MIM decoupling
 * against the cmfb switches' kicks, bottom plate on VSS
 XRO VBNR VBN VSS rppd w=0.5u l=1u

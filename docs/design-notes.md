@@ -332,8 +332,18 @@ or a bench deck with more nodes saved; everything else is
    error with no limit cycle, `ugf` at slow 20.82 kHz, `ota_ac` at fast
    85.15 dB and 75.6 deg. But in the two CI runs with 2 pF (commits
    6793a69, share extracted, and 8aa26d5, share's schematic) `ota_ac`'s
-   held operating point failed at tt and at fast (note 36). Not mended: the
-   cell keeps 1 pF and the crossing is listed as unmet.
+   held operating point failed at tt and at fast (note 36), and the cell
+   went back to 1 pF. Those failures were ngspice stopping at the IREF pin
+   (note 37): with vntol at 10 uV, scratch copies with 2 pF met ota_ac's
+   rows at tt (88.50 dB, 69.13 deg) and fast (85.09 dB, 63.72 deg) and the
+   noise row at tt, and startup at ss_bcs ran with no limit cycle (2.38 mV,
+   the cm_startup miss of every corner). Fix: the servo's MIM at 2 pF again.
+   With 1 pF the same crossing, rerun with this landing's cells, showed
+   more than the servo: VCMI fell from 0.30 to 0.18 V after reset and the
+   summing nodes' common mode went below ground (-0.09 V) at 2.5 us. And a
+   step run at tt with KLU, whose operating point failed, fell into a
+   limit cycle of the same kind (note 37): a start from a displaced state
+   can reach it. Not mended: no bench starts the IP from such a state.
 35. **The step row at slow with the drawn share** (`step` at slow, share
    extracted, this landing's cells but the 1 pF servo): 2.28% against 2%,
    where the schematic gives 0.30%. At both swing ends both polarities'
@@ -358,7 +368,10 @@ or a bench deck with more nodes saved; everything else is
    of 6793a69 blamed the drawn share; 8aa26d5 showed the same failure on
    share's schematic. Fix for now: the servo back to 1 pF (note 34). In
    6793a69 one offset sample of 30 (sample 26, share extracted) also stopped
-   with no operating point; in 8aa26d5 all 30 ran.
+   with no operating point; in 8aa26d5 all 30 ran. Read again (note 37):
+   the fast failure was ngspice stopping at the IREF pin during the held
+   transient; with vntol at 10 uV the 2 pF servo meets ota_ac's rows at tt
+   and fast (scratch copies), and the servo is at 2 pF again (note 34).
 37. **ngspice stopped at node iref again, and a held point took the
    stopped record** (the CI run of commit 992a6ed: `ota_ac` failed at
    fast, and `step` at slow stopped with "time step too small at node
@@ -384,10 +397,12 @@ or a bench deck with more nodes saved; everything else is
    100 uS that an ideal current source feeds, Newton's iterate kept moving
    by a little more than its tolerance (1e-4 x 0.4 V + 1 uV = 41 uV) at
    clock edges, so the step was cut to nothing. Fix: vntol=1e-5 in every
-   whole-IP deck (46 uV there; the link is kept). With it ota_ac met its
-   rows at tt, slow, fast and at ss_bcs (the crossing that had stopped the
-   same way), step at slow read 0.268% and at tt 0.148% against 0.143%
-   without it (every step within 0.01 uV). The held decks now also write
+   whole-IP deck (46 uV there; the link is kept). With it, on the cells
+   with the link, the +250 mV point at fast ran through and step at slow
+   read 0.268%; on the variant without the link, ota_ac met its rows at
+   tt, slow, fast and at ss_bcs (the crossing that had stopped the same
+   way), and step at tt read 0.148% against 0.143% without vntol (every
+   step within 0.01 uV). The held decks now also write
    each held transient's last time beside its stop time (tend.txt), and
    the measure fails a point whose record ends early (unit tests with the
    stop of this run).
