@@ -12,13 +12,13 @@ VREFS vrs 0 {vdd}
 IREF vrs iref 10u
 * receiver node (default: the level of every CI run)
 .param vrx=0.6
-XB vdd 0 iref vbp vbpc vbnc vbn vbg vcmi vcmo bias
+XB vdd 0 iref vbp vbpc vbnc vbn vcmi vcmo bias
 VDIF dif 0 0
 EOP ops 0 vol='0.7+v(dif)/2'
 EON ons 0 vol='0.7-v(dif)/2'
 ROP ops outp 1meg
 RON ons outn 1meg
-XG vdd 0 outp outn vbg ioutp ioutn gm
+XG vdd 0 outp outn iref ioutp ioutn gm
 VRXP rxp 0 {vrx}
 RRXP rxp ioutp 500
 VRXN rxn 0 {vrx}

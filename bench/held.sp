@@ -51,7 +51,7 @@ VRXP rxp 0 0.6
 RRXP rxp ioutp 500
 VRXN rxn 0 0.6
 RRXN rxn ioutn 500
-XBIAS vdd 0 iref vbp vbpc vbnc vbn vbg vcmi vcmo bias
+XBIAS vdd 0 iref vbp vbpc vbnc vbn vcmi vcmo bias
 XCLK vdd 0 clk rst_n p1 p1b p1e p2 p2e p3 p3b rsti rstib clkgen
 XSHR vdd 0 inp inn xp xn outp outn vcmi vcmo p1 p1b p1e p2 p2e p3 p3b rsti rstib share
 VNS xp xpo dc 0 ac 0
@@ -63,7 +63,7 @@ IIN 0 xin dc 0 ac 0 180
 VLP xip outp 0
 VLN xin outn 0
 XCMF vdd 0 outp outn vcmo vbn vcmfb p3 p3b p1 p1b cmfb
-XGM vdd 0 outp outn vbg ioutp ioutn gm
+XGM vdd 0 outp outn iref ioutp ioutn gm
 * clkgen's state for the held operating point (design review R7): with the
 * clock stopped each flop is a latch with two states, and ngspice's source
 * stepping, which the operating point of this circuit needs, starts from

@@ -23,7 +23,7 @@
 .options reltol=1e-4 method=gear rshunt=1e12 vntol=1e-5
 VD vd 0 0
 .control
-save v(vdd) v(xdut.p1) v(xdut.p1e) v(xdut.outp) v(xdut.outn) v(xdut.vcmo) v(xdut.xp) v(xdut.xn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) v(xdut.vbg) v(xdut.vcmi)
+save v(vdd) v(xdut.p1) v(xdut.p1e) v(xdut.outp) v(xdut.outn) v(xdut.vcmo) v(xdut.xp) v(xdut.xn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) v(iref) v(xdut.vcmi)
 tran 1n 3.3u
 let vdd = v(vdd)
 let p1 = v(xdut.p1)
@@ -37,7 +37,7 @@ let vbp = v(xdut.vbp)
 let vbpc = v(xdut.vbpc)
 let vbnc = v(xdut.vbnc)
 let vbn = v(xdut.vbn)
-let vbg = v(xdut.vbg)
+let vbg = v(iref)
 let vcmi = v(xdut.vcmi)
 set wr_singlescale
 set wr_vecnames

@@ -5,6 +5,8 @@
 *
 *   INP/INN -> share -> XP/XN -> ota -> OUTP/OUTN -> gm -> IOUTP/IOUTN
 *   CLK, RST_N -> clkgen -> phases;  IREF -> bias -> VB*, VCMI, VCMO
+*   (the IREF pin is the bias reference diode's node, the gate line VBG
+*   that the gm tails take: design notes 37)
 *
 * Ports:
 *   VDD VSS     supply, 1.08-1.32 V
@@ -15,12 +17,12 @@
 *   IOUTP IOUTN correction current to the receiver input (0.4-0.9 V)
 * Sign: INP above INN makes OUTP-OUTN rise and more current flow into IOUTP.
 .subckt baudrel VDD VSS CLK RST_N IREF INP INN IOUTP IOUTN
-XBIAS VDD VSS IREF VBP VBPC VBNC VBN VBG VCMI VCMO bias
+XBIAS VDD VSS IREF VBP VBPC VBNC VBN VCMI VCMO bias
 XCLK VDD VSS CLK RST_N P1 P1B P1E P2 P2E P3 P3B RSTI RSTIB clkgen
 XSHR VDD VSS INP INN XP XN OUTP OUTN VCMI VCMO P1 P1B P1E P2 P2E P3 P3B RSTI RSTIB share
 XOTA VDD VSS XP XN OUTP OUTN VCMFB VBP VBPC VBNC VBN ota
 * cmfb: its refresh phase PR on P3 and its join phase PJ on P1, so that the
 * refresh capacitors join the outputs while X is isolated (see the cmfb cell)
 XCMF VDD VSS OUTP OUTN VCMO VBN VCMFB P3 P3B P1 P1B cmfb
-XGM VDD VSS OUTP OUTN VBG IOUTP IOUTN gm
+XGM VDD VSS OUTP OUTN IREF IOUTP IOUTN gm
 .ends baudrel

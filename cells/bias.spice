@@ -4,16 +4,18 @@
 * into IREF, so the cell has no self-biased loop and no start-up circuit:
 * with IREF flowing, each branch has one operating point.
 *
-*   IREF -> NMOS diode 4/2 um = VBG (the gm cell's tail unit)
+*   IREF -> NMOS diode 4/2 um: the pin is VBG (the gm cell's tail unit)
 *   VBG  -> NMOS sink -> PMOS diode = VBP (OTA PMOS unit: 10/2 um finger at
 *           0.625 uA)
 *   VBP  -> PMOS sources feed VBPC, VBNC, the VBN replica, VCMO and VCMI
 *
-* Ports: VDD VSS IREF VBP VBPC VBNC VBN VBG VCMI VCMO
-*   IREF  10 uA into the pin from the bench (an NMOS diode sinks it).
-*   VBG   gate at which an sg13_lv_nmos 4/2 um carries 10 uA (the reference
-*         diode, drain = gate, 0.34-0.45 V over corners, fed from IREF through
-*         a short rppd link); gm cell tails.
+* Ports: VDD VSS IREF VBP VBPC VBNC VBN VCMI VCMO
+*   IREF  10 uA into the pin from the bench, into the reference diode (an
+*         sg13_lv_nmos 4/2 um, drain = gate): the pin is also the gate line
+*         VBG of the plan, 0.34-0.45 V over corners, at which a 4/2 um
+*         device carries 10 uA; the gm cell's tails take it from the top.
+*         The plan gives VBG a port of its own; a link between the pin and
+*         the gate line stalled ngspice (design notes 37), so there is none.
 *   VBP   OTA PMOS current sources: 10/2 um finger at 0.625 uA.
 *   VBPC  OTA PMOS cascodes: a PMOS diode whose Vsg is the cascode's Vsg plus
 *         about 0.13 V, the load devices' Vsd.
@@ -44,36 +46,32 @@
 *   of width Wf (sources outside) as=1.06um*Wf ps=6Wf+2.12um ad=0.76um*Wf
 *   pd=4Wf+1.52um, the kit's own formula.
 
-.subckt bias VDD VSS IREF VBP VBPC VBNC VBN VBG VCMI VCMO
-* ---- reference: IREF diode = VBG ----
-* the gm cell's tail unit, 4/2 um at 10 uA, so VBG copies it exactly
-XREF VBG VBG VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* pin link: a short rppd strip (about 0.5 kOhm) in series with the diode, so
-* the pin sits about 5 mV above VBG and the gate net is apart from the pin.
-* It carries the 10 uA: as a link that carried no current between the pin
-* and the gate, ngspice's time step collapsed at node iref in the whole IP
-* at fast with one clkgen delay 1 um longer (design notes)
-XRL IREF VBG VSS rppd w=0.5u l=1u
-* VBG decoupling, 1 pF MIM (25.8 um square), bottom plate on VSS: with the
-* link it filters the pin (a pole near 300 MHz) and gives the reference
-* node a capacitance of its own against the pin's current step
-XGCD VBG VSS cap_cmim w=25.8u l=25.8u
+.subckt bias VDD VSS IREF VBP VBPC VBNC VBN VCMI VCMO
+* ---- reference: the IREF pin is the diode's node, VBG ----
+* the gm cell's tail unit, 4/2 um at 10 uA, so the gate line copies it
+* exactly. No link between the pin and the gate line: an rppd strip there
+* (with or without the 10 uA through it) stopped ngspice with "time step too
+* small at node iref" in one whole-IP run after another (design notes 28,
+* 32, 37)
+XREF IREF IREF VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* decoupling, 1.5 pF MIM in two plates (25.8 and 18.3 um square), bottom
+* plates on VSS: a capacitance of the node's own against the pin's current
+* step and the gates' kicks, so that the node is never held by a junction
+XGCD IREF VSS cap_cmim w=25.8u l=25.8u
 XGCB VSS VSS cparasitic c=100f
-* the pin itself: 0.5 pF MIM (18.3 um square), so that the node that the
-* reference current enters is never held by a junction alone
 XICP IREF VSS cap_cmim w=18.3u l=18.3u
 XICPB VSS VSS cparasitic c=50f
 
 * ---- VBP: PMOS diode, 8 fingers of 10/2 um at 5 uA ----
 * sink: two 4/2 um devices in series on VBG, about 5 uA (a 4/4 um device)
-XNP1 VBP VBG NP VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNP2 NP VBG VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNP1 VBP IREF NP VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNP2 NP IREF VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPD1 VBP VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XPD2 VBP VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * ---- VBPC: PMOS diode, narrow, about 1.25 uA ----
 XPC1 VBPC VBPC VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNC1 VBPC VBG VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNC1 VBPC IREF VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- VBNC: NMOS diode fed by 1.25 uA from VBP ----
 XPN1 VBNC VBP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
@@ -104,7 +102,7 @@ XRNC RY RG RF VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * ota_ac failures once laid on 2 pF were ngspice stopping at the IREF pin
 * (design notes 36, 37)
 XRF VDD RY VBNR VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRFS VBNR VBG VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRFS VBNR IREF VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCY RY VSS cap_cmim w=36.5u l=36.5u
 * its bottom plate is on VSS, so the plate parasitic (10%) is shorted
 XCYB VSS VSS cparasitic c=200f
@@ -122,8 +120,8 @@ XMS1 VCMO VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd
 XMS2 VCMO VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMG VCMO VCMO MS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMR MS MW VSS rppd w=0.5u l=48u
-XMW VDD VBG MW VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMK MW VBG VSS VSS sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMW VDD IREF MW VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMK MW IREF VSS VSS sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * decoupling: 1 pF MIM (25.8 um square) holds VCMO against the cmfb
 * switches' kicks (1/gm of the replica is about 10 kOhm: 10 ns), bottom
 * plate on VSS
@@ -145,7 +143,7 @@ XMCB VSS VSS cparasitic c=100f
 * local mirror: 1.15 uA from VBG (1/5 um against the 4/2 um IREF diode at
 * 10 uA) into a PMOS diode of one 4/1 um finger; 4/1 um fingers, short and
 * small, for a gate node of about 40 fF
-XIQ QD VBG VSS VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIQ QD IREF VSS VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIQP QD QD VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * reference: 2.3 uA (two 4/1 um fingers) through a replica of XF1 (10/1 um,
 * two fingers) into 152 kOhm of rppd (VR = 0.35 V at tt), VG = VR + Vgs

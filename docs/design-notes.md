@@ -396,13 +396,20 @@ or a bench deck with more nodes saved; everything else is
    each ran the -250 mV point through. Cause: at the IREF pin, about
    100 uS that an ideal current source feeds, Newton's iterate kept moving
    by a little more than its tolerance (1e-4 x 0.4 V + 1 uV = 41 uV) at
-   clock edges, so the step was cut to nothing. Fix: vntol=1e-5 in every
-   whole-IP deck (46 uV there; the link is kept). With it, on the cells
-   with the link, the +250 mV point at fast ran through and step at slow
-   read 0.268%; on the variant without the link, ota_ac met its rows at
-   tt, slow, fast and at ss_bcs (the crossing that had stopped the same
-   way), and step at tt read 0.148% against 0.143% without vntol (every
-   step within 0.01 uV). The held decks now also write
+   clock edges, so the step was cut to nothing; the rppd link there (an
+   r3_cmc device) makes it worse. With vntol=1e-5 alone, on the cells with
+   the link, the +250 mV point at fast ran through, step at slow read
+   0.268% and ota_ac at fast met its rows, but at ss_bcs (runs/crossings
+   .toml, the 2 pF servo) startup stopped at node inp at 1.36 us and ota_ac
+   at node iref at 2.76 us; gmin=1e-11 with it still stopped ota_ac there
+   (0.27 us). Without the link and with vntol=1e-5, every run made went
+   through: ota_ac at tt, slow, fast and ss_bcs, step at tt (0.148%
+   against 0.143% without vntol, every step within 0.01 uV), and with the
+   2 pF servo ota_ac at tt and fast, noise at tt and startup at ss_bcs.
+   Fix: no link, the IREF pin is the reference diode's node and the gate
+   line VBG (the bias cell loses its VBG port, the top gives the gm tails
+   the IREF net), with 1.5 pF MIM on it; and vntol=1e-5 in every whole-IP
+   deck (46 uV at the pin). The held decks now also write
    each held transient's last time beside its stop time (tend.txt), and
    the measure fails a point whose record ends early (unit tests with the
    stop of this run).
