@@ -25,12 +25,12 @@
 * 4 us); with KLU alone it stopped at 12.4 us at node iref; with KLU and
 * 100 fF on the IREF pin it ran through. The fixture now has that 100 fF
 * (the pad and route of the pin, design notes 32). KLU is a solver choice.
-* vntol=1e-5 (ngspice's default 1 uV): at 1 uV Newton's iterate at the IREF
-* pin, a node of about 100 uS that an ideal current source feeds, kept
-* moving by more than its tolerance (1e-4 x 0.4 V + vntol) at clock edges,
-* and the time step collapsed there (design notes 37); 10 uV is a quarter
-* of reltol's part at any node above 0.4 V.
-.options reltol=1e-4 method=gear rshunt=1e12 vntol=1e-5 klu
+* vntol=1e-4 (ngspice's default 1 uV): with 1, 10 or 30 uV Newton's iterate
+* at the IREF pin, a node that an ideal current source feeds, kept moving
+* by more than its tolerance (1e-4 x 0.4 V + vntol) at some clock edges,
+* and the time step collapsed there (design notes 37); with 100 uV every
+* run made went through, and the figures compared moved by under 0.1%.
+.options reltol=1e-4 method=gear rshunt=1e12 vntol=1e-4 klu
 VD vd 0 0
 .control
 save v(xdut.p1) v(xdut.rsti) v(xdut.outp) v(xdut.outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmo) v(xdut.vcmi)

@@ -418,10 +418,10 @@ def at_log_f(f, y, f0, what):
     return float(np.interp(math.log10(f0), np.log10(f), y))
 
 
-def read_op(path):
-    """op.txt: one line a checked node, `name op_value tran_value`; returns
-    a list of (name, op, tran). Raises on a missing or empty file or a line
-    of another shape."""
+def _read_pairs(path, form):
+    """Lines `name a b` of a deck's small text file: a list of (name, a, b).
+    Raises on a missing or unreadable file or a line of another shape;
+    `form` names the fields in the message."""
     path = Path(path)
     try:
         lines = path.read_text(encoding="ascii").splitlines()
@@ -433,9 +433,17 @@ def read_op(path):
         if not f:
             continue
         if len(f) != 3:
-            raise MeasureError(f"{path}:{n}: {len(f)} fields, 'name op_value tran_value' expected")
+            raise MeasureError(f"{path}:{n}: {len(f)} fields, '{form}' expected")
         vals = finite_array(f"{path}:{n}", _floats(f[1:], f"{path}:{n}"), 2)
         rows.append((f[0], float(vals[0]), float(vals[1])))
+    return rows
+
+
+def read_op(path):
+    """op.txt: one line a checked node, `name op_value tran_value`; returns
+    a list of (name, op, tran). Raises on a missing or empty file or a line
+    of another shape."""
+    rows = _read_pairs(path, "name op_value tran_value")
     if not rows:
         raise MeasureError(f"{path}: no operating-point line")
     return rows
@@ -447,19 +455,7 @@ def check_tend(path, tags):
     time (within TEND_TOL_S): ngspice goes on with the control section after
     a transient that stopped early, and the held point would then be taken
     at that instant."""
-    path = Path(path)
-    try:
-        lines = path.read_text(encoding="ascii").splitlines()
-    except (OSError, UnicodeDecodeError) as exc:
-        raise MeasureError(f"{path}: cannot read: {exc}") from exc
-    ends = {}
-    for n, line in enumerate(lines, start=1):
-        f = line.split()
-        if not f:
-            continue
-        if len(f) != 3:
-            raise MeasureError(f"{path}:{n}: {len(f)} fields, 'tag stop_s last_s' expected")
-        ends[f[0]] = finite_array(f"{path}:{n}", _floats(f[1:], f"{path}:{n}"), 2)
+    ends = {t: (stop, last) for t, stop, last in _read_pairs(path, "tag stop_s last_s")}
     for t in tags:
         if t not in ends:
             raise MeasureError(f"{path}: no line {t}")

@@ -408,8 +408,17 @@ or a bench deck with more nodes saved; everything else is
    2 pF servo ota_ac at tt and fast, noise at tt and startup at ss_bcs.
    Fix: no link, the IREF pin is the reference diode's node and the gate
    line VBG (the bias cell loses its VBG port, the top gives the gm tails
-   the IREF net), with 1.5 pF MIM on it; and vntol=1e-5 in every whole-IP
-   deck (46 uV at the pin). The held decks now also write
+   the IREF net), with 1.5 pF MIM on it; and a looser vntol in every
+   whole-IP deck. With vntol=1e-5 the CI run of commit b515715 (share
+   extracted) still stopped: ota_ac at slow, its -250 mV points at
+   1.359 us at node iref; a scratch copy of that deck with 3e-5 stopped at
+   0.859 us, with 1e-4 it ran through, and copies of that run's step at tt
+   and startup at fast with 1e-4 read 0.2274% against 0.2255% (every step
+   within 0.005 uV) and 8.025 mV against 8.021 mV. So vntol=1e-4 (100 uV,
+   against reltol's 40-130 uV at the IP's nodes). An iterate that moves by
+   more than 30 uV at a node held by 1.5 pF points to a model whose charge
+   is not smooth; which device it is was not found. The held decks now
+   also write
    each held transient's last time beside its stop time (tend.txt), and
    the measure fails a point whose record ends early (unit tests with the
    stop of this run).
