@@ -75,8 +75,17 @@ def held(phase, level, first):
     # goes on with the control section after a transient that stopped (a
     # time step too small), so the measure fails a point whose record ends
     # early
+    # a second try when ngspice stopped it early ("time step too small",
+    # design notes 37): the same transient once more with the step at most
+    # 0.5 ns, which changes the time points; retry.txt records the stop and
+    # the measure prints it (retries, retry_TAG_at_us)
     redirect = ">" if first else ">>"
-    lines += [f"tran 1n {t_end}n", "let n = length(time)", "let t_last = time[n-1]",
+    lines += [f"tran 1n {t_end}n", "let t_last = time[length(time)-1]",
+              f"if t_last < {(t_end - 0.5) * 1e-9:.6e}",
+              f'  echo "{t} $&t_last" >> retry.txt',
+              f"  tran 1n {t_end}n 0 0.5n",
+              "end",
+              "let n = length(time)", "let t_last = time[n-1]",
               f'echo "{t} {t_end}e-9 $&t_last" {redirect} tend.txt']
     for name, expr in CHECKED:
         lines += [f"let t_{name} = {expr}[n-1]", f'set s_{name} = "$&t_{name}"']

@@ -417,8 +417,18 @@ or a bench deck with more nodes saved; everything else is
    within 0.005 uV) and 8.025 mV against 8.021 mV. So vntol=1e-4 (100 uV,
    against reltol's 40-130 uV at the IP's nodes). An iterate that moves by
    more than 30 uV at a node held by 1.5 pF points to a model whose charge
-   is not smooth; which device it is was not found. The held decks now
-   also write
+   is not smooth; which device it is was not found. The CI run of commit
+   dd34bcf (vntol=1e-4) then stopped `step` at slow at 0.475 us, at node
+   iref again, where copies with 1e-5 had run through: each setting moves
+   the stops to other runs. The node that ngspice names is the last one
+   to fail as the step shrinks to nothing, not the cause. Copies of that
+   deck with the time step at most 0.5 ns, with rshunt at 10 GOhm, or with
+   the trapezoidal method all passed the stop. Fix: every whole-IP deck
+   runs a transient that ngspice stopped early once more with the step at
+   most 0.5 ns (other time points), writes retry.txt, and the measure
+   prints `retries` and each first stop, so that a run that needed its
+   second try says so; a second stop still fails the run. The held decks
+   now also write
    each held transient's last time beside its stop time (tend.txt), and
    the measure fails a point whose record ends early (unit tests with the
    stop of this run).
