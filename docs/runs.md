@@ -139,6 +139,16 @@ ota_ac's held operating point failed at tt and fast, so the cell keeps
   29) come and go with small changes of the netlist: the time step at that
   node is fragile in ngspice.
 
+Rerun at ss_bcs on this landing's final cells (2026-12-26, `signoff sim
+runs/crossings.toml startup ota_ac --corner ss_bcs -j 2`, share's loaded
+schematic as in that configuration; the bias servo at 2 pF, no link at the
+IREF pin, vntol 100 uV and the decks' second try, design notes 34, 37):
+`startup` ran with no limit cycle, `cm_err_mv` 2.37 mV (against 1 mV: the
+cm_startup miss of every corner), `bias_settle_us` 1.36 us, `xcm_v`
+0.247 V; `ota_ac` met its rows, `gain_db` 82.84, `pm_deg` 64.92,
+`cm_pm_deg` 83.85, no retries in either. So both failures above are
+mended on the final cells. The other crossings were not rerun.
+
 Also seen at the passive crossings: VCMI follows rppd (2.3 uA through
 152 kOhm): 0.291 V at ss_bcs (bias cell alone, scratch), and about 0.43 V
 at ff_wcs (from the printed `xcm_v`). The summing nodes' level
