@@ -427,8 +427,11 @@ or a bench deck with more nodes saved; everything else is
    runs a transient that ngspice stopped early once more with the step at
    most 0.5 ns (other time points), writes retry.txt, and the measure
    prints `retries` and each first stop, so that a run that needed its
-   second try says so; a second stop still fails the run. The held decks
-   now also write
+   second try says so; a second stop still fails the run. In the CI run
+   of commit eb15f2c the second try of `step` at slow ran through (0.57%,
+   measured from its record outside signoff), but signoff reads the first
+   try's stop in the log as a run with no value, so the row stays pending
+   at slow; the stop itself is not mended. The held decks now also write
    each held transient's last time beside its stop time (tend.txt), and
    the measure fails a point whose record ends early (unit tests with the
    stop of this run).
