@@ -146,8 +146,9 @@ machine, not part of this repository), ngspice 45, the IHP SG13G2 kit under
 `PDK_ROOT`, KLayout's Python module in the Python that `PYTHON_EXE` names
 (it draws share and runs the rules script), GNU make and Python 3 with
 numpy and pytest. Only a run whose last line is `SIGNOFF PASS` is signed
-off; `signoff/baudrel.toml` still ends `SIGNOFF OPEN`, with every unmet row
-and every part not built in `signoff/pending`.
+off; `signoff/baudrel.toml` is not signed off: its last CI run ended
+`SIGNOFF FAIL` on the step row at slow (see Results), and every other unmet
+row and every part not built is in `signoff/pending`.
 
     make ugf     # the main job: the ugf bench (whole IP, +-20 mV) at typical
     make test    # the tests: unit tests, make layout, then signoff run on each configuration in signoff/, side by side
