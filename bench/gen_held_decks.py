@@ -71,14 +71,12 @@ def held(phase, level, first):
         vd = VDRIVE if level > 0 else -VDRIVE
         t_d = DRIVE_END_CYCLE * TC_NS + 80
         lines.append(f"alter @vdif[pwl] = [ 0 {vd} {t_d}n {vd} {t_d + 1}n 0 ]")
-    # tend.txt: the held transient's last time beside its stop time; ngspice
-    # goes on with the control section after a transient that stopped (a
-    # time step too small), so the measure fails a point whose record ends
-    # early
-    # a second try when ngspice stopped it early ("time step too small",
-    # design notes 37): the same transient once more with the step at most
-    # 0.5 ns, which changes the time points; retry.txt records the stop and
-    # the measure prints it (retries, retry_TAG_at_us)
+    # ngspice goes on with the control section after a transient that it
+    # stopped early ("time step too small", design notes 37): a second try
+    # runs the same transient with the step at most 0.5 ns (other time
+    # points), and retry.txt records the stop (the measure prints retries,
+    # retry_TAG_at_us); tend.txt gives the last time beside the stop time,
+    # so the measure fails a point whose record still ends early
     redirect = ">" if first else ">>"
     lines += [f"tran 1n {t_end}n", "let t_last = time[length(time)-1]",
               f"if t_last < {(t_end - 0.5) * 1e-9:.6e}",

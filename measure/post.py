@@ -419,10 +419,10 @@ def at_log_f(f, y, f0, what):
     return float(np.interp(math.log10(f0), np.log10(f), y))
 
 
-def _read_pairs(path, form):
-    """Lines `name a b` of a deck's small text file: a list of (name, a, b).
-    Raises on a missing or unreadable file or a line of another shape;
-    `form` names the fields in the message."""
+def _read_rows(path, form, nvals=2):
+    """Lines `name v1 .. vN` (N = nvals) of a deck's small text file: a list
+    of (name, v1, .., vN). Raises on a missing or unreadable file or a line
+    of another shape; `form` names the fields in the message."""
     path = Path(path)
     try:
         lines = path.read_text(encoding="ascii").splitlines()
@@ -433,10 +433,10 @@ def _read_pairs(path, form):
         f = line.split()
         if not f:
             continue
-        if len(f) != 3:
+        if len(f) != 1 + nvals:
             raise MeasureError(f"{path}:{n}: {len(f)} fields, '{form}' expected")
-        vals = finite_array(f"{path}:{n}", _floats(f[1:], f"{path}:{n}"), 2)
-        rows.append((f[0], float(vals[0]), float(vals[1])))
+        vals = finite_array(f"{path}:{n}", _floats(f[1:], f"{path}:{n}"), nvals)
+        rows.append((f[0], *(float(v) for v in vals)))
     return rows
 
 
@@ -444,7 +444,7 @@ def read_op(path):
     """op.txt: one line a checked node, `name op_value tran_value`; returns
     a list of (name, op, tran). Raises on a missing or empty file or a line
     of another shape."""
-    rows = _read_pairs(path, "name op_value tran_value")
+    rows = _read_rows(path, "name op_value tran_value")
     if not rows:
         raise MeasureError(f"{path}: no operating-point line")
     return rows
@@ -456,7 +456,7 @@ def check_tend(path, tags):
     time (within TEND_TOL_S): ngspice goes on with the control section after
     a transient that stopped early, and the held point would then be taken
     at that instant."""
-    ends = {t: (stop, last) for t, stop, last in _read_pairs(path, "tag stop_s last_s")}
+    ends = {t: (stop, last) for t, stop, last in _read_rows(path, "tag stop_s last_s")}
     for t in tags:
         if t not in ends:
             raise MeasureError(f"{path}: no line {t}")
@@ -644,19 +644,7 @@ def retries(folder, res):
     without the file) and each stop as retry_TAG_at_us, so that a run that
     needed its second try says so."""
     path = Path(folder) / RETRY
-    rows = []
-    if path.exists():
-        try:
-            lines = path.read_text(encoding="ascii").splitlines()
-        except (OSError, UnicodeDecodeError) as exc:
-            raise MeasureError(f"{path}: cannot read: {exc}") from exc
-        for n, line in enumerate(lines, start=1):
-            f = line.split()
-            if not f:
-                continue
-            if len(f) != 2:
-                raise MeasureError(f"{path}:{n}: {len(f)} fields, 'tag stop_s' expected")
-            rows.append((f[0], float(finite_array(f"{path}:{n}", _floats(f[1:], f"{path}:{n}"), 1)[0])))
+    rows = _read_rows(path, "tag stop_s", nvals=1) if path.exists() else []
     res["retries"] = len(rows)
     for tag, stop in rows:
         res[f"retry_{tag}_at_us"] = 1e6 * stop
