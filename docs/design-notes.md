@@ -434,7 +434,22 @@ or a bench deck with more nodes saved; everything else is
    at slow; the stop itself is not mended. The held decks now also write
    each held transient's last time beside its stop time (tend.txt), and
    the measure fails a point whose record ends early (unit tests with the
-   stop of this run).
+   stop of this run). A later look (scratch copies of that record's
+   `step` deck at slow, cut to its first 2 us, the IREF pin's fixture
+   capacitor stepped from 100 to 202 fF in 3 fF steps to vary the time
+   points): 2 of 35 copies stopped, both at 74.5 ns into a cycle, as P2
+   falls and P3 rises, during the reset count; with the clock's rppd delay
+   resistor as an ideal resistor 0 of 35 stopped, with gm's rppd
+   degeneration as one 1 of 35. Too few stops to name a device. Most
+   stops of this list came during the reset count (0.27-1.36 us), when
+   the IP is exactly symmetric. ngspice names the first node, in its own
+   order, that fails the test, and the IREF pin is among the deck's first
+   nodes (after the two supply sources' own), so "iref" may say only that
+   the iterate moved everywhere (its voltage in the stopped record is flat
+   to 1 uV over the last 40 time points). Cutting the time
+   step to 0.5 ns or the trapezoidal method did not help there (1 and 3 of
+   14 copies stopped). The row stays pending at slow with its second
+   try's figure.
 38. **The step row failed with the drawn share: a P/N asymmetry of the
    extraction, not a gain term** (note 35 continued; scratch runs of the
    whole-IP `step` at tt with share extracted from the layout of commit
