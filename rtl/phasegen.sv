@@ -1,0 +1,50 @@
+// phasegen: the RTL of clkgen's sequencer (cells/clkgen.spice does the same
+// in transistors). Synthesisable SystemVerilog; the stock OpenROAD flow in
+// flow/ builds it at the 10 MHz clock.
+//
+// One integrator cycle is one CLK period. P1 takes CLK's high half; the
+// delay chain's tap CLKD (clkgen's node d: CLK's low half, its rising edge
+// delayed by the long-channel RC stage) splits the low half into P2 (before
+// the tap rises) and P3 (after). The break-before-make gaps between the
+// phases come from the transistor gates' delays and are not modelled here.
+//
+// Reset: RST_N clears every flop at once. Its release passes a two-flop
+// synchroniser (REL rises at the second CLK rising edge after RST_N rises);
+// a 3-bit count then counts the rising edges after REL, and RSTI falls at
+// the rising edge (the start of a P1) after the count has reached 7: the
+// tenth rising edge after the release, the eighth after REL. In clkgen the
+// count's clock stops once RSTI has fallen; here the count holds instead.
+module phasegen (
+    input  logic clk,    // CLK pin, 10 MHz
+    input  logic clkd,   // delay chain tap: low while CLK is high, rises mid low half
+    input  logic rst_n,  // RST_N pin, asynchronous
+    output logic p1,     // sample
+    output logic p2,     // share
+    output logic p3,     // transfer
+    output logic rsti    // integrator reset, high from RST_N low until the count ends
+);
+    logic       sync1, rel;   // two-flop synchroniser on RST_N's release
+    logic [2:0] count;        // cycles since REL
+    logic       done;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sync1 <= 1'b0;
+            rel   <= 1'b0;
+            count <= 3'd0;
+            done  <= 1'b0;
+        end else begin
+            sync1 <= 1'b1;
+            rel   <= sync1;
+            if (rel && !done) begin
+                if (count == 3'd7) done  <= 1'b1;
+                else               count <= count + 3'd1;
+            end
+        end
+    end
+
+    assign rsti = ~done;
+    assign p1   = clk;
+    assign p2   = ~clk & ~clkd;
+    assign p3   = ~clk &  clkd;
+endmodule
