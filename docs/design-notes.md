@@ -498,3 +498,30 @@ or a bench deck with more nodes saved; everything else is
    left is the centre column (its own mirror: its P units wire left, its
    N units right) and the shared P2 delay and output short in the middle
    row (OUT_P to VDD 0.54 fF, OUT_N to VDD 0.14 fF).
+
+## The logic, its flow and the model (fourth landing)
+
+40. **The logic bench's first cut failed every sample** (logic helper's
+   runs of `python3 bench/logic/run.py`, Icarus 13): the "at most one
+   phase high" check used `$isunknown({p1, p2, p3})`, which Icarus gives
+   as 1 for a concatenation even with every bit known. Fix: the XOR
+   reduction `(^v) !== 1'bx`, unknown when any bit is X or Z. With RST_N
+   low from time 0 through a declaration, phasegen's flops see no RST_N
+   edge and RSTI is X until the first rising CLK edge (23,125 failures
+   before it): the RSTI checks and the reset test start at that edge, as
+   a flop with an asynchronous reset on the edge of RST_N behaves. The
+   reset test's watch counted the first edge's own time step, before the
+   flops took their reset: it starts 1 ps after that edge.
+41. **The stock flow on the sequencer: four stops** (flow helper's runs of
+   `flow/run.sh`). `set_timing_derate -early 0.95 -late 1.05` in one
+   command stopped the first SDC read (STA-0110): one command each.
+   CORE_UTILIZATION 25 gave a 42 um core, too small for the platform's
+   power grid (PDN-0185, its TopMetal straps start 13.6 um in): a fixed
+   60.48 um core on the row and site grid. The flow's port buffer on P1,
+   which is CLK's own net, made the tree builder take the clock as
+   buffered (CTS-0105): no tree, CLK on 9 pins against the Liberty
+   fanout limit of 8 (one violation; slacks 1.576 / 0.124 ns):
+   DONT_BUFFER_PORTS = 1. The platform's DRC deck gave 15 items on the
+   block's GDS, all density and fill coverage, which the deck judges on a
+   whole chip after its fill: the bench runs the deck with its own
+   `densityRules=false`, and says so.
