@@ -8,7 +8,7 @@ set -u
 file=$1
 shift
 dirty=""
-git diff --quiet HEAD -- cells bench measure signoff runs 2>/dev/null || dirty=" (with uncommitted changes)"
+git diff --quiet HEAD -- cells bench measure signoff runs model rtl 2>/dev/null || dirty=" (with uncommitted changes)"
 {
   echo "\$ $*"
   echo "# commit $(git rev-parse --short HEAD 2>/dev/null || echo unknown)$dirty, started $(date -u +%FT%TZ)"
