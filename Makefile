@@ -135,7 +135,7 @@ layout:
 MODEL_RUN := $(RUNS)/sim_model_tt
 MODEL_PARAMS := $(MODEL_RUN)/spec/model/tt/baudrel_params.svh
 MODEL_SRC := $(wildcard cells/*.spice) bench/share_ceff.sp bench/gm.sp bench/fixture.sp \
-	$(wildcard model/*.sp model/*.sv model/*.py) rtl/phasegen.sv layout/share.py \
+	$(wildcard model/*.sp model/*.sv) model/run.py rtl/phasegen.sv layout/share.py \
 	measure/model.py measure/post.py measure/integrator.py
 
 $(MODEL_PARAMS): $(MODEL_SRC)

@@ -60,6 +60,7 @@ def t_cycle(k):
 def run_tb(folder, params_file, steps, stop_ns, tran=True, row_ns=1.0):
     """Copy the parameters, write the stimulus, build and run the testbench
     in `folder`; returns (tran record or None, cycles record)."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     mm.read_params_svh(params_file)                    # complete and readable
     shutil.copyfile(params_file, folder / "baudrel_params.svh")
@@ -149,7 +150,7 @@ def record_startup(params_file, folder):
     t_release2 = t_assert + 3 * TC_NS            # three cycles low
     steps = [(0.0, vid, 0), (T_RELEASE_NS, vid, 1), (t_assert, vid, 0), (t_release2, vid, 1)]
     stop = t_release2 + 40 * TC_NS
-    tran, cyc = run_tb(folder, params_file, steps, stop)
+    tran, cyc = run_tb(folder, params_file, steps, stop, row_ns=0.1)
     d = read_table(tran, ["p1", "rsti", "outp", "outn"])
     t = d[next(iter(d))]
     rsti = d["rsti"]

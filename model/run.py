@@ -130,7 +130,7 @@ def run_model(folder, params, corner):
 
 def main():
     try:
-        folder = Path(env("SIGNOFF_DIR"))
+        folder = Path(env("SIGNOFF_DIR")).resolve()
         header, netlist, corner = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("SIGNOFF_CORNER")
         if not folder.is_dir():
             raise MeasureError(f"{folder}: no such folder")

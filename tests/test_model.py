@@ -401,3 +401,17 @@ def test_sweep_dev_swapped_sign_or_short_sweep_fails():
         mm.sweep_dev(*sweep(top=0.2), 0.02)
     with pytest.raises(MeasureError, match="cover"):
         mm.sweep_dev(lv, st, vs, 0.01)
+
+
+def test_model_bench_outside_signoff_fails(tmp_path):
+    # without signoff's environment the bench runs nothing and prints no figure
+    import os
+    import subprocess
+    import sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    out = subprocess.run([sys.executable, str(root / "model/run.py")], cwd=root, env=env,
+                         capture_output=True, text=True)
+    assert out.returncode == 1
+    assert "SIGNOFF_DIR is not set" in out.stderr and " = " not in out.stdout
