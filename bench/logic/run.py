@@ -1,5 +1,6 @@
-"""The logic bench: Icarus Verilog runs of the RTL's self-checking bench and
-reset test, summed into one figure.
+"""The logic bench: Icarus Verilog runs of the RTL's self-checking bench, its
+reset test and the self-checking bench of the real-number model around
+the RTL (bench/logic/tb_model.sv), summed into one figure.
 
     python3 bench/logic/run.py
 
@@ -40,6 +41,7 @@ ROOT = Path(__file__).resolve().parents[2]
 TESTBENCHES = [
     ("phasegen", "tb_phasegen", ["bench/logic/tb_phasegen.sv", "rtl/phasegen.sv"]),
     ("phasegen_reset", "tb_phasegen_reset", ["bench/logic/tb_phasegen_reset.sv", "rtl/phasegen.sv"]),
+    ("model", "tb_model", ["bench/logic/tb_model.sv", "model/baudrel.sv", "rtl/phasegen.sv"]),
 ]
 
 IVERILOG_FLAGS = ["-g2012", "-Wall", "-Wno-timescale"]
