@@ -48,13 +48,20 @@ recorded. There is no model or RTL yet (see `signoff/pending`).
 
 ## Results
 
-The CI run of commit eb15f2c: `.ci/run` on a clean clone with an empty
+The CI run of commit fec6e79: `.ci/run` on a clean clone with an empty
 HOME on 2026-12-26, which ran `make test` (the unit tests, `make layout`,
 then `signoff run` on the three configurations in `signoff/` side by
 side) at the three corners of the locked limits: tt (1.2 V, 27 C), slow
-(ss, 1.08 V, -40 C, passives wcs), fast (ff, 1.32 V, 85 C, passives bcs).
-`baudrel.toml` ended SIGNOFF FAIL: its step row at slow gave no value, because ngspice stopped the deck's first transient (the second try ran through, (d) below; pending `baudrel:spec:step`, added after this run); every other failed item is on the pending list, `baudrel_schematic.toml` and `share.toml`
-SIGNOFF PASS.
+(ss, 1.08 V, -40 C, passives wcs), fast (ff, 1.32 V, 85 C, passives bcs);
+`.ci/run` exited 0. `baudrel.toml` ended SIGNOFF OPEN (not signed off):
+every failed item is on the pending list: the step row at slow gave no
+value, because ngspice stopped the deck's first transient (the second
+try ran through, (d) below; pending `baudrel:spec:step`), cm_startup is
+unmet, and the model, logic and flow rows were not built yet.
+`baudrel_schematic.toml` and `share.toml` ended SIGNOFF PASS. Every figure
+of the three configurations equals that of the CI run of commit eb15f2c
+(values.csv of each configuration compared; the commits between changed
+only the measure's reading of retry.txt and the documents).
 
 - "extracted share": `signoff/baudrel.toml`, whose whole-IP benches
   simulate share's extraction (capacitance only) with the other five
@@ -133,9 +140,9 @@ Runs outside CI (crossings, the pins' ranges, R1, R2): docs/runs.md, run on the 
 
 Cost and CI time (design review R8, C5, D3): one integrator cycle of the
 whole IP costs 2.69 s of one core at typical alone (the second landing's
-measure; clkgen unchanged since). The CI run took 49.6 minutes
-(`make test` 2975 s; two crossing runs and a scratch deck shared the
-machine during it), over the plan's 30 minutes (pending
+measure; clkgen unchanged since). The CI run took 50.4 minutes
+(`make test` 3021 s; three helpers' runs of the model, logic and flow
+benches shared the machine during it, load about 12 on 8 cores), over the plan's 30 minutes (pending
 `baudrel-ci-time`); the serial path is the ugf, step and ota_ac benches
 at slow.
 
@@ -147,8 +154,8 @@ machine, not part of this repository), ngspice 45, the IHP SG13G2 kit under
 (it draws share and runs the rules script), GNU make and Python 3 with
 numpy and pytest. Only a run whose last line is `SIGNOFF PASS` is signed
 off; `signoff/baudrel.toml` is not signed off: its last CI run ended
-`SIGNOFF FAIL` on the step row at slow (see Results), and every other unmet
-row and every part not built is in `signoff/pending`.
+`SIGNOFF OPEN` (see Results), every failed item being on the list of rows
+not met and parts not built, `signoff/pending`.
 
     make ugf     # the main job: the ugf bench (whole IP, +-20 mV) at typical
     make test    # the tests: unit tests, make layout, then signoff run on each configuration in signoff/, side by side
