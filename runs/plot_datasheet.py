@@ -1,6 +1,6 @@
 """The datasheet's plots, from the waveforms and figures of one sign-off run.
 
-    python3 -m runs.plot_datasheet SPEC_DIR OUT_DIR [--label TEXT]   (from the root)
+    python3 -m runs.plot_datasheet SPEC_DIR OUT_DIR [--label TEXT] [--model-step FILE]
 
 SPEC_DIR is a `signoff run` folder's spec/ (build/signoff/baudrel/spec after
 `make test`): each bench's run folders BENCH/CORNER hold the ngspice records
@@ -13,7 +13,12 @@ record or a column is missing.
     ugf-output.png      the integrator's differential output over the
                         ugf bench's +-20 mV run, at each corner
     step-levels.png     the small-signal step per cycle at -250, 0 and
-                        +250 mV output (step bench), against mid-scale
+                        +250 mV output (step bench), against mid-scale;
+                        with --model-step, the model's step over the whole
+                        range (the table step_levels.txt of make model-step)
+    model-output.png    the model against the transistors over the model
+                        bench's +-20 mV run (its records at tt: tran.txt of
+                        the transistors, model_tran.txt of the model)
     ota-loop.png        the OTA's differential loop gain and phase in each
                         held phase and output level (ota_ac bench, tt)
     startup-cm.png      the output common mode less VCMO from power-up
@@ -90,9 +95,41 @@ def step_points(folder):
     return 1e3 * v0[k], 1e6 * (v1 - v0)[k], np.sign(vid[k])
 
 
-def plot_step(spec, out, label):
+def model_step_table(path):
+    """level_mv, step_pos_uv, step_neg_uv of make model-step's step_levels.txt."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    head = lines[0].split()
+    need = ["level_mv", "step_pos_uv", "step_neg_uv"]
+    if any(n not in head for n in need):
+        raise MeasureError(f"{path}: header {head} lacks one of {need}")
+    rows = []
+    for k, ln in enumerate(lines[1:], 2):
+        if not ln.strip():
+            continue
+        f = ln.split()
+        if len(f) != len(head):
+            raise MeasureError(f"{path}:{k}: {len(f)} fields, {len(head)} expected")
+        try:
+            rows.append([float(f[head.index(n)]) for n in need])
+        except ValueError:
+            raise MeasureError(f"{path}:{k}: not a number: {ln.strip()}") from None
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    return np.array(rows).T
+
+
+def plot_step(spec, out, label, model_step=None):
     plt = _plt()
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    if model_step:
+        lv, sp, sn = model_step_table(model_step)
+        mid = int(np.argmin(np.abs(lv)))
+        for st, style, sign in ((sp, "-", "+"), (sn, "--", "-")):
+            ax.plot(lv, 100.0 * (np.abs(st) / abs(st[mid]) - 1.0), style, color="0.3",
+                    linewidth=0.9, label=f"model, tt, {sign}20 mV")
     for corner in CORNERS:
         lv, st, sg = step_points(spec / "step" / corner)
         for s, marker in ((1, "^"), (-1, "v")):
@@ -108,6 +145,27 @@ def plot_step(spec, out, label):
     ax.legend(fontsize=7, ncol=3)
     _finish(fig, [ax], f"small-signal step per cycle over the output range ({label})",
             out / "step-levels.png")
+
+
+def plot_model(spec, out, label):
+    plt = _plt()
+    fig, (ax1, ax2) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.6), dpi=100)
+    folder = spec / "model" / "tt"
+    d, t = _tran(folder, ["outp", "outn", "ioutp", "ioutn"])
+    m = _table(folder, "model_tran.txt", ["outp", "outn", "ioutp", "ioutn"])
+    tm = m["scale"]
+    ax1.plot(1e6 * t, 1e3 * (_real(d, "outp") - _real(d, "outn")), color="C0",
+             linewidth=0.9, label="transistors (share extracted)")
+    ax1.plot(1e6 * tm, 1e3 * (m["outp"] - m["outn"]), "--", color="C3", linewidth=0.9,
+             label="model")
+    ax2.plot(1e6 * t, 1e6 * (_real(d, "ioutp") - _real(d, "ioutn")), color="C0", linewidth=0.9)
+    ax2.plot(1e6 * tm, 1e6 * (m["ioutp"] - m["ioutn"]), "--", color="C3", linewidth=0.9)
+    ax1.set_ylabel("OUTP - OUTN (mV)")
+    ax2.set_ylabel("IOUTP - IOUTN (uA)")
+    ax2.set_xlabel("time (us)")
+    ax1.legend(fontsize=8)
+    _finish(fig, [ax1, ax2], f"model against transistors, +-20 mV, tt ({label})",
+            out / "model-output.png")
 
 
 def plot_ota(spec, out, label):
@@ -198,7 +256,7 @@ def plot_offset(spec, out, label):
             out / "offset-samples.png")
 
 
-PLOTS = (plot_ugf, plot_step, plot_ota, plot_startup, plot_gm, plot_offset)
+PLOTS = (plot_ugf, plot_step, plot_model, plot_ota, plot_startup, plot_gm, plot_offset)
 
 
 def main(argv=None):
@@ -206,6 +264,7 @@ def main(argv=None):
     p.add_argument("spec_dir")
     p.add_argument("out_dir")
     p.add_argument("--label", default="", help="the run that made the records, for the titles")
+    p.add_argument("--model-step", help="make model-step's step_levels.txt, drawn on step-levels.png")
     args = p.parse_args(argv)
     spec, out = Path(args.spec_dir), Path(args.out_dir)
     if not spec.is_dir():
@@ -214,7 +273,10 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     for plot in PLOTS:
         try:
-            plot(spec, out, args.label)
+            if plot is plot_step:
+                plot(spec, out, args.label, args.model_step)
+            else:
+                plot(spec, out, args.label)
         except MeasureError as exc:
             print(f"plot_datasheet: {plot.__name__}: {exc}", file=sys.stderr)
             return 1

@@ -22,7 +22,12 @@ areas, estimated wire loads and MIM bottom-plate parasitics;
 `signoff/baudrel_schematic.toml` keeps every block schematic. A script
 of the project's own measures two of the kit's rules on the drawn share,
 and the runs outside CI (crossings, the pins' ranges, R1, R2) are
-recorded. There is no model or RTL yet (see `signoff/pending`).
+recorded. A real-number SystemVerilog model of the per-cycle charge
+transfer (`model/baudrel.sv`) takes its parameters from block simulations
+at each corner and is checked against the transistors; the sequencer's
+RTL (`rtl/phasegen.sv`) runs in the model and in its own self-checking
+benches, and the kit's stock OpenROAD flow builds it (`flow/`). The
+datasheet is `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -48,7 +53,7 @@ recorded. There is no model or RTL yet (see `signoff/pending`).
 
 ## Results
 
-The CI run of commit fec6e79: `.ci/run` on a clean clone with an empty
+The CI run of commit e389af8: `.ci/run` on a clean clone with an empty
 HOME on 2026-12-26, which ran `make test` (the unit tests, `make layout`,
 then `signoff run` on the three configurations in `signoff/` side by
 side) at the three corners of the locked limits: tt (1.2 V, 27 C), slow
@@ -57,11 +62,10 @@ side) at the three corners of the locked limits: tt (1.2 V, 27 C), slow
 every failed item is on the pending list: the step row at slow gave no
 value, because ngspice stopped the deck's first transient (the second
 try ran through, (d) below; pending `baudrel:spec:step`), cm_startup is
-unmet, and the model, logic and flow rows were not built yet.
+unmet. The model, logic and flow rows, built in this landing, are met.
 `baudrel_schematic.toml` and `share.toml` ended SIGNOFF PASS. Every figure
-of the three configurations equals that of the CI run of commit eb15f2c
-(values.csv of each configuration compared; the commits between changed
-only the measure's reading of retry.txt and the documents).
+of the rows that the CI run of commit fec6e79 also had equals that run's
+(and the CI run of commit eb15f2c's): the analog cells did not change.
 
 - "extracted share": `signoff/baudrel.toml`, whose whole-IP benches
   simulate share's extraction (capacitance only) with the other five
@@ -79,7 +83,9 @@ only the measure's reading of retry.txt and the documents).
   signoff, which counted the first try's stop. Runs (a)-(c) are not of the final cells; they show the
   schematic's level beside the extraction's.
 
-No figure comes from the model.
+Only the `model_ugf_khz` row and the model's side of `model_ugf` come
+from the model (its parameters from block simulations of the cells at the
+same corner).
 
 | row | limit | extracted share, tt / slow / fast | schematic, tt / slow / fast | status |
 |---|---|---|---|---|
@@ -88,7 +94,7 @@ No figure comes from the model.
 | `function` the same at every corner (uA/ms) | 68.3-138.7 | 107.4 / 105.4 / 110.4 | 101.3 / 100.1 / 103.3 (a) | met |
 | `offset` untrimmed, \|mean\| + 3 sigma of 30 samples at tt (mV) | 15 | 6.82 (mean 1.44, sigma 1.79) | 7.96 (b) | met |
 | `offset_stretch` (mV, stretch) | 8 | 6.82 | 7.96 (b) | met (stretch) |
-| `step` deviation of the per-cycle step over +-250 mV (%) | 2 |  | 0.15 / 0.27 / 0.10 (b) | met |
+| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.23 / 0.57 (d) / 0.25 | 0.15 / 0.27 / 0.10 (b) | met at tt and fast; at slow no value to signoff (pending) |
 | `ota_gain` loop gain at 100 Hz, worst of six held points (dB) | 60 | 88.1 / 80.0 / 85.2 | 88.5 / 81.0 / 85.1 (c) | met |
 | `ota_pm` differential phase margin, worst point (deg) | 55 | 77.8 / 78.1 / 75.8 | 69.1 / 68.4 / 63.7 (c) | met |
 | `cm_pm` common-mode phase margin, worst point (deg) | 55 | 87.1 / 85.1 / 87.6 | 84.6 / 83.2 / 84.6 (c) | met |
@@ -100,7 +106,12 @@ No figure comes from the model.
 | `clock_rate` integrator cycle rate at the 10 MHz CLK (MHz), project row | 9.99-10.01 | 10.000 / 10.000 / 10.000 | | met |
 | `ugf_short` unity-gain frequency, offset bench's short run (kHz), project row | 17-23, tt | 21.35 | | met |
 | `lu_b`, `m1_wide_space`, `m2_m5_wide_space`, `m1_m5_10um_space`, `tm2_wide_space` (violations), `lu_b_distance` (um): the project's rules script on the drawn share, project rows | 0; 20 | 0, 0, 0, 0, 0; 4.51 | | met |
-| `model_ugf`, `logic_bench`, `flow_*` | | | | not built (pending) |
+| `model_ugf` model against transistors, unity-gain frequency (%) | 5 | 0.36 / 0.18 / 0.14 (model 21.43 / 21.14 / 21.55 kHz, transistors 21.35 / 21.18 / 21.52 kHz) | | met |
+| `model_ugf_khz` the model's unity-gain frequency (kHz), project row | 17-23 | 21.43 / 21.14 / 21.55 | | met |
+| `logic_bench` failed checks of the RTL's benches, reset test and the model's bench (Icarus) | 0 | 0 of 148,438 | | met |
+| `flow_violations` stock OpenROAD flow on the sequencer's RTL, with the platform's DRC deck | 0 | 0 | | met |
+| `flow_setup` worst setup slack, slow and fast corners, 5% derate (ns) | >= 0 | 1.545 (slow; fast 1.814) | | met |
+| `flow_hold` worst hold slack, slow and fast corners, 5% derate (ns) | >= 0 | 0.119 (fast; slow 0.284) | | met |
 
 share alone (`signoff/share.toml`, same run, extracted): the unity-gain
 frequency that share alone sets 21.43 / 21.14 / 21.55 kHz (P side) and
@@ -113,7 +124,23 @@ Cint of both sides common-centroid with every centroid on the centre and
 the two sides' wiring a mirror image (docs/share-layout.png, design notes
 39).
 
-Faults (same run): both caught with share extracted: `cint_miscount` (the layout script's unit table and both share netlists, `build = "make layout"`) by `ugf_short` (28.09 kHz against 17-23), `gm_short_degeneration` by `gm` (63.82 uA/V at slow); the layout fault `cshr_plate_to_vss` by LVS in `share.toml`.
+Faults (same run), each caught, share extracted: `cint_miscount` (the
+layout script's unit table and both share netlists, `build = "make
+layout"`) by `ugf_short` (28.09 kHz against 17-23) and, as
+`cint_miscount_model`, by the model's `model_ugf_khz` (27.81-28.34 kHz at
+the three corners); `gm_short_degeneration` by `gm` (62.35-63.82 uA/V);
+`phasegen_count_short` and `phasegen_sync_one_flop` (each RSTI one cycle
+early) by `logic_bench` (1430 failed checks each); the layout fault
+`cshr_plate_to_vss` by LVS in `share.toml`.
+
+The model's parameters at tt / slow / fast (same run; block simulations
+of the schematic cells with share extracted): a = Ceff/Cint 0.013463 /
+0.013280 / 0.013540; the OTA's gain 41207 / 21370 / 47676 at 0 mV and
+36043 / 14284 / 44686 at +-250 mV; Gm 40.04 / 39.64 / 40.65 uA/V; its
+correction-current ramp 107.8 / 105.3 / 110.1 uA/ms against the
+transistors' 107.4 / 105.4 / 110.4. The model's long records (`make
+model-step`, `make model-startup`, docs/runs.md): the step over -270 to
++262 mV deviates 0.139% at most; RSTI falls ten cycles after RST_N rises.
 
 Printed beside the rows (same run, share extracted, tt / slow / fast):
 the summing nodes' common mode `xcm_v` 0.290 / 0.291 / 0.279 V (ugf);
@@ -140,11 +167,14 @@ Runs outside CI (crossings, the pins' ranges, R1, R2): docs/runs.md, run on the 
 
 Cost and CI time (design review R8, C5, D3): one integrator cycle of the
 whole IP costs 2.69 s of one core at typical alone (the second landing's
-measure; clkgen unchanged since). The CI run took 50.4 minutes
-(`make test` 3021 s; three helpers' runs of the model, logic and flow
-benches shared the machine during it, load about 12 on 8 cores), over the plan's 30 minutes (pending
-`baudrel-ci-time`); the serial path is the ugf, step and ota_ac benches
-at slow.
+measure; clkgen unchanged since). The CI run of commit e389af8 took 61.9
+minutes (3717 s; the configurations' runs 2721 s, the planted faults
+954 s, the machine otherwise quiet), over the plan's 30 minutes (pending
+`baudrel-ci-time`); the CI run of commit fec6e79, without the model,
+logic and flow, took 50.4 minutes. The serial path is the ugf, step and
+ota_ac benches at slow, then the faults, of which `cint_miscount_model`
+runs the model bench at its three corners one after another (about
+5 minutes each).
 
 ## Set-up
 
@@ -152,7 +182,10 @@ The project needs the sign-off command `signoff` (installed on the
 machine, not part of this repository), ngspice 45, the IHP SG13G2 kit under
 `PDK_ROOT`, KLayout's Python module in the Python that `PYTHON_EXE` names
 (it draws share and runs the rules script), GNU make and Python 3 with
-numpy and pytest. Only a run whose last line is `SIGNOFF PASS` is signed
+numpy, pytest and matplotlib (for `make datasheet-plots`); Icarus Verilog
+(`iverilog`, `vvp`) for the model and logic benches; and, for the flow
+bench, the stock OpenROAD flow in `FLOW_HOME` with its `openroad`, `yosys`
+and `klayout`. Only a run whose last line is `SIGNOFF PASS` is signed
 off; `signoff/baudrel.toml` is not signed off: its last CI run ended
 `SIGNOFF OPEN` (see Results), every failed item being on the list of rows
 not met and parts not built, `signoff/pending`.
@@ -161,8 +194,9 @@ not met and parts not built, `signoff/pending`.
     make test    # the tests: unit tests, make layout, then signoff run on each configuration in signoff/, side by side
 
 Both install the Python packages that they import (numpy, pytest) when
-they are missing; `.ci/run` installs what it uses, checks `PYTHON_EXE`, and
-runs `make test`. `make layout` draws share into build/gds/share.gds;
+they are missing; `.ci/run` installs what it uses (Icarus Verilog
+too, when it is missing), checks `PYTHON_EXE`, `FLOW_HOME` and the flow's
+tools, and runs `make test`. `make layout` draws share into build/gds/share.gds;
 `make crossings`, `make pins`, `make r1`, `make r2` (or `make runs`) are
 the runs outside CI, recorded in docs/runs.md.
 
@@ -183,9 +217,16 @@ the runs outside CI, recorded in docs/runs.md.
   project's own rows, faults), `baudrel_schematic.toml` (the rows that the
   specification names on the schematic), `share.toml` (the drawn share
   alone), `pending`.
+- `model/`: the real-number model (`baudrel.sv`), its bench
+  (`run.py`, `tb_baudrel.sv`, the block decks it runs) and the long
+  records (`records.py`: `make model-step`, `make model-startup`).
+- `rtl/phasegen.sv`: the sequencer's RTL; `bench/logic/`: its
+  self-checking benches and reset test (Icarus); `flow/`: the stock
+  OpenROAD flow's configuration and the `flow` bench's script.
 - `runs/`: the configuration of the passive crossings and the scripts of
   the runs outside CI; `docs/runs.md` holds their results.
 - `tests/faults/`: the planted faults (patches applied to a copy).
-- `docs/review.md` (the review table), `docs/design-notes.md` (design
+- `docs/datasheet.md` (the datasheet; its plots by `make
+  datasheet-plots`), `docs/review.md` (the review table), `docs/design-notes.md` (design
   failures met, with cause and fix), `doc/design_review.rst` (cases of the
   second review of the plan).

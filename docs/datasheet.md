@@ -21,7 +21,13 @@ KLayout script from the kit's PCells); the other five blocks are
 schematics with junction areas, estimated wire loads and MIM bottom-plate
 parasitics. Figures below say which view and which run made them.
 
-__STATUS__
+Status: not signed off. The CI run of commit e389af8 (`.ci/run` on a clean
+clone, 2026-12-26, exit 0) ended `signoff/baudrel.toml` SIGNOFF OPEN: every
+failed item is on the list of rows not met, `signoff/pending` (the
+`cm_startup` row at every corner, and the `step` row at slow, where
+ngspice stopped the deck's first transient; below).
+`signoff/baudrel_schematic.toml` and `signoff/share.toml` ended SIGNOFF
+PASS. Only SIGNOFF PASS is a sign-off.
 
 ## Pins
 
@@ -38,7 +44,7 @@ Internal levels at 1.08 V, ss, -40 C (the headroom case): VCMI 0.35 V
 (the bottom plates' and summing nodes' reference, from a buffer that
 sinks and sources), the summing nodes XP/XN at 0.24-0.33 V common mode,
 the OTA outputs at VCMO, +-125 mV each (+-250 mV differential). At the
-end of the startup bench's record (__PLOTRUN__): VCMI 0.348 / 0.349 /
+end of the startup bench's record (the CI run of commit e389af8): VCMI 0.348 / 0.349 /
 0.339 V and VCMO 0.696 / 0.723 / 0.665 V at tt / slow / fast.
 
 ## Block diagram
@@ -76,11 +82,86 @@ synchroniser and a 3-bit count hold RSTI until the tenth rising CLK edge
 settled; RSTI falls just before that cycle's P1. The first integrating
 cycle follows.
 
-__ROWS__
+## Rows
+
+Limits are the specification's (specification, Rows); project rows are
+marked. Every figure is from the CI run of commit e389af8 at the three
+corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
+passives wcs), fast (ff, 1.32 V, 85 C, passives bcs). "Extracted share":
+`signoff/baudrel.toml`, whose benches simulate share's extraction
+(capacitance only) with the other five blocks schematic. "Schematic":
+every block schematic (share with its estimated loads); the ugf and
+supply rows from `signoff/baudrel_schematic.toml` in the same run, the
+others from earlier runs on share's schematic, each marked: (a) the CI
+run of commit 992a6ed, (b) the CI run of commit 8aa26d5, (c) scratch
+runs of the ota_ac bench on 2026-12-25 (README, Results, names each);
+those runs are not of the final cells. (d) step at slow: the record of
+the deck's second try in the same CI run, measured with `python3 -m
+measure.post step` outside signoff, which counts the first try's stop.
+
+| row | limit | extracted share, tt / slow / fast | schematic, tt / slow / fast | status |
+|---|---|---|---|---|
+| `ugf` unity-gain frequency (kHz) | 17-23 | 21.35 / 21.16 / 21.52 | 20.14 / 20.11 / 20.15 | met |
+| `function_tt` correction-current ramp at +-20 mV (uA/ms) | 85.4-115.6, tt | 107.4 | 101.3 (a) | met |
+| `function` the same at every corner (uA/ms) | 68.3-138.7 | 107.4 / 105.4 / 110.4 | 101.3 / 100.1 / 103.3 (a) | met |
+| `offset` untrimmed, \|mean\| + 3 sigma of 30 samples at tt (mV) | 15 | 6.82 (mean 1.44, sigma 1.79) | 7.96 (b) | met |
+| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.23 / 0.57 (d) / 0.25 | 0.15 / 0.27 / 0.10 (b) | met at tt and fast; at slow no value to signoff (pending) |
+| `ota_gain` loop gain at 100 Hz, worst of six held points (dB) | 60 | 88.1 / 80.0 / 85.2 | 88.5 / 81.0 / 85.1 (c) | met |
+| `ota_pm` differential phase margin, worst point (deg) | 55 | 77.8 / 78.1 / 75.8 | 69.1 / 68.4 / 63.7 (c) | met |
+| `cm_pm` common-mode phase margin, worst point (deg) | 55 | 87.1 / 85.1 / 87.6 | 84.6 / 83.2 / 84.6 (c) | met |
+| `cm_startup` output common mode 20 cycles after power-up (mV) | 1 | 6.19 / 3.71 / 8.03 | 3.51 / 1.39 / 4.66 (b) | unmet (pending) |
+| `gm` output transconductance (uA/V) | 32-48 | 40.04 / 39.64 / 40.65 | (the gm cell is schematic in both) | met |
+| `supply` VDD + IREF + gm tails (uA) | 160, tt | 104.5 | 102.5 | met |
+| `model_ugf` model against transistors, unity-gain frequency (%) | 5 | 0.36 / 0.18 / 0.14 | | met |
+| `logic_bench` failed checks of the RTL's bench, reset test and the model's bench (Icarus) | 0 | 0 (148,438 checks) | | met |
+| `flow_violations` stock OpenROAD flow on the sequencer's RTL | 0 | 0 | | met |
+| `flow_setup` worst setup slack, slow and fast, 5% derate (ns) | >= 0 | 1.545 (slow; fast 1.814) | | met |
+| `flow_hold` worst hold slack, slow and fast, 5% derate (ns) | >= 0 | 0.119 (fast; slow 0.284) | | met |
+| `input_switch_r` P1 input gate over 0.3-0.9 V (kOhm), project row | 10 | 1.64 / 3.99 / 1.14 | (the gate alone) | met |
+| `clock_rate` integrator cycle rate at the 10 MHz CLK (MHz), project row | 9.99-10.01 | 10.000 / 10.000 / 10.000 | | met |
+| `ugf_short` unity-gain frequency of the offset bench's short run (kHz), project row | 17-23, tt | 21.35 | | met |
+| `model_ugf_khz` the model's unity-gain frequency (kHz), project row | 17-23 | 21.43 / 21.14 / 21.55 | | met |
+| `lu_b`, `m1_wide_space`, `m2_m5_wide_space`, `m1_m5_10um_space`, `tm2_wide_space` (violations), `lu_b_distance` (um): the project's rules script on the drawn share, project rows | 0; 20 | 0, 0, 0, 0, 0; 4.51 | | met |
+
+Stretch rows (same run):
+
+| row | limit | extracted share, tt / slow / fast | schematic | status |
+|---|---|---|---|---|
+| `offset_stretch` untrimmed offset, \|mean\| + 3 sigma (mV) | 8 | 6.82 | 7.96 (b) | met |
+| `noise_stretch` OTA input noise at 1 MHz, .noise estimate (nV/rtHz) | 30 | 20.4 / 16.7 / 23.5 | 20.5 / 16.8 / 23.7 (b) | met |
+
+share alone (`signoff/share.toml`, same run, extracted): zero DRC errors in
+the kit's deck, LVS match (124 devices, 19 ports); the unity-gain frequency
+that share alone sets 21.43 / 21.14 / 21.55 kHz on each side (17-23);
+effective input capacitance 56.70 / 61.36 / 51.49 fF a side (42-63); P-N
+difference 0.0001 / 0.0015 / 0.0026% (0.1).
+
+Printed beside the rows (same run, extracted share, tt / slow / fast): the
+summing nodes' common mode 0.290 / 0.291 / 0.279 V; VCMI 0.347 / 0.347 /
+0.337 V; the long run's systematic offset -0.0078 / -0.0095 / -0.0079 mV;
+`leak_mv` 0.042 / -0.101 / 0.050 mV; the bias outputs settle within 1 mV
+1.26 us after VDD reaches 90% (the plan's budget, 0.2 us, is not met:
+pending); Gm at +-250 mV 37.98 / 38.01 / 35.07 uA/V.
+
+Faults planted in CI (same run), each caught: `cint_miscount` (Cint 31
+units a side in the layout script and both share netlists, GDS redrawn)
+by `ugf_short` (28.09 kHz) and, as `cint_miscount_model`, by the model's
+`model_ugf_khz` (27.81-28.34 kHz at the three corners);
+`gm_short_degeneration` by `gm` (62.35-63.82 uA/V); `phasegen_count_short`
+and `phasegen_sync_one_flop` (RSTI one cycle early) by `logic_bench` (1430
+failed checks each); the layout fault `cshr_plate_to_vss` by LVS in
+`share.toml`.
+
+Ranges outside CI (docs/runs.md, schematic, before share was drawn): the
+rows hold at slow and cold, at fast and hot with VDD at 1.08 V and at the
+passive crossings but `cm_startup`; the input common mode at 0.45 and
+0.75 V (ugf, offset at tt and slow); the receiver node from 0.5 to 0.9 V
+at every corner, and at 0.4 V at slow only (gm 27.7 / 39.0 / 15.1 uA/V at
+tt / slow / fast there: pending).
 
 ## Curves
 
-All from the records of __PLOTRUN__ (share extracted, the other blocks
+All from the records of the CI run of commit e389af8 (share extracted, the other blocks
 schematic), drawn by `runs/plot_datasheet.py` (`make datasheet-plots`).
 
 Integrator output over the ugf bench's run (+20 mV, then -20 mV, at each
@@ -116,13 +197,118 @@ The drawn `share` (docs/share-layout.png):
 
 ![share layout](share-layout.png)
 
-__MODEL__
+## Model
 
-__LOGIC__
+`model/baudrel.sv` (module `baudrel_model`) is a real-number
+SystemVerilog model of one integrator cycle a CLK period, for Icarus; the
+sequencer's RTL (`rtl/phasegen.sv`) makes its phases and RSTI. Per cycle
+n, with a = k Cs / Cint and k = Cs / (Cs + Cshr) = 1/4:
+
+```
+P1 falls:  vs        = vid
+P3 rises:  vod(n+1)  = vod(n) + a (vs + Vos) - a vod(n) / (k A(vod(n)))
+P1 rises:  vocm(n+1) = VCMO + CM_KEEP (vocm(n) - VCMO)
+always:    IOUTP - IOUTN = integral of Gm(v) dv from 0 to vod, within 2 I_tail
+RSTI:      vod = 0, vocm = VCMO
+```
+
+A(vod) is the OTA's DC gain, linear between its values at -250, -125, 0,
++125 and +250 mV; Gm(v) is the quadratic through Gm at -250, 0 and
++250 mV. The unity-gain frequency is a f_clk / (2 pi) once a cycle.
+
+The `model` bench (`signoff/baudrel.toml`, `model/run.py`) takes the
+parameters at each corner from short block simulations of the cells
+themselves (share alone, extracted: Ceff and Cint; the OTA's gain at five
+output levels and VCMO; the gm cell's curve; the cmfb's capacitances),
+runs the whole IP on transistors for 25 cycles at +20 mV and 25 at
+-20 mV, and the model on the same stimulus. CI run of commit e389af8
+(model from block simulations of the schematic blocks with share
+extracted; the transistor run with share extracted):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| Ceff a side (fF) | 56.70 | 61.36 | 51.49 |
+| Cint a side (fF) | 4211.7 | 4620.2 | 3803.0 |
+| a = Ceff / Cint | 0.013463 | 0.013280 | 0.013540 |
+| OTA gain A at -250 / 0 / +250 mV | 36043 / 41207 / 36043 | 14284 / 21370 / 14284 | 44686 / 47676 / 44686 |
+| Gm at 0 mV; at -250 and +250 mV (uA/V) | 40.04; 37.98 | 39.64; 38.01 | 40.65; 35.07 |
+| tail current a side (uA) | 9.87 | 9.40 | 10.24 |
+| Vos from the transistor run (mV) | -0.0064 | -0.0076 | -0.0063 |
+| VCMO (V) | 0.696 | 0.723 | 0.665 |
+| unity-gain frequency, model (kHz) | 21.427 | 21.136 | 21.550 |
+| unity-gain frequency, transistors (kHz) | 21.350 | 21.175 | 21.519 |
+| `model_ugf` difference (%), limit 5 | 0.357 | 0.184 | 0.140 |
+| correction-current ramp, model / transistors (uA/ms) | 107.8 / 107.4 | 105.3 / 105.4 | 110.1 / 110.4 |
+
+At slow the bench's transistor run needed its second try (the first
+stopped at 0.4745 us, as the step deck does; design notes 37).
+
+The model against the transistors over the bench's run at tt:
+
+![model against transistors](datasheet/model-output.png)
+
+Records too long for CI run on the model with the tt parameters above
+(`make model-step`, `make model-startup`, a clean clone of commit
+e389af8; docs/runs.md): the step over the whole output range, -270 to
++262 mV cycle by cycle, deviates at most 0.139% from the mid-scale step
+(+269.17 / -269.34 uV at +20 / -20 mV); read by the step bench's own
+measure on the step bench's stimulus, 0.150% (the transistors at tt:
+0.23%). From reset, RSTI falls 1.0055 us after RST_N rises (ten cycles),
+the output stays at zero differential while RSTI is high, the first step
+is 269.17 uV = a (vid + Vos), and after 40 cycles the output is 10.766 mV,
+0.0026% below 40 steps (the finite-gain leak). The model carries the
+charge per cycle and the finite-gain leak, not the common-mode settling
+after reset that the transistors' `cm_startup` and step at slow show, so
+its step record is flatter than theirs. The step-levels plot above
+marks the model's record beside the transistors'.
+
+## Logic
+
+`rtl/phasegen.sv` is the sequencer of `clkgen` in synthesisable
+SystemVerilog: P1 = CLK, P2 = CLK low before the delay tap CLKD rises,
+P3 = CLK low after it; a two-flop synchroniser on RST_N's release and a
+3-bit count, RSTI falling at the tenth CLK rising edge after RST_N rises.
+In the RTL RSTI falls at the rising edge that starts P1 (one flop's
+clock-to-output after it); in `clkgen` and in the model P1 rises after
+its break-before-make gap, so RSTI is low first.
+
+The `logic` bench (Icarus, `bench/logic/run.py`) runs three self-checking
+benches: the RTL's phases every nanosecond and its reset count against a
+reference, with RST_N released and pulled low near each CLK and CLKD edge,
+mid-phase and once during the count; a reset test that fails on any
+unknown output after reset (CLK unknown and CLKD undriven until the clock
+starts, a second reset mid-run); and the model around the RTL (RSTI's
+timing, the output held during RSTI, one step a cycle at P3, the sign). CI run of commit e389af8: 148,438 checks, 0 failed (`logic_bench`,
+limit 0). The two planted RTL slips (the count one short; the
+synchroniser's second flop skipped), each RSTI one cycle early, fail 1430
+checks each.
+
+The `flow` bench (`flow/run.sh`) takes the RTL through the kit's stock
+OpenROAD flow (platform ihp-sg13g2, 10 MHz on CLK, the slow and fast
+corners with a 5% derate) and the platform's DRC deck with its global
+density rules off (they judge a whole chip after fill). CI run of commit
+e389af8: 0 violations, worst setup slack 1.545 ns (slow; fast 1.814 ns),
+worst hold slack 0.119 ns (fast; slow 0.284 ns). From a run of `flow/run.sh`
+on the same flow files (2026-12-26, the working tree of this landing):
+synthesis gives 22 cells, 451.8 um^2 (6 flops, 65% of it), 515 um^2 after
+clock-tree synthesis, 14% of a 96.48 x 98.28 um die.
 
 ## Not met, not built, not run
 
 The list that CI prints, `signoff/pending`, holds every row not met and
 every part not built, each with its reason and best figure:
 
-__PENDING__
+| item | what is open | best figure (run) |
+|---|---|---|
+| `cm_startup` | output common mode 20 cycles after power-up, 1 mV at every corner | 6.19 / 3.71 / 8.03 mV at tt / slow / fast, share extracted (CI run of commit e389af8); 3.51 / 1.39 / 4.66 mV schematic (CI run of commit 8aa26d5); the charge that lands in P3 after reset, which the cmfb restores after the read instant (design notes 21, 30) |
+| `step` at slow | ngspice stops the deck's first transient at 0.4745 us ("time step too small"); signoff counts the stop as a run with no value | 0.57% against 2% from the deck's second try (CI run of commit e389af8, measured outside signoff); tt 0.23% and fast 0.25% met |
+| bias settling (plan budget) | the bias outputs within 1 mV of final 0.2 us after VDD reaches 90% | 1.26 us at tt and fast (CI run of commit e389af8) |
+| bias current (plan budget) | the bias cell within 45 uA | 45.5 uA at fast (43.5 at tt, 40.8 at slow) |
+| OTA settling in P3 (plan budget) | 0.1% within P3 | not measured on the final OTA (0.14% at tt in the first cut) |
+| operating point without rshunt | the benches need rshunt = 1e12 for the slow corner's operating point | a circuit that needs none is not built |
+| CI time | at most 30 minutes on 8 cores | 61.9 minutes (CI run of commit e389af8) |
+| receiver node at 0.4 V | gm 32 uA/V at the pin range's low end | 27.7 / 39.0 / 15.1 uA/V at tt / slow / fast (make pins, schematic); the range that holds is 0.5-0.9 V at every corner |
+| ss devices with bcs passives | startup's common-mode error 1 mV at this crossing | 2.37 mV (make crossings, share's schematic) |
+
+The datasheet states the ranges that the runs show: the receiver node
+0.5-0.9 V (0.4 V at slow only), the input common mode 0.45-0.75 V.

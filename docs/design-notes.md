@@ -525,3 +525,15 @@ or a bench deck with more nodes saved; everything else is
    block's GDS, all density and fill coverage, which the deck judges on a
    whole chip after its fill: the bench runs the deck with its own
    `densityRules=false`, and says so.
+42. **The model bench took a missing parameter for its default** (model
+   helper's runs of `python3 model/run.py`, Icarus 13): a `BR_` macro
+   left out of the parameter file that the bench writes gave only an
+   Icarus warning, and the module's default value stood, so a
+   broken parameter table could still print a figure. Fix: the testbench
+   stops with a failure for each `BR_` macro that is not defined, and the
+   bench fails on any warning, error or "sorry" line in the Icarus log
+   and when the testbench's closing line is missing (unit tests of each).
+   At slow the bench's whole-IP transistor run stopped at 0.4745 us
+   ("time step too small", as the step deck's first try does, note 37):
+   the run takes the same second try, its step bounded, and prints
+   `retries` 1 there (CI run of commit e389af8).
