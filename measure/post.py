@@ -225,13 +225,21 @@ STEP_NAMES = {1: "pos", -1: "neg"}
 LEVEL_NAMES = {-250: "m250", 0: "0", 250: "p250"}
 
 
-def bench_step(folder):
+def step_cycles(folder):
+    """The cycles of a step record after reset: (cycles, vid at each
+    cycle's sampling instant, the differential output at the quiet instant
+    before the cycle's P1 and before the next one's)."""
     d, t = _tran(folder, ["p1", "rsti", "outp", "outn", "inp", "inn"])
     c = integrator_cycles(t, _real(d, "p1"), _real(d, "rsti"))
     vid = integrator.values_at(t, _real(d, "inp") - _real(d, "inn"), sampled(c.sample))
     vod = _real(d, "outp") - _real(d, "outn")
     v0 = integrator.values_at(t, vod, quiet(c.start))
     v1 = integrator.values_at(t, vod, quiet(c.end))
+    return c, vid, v0, v1
+
+
+def bench_step(folder):
+    c, vid, v0, v1 = step_cycles(folder)
     mag = np.abs(vid)
     between = c.valid & (mag >= STEP_SMALL_V) & (mag <= STEP_LARGE_V)
     if np.any(between):

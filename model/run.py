@@ -37,7 +37,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure import model as mm  # noqa: E402
-from measure.post import Result, retries  # noqa: E402
+from measure.post import Result, _format, retries  # noqa: E402
 
 # The stimulus of model/ip_short.sp, for the model: CLK as bench/fixture.sp
 # (rising at 5 ns + n 100 ns), RST_N released at 100 ns (its 1 ns edge's
@@ -178,7 +178,7 @@ def main():
         print(f"model/run.py: {exc}", file=sys.stderr)
         return 1
     for name, value in res.figures.items():
-        print(f"{name} = {value if isinstance(value, int) else repr(float(value))}")
+        print(f"{name} = {_format(value)}")
     return 0
 
 

@@ -36,10 +36,8 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, ac
-from measure import integrator
-from measure.cycles import integrator_cycles, sign_runs
-from measure.post import (STEP_SMALL_V, _real, _table, _tran, ac_points, quiet, sampled,
-                          _t90)
+from measure.cycles import sign_runs
+from measure.post import STEP_SMALL_V, _real, _table, _tran, ac_points, step_cycles, _t90
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "C0", "slow": "C1", "fast": "C2"}
@@ -79,12 +77,7 @@ def step_points(folder):
     """(level mV, step uV, sign) of the small-signal cycles of a step record
     after reset: the output at the quiet instant before the cycle's P1 and
     its change over the cycle, as bench_step reads them."""
-    d, t = _tran(folder, ["p1", "rsti", "outp", "outn", "inp", "inn"])
-    c = integrator_cycles(t, _real(d, "p1"), _real(d, "rsti"))
-    vid = integrator.values_at(t, _real(d, "inp") - _real(d, "inn"), sampled(c.sample))
-    vod = _real(d, "outp") - _real(d, "outn")
-    v0 = integrator.values_at(t, vod, quiet(c.start))
-    v1 = integrator.values_at(t, vod, quiet(c.end))
+    c, vid, v0, v1 = step_cycles(folder)
     small = c.valid & (np.abs(vid) < STEP_SMALL_V)
     # each small-signal run without its first cycle, as the step measure
     # keeps it (the first cycle still carries the large input's charge)
