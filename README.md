@@ -66,6 +66,14 @@ unmet. The model, logic and flow rows, built in this landing, are met.
 `baudrel_schematic.toml` and `share.toml` ended SIGNOFF PASS. Every figure
 of the rows that the CI run of commit fec6e79 also had equals that run's
 (and the CI run of commit eb15f2c's): the analog cells did not change.
+The CI run of commit 2f5c77a (this landing's last change to code: the
+step record's reading shared by the step measure and the plot script,
+the model bench's print format), the same way on 2026-12-26 in the next
+session, exited 0 with the same three verdicts, and every row's figure
+at each corner and every fault's figure in it, read row by row against
+this table, is the same at the digits printed here; the step at slow
+stopped at the same instant (0.4745 us) and its second try again reads
+0.57%.
 
 - "extracted share": `signoff/baudrel.toml`, whose whole-IP benches
   simulate share's extraction (capacitance only) with the other five
@@ -167,12 +175,17 @@ Runs outside CI (crossings, the pins' ranges, R1, R2): docs/runs.md, run on the 
 
 Cost and CI time (design review R8, C5, D3): one integrator cycle of the
 whole IP costs 2.69 s of one core at typical alone (the second landing's
-measure; clkgen unchanged since). The CI run of commit e389af8 took 61.9
-minutes (3717 s; the configurations' runs 2721 s, the planted faults
-954 s, the machine otherwise quiet), over the plan's 30 minutes (pending
-`baudrel-ci-time`); the CI run of commit fec6e79, without the model,
-logic and flow, took 50.4 minutes. The serial path is the ugf, step and
-ota_ac benches at slow, then the faults, of which `cint_miscount_model`
+measure; clkgen unchanged since). The CI run of commit 2f5c77a took 36.0
+minutes (`make test` 2157 s: `baudrel.toml`'s rows 1672 s and its
+planted faults 465 s, with `baudrel_schematic.toml` (919 s) and
+`share.toml` (46 s) beside it; the machine otherwise quiet), over the
+plan's 30 minutes (pending `baudrel-ci-time`). The same work took 61.9
+minutes in the CI run of commit e389af8 (3717 s; rows 2721 s, faults
+954 s) in the session before, on that session's machine; the CI run of
+commit fec6e79, without the model, logic and flow, took 50.4 minutes. The serial path (CI run of 2f5c77a) is the
+ugf bench, about 910 s at each corner with both configurations sharing
+the cores, then ota_ac, about 750 s, with step beside it, then the
+faults, of which `cint_miscount_model`
 runs the model bench at its three corners one after another (about
 5 minutes each).
 

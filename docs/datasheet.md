@@ -27,7 +27,10 @@ failed item is on the list of rows not met, `signoff/pending` (the
 `cm_startup` row at every corner, and the `step` row at slow, where
 ngspice stopped the deck's first transient; below).
 `signoff/baudrel_schematic.toml` and `signoff/share.toml` ended SIGNOFF
-PASS. Only SIGNOFF PASS is a sign-off.
+PASS. The CI run of commit 2f5c77a (the same cells, benches and
+limits; the measurement's step reading shared with the plot script)
+ended the same way, every row's and fault's figure the same at the
+digits printed here. Only SIGNOFF PASS is a sign-off.
 
 ## Pins
 
@@ -306,7 +309,7 @@ every part not built, each with its reason and best figure:
 | bias current (plan budget) | the bias cell within 45 uA | 45.5 uA at fast (43.5 at tt, 40.8 at slow) |
 | OTA settling in P3 (plan budget) | 0.1% within P3 | not measured on the final OTA (0.14% at tt in the first cut) |
 | operating point without rshunt | the benches need rshunt = 1e12 for the slow corner's operating point | a circuit that needs none is not built |
-| CI time | at most 30 minutes on 8 cores | 61.9 minutes (CI run of commit e389af8) |
+| CI time | at most 30 minutes on 8 cores | 36.0 minutes (CI run of commit 2f5c77a); 61.9 minutes in the CI run of commit e389af8, in an earlier session |
 | receiver node at 0.4 V | gm 32 uA/V at the pin range's low end | 27.7 / 39.0 / 15.1 uA/V at tt / slow / fast (make pins, schematic); the range that holds is 0.5-0.9 V at every corner |
 | ss devices with bcs passives | startup's common-mode error 1 mV at this crossing | 2.37 mV (make crossings, share's schematic) |
 

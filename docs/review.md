@@ -6,7 +6,8 @@ the plan's section "Design review"), of the review of the first cut
 the model (D1-D5), with the test or run that covers it and its status, and
 the cases of the second review of the plan (also in doc/design_review.rst).
 "CI run" is the `.ci/run` of commit e389af8 on a clean clone (README,
-"Results"): its `signoff/baudrel.toml` simulates the drawn
+"Results"; the CI run of commit 2f5c77a gave every figure again at the
+digits printed here): its `signoff/baudrel.toml` simulates the drawn
 share's extraction (capacitance only) with the other five blocks as
 schematics (junction areas, estimated wire loads, MIM bottom-plate
 parasitics); "schematic" means every block schematic; nothing here is
@@ -22,16 +23,16 @@ sim` or as scratch copies of a deck.
 | R5 | reset ended before the bias had settled | `startup` prints `bias_settle_us` and `cm_err_mv` (locked row `cm_startup`) | RSTI falls 8 cycles after the synchronised release at every corner, at P3's end 1.5 ns before P1 (clkgen alone, the clk helper's scratch runs); the sequencer's RTL (`rtl/phasegen.sv`) does the same, and the `logic` bench checks it in Icarus, RSTI falling at the tenth CLK edge after RST_N rises, with a reset test that fails on any unknown output: 0 failed checks of 148,438 (`logic_bench`, CI run); the model's start-up record from reset (`make model-startup`, docs/runs.md, model); `cm_startup` unmet: 6.19 / 3.71 / 8.03 mV with share extracted (CI run; the schematic read 3.51 / 1.39 / 4.66 in the CI run of 8aa26d5; pending); `bias_settle_us` 1.26 us against 0.2 us (pending `baudrel-budget-bias-settle`) |
 | R6 | the step figure hid the finite-gain leak | locked row `step` with `dev_pct` per polarity against the differenced mid-scale step, `leak_mv` printed | met at tt and fast, pending at slow: `step` 0.23 / 0.57 (the deck's second try; ngspice stopped the first, pending) / 0.25 % with share extracted (CI run), 0.15 / 0.27 / 0.10 % on the schematic (CI run of 8aa26d5); see C1 and design notes 38 |
 | R7 | the held-phase AC benches had no valid operating point | `ota_ac` and `noise` pin each capacitor-only node (X, VCMFB) and the OTA outputs at their settled transient voltages through 10 kOhm and 1 GH (open at AC, a 2.5 Hz resonance with Cint), set clkgen's flops through state-hold resistors, and fail when the operating point of the OTA's fold nodes, VCMI or RSTI differs from the settled transient by more than 5 mV (`op_err_mv`) | `op_err_mv` at most 0.007 mV at every corner (ota_ac, noise, CI run); the held operating point uses KLU (design notes 22); each held transient's end is checked, and a point whose record stopped early fails (design notes 37); `ota_gain` 88.05 / 79.99 / 85.17 dB, `ota_pm` 77.8 / 78.1 / 75.8 deg, `cm_pm` 87.1 / 85.1 / 87.6 deg, each the worst of six held points (share extracted): met. The plan's 10 GOhm holds could not give a valid point (design notes 15): the bench pins those nodes through 1 GH inductors instead |
-| R8 | CI time did not close | the cost of one cycle at typical and the whole CI time, reported with each landing | one cycle costs 2.69 s of one core at typical (4.74 s with the first cut's clkgen, second landing's run); the CI run took 61.9 minutes (3717 s: the configurations 2721 s, the faults 954 s; the machine otherwise quiet) with the model, logic and flow benches, and the CI run of commit fec6e79 without them 50.4 minutes (the machine shared with helpers' runs), over the 30-minute aim: not met (README, pending `baudrel-ci-time`) |
+| R8 | CI time did not close | the cost of one cycle at typical and the whole CI time, reported with each landing | one cycle costs 2.69 s of one core at typical (4.74 s with the first cut's clkgen, second landing's run); the CI run of commit 2f5c77a took 36.0 minutes (make test 2157 s: baudrel.toml's rows 1672 s, its faults 465 s; the machine otherwise quiet), the CI run 61.9 minutes (3717 s, in the session before) with the same model, logic and flow benches, and the CI run of commit fec6e79 without them 50.4 minutes (the machine shared with helpers' runs), over the 30-minute aim: not met (README, pending `baudrel-ci-time`) |
 | C1 | the OTA's gain at the swing ends at slow, and the gain row never looked there | `ota_ac` holds the output at -250, 0 and +250 mV in both held phases and reports the worst of the six points, with each point's held level checked; `step` at slow | the gain was not the cause: `ota_gain` 88.05 / 79.99 / 85.17 dB at its worst point (CI run, share extracted; the first cut read 76.8 dB at slow at the swing end). The step failure was the cmfb's refresh charge joining the outputs in P3 and leaving an unsettled X error on Cs (design notes 20); the cmfb joins in P1: `step` 0.23 / 0.57 (the deck's second try; ngspice stopped the first, pending) / 0.25 % (CI run, share extracted), met at tt and fast, pending at slow. k stays 0.25 |
 | C2 | the offset's sigma twice the budget | each device group's share with mismatch on that group alone (design notes 24); the `offset` row and its stretch row | shares found: OTA sinks 3.93 mV, input pair 2.12 mV, the rest under 0.5 mV each (sigma at the input, tt, second landing); sinks 12/6 um and input pair 96/1 um; `offset` 6.82 mV over 30 samples (mean 1.44, sigma 1.79; CI run, share extracted), against 15 mV, aim 12 mV, stretch 8 mV: met |
 | C3 | the output common mode 3.3 mV from VCMO at the read instant | `cm_startup` at every corner; the common mode over one settled cycle (design notes 27) | unmet: half-size dummies on X and VCMFB took it to 0.48 / 0.05 / 1.21 mV with the cmfb joined in P3 (cm helper's branch), but the join moved to P1 for C1; the row is 6.19 / 3.71 / 8.03 mV with share extracted (CI run) and 3.51 / 1.39 / 4.66 mV on the schematic (CI run of 8aa26d5); cause: the summing nodes' common mode converging after reset (design notes 21, 30; pending) |
 | C4 | VCMI ripples by 25-30 mV a cycle, and the settling figure measured the record's length | `startup` `bias_settle_us` read where P1E falls, failing unless the last five readings hold the 1 mV band (unit tests of that case); `ugf` prints `vcmi_spread_mv` | VCMI buffer that sinks and sources built; one-cycle ripple 14.0 / 12.7 / 14.9 mV (cm helper's runs); `vcmi_spread_mv` 0.0025 / 0.0036 / 0.0042 mV (CI run); `bias_settle_us` 1.26 us against 0.2 us (CI run; VBN and VCMI set it; pending `baudrel-budget-bias-settle`) |
-| C5 | CI took 61 minutes; clkgen cost three quarters of a cycle | cost per cycle as a ratio in one run, old deck against new; CI time with each landing | clkgen 313 to 210 devices, its reset clock stopped after RSTI, one-way delays: ugf 1038.7 s against 588.8 s for 219 cycles (ratio 1.76, figures moved under 0.5%; second landing); step ramps with +-0.5 V (180 cycles, was 263); the Cint fault aimed at `ugf_short` (one offset run); CI 61.9 minutes (CI run; 50.4 minutes in the CI run of commit fec6e79, before the model, logic and flow benches), over 30 (pending `baudrel-ci-time`) |
+| C5 | CI took 61 minutes; clkgen cost three quarters of a cycle | cost per cycle as a ratio in one run, old deck against new; CI time with each landing | clkgen 313 to 210 devices, its reset clock stopped after RSTI, one-way delays: ugf 1038.7 s against 588.8 s for 219 cycles (ratio 1.76, figures moved under 0.5%; second landing); step ramps with +-0.5 V (180 cycles, was 263); the Cint fault aimed at `ugf_short` (one offset run); CI 36.0 minutes (CI run of commit 2f5c77a; 61.9 in the CI run, in the session before; 50.4 in the CI run of commit fec6e79, before the model, logic and flow benches), over 30 (pending `baudrel-ci-time`) |
 | C6 | the held-phase benches copy the top's connections | tests/test_held_netlist.py compares bench/held.sp's instances with cells/baudrel.spice net by net, but for the named probe nets, with spoiled copies that must fail | built; passes (CI run's unit tests) |
 | D1 | once share is drawn, a fault in its schematic reaches nothing | the faults caught with share drawn | the Cint fault patches the layout script's unit table and both share netlists with `build = "make layout"`: caught by `ugf_short` with share extracted (28.09 kHz, CI run), and as its second entry `cint_miscount_model` by the model's `model_ugf_khz` (27.81-28.34 kHz at the three corners against 17-23, CI run; the model's parameters come from block simulations of the faulty share); the layout fault (Cshr's bottom plates on VSS, `build = "make layout"`) is caught by LVS in `signoff/share.toml` (CI run); the gm fault by `gm` |
 | D2 | the rules script cannot be a command bench of the analog configuration | the rules rows in `baudrel.toml` with `no_corners` | built: `layout/rules.py` (LU.b and the wide-line space rules, measured on build/gds/share.gds) as the command bench `rules` with six rows at tt; 55 unit tests on small layouts made in the test (inside and outside each rule, missing and garbled input); on the drawn share 0 violations and 4.51 um to the farthest tie (CI run); the kit's own deck reports none of the test cases' violations (design notes 31) |
-| D3 | 30 minutes do not close by per-cycle speed alone | ota_ac's cycle budget, configurations side by side, the Cint fault on a short row, bench minutes from measured times, the serial path reported | built: ota_ac 212 cycles for six points, `make test` runs the configurations at once, the Cint fault on `ugf_short`, minutes about three times each bench's time; serial path the ugf, step and ota_ac benches at slow, then the faults, of which `cint_miscount_model` runs the model bench at its three corners one after another (about 5 minutes each); CI 61.9 minutes (CI run; 50.4 in the CI run of commit fec6e79, before the model, logic and flow), not met (pending `baudrel-ci-time`) |
+| D3 | 30 minutes do not close by per-cycle speed alone | ota_ac's cycle budget, configurations side by side, the Cint fault on a short row, bench minutes from measured times, the serial path reported | built: ota_ac 212 cycles for six points, `make test` runs the configurations at once, the Cint fault on `ugf_short`, minutes about three times each bench's time; serial path the ugf, step and ota_ac benches at slow, then the faults, of which `cint_miscount_model` runs the model bench at its three corners one after another (about 5 minutes each); CI 36.0 minutes (CI run of commit 2f5c77a; 61.9 in the CI run, in the session before; 50.4 in the CI run of commit fec6e79, before the model, logic and flow), not met (pending `baudrel-ci-time`) |
 | D4 | one share netlist cannot serve both LVS and the schematic rows | the schematic configuration from a generated netlist, with a test | built: `cells/gen_share_loaded.py` makes `cells/share_loaded.spice` from `cells/share.spice` (the LVS netlist) and a typed table of eight estimated loads; tests/test_share_loaded.py holds that the committed file is the generator's output and that the two differ only in those loads; `signoff/baudrel_schematic.toml` simulates it |
 | D5 | a crossing kept as a corner spreads to every locked row | the crossing rows or records | the crossings are run and recorded (`make crossings`, docs/runs.md; schematic, before share was drawn): every row holds at slow, at fast with VDD 1.08 V and at ff_wcs but cm_startup (pending); at ss_bcs, rerun on this landing's cells (docs/runs.md): startup ran with no limit cycle (cm_err_mv 2.37 mV, the cm_startup miss of every corner) and ota_ac met its rows (82.84 dB, 64.92 deg, 83.85 deg) with the 2 pF servo and no IREF link (design notes 34, 37); at the pins' ends gm misses its row with the receiver node at 0.4 V and holds from 0.5 V (pending `baudrel-pin-receiver-node`) |
 | case 1 (second review) | at the specified 10 MHz clock the unity-gain frequency was 6.6 kHz | the project's row `clock_rate` (fs from the `ugf` bench, 10 MHz +-0.1%) with the locked `ugf` row, all at a 10 MHz CLK | fixed: one integrator cycle per CLK period (clkgen); see doc/design_review.rst |
