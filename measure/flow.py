@@ -173,7 +173,7 @@ def read_drc_items(path):
 
 
 def measure(work):
-    """(figures, parts, slacks) of the flow in the folder work."""
+    """(figures, parts, slacks, drc items by rule) of the flow in the folder work."""
     work = Path(work)
     logs, reports = work / "logs" / BASE, work / "reports" / BASE
     route = read_metrics(logs / "5_2_route.json")

@@ -38,6 +38,7 @@ import numpy as np
 from measure import MeasureError, ac
 from measure.cycles import sign_runs
 from measure.post import STEP_SMALL_V, _real, _table, _tran, ac_points, step_cycles, _t90
+from measure.spicedata import read_table
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "C0", "slow": "C1", "fast": "C2"}
@@ -89,29 +90,11 @@ def step_points(folder):
 
 
 def model_step_table(path):
-    """level_mv, step_pos_uv, step_neg_uv of make model-step's step_levels.txt."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = path.read_text().split("\n")
-    head = lines[0].split()
-    need = ["level_mv", "step_pos_uv", "step_neg_uv"]
-    if any(n not in head for n in need):
-        raise MeasureError(f"{path}: header {head} lacks one of {need}")
-    rows = []
-    for k, ln in enumerate(lines[1:], 2):
-        if not ln.strip():
-            continue
-        f = ln.split()
-        if len(f) != len(head):
-            raise MeasureError(f"{path}:{k}: {len(f)} fields, {len(head)} expected")
-        try:
-            rows.append([float(f[head.index(n)]) for n in need])
-        except ValueError:
-            raise MeasureError(f"{path}:{k}: not a number: {ln.strip()}") from None
-    if not rows:
-        raise MeasureError(f"{path}: no rows")
-    return np.array(rows).T
+    """level_mv, step_pos_uv, step_neg_uv of make model-step's step_levels.txt,
+    read as measure.spicedata reads a table: the named columns, at least
+    two rows, every field a finite number."""
+    d = read_table(path, ["level_mv", "step_pos_uv", "step_neg_uv"])
+    return d["level_mv"], d["step_pos_uv"], d["step_neg_uv"]
 
 
 def plot_step(spec, out, label, model_step=None):

@@ -73,7 +73,7 @@ def test_model_step_table_known_answer(tmp_path):
 
 def test_model_step_table_columns_by_name(tmp_path):
     f = tmp_path / "step_levels.txt"
-    f.write_text("step_neg_uv level_mv step_pos_uv\n-2 10 3\n")
+    f.write_text("step_neg_uv level_mv step_pos_uv\n-2 10 3\n-4 20 5\n")
     lv, sp, sn = model_step_table(f)
     assert (lv[0], sp[0], sn[0]) == (10.0, 3.0, -2.0)
 
