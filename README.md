@@ -66,14 +66,17 @@ unmet. The model, logic and flow rows, built in this landing, are met.
 `baudrel_schematic.toml` and `share.toml` ended SIGNOFF PASS. Every figure
 of the rows that the CI run of commit fec6e79 also had equals that run's
 (and the CI run of commit eb15f2c's): the analog cells did not change.
-The CI run of commit 2f5c77a (this landing's last change to code: the
-step record's reading shared by the step measure and the plot script,
-the model bench's print format), the same way on 2026-12-26 in the next
+The CI run of commit 2f5c77a (the step record's reading shared by the
+step measure and the plot script, the model bench's print format), the same way on 2026-12-26 in the next
 session, exited 0 with the same three verdicts, and every row's figure
 at each corner and every fault's figure in it, read row by row against
 this table, is the same at the digits printed here; the step at slow
 stopped at the same instant (0.4745 us) and its second try again reads
-0.57%.
+0.57%. The CI run of commit a9b8cdc (the last change to code: the
+plot script reads make model-step's table with the measure's table
+reader), the same way, exited 0 with the same verdicts; the figures
+file of each configuration's rows is the same as the 2f5c77a run's, to
+the last digit; it took 34.6 minutes (`make test` 2075 s).
 
 - "extracted share": `signoff/baudrel.toml`, whose whole-IP benches
   simulate share's extraction (capacitance only) with the other five
