@@ -24,9 +24,8 @@
 * and few distinct edges a cycle: the flop clock stops once done is set (the
 * flops see no edge in operation); the flops share one clock pair and take
 * both reset polarities from outside (20 devices each, no local inverters);
-* each delay is one stage slow in one direction only (a long channel on one
-* side; the P2 delay an RC on one node), so it ramps once a cycle and returns
-* fast; P3 has no early/late split, so it falls with the CLK edge;
+* each delay is one RC stage slow in one direction only, so it ramps once a
+* cycle and returns fast; P3 has no early/late split, so it falls with the CLK edge;
 * complements leave through a TG and an inverter from one node, so they
 * switch with their true phases.
 *
@@ -98,12 +97,11 @@
 * are the kit's cparasitic. Sub-subcircuits carry a clkgen_ prefix.
 
 *----------------------------------------------------------------------------
-* Inverter, single finger. Sizes at each instance; wn/ln and wp/lp apart so
-* that one direction can be made slow (long channel) and the other fast.
+* Inverter, single finger, minimum length. Widths at each instance.
 *----------------------------------------------------------------------------
-.subckt clkgen_inv a y vdd vss wn=0.15u wp=0.3u lnm=0.13u lpm=0.13u
-XMP y a vdd vdd sg13_lv_pmos w={wp} l={lpm} ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size given at instance
-XMN y a vss vss sg13_lv_nmos w={wn} l={lnm} ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size given at instance
+.subckt clkgen_inv a y vdd vss wn=0.15u wp=0.3u
+XMP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)} $ size given at instance
+XMN y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)} $ size given at instance
 .ends clkgen_inv
 
 *----------------------------------------------------------------------------
@@ -190,14 +188,22 @@ Xt4 qb s ckb ck vss vdd clkgen_tgc $ slave hold, open while ck low
 .ends clkgen_dffr
 
 *----------------------------------------------------------------------------
-* P2 delay stage: an RC that is slow in one direction only. The output y
-* falls through the kit's rppd resistor into a MIM capacitor when the input
-* rises (an NMOS switch below the resistor, in triode, so that the resistor
-* and the capacitor set the time constant, not a threshold), and returns fast
-* through a PMOS when the input falls: the chain ramps once a cycle. Why RC:
-* rppd and the MIM move by about 10% over the corners, where a long-channel
-* current source moved the P2 width by 1.9x from tt to ss 85 C and cut P3
-* to 23 ns there. The bottom plate faces y so that its parasitic is counted.
+* Delay stages: an RC that is slow in one direction only. clkgen_rcdn's
+* output y falls through the kit's rppd resistor into a MIM capacitor when
+* the input rises (an NMOS switch below the resistor, in triode, so that the
+* resistor and the capacitor set the time constant, not a threshold), and
+* returns fast through a PMOS when the input falls: the stage ramps once a
+* cycle. clkgen_rcup is its mirror image (slow rise). Every delay of this
+* cell is one of these: the P2 width, the non-overlap feedback and the
+* early phases' lead. Why RC: rppd and the MIM move by about 10% over the
+* corners, where a long-channel current source moved the P2 width by 1.9x
+* from tt to ss 85 C and cut P3 to 23 ns there; and a long channel on a
+* switching gate kicked its small output node 0.4-0.8 V beyond the rails at
+* each edge (its gate-drain and channel charge), which forward-biased the
+* junctions there; ngspice's time step collapsed at those instants
+* (design notes 43). Here the resistor's switched end n moves within the
+* rails, and y within about 30 mV of them. The bottom plate faces y so
+* that its parasitic is counted.
 *----------------------------------------------------------------------------
 .subckt clkgen_rcdn a y vdd vss rl=100u cw=5u
 XMP y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ fast return: recharges the capacitor within about 1 ns
@@ -207,30 +213,39 @@ XC vss y cap_cmim w={cw} l={cw} $ the delay's capacitor
 XCb y vss cparasitic c={0.1*1.5e-3*cw*cw} $ MIM bottom-plate parasitic, 10% of the MIM value (1.5 fF/um^2) to VSS
 .ends clkgen_rcdn
 
+.subckt clkgen_rcup a y vdd vss rl=100u cw=5u
+XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ fast return: discharges the capacitor within about 1 ns
+XR y n vss rppd w=0.5u l={rl} $ sets the rise with XC; length at the instance
+XMP n a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ switch above the resistor: 2x the NMOS width, a few kOhm in triode
+XC vss y cap_cmim w={cw} l={cw} $ the delay's capacitor
+XCb y vss cparasitic c={0.1*1.5e-3*cw*cw} $ MIM bottom-plate parasitic, 10% of the MIM value (1.5 fF/um^2) to VSS
+.ends clkgen_rcup
+
 *----------------------------------------------------------------------------
 * Phase channel with an early output. Inputs: the active-high request en,
 * and pa = not en (made here, brought out for the flop clock).
 *   PE  = en            (pre-driver + driver)
 *   P   = en OR den     (NOR + driver), den = en delayed on its fall only
+*                       (an RC stage, le its resistor's length)
 * so P rises with PE and falls one early/late delay later. clkgen_phaseb
 * (P1) also drives the complement: the NOR feeds P's driver through an
 * always-on TG and PB's driver through an inverter, so that PB's edges
 * coincide with P's.
 *----------------------------------------------------------------------------
-.subckt clkgen_phase en pa p pe vdd vss wn=1u wp=2u wne=1u wpe=2u le=1u
+.subckt clkgen_phase en pa p pe vdd vss wn=1u wp=2u wne=1u wpe=2u le=30u
 Xpa en pa vdd vss clkgen_inv wn=0.3u wp=0.6u $ pre-driver: drives the ~5 fF driver gate, the delay and the flop clock gate
 Xpe pa pe vdd vss clkgen_drv wn={wne} wp={wpe} $ early phase driver
-Xde pa den vdd vss clkgen_inv wn=0.15u lnm={le} wp=0.6u $ early/late split: long NMOS, slow fall only (the request's end)
+Xde pa den vdd vss clkgen_rcdn rl={le} cw=4.5u $ early/late split: slow fall only (the request's end); 4.5 um MIM, 30 fF, as every feedback stage
 Xln en den ln vdd vss clkgen_nor2 $ not (en or den)
 Xp ln p vdd vss clkgen_drv wn={wn} wp={wp} $ late phase driver
 Xw1 p vss cparasitic c=3f $ estimated wire to the switch network
 Xw3 pe vss cparasitic c=3f $ estimated wire
 .ends clkgen_phase
 
-.subckt clkgen_phaseb en pa p pb pe vdd vss wn=1u wp=2u wne=1u wpe=2u le=1u
+.subckt clkgen_phaseb en pa p pb pe vdd vss wn=1u wp=2u wne=1u wpe=2u le=30u
 Xpa en pa vdd vss clkgen_inv wn=0.3u wp=0.6u $ pre-driver: drives the ~5 fF driver gate, the delay and the flop clock gate
 Xpe pa pe vdd vss clkgen_drv wn={wne} wp={wpe} $ early phase driver
-Xde pa den vdd vss clkgen_inv wn=0.15u lnm={le} wp=0.6u $ early/late split: long NMOS, slow fall only (the request's end)
+Xde pa den vdd vss clkgen_rcdn rl={le} cw=4.5u $ early/late split: slow fall only (the request's end); 4.5 um MIM, 30 fF, as every feedback stage
 Xln en den ln vdd vss clkgen_nor2 $ not (en or den)
 Xtl ln lt vdd vss clkgen_tg $ stands in for Xlb's delay
 Xp lt p vdd vss clkgen_drv wn={wn} wp={wp} $ late phase driver
@@ -253,20 +268,20 @@ Xd1 c1 d1 VDD VSS clkgen_rcdn rl=276u cw=7.4u $ 276 um of rppd (about 140 kOhm) 
 Xdd d1 d VDD VSS clkgen_inv wn=0.15u wp=0.3u $ squares the slow RC edge, minimum for a small crowbar current: d = chain through
 Xdb d db VDD VSS clkgen_inv wn=0.15u wp=0.3u $ db = chain not yet through
 * non-overlap feedback from the late (loaded) phases: a phase is requested
-* only when the phase before it has been low for the feedback delay (one
-* inverter with a long channel on one side: slow as that phase ends, fast as
-* it starts)
-Xf1 P3B x1 VDD VSS clkgen_inv wn=0.15u lnm=12u wp=0.3u $ P3 high, its end delayed: blocks P1. 12 um: gap >= 1.2 ns at ff -40 C (9 um gave 0.93)
-Xf2 P1 f2 VDD VSS clkgen_inv wn=0.3u wp=0.15u lpm=4.6u $ P1 low, delayed: enables P2. 4.6 um: gap >= 1.15 ns at ff -40 C (4.3 um gave 1.10)
-Xf3 P2 f3 VDD VSS clkgen_inv wn=0.3u wp=0.15u lpm=4.6u $ P2 low, delayed: enables P3; as Xf2
+* only when the phase before it has been low for the feedback delay (one RC
+* stage: slow as that phase ends, fast as it starts). The lengths put each
+* edge at tt within 0.2 ns of the long-channel cut's (design notes 43).
+Xf1 P3B x1 VDD VSS clkgen_rcdn rl=96u cw=4.5u $ P3 high, its end delayed: blocks P1. 96 um (about 50 kOhm) into 30 fF: gap 1.83 ns at tt, 1.44 at ff -40 C
+Xf2 P1 f2 VDD VSS clkgen_rcup rl=102u cw=4.5u $ P1 low, delayed: enables P2. 102 um: gap 1.89 ns at tt, 1.43 at ff -40 C
+Xf3 P2 f3 VDD VSS clkgen_rcup rl=97u cw=4.5u $ P2 low, delayed: enables P3. 97 um: gap 1.99 ns at tt, 1.46 at ff -40 C
 * requests: P1 active high (NOR), P2 and P3 active low (NAND)
 Xg1 c1 x1 en1 VDD VSS clkgen_nor2 $ P1: CLK high (active-high request)
 Xg2 c1 db f2 g2 VDD VSS clkgen_nand3 $ P2: CLK low, chain not yet through
 Xg3 c1 d f3 g3 VDD VSS clkgen_nand3 $ P3: CLK low, chain through
 * phase channels
-Xph1 en1 pa1 P1 P1B P1E VDD VSS clkgen_phaseb wn=1.6u wp=3.2u wne=1u wpe=2u le=3.6u $ 1.6/3.2 um for the 100 fF P1/P1B loads; le 3.6 um: P1E leads by >= 0.55 ns at ff -40 C and about 1.2 ns at slow
+Xph1 en1 pa1 P1 P1B P1E VDD VSS clkgen_phaseb wn=1.6u wp=3.2u wne=1u wpe=2u le=22u $ 1.6/3.2 um for the 100 fF P1/P1B loads; le 22 um: P1E leads by 0.95 ns at tt, 0.66 at ff -40 C
 Xe2 g2 en2 VDD VSS clkgen_inv wn=0.15u wp=0.3u $ active-high P2 request
-Xph2 en2 pa2 P2 P2E VDD VSS clkgen_phase wn=1u wp=2u wne=1u wpe=2u le=4.8u $ 1/2 um for 60 fF loads; le 4.8 um: P2E leads by >= 0.5 ns at ff -40 C (4.3 um gave 0.48)
+Xph2 en2 pa2 P2 P2E VDD VSS clkgen_phase wn=1u wp=2u wne=1u wpe=2u le=32u $ 1/2 um for 60 fF loads; le 32 um: P2E leads by 0.88 ns at tt, 0.64 at ff -40 C
 * P3: no early output; P3 = not g3 through a TG, P3B through an inverter
 Xt3 g3 t3 VDD VSS clkgen_tg $ stands in for Xb3's delay
 Xp3 t3 P3 VDD VSS clkgen_drv wn=1u wp=2u $ as P2
