@@ -7,6 +7,9 @@
 #                   by side (design review D3)
 #   make unit       the unit tests alone
 #   make layout     draws share (layout/share.py) into build/gds/share.gds
+#                   when the GDS is missing or older than what it is drawn
+#                   from; ugf, sim, signoff, test, the model's records and
+#                   the runs outside CI draw it first the same way
 #   make sim B=x C=y  one bench at one corner (default corner tt)
 #
 # Runs outside CI (recorded in docs/runs.md; each writes its commands,
@@ -46,6 +49,9 @@
 # SIGNOFF PASS is a sign-off.
 
 PYTHON ?= python3
+# the drawn share, which every bench of signoff/baudrel.toml simulates
+# extracted, signoff/share.toml checks and the rules bench reads
+GDS := build/gds/share.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 C ?= tt
 # cores of each configuration's run when they run side by side: each takes
@@ -59,7 +65,7 @@ deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
-ugf: deps
+ugf: deps $(GDS)
 	signoff sim signoff/baudrel.toml ugf --corner tt
 
 unit: deps
@@ -69,7 +75,7 @@ unit: deps
 # output goes to build/NAME.log, printed whole when all have ended; the
 # target fails if any run failed. The drawn share's GDS comes first: the
 # share configuration and the rules bench read it.
-signoff: layout
+signoff: $(GDS)
 	@mkdir -p build
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
 	  j=$$(case $$n in baudrel) echo $(J_baudrel);; baudrel_schematic) echo $(J_baudrel_schematic);; *) echo 2;; esac); \
@@ -81,9 +87,9 @@ signoff: layout
 	  echo "== $$c: exit $$rc"; [ "$$rc" = 0 ] || status=1; \
 	done; exit $$status
 
-test: unit layout signoff
+test: unit $(GDS) signoff
 
-sim: deps
+sim: deps $(GDS)
 	@test -n "$(B)" || { echo "usage: make sim B=bench [C=corner]"; exit 2; }
 	signoff sim signoff/baudrel.toml $(B) --corner $(C)
 
@@ -101,27 +107,27 @@ deps_plot: deps
 
 # (a) slow and cold, the slow corner itself; (b) fast and hot at low supply;
 # (c) ss devices with bcs passives, ff devices with wcs passives
-crossings: deps
+crossings: deps $(GDS)
 	@mkdir -p $(RUNS); : > $(RUNS)/crossings.txt; s=0; \
 	$(REC) $(RUNS)/crossings.txt $(SIM) $(SHORT) --corner slow --samples 0 -j $(RUNS_J) --out $(RUNS)/sim_cross_slow || s=1; \
 	$(REC) $(RUNS)/crossings.txt $(SIM) $(SHORT) --corner fast --at vdd=1.08 --samples 0 -j $(RUNS_J) --out $(RUNS)/sim_cross_fast_1v08 || s=1; \
 	$(REC) $(RUNS)/crossings.txt signoff sim runs/crossings.toml $(SHORT) --corner ss_bcs,ff_wcs --samples 0 -j $(RUNS_J) --out $(RUNS)/sim_cross_passives || s=1; \
 	exit $$s
 
-r2: deps
+r2: deps $(GDS)
 	@mkdir -p $(RUNS); : > $(RUNS)/r2.txt; s=0; \
 	$(REC) $(RUNS)/r2.txt $(SIM) offset --corner tt,slow --at vicm=0.45,0.75 --samples 0 -j $(RUNS_J) --out $(RUNS)/sim_r2 || s=1; \
 	$(REC) $(RUNS)/r2.txt $(PYTHON) -m measure.r2 $(RUNS)/sim_r2/spec/offset || s=1; \
 	exit $$s
 
-pins: r2
+pins: r2 $(GDS)
 	@mkdir -p $(RUNS); : > $(RUNS)/pins.txt; s=0; \
 	$(REC) $(RUNS)/pins.txt $(SIM) ugf --corner tt,slow --at vicm=0.45,0.75 --samples 0 -j $(RUNS_J) --out $(RUNS)/sim_pins_ugf || s=1; \
 	$(REC) $(RUNS)/pins.txt $(SIM) gm --corner tt,slow,fast --at vrx=0.4,0.9 -j $(RUNS_J) --out $(RUNS)/sim_pins_gm || s=1; \
 	$(REC) $(RUNS)/pins.txt $(SIM) gm --corner tt,slow,fast --at vrx=0.45,0.5,0.55 -j $(RUNS_J) --out $(RUNS)/sim_pins_gm_low || s=1; \
 	exit $$s
 
-r1: deps_plot
+r1: deps_plot $(GDS)
 	@mkdir -p $(RUNS); : > $(RUNS)/r1.txt; \
 	$(REC) $(RUNS)/r1.txt signoff sim runs/r1.toml r1_cm --corner slow --at vicm=0.75 --samples 0 --out $(RUNS)/sim_r1 && \
 	$(REC) $(RUNS)/r1.txt $(PYTHON) -m runs.plot_r1 $(RUNS)/sim_r1/spec/r1_cm/slow_vicm_0.75 docs/r1-common-mode.png \
@@ -130,10 +136,23 @@ r1: deps_plot
 runs: crossings pins r1
 
 # make layout: draws share (layout/share.py) into build/gds/share.gds; the
-# kit's KLayout PCells need KLAYOUT_PATH and the Python that has klayout
+# kit's KLayout PCells need KLAYOUT_PATH and the Python that has klayout.
+# The GDS is remade when it is missing or older than what layout/share.py
+# reads: the script itself (its unit table and geometry; it imports no other
+# file of the project) and the kit's KLayout tree that it loads the PCells
+# from (python/: sg13g2_pycell_lib, its tech tables, pycell4klayout-api,
+# pypreprocessor; tech/). cells/share.spice, which the script does not read,
+# is a prerequisite as well: it is the netlist that LVS compares the GDS
+# with, and a change of one is a change of the other (the Cint fault
+# patches both).
 PYTHON_EXE ?= python3
-layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/share.py
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KIT_PCELLS := $(shell find $(KLAYOUT_KIT)/python $(KLAYOUT_KIT)/tech -type f \
+	-not -path '*/__pycache__/*' 2>/dev/null)
+$(GDS): layout/share.py cells/share.spice $(KIT_PCELLS)
+	KLAYOUT_PATH=$(KLAYOUT_KIT) $(PYTHON_EXE) layout/share.py
+
+layout: $(GDS)
 
 # ---- records on the model (runs outside CI) ---------------------------------------
 
@@ -143,8 +162,7 @@ MODEL_SRC := $(wildcard cells/*.spice) bench/share_ceff.sp bench/gm.sp bench/fix
 	$(wildcard model/*.sp model/*.sv) model/run.py rtl/phasegen.sv layout/share.py \
 	measure/model.py measure/post.py measure/integrator.py
 
-$(MODEL_PARAMS): $(MODEL_SRC)
-	@$(MAKE) --no-print-directory layout deps
+$(MODEL_PARAMS): $(MODEL_SRC) $(GDS) | deps
 	@mkdir -p $(RUNS); : > $(RUNS)/model_params.txt; \
 	$(REC) $(RUNS)/model_params.txt $(SIM) model --corner tt --out $(MODEL_RUN) || \
 	  { rm -f $(MODEL_PARAMS); exit 1; }

@@ -415,3 +415,24 @@ def test_model_bench_outside_signoff_fails(tmp_path):
                          capture_output=True, text=True)
     assert out.returncode == 1
     assert "SIGNOFF_DIR is not set" in out.stderr and " = " not in out.stdout
+
+
+def test_model_short_bench_outside_signoff_fails(tmp_path):
+    # the short bench (--blocks) as well; an unknown option, even an
+    # abbreviation of --blocks, runs nothing
+    import os
+    import subprocess
+    import sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    out = subprocess.run([sys.executable, str(root / "model/run.py"), "--blocks"], cwd=root,
+                         env=env, capture_output=True, text=True)
+    assert out.returncode == 1
+    assert "SIGNOFF_DIR is not set" in out.stderr and " = " not in out.stdout
+    env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n",
+               SIGNOFF_CORNER="tt")
+    out = subprocess.run([sys.executable, str(root / "model/run.py"), "--block"], cwd=root,
+                         env=env, capture_output=True, text=True)
+    assert out.returncode == 2 and " = " not in out.stdout
+    assert not list(tmp_path.iterdir())

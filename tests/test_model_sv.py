@@ -149,3 +149,77 @@ def test_missing_parameter_fails(tmp_path):
     assert rc != 0 and "BR_VOS" in log
     with pytest.raises(MeasureError):
         mm.icarus_done(log)
+
+
+# ---- the short model bench's offset (model/run.py, MODEL_VOS_SHORT) -----------
+
+def load_run():
+    """model/run.py as a module: the benches' own run_model and model_record."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_run", ROOT / "model/run.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+# the parameters of the short bench's run at slow (signoff sim
+# signoff/baudrel.toml model_blocks --corner slow, on the extracted share):
+# the lowest gains of the three corners, so the largest finite-gain leak
+P_SLOW = {"A_STEP": 0.01328040587, "K_SHARE": 0.25, "GAIN_M250": 14284.0,
+          "GAIN_M125": 19824.9, "GAIN_0": 21369.6, "GAIN_P125": 19824.9, "GAIN_P250": 14284.0,
+          "VOS": 0.0, "VCMO": 0.722551, "CM_KEEP": 0.6667116556, "GM0": 3.964045479e-05,
+          "GM_LOW": 3.801196965e-05, "GM_HIGH": 3.801193794e-05, "I_TAIL": 9.397021637e-06}
+
+
+def bench_ugf(tmp_path, run, name, vos, gain_scale=1.0, a_scale=1.0):
+    """The model on the benches' +-20 mV stimulus, read as they read it."""
+    p = dict(P_SLOW, VOS=vos, A_STEP=P_SLOW["A_STEP"] * a_scale)
+    for k in p:
+        if k.startswith("GAIN_"):
+            p[k] = P_SLOW[k] * gain_scale
+    folder = tmp_path / name
+    folder.mkdir()
+    return run.model_record(folder, p, "a test")
+
+
+def test_offset_leaves_the_short_benchs_ugf(tmp_path):
+    # the short bench runs the model with VOS 0; the model bench with the
+    # transistors' offset. At slow's gains -3 and +3 mV move ugf_khz by
+    # under 1e-5 of itself, and the offset does reach the record: its
+    # reading vos_mv follows it
+    run = load_run()
+    r0 = bench_ugf(tmp_path, run, "vos0", 0.0)
+    for vos in (3e-3, -3e-3):
+        r = bench_ugf(tmp_path, run, f"vos{vos:+g}", vos)
+        assert r["ugf_khz"] == pytest.approx(r0["ugf_khz"], rel=1e-5)
+        assert r["vos_mv"] == pytest.approx(1e3 * vos, abs=0.01)
+        assert r["s_pos"] != pytest.approx(r0["s_pos"], rel=0.1)
+    # a fs / (2 pi) of slow's a, 21.136 kHz, less the leak's 1e-6
+    assert r0["ugf_khz"] == pytest.approx(mm.fu_khz(P_SLOW["A_STEP"], 10e6), rel=1e-5)
+    assert r0["ugf_khz"] == pytest.approx(21.1364, rel=1e-5)
+
+
+def test_offset_reaches_ugf_only_through_the_leak(tmp_path):
+    # why: the differenced slopes cancel VOS exactly when the OTA's gain is
+    # unbounded (no leak), and VOS shows in ugf_khz when the gain is made
+    # a thousand times lower (A 14-21, a leak of about 1/300 a cycle)
+    run = load_run()
+    inf = {v: bench_ugf(tmp_path, run, f"inf{v:+g}", v, gain_scale=1e20)["ugf_khz"]
+           for v in (0.0, 3e-3, -3e-3)}
+    assert inf[3e-3] == pytest.approx(inf[0.0], rel=1e-10)
+    assert inf[-3e-3] == pytest.approx(inf[0.0], rel=1e-10)
+    low = {v: bench_ugf(tmp_path, run, f"low{v:+g}", v, gain_scale=1e-3)["ugf_khz"]
+           for v in (0.0, 3e-3, -3e-3)}
+    assert low[3e-3] / low[0.0] - 1.0 > 1e-3
+    assert low[-3e-3] / low[0.0] - 1.0 < -1e-3
+
+
+def test_short_benchs_ugf_follows_the_step(tmp_path):
+    # the figure that the Cint fault must move: a 2% larger a, 2% more ugf;
+    # half the step, half the ugf
+    run = load_run()
+    r0 = bench_ugf(tmp_path, run, "a1", 0.0)["ugf_khz"]
+    assert bench_ugf(tmp_path, run, "a102", 0.0, a_scale=1.02)["ugf_khz"] / r0 \
+        == pytest.approx(1.02, rel=1e-4)
+    assert bench_ugf(tmp_path, run, "a05", 0.0, a_scale=0.5)["ugf_khz"] / r0 \
+        == pytest.approx(0.5, rel=1e-4)

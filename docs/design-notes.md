@@ -537,3 +537,17 @@ or a bench deck with more nodes saved; everything else is
    ("time step too small", as the step deck's first try does, note 37):
    the run takes the same second try, its step bounded, and prints
    `retries` 1 there (CI run of commit e389af8).
+43. **`make ugf` stopped at once on a fresh clone** (a `git clone` of the
+   repository, HOME empty): "ugf tt: layout of share: there is no file
+   build/gds/share.gds", every row not measured, exit 2. Cause: the GDS
+   that every bench of signoff/baudrel.toml simulates extracted was drawn
+   only by the phony `make layout`, which `make test` and `make signoff`
+   named but `make ugf` and `make sim` did not. Fix: a file target on
+   build/gds/share.gds, made from layout/share.py, cells/share.spice and
+   the kit's KLayout tree that the script loads its PCells from; `layout`,
+   `ugf`, `sim`, `signoff`, `test`, the model's records and the runs
+   outside CI depend on it, so it is drawn when missing or older than its
+   sources and not again (tests/test_make.py runs `make -n` in a copy of
+   the tracked files). The model's short bench, added with it, took
+   `--block` for `--blocks` (argparse's abbreviations) in its first cut,
+   found by its own test: abbreviations are off.
