@@ -83,9 +83,10 @@ SV = ["model/tb_baudrel.sv", "model/baudrel.sv", "rtl/phasegen.sv"]
 # the two signs' cycles. tests/test_model_sv.py runs the model on this
 # stimulus at the slow corner's parameters (its gains the lowest of the
 # three corners, 1.4e4-2.1e4): VOS of +-3 mV moves ugf_khz by 5e-6 of
-# itself, and by nothing (1e-10) with the leak removed. The transistors'
-# offset that the model bench gives the model is a few hundredths of a mV
-# to about 1.5 mV.
+# itself, and by under 1e-10 with the leak removed (gains 1e20 times
+# higher). The offset that the model bench gives the model read -0.0064 mV
+# at tt (signoff sim run of the model bench), and the short bench's
+# ugf_khz at tt was the model bench's to 5e-9 of itself.
 MODEL_VOS_SHORT = 0.0
 
 
