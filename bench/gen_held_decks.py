@@ -72,17 +72,11 @@ def held(phase, level, first):
         t_d = DRIVE_END_CYCLE * TC_NS + 80
         lines.append(f"alter @vdif[pwl] = [ 0 {vd} {t_d}n {vd} {t_d + 1}n 0 ]")
     # ngspice goes on with the control section after a transient that it
-    # stopped early ("time step too small", design notes 37): a second try
-    # runs the same transient with the step at most 0.5 ns (other time
-    # points), and retry.txt records the stop (the measure prints retries,
-    # retry_TAG_at_us); tend.txt gives the last time beside the stop time,
-    # so the measure fails a point whose record still ends early
+    # stopped early ("time step too small", design notes 37): tend.txt gives
+    # the last time beside the stop time, so the measure fails a point whose
+    # record ends early (signoff also voids a run with an ngspice error)
     redirect = ">" if first else ">>"
-    lines += [f"tran 1n {t_end}n", "let t_last = time[length(time)-1]",
-              f"if t_last < {(t_end - 0.5) * 1e-9:.6e}",
-              f'  echo "{t} $&t_last" >> retry.txt',
-              f"  tran 1n {t_end}n 0 0.5n",
-              "end",
+    lines += [f"tran 1n {t_end}n",
               "let n = length(time)", "let t_last = time[n-1]",
               f'echo "{t} {t_end}e-9 $&t_last" {redirect} tend.txt']
     for name, expr in CHECKED:

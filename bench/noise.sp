@@ -26,11 +26,6 @@ set wr_vecnames
 alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n 20 ]
 alter @vclks[pwl] = [ 0 0 4000n 0 ]
 tran 1n 4000n
-let t_last = time[length(time)-1]
-if t_last < 3.999500e-06
-  echo "p3_0 $&t_last" >> retry.txt
-  tran 1n 4000n 0 0.5n
-end
 let n = length(time)
 let t_last = time[n-1]
 echo "p3_0 4000e-9 $&t_last" > tend.txt

@@ -41,11 +41,6 @@ alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n 43 ]
 alter @vclks[pwl] = [ 0 0 4300n 0 4301n $&vddc ]
 alter @vdif[pwl] = [ 0 -0.7 3880n -0.7 3881n 0 ]
 tran 1n 6300n
-let t_last = time[length(time)-1]
-if t_last < 6.299500e-06
-  echo "p1_m250 $&t_last" >> retry.txt
-  tran 1n 6300n 0 0.5n
-end
 let n = length(time)
 let t_last = time[n-1]
 echo "p1_m250 6300e-9 $&t_last" > tend.txt
@@ -156,11 +151,6 @@ reset
 alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n 20 ]
 alter @vclks[pwl] = [ 0 0 2000n 0 2001n $&vddc ]
 tran 1n 4000n
-let t_last = time[length(time)-1]
-if t_last < 3.999500e-06
-  echo "p1_0 $&t_last" >> retry.txt
-  tran 1n 4000n 0 0.5n
-end
 let n = length(time)
 let t_last = time[n-1]
 echo "p1_0 4000e-9 $&t_last" >> tend.txt
@@ -272,11 +262,6 @@ alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n 43 ]
 alter @vclks[pwl] = [ 0 0 4300n 0 4301n $&vddc ]
 alter @vdif[pwl] = [ 0 0.7 3880n 0.7 3881n 0 ]
 tran 1n 6300n
-let t_last = time[length(time)-1]
-if t_last < 6.299500e-06
-  echo "p1_p250 $&t_last" >> retry.txt
-  tran 1n 6300n 0 0.5n
-end
 let n = length(time)
 let t_last = time[n-1]
 echo "p1_p250 6300e-9 $&t_last" >> tend.txt
@@ -388,11 +373,6 @@ alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n 43 ]
 alter @vclks[pwl] = [ 0 0 6300n 0 ]
 alter @vdif[pwl] = [ 0 -0.7 3880n -0.7 3881n 0 ]
 tran 1n 6300n
-let t_last = time[length(time)-1]
-if t_last < 6.299500e-06
-  echo "p3_m250 $&t_last" >> retry.txt
-  tran 1n 6300n 0 0.5n
-end
 let n = length(time)
 let t_last = time[n-1]
 echo "p3_m250 6300e-9 $&t_last" >> tend.txt
@@ -502,11 +482,6 @@ reset
 alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n 20 ]
 alter @vclks[pwl] = [ 0 0 4000n 0 ]
 tran 1n 4000n
-let t_last = time[length(time)-1]
-if t_last < 3.999500e-06
-  echo "p3_0 $&t_last" >> retry.txt
-  tran 1n 4000n 0 0.5n
-end
 let n = length(time)
 let t_last = time[n-1]
 echo "p3_0 4000e-9 $&t_last" >> tend.txt
@@ -617,11 +592,6 @@ alter @vclkp[pulse] = [ 0 $&vddc 5n 1n 1n 49n 100n 43 ]
 alter @vclks[pwl] = [ 0 0 6300n 0 ]
 alter @vdif[pwl] = [ 0 0.7 3880n 0.7 3881n 0 ]
 tran 1n 6300n
-let t_last = time[length(time)-1]
-if t_last < 6.299500e-06
-  echo "p3_p250 $&t_last" >> retry.txt
-  tran 1n 6300n 0 0.5n
-end
 let n = length(time)
 let t_last = time[n-1]
 echo "p3_p250 6300e-9 $&t_last" >> tend.txt

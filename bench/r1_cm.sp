@@ -35,15 +35,6 @@ VD vd 0 0
 .control
 save v(xdut.p1) v(xdut.rsti) v(xdut.outp) v(xdut.outn) v(xdut.xp) v(xdut.xn) v(xdut.vcmo) v(xdut.vcmi)
 tran 1n 51.2u
-* a second try when ngspice stopped the transient early ("time step too
-* small", design notes 37): the same analysis once more with the step at
-* most 0.5 ns, which changes the time points; retry.txt records the stop
-* and the measure prints it (retries, retry_tran_at_us)
-let t_last = time[length(time)-1]
-if t_last < 5.119950e-05
-  echo "tran $&t_last" > retry.txt
-  tran 1n 51.2u 0 0.5n
-end
 let p1 = v(xdut.p1)
 let rsti = v(xdut.rsti)
 let outp = v(xdut.outp)

@@ -25,15 +25,6 @@ VD vd 0 0
 .control
 save v(vdd) v(xdut.p1) v(xdut.p1e) v(xdut.outp) v(xdut.outn) v(xdut.vcmo) v(xdut.xp) v(xdut.xn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) v(iref) v(xdut.vcmi)
 tran 1n 3.3u
-* a second try when ngspice stopped the transient early ("time step too
-* small", design notes 37): the same analysis once more with the step at
-* most 0.5 ns, which changes the time points; retry.txt records the stop
-* and the measure prints it (retries, retry_tran_at_us)
-let t_last = time[length(time)-1]
-if t_last < 3.299500e-06
-  echo "tran $&t_last" > retry.txt
-  tran 1n 3.3u 0 0.5n
-end
 let vdd = v(vdd)
 let p1 = v(xdut.p1)
 let p1e = v(xdut.p1e)

@@ -20,15 +20,6 @@ VD vd 0 0
 .control
 save v(xdut.p1) i(vdd) i(vrefs) i(vrxp) i(vrxn)
 tran 1n 3.56u
-* a second try when ngspice stopped the transient early ("time step too
-* small", design notes 37): the same analysis once more with the step at
-* most 0.5 ns, which changes the time points; retry.txt records the stop
-* and the measure prints it (retries, retry_tran_at_us)
-let t_last = time[length(time)-1]
-if t_last < 3.559500e-06
-  echo "tran $&t_last" > retry.txt
-  tran 1n 3.56u 0 0.5n
-end
 let p1 = v(xdut.p1)
 let ivdd = -i(vdd)
 let iref = -i(vrefs)

@@ -24,15 +24,6 @@ VD vd 0 PWL(0 {vid} {tflip} {vid} {tflip+1n} {-vid})
 .control
 save v(xdut.p1) v(xdut.p1e) v(xdut.rsti) v(ioutp) v(ioutn) v(xdut.outp) v(xdut.outn) v(inp) v(inn) v(xdut.xp) v(xdut.xn) v(xdut.vcmi) i(vrxp) i(vrxn)
 tran 1n 21.9u
-* a second try when ngspice stopped the transient early ("time step too
-* small", design notes 37): the same analysis once more with the step at
-* most 0.5 ns, which changes the time points; retry.txt records the stop
-* and the measure prints it (retries, retry_tran_at_us)
-let t_last = time[length(time)-1]
-if t_last < 2.189950e-05
-  echo "tran $&t_last" > retry.txt
-  tran 1n 21.9u 0 0.5n
-end
 let p1 = v(xdut.p1)
 let p1e = v(xdut.p1e)
 let rsti = v(xdut.rsti)

@@ -24,7 +24,6 @@ from measure.cycles import edges, integrator_cycles, is_high, sign_runs
 from measure.spicedata import read_table
 
 TRAN, DC, NOISE, OP, TEND = "tran.txt", "dc.txt", "noise.txt", "op.txt", "tend.txt"
-RETRY = "retry.txt"                    # transients that a deck ran a second time
 AC_PHASES = (1, 3)                      # the held phases of the ota_ac bench
 AC_LEVELS = {-250: "m250", 0: "0", 250: "p250"}   # its held output levels, mV differential
 AC_LEVEL_TOL_MV = 60.0                  # a held output this far from its level fails
@@ -645,19 +644,6 @@ def _format(x):
     return repr(float(x))
 
 
-def retries(folder, res):
-    """retry.txt, which a deck writes when ngspice stopped a transient early
-    and the deck ran it once more with the time step bounded (design notes
-    37): one line a stopped transient, `tag stop_s`. Prints `retries` (0
-    without the file) and each stop as retry_TAG_at_us, so that a run that
-    needed its second try says so."""
-    path = Path(folder) / RETRY
-    rows = _read_rows(path, "tag stop_s", nvals=1) if path.exists() else []
-    res["retries"] = len(rows)
-    for tag, stop in rows:
-        res[f"retry_{tag}_at_us"] = 1e6 * stop
-
-
 def main(argv=None):
     p = argparse.ArgumentParser(prog="python3 -m measure.post",
                                 description="Print the figures of one Baudrel bench.")
@@ -671,7 +657,6 @@ def main(argv=None):
         if not Path(folder).is_dir():
             raise MeasureError(f"{folder}: no such folder")
         res = BENCHES[args.bench](folder)
-        retries(folder, res)
     except MeasureError as exc:
         print(f"measure.post {args.bench}: {exc}", file=sys.stderr)
         return 1

@@ -37,7 +37,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure import model as mm  # noqa: E402
-from measure.post import Result, _format, retries  # noqa: E402
+from measure.post import Result, _format  # noqa: E402
 
 # The stimulus of model/ip_short.sp, for the model: CLK as bench/fixture.sp
 # (rising at 5 ns + n 100 ns), RST_N released at 100 ns (its 1 ns edge's
@@ -173,7 +173,6 @@ def main():
         res["irate_ua_ms"] = md["irate_ua_ms"]
         res["irate_transistor_ua_ms"] = tr["irate_ua_ms"]
         res["ncycles_each"] = N_KEPT
-        retries(folder, res)
     except MeasureError as exc:
         print(f"model/run.py: {exc}", file=sys.stderr)
         return 1

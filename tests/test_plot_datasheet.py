@@ -14,7 +14,7 @@ def _sample(spec, n, text):
 
 
 def test_sample_offsets_reads_each_sample(tmp_path):
-    _sample(tmp_path, 1, "vos_mv = 1.5\nugf_khz = 21.3\nretries = 0\n")
+    _sample(tmp_path, 1, "vos_mv = 1.5\nugf_khz = 21.3\n")
     _sample(tmp_path, 2, "vos_mv = -3.25\nugf_khz = 21.4\n")
     v = sample_offsets(tmp_path)
     assert sorted(v.tolist()) == [-3.25, 1.5]

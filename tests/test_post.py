@@ -821,26 +821,3 @@ def test_command_line_without_folder(tmp_path, monkeypatch, capsys):
     assert main(["noise", "--dir", str(tmp_path / "nokit")]) != 0
     out, err = capsys.readouterr()
     assert out == "" and "no such folder" in err
-
-
-def test_retries_printed_from_retry_txt(tmp_path, capsys):
-    # retry.txt: the held transients that ngspice stopped once (the stop of
-    # the CI run of commit 992a6ed at fast) and their second try
-    write_noise(tmp_path)
-    rc, f, err = run("noise", tmp_path, capsys)
-    assert rc == 0, err
-    assert f["retries"] == 0
-    (tmp_path / "retry.txt").write_text("p3_0 1.00543e-06\ntran 4.745e-07\n")
-    rc, f, err = run("noise", tmp_path, capsys)
-    assert rc == 0, err
-    assert f["retries"] == 2
-    assert f["retry_p3_0_at_us"] == pytest.approx(1.00543, rel=1e-9)
-    assert f["retry_tran_at_us"] == pytest.approx(0.4745, rel=1e-9)
-
-
-@pytest.mark.parametrize("text, msg", [("p3_0\n", "1 fields"), ("p3_0 1.0e-6 x\n", "3 fields"),
-                                       ("p3_0 l.0e-6\n", "not a number")])
-def test_retries_garbled_fails(tmp_path, capsys, text, msg):
-    write_noise(tmp_path)
-    (tmp_path / "retry.txt").write_text(text)
-    assert_fails("noise", tmp_path, capsys, msg)

@@ -537,3 +537,17 @@ or a bench deck with more nodes saved; everything else is
    ("time step too small", as the step deck's first try does, note 37):
    the run takes the same second try, its step bounded, and prints
    `retries` 1 there (CI run of commit e389af8).
+43. **The decks' second try never reached sign-off** (design review E3).
+   The second try of note 37 (a transient that ngspice had stopped, run
+   once more with the step at most 0.5 ns, the stop written to retry.txt
+   and printed as `retries` by measure.post and the model bench) could
+   not mend a row: signoff voids a run that had any ngspice error, and
+   the first try's stop is one, so `step` at slow stayed without a value
+   in every CI run since dd34bcf. Removed: the second try in every
+   whole-IP deck (ugf, step, offset, startup, supply, r1_cm and the model
+   bench's ip_short) and in bench/gen_held_decks.py (ota_ac and noise
+   typed out again), retry.txt, the `retries` figures and their reader.
+   The held decks keep tend.txt, so a held transient that stopped still
+   fails its point. A stop now leaves a run with an ngspice error, which
+   signoff voids; the figures of notes 37 and 42 and of the README's CI
+   runs that name the second try were made with it.
