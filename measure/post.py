@@ -205,13 +205,28 @@ def bench_ugf(folder):
     return res
 
 
+def ocm_err_end_p1_mv(d, t, c, kept):
+    """(OUTP + OUTN)/2 - VCMO in mV at the end of P1 of each kept cycle: at
+    the instant at which the measure reads the cycle's input (sampled(), 2 ns
+    before P1 falls, before P1E opens), while the cmfb is joined to the
+    outputs and before the P1 switches move (design review E5)."""
+    at = sampled(c.sample[kept])
+    ocm = (_real(d, "outp") + _real(d, "outn")) / 2.0
+    return 1e3 * (integrator.values_at(t, ocm, at) - integrator.values_at(t, _real(d, "vcmo"), at))
+
+
 def bench_offset(folder):
-    d, t = _tran(folder, ["p1", "rsti", "outp", "outn", "inp", "inn"])
+    d, t = _tran(folder, ["p1", "rsti", "outp", "outn", "inp", "inn", "vcmo"])
     c, vid, vod, groups = _pm_groups(d, t, n_drop=2, n_min=OFFSET_MIN_CYCLES)
     s_pos, s_neg, v = _pm_slopes(c, t, vid, vod, groups)
+    err = ocm_err_end_p1_mv(d, t, c, np.sort(np.concatenate(list(groups.values()))))
     res = Result()
     res["vos_mv"] = integrator.vos_mv(s_pos, s_neg, v)
     res["ugf_khz"] = integrator.ugf_khz(s_pos, s_neg, v, c.fs)
+    # the mean over the cycles that vos_mv keeps, and the one farthest from
+    # VCMO with its sign
+    res["ocm_err_mv"] = float(np.mean(err))
+    res["ocm_err_max_mv"] = float(err[np.argmax(np.abs(err))])
     return res
 
 

@@ -268,22 +268,94 @@ def test_ugf_record_not_from_reset(tmp_path, capsys):
     assert_fails("ugf", tmp_path, capsys, "reset")
 
 
-OFFSET_COLS = ["p1", "rsti", "outp", "outn", "inp", "inn"]
+STEP_COLS = ["p1", "rsti", "outp", "outn", "inp", "inn"]
+OFFSET_COLS = STEP_COLS + ["vcmo"]
+VCMO0 = 0.6966                                  # V, VCMO's level in the offset record
+OCM_DECOY = 8e-3                                # V, off the end of P1
+
+
+def write_offset(folder, vids, steps, reset, errs=None, columns=OFFSET_COLS):
+    """tran.txt of the offset bench: the integrator record of cycle_record,
+    with VCMO drifting +0.2 mV a period and a +5 mV kick over P1's falling
+    edge (47.6-49.5 ns), and the output common mode at VCMO + errs[k] (V)
+    from 10 to 47.5 ns of period k, over the end of P1 (the measure reads
+    2 ns before P1 falls, at 46.05 ns), and OCM_DECOY more elsewhere: over
+    P1's falling edge and the quiet instant before its rising edge."""
+    n = len(vids)
+    errs = [0.0] * n if errs is None else errs
+    p = cycle_record(vids, steps, reset)
+    for k in range(n + 1):
+        b = k * T
+        vc = VCMO0 + 0.2e-3 * k
+        e = errs[min(k, n - 1)]
+        for dt, v in ((0, vc + e + OCM_DECOY), (8, vc + e + OCM_DECOY), (10, vc + e),
+                      (47.5, vc + e), (48.5, vc + e + OCM_DECOY), (99, vc + e + OCM_DECOY)):
+            p.add("ocm", b + dt * NS, v)
+        for dt, v in ((0, vc), (47.6, vc), (48.0, vc + 5e-3), (49.0, vc + 5e-3), (49.5, vc),
+                      (99, vc)):
+            p.add("vcmo", b + dt * NS, v)
+    tmp = Path(folder) / "raw.txt"
+    p.write(tmp, ["p1", "rsti", "vid", "vod", "ocm", "vcmo"])
+    t, p1, rsti, vid, vod, ocm, vcmo = np.loadtxt(tmp, skiprows=1, unpack=True)
+    tmp.unlink()
+    all_cols = {"p1": p1, "rsti": rsti, "outp": ocm + vod / 2, "outn": ocm - vod / 2,
+                "inp": 0.55 + vid / 2, "inn": 0.55 - vid / 2, "vcmo": vcmo}
+    write_table(Path(folder) / "tran.txt", ["time"] + columns,
+                [t] + [all_cols[c] for c in columns])
+
+
+# the offset record's cycles (pm_input(3, 12, 12, ...)): 0-2 in reset, 3-14
+# at +VID, 15-26 at -VID; the measure keeps 5-14 and 17-26
+OFFSET_KEPT = list(range(5, 15)) + list(range(17, 27))
+
+
+def offset_errs(kept_errs):
+    """Common-mode errors a cycle (V): the kept cycles' as given, and decoys
+    on the others: +30 mV in reset, -25 mV on the two dropped after reset,
+    +25 mV on the two dropped after the flip."""
+    errs = [30e-3] * 3 + [-25e-3] * 2 + [0.0] * 10 + [25e-3] * 2 + [0.0] * 10
+    for k, e in zip(OFFSET_KEPT, kept_errs):
+        errs[k] = e
+    return errs
 
 
 @pytest.mark.parametrize("vos", [-4e-3, 2.5e-3])
 def test_offset_known_answer(tmp_path, capsys, vos):
-    write_cycles(tmp_path, *pm_input(3, 12, 12, vos, 2), reset=3, columns=OFFSET_COLS)
+    kept = [-3e-3 + 0.25e-3 * j for j in range(20)]         # -3.0 .. +1.75 mV
+    write_offset(tmp_path, *pm_input(3, 12, 12, vos, 2), reset=3, errs=offset_errs(kept))
     rc, f, err = run("offset", tmp_path, capsys)
     assert rc == 0, err
     assert f["vos_mv"] == pytest.approx(vos * 1e3, rel=1e-4)
     assert f["ugf_khz"] == pytest.approx(UGF_KHZ, rel=1e-5)
+    # mean of -3.0 .. +1.75 mV: -0.625 mV; the decoys, VCMO's kick or a
+    # common mode read elsewhere in the cycle would move it by mV
+    assert f["ocm_err_mv"] == pytest.approx(-0.625, abs=1e-6)
+    assert f["ocm_err_max_mv"] == pytest.approx(-3.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(6.5e-3, -7.0e-3), (-7.0e-3, 6.5e-3),
+                                           (7.0e-3, -6.5e-3), (-6.5e-3, 7.0e-3)])
+def test_offset_ocm_worst_in_either_order(tmp_path, capsys, first, second):
+    kept = [1e-3] * 20
+    kept[2], kept[15] = first, second          # one in each input sign's run
+    write_offset(tmp_path, *pm_input(3, 12, 12, 0.0, 2), reset=3, errs=offset_errs(kept))
+    rc, f, err = run("offset", tmp_path, capsys)
+    assert rc == 0, err
+    worst = first if abs(first) > abs(second) else second
+    assert f["ocm_err_max_mv"] == pytest.approx(1e3 * worst, abs=1e-6)
+    assert f["ocm_err_mv"] == pytest.approx(1e3 * (18 * 1e-3 + first + second) / 20, abs=1e-6)
+
+
+def test_offset_without_vcmo_fails(tmp_path, capsys):
+    write_offset(tmp_path, *pm_input(3, 12, 12, 0.0, 2), reset=3,
+                 columns=[c for c in OFFSET_COLS if c != "vcmo"])
+    assert_fails("offset", tmp_path, capsys, "vcmo")
 
 
 def test_offset_too_few_cycles_and_one_sign(tmp_path, capsys):
-    write_cycles(tmp_path, *pm_input(3, 12, 7, 0.0, 2), reset=3, columns=OFFSET_COLS)
+    write_offset(tmp_path, *pm_input(3, 12, 7, 0.0, 2), reset=3)
     assert_fails("offset", tmp_path, capsys, "5 cycles kept")
-    write_cycles(tmp_path, *pm_input(3, 12, 0, 0.0, 2), reset=3, columns=OFFSET_COLS)
+    write_offset(tmp_path, *pm_input(3, 12, 0, 0.0, 2), reset=3)
     assert_fails("offset", tmp_path, capsys, "+1 and -1 needed")
 
 
@@ -327,7 +399,7 @@ FULL = [("run", 1, 0.0), ("run", -1, 0.0), ("go", 0.25), ("run", 1, 0.25), ("run
 
 
 def test_step_known_answer(tmp_path, capsys):
-    write_cycles(tmp_path, *step_input(FULL), reset=3, columns=OFFSET_COLS)
+    write_cycles(tmp_path, *step_input(FULL), reset=3, columns=STEP_COLS)
     rc, f, err = run("step", tmp_path, capsys)
     assert rc == 0, err
     # d = a vid = 250 uV; at (+1, +250): 1% gain loss + eps 0.25 V = 5 uV = 2%; else 1%
@@ -346,7 +418,7 @@ def test_step_known_answer(tmp_path, capsys):
     ([("run", 1, 0.0), ("run", -1, 0.0), ("go", 0.32)] + FULL[3:], "more than 60 mV"),
 ])
 def test_step_bad_plans(tmp_path, capsys, plan, text):
-    write_cycles(tmp_path, *step_input(plan), reset=3, columns=OFFSET_COLS)
+    write_cycles(tmp_path, *step_input(plan), reset=3, columns=STEP_COLS)
     assert_fails("step", tmp_path, capsys, text)
 
 
@@ -354,18 +426,18 @@ def test_step_level_is_the_run_middle(tmp_path, capsys):
     # (+1, +250 mV) steps 10 mV a cycle from 175 mV: 175 -> 275 mV, middle 225 mV
     plan = [("go", 0.175) if item == ("go", 0.25) else item for item in FULL]
     vids, steps = step_input(plan, steps_of={(1, 0.25): 0.01})
-    write_cycles(tmp_path, vids, steps, reset=3, columns=OFFSET_COLS)
+    write_cycles(tmp_path, vids, steps, reset=3, columns=STEP_COLS)
     rc, f, err = run("step", tmp_path, capsys)
     assert rc == 0, err
     assert f["step_pos_p250_uv"] == pytest.approx(1e4, rel=1e-6)
 
 
 def test_step_short_run_and_middle_input(tmp_path, capsys):
-    write_cycles(tmp_path, *step_input(FULL, run_len=4), reset=3, columns=OFFSET_COLS)
+    write_cycles(tmp_path, *step_input(FULL, run_len=4), reset=3, columns=STEP_COLS)
     assert_fails("step", tmp_path, capsys, "3 cycles after its first")
     vids, steps = step_input(FULL)
     vids[20] = 0.07
-    write_cycles(tmp_path, vids, steps, reset=3, columns=OFFSET_COLS)
+    write_cycles(tmp_path, vids, steps, reset=3, columns=STEP_COLS)
     assert_fails("step", tmp_path, capsys, "neither small")
 
 
