@@ -31,7 +31,10 @@ CCLKP clk 0 100f
 VRST rsts 0 PWL(0 0 {trst} 0 {trst+1n} {vdd})
 RRST rsts rst_n 1k
 CRSTP rst_n 0 100f
-CIREFP iref 0 100f
+* ciref: the IREF pin's pad capacitor, a parameter so that the stop-count
+* record can step it (make stops; design notes 37)
+.param ciref=100f
+CIREFP iref 0 {ciref}
 VCM cm 0 {vicm}
 EINP inps cm vd 0 0.5
 EINN inns cm vd 0 -0.5

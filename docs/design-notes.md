@@ -550,4 +550,10 @@ or a bench deck with more nodes saved; everything else is
    The held decks keep tend.txt, so a held transient that stopped still
    fails its point. A stop now leaves a run with an ngspice error, which
    signoff voids; the figures of notes 37 and 42 and of the README's CI
-   runs that name the second try were made with it.
+   runs that name the second try were made with it. The stops are counted
+   outside CI by `make stops` (recorded in build/runs/stops.txt): the
+   step deck's first 2 us at slow (bench/step_head.sp, which includes the
+   step deck's own stimulus, bench/step_stim.sp) with the IREF pin's
+   fixture capacitor at 100-202 fF in 3 fF steps, as note 37's 35
+   copies, and the offset bench at slow over 30 mismatch samples; the
+   count (measure.stops) reads each run's log and record.
