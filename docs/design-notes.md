@@ -555,5 +555,13 @@ or a bench deck with more nodes saved; everything else is
    step deck's first 2 us at slow (bench/step_head.sp, which includes the
    step deck's own stimulus, bench/step_stim.sp) with the IREF pin's
    fixture capacitor at 100-202 fF in 3 fF steps, as note 37's 35
-   copies, and the offset bench at slow over 30 mismatch samples; the
-   count (measure.stops) reads each run's log and record.
+   copies, and the offset bench at slow over 30 mismatch samples (and
+   the nominal run that signoff sim makes beside them); the count
+   (measure.stops) reads each run's log and record. A first trial of the
+   target with two capacitor values and two samples (`make stops
+   STOPS_CIREF=100f,103f STOPS_SAMPLES=2 RUNS_J=2` at commit 47b674c,
+   share extracted, the other blocks schematic) counted 2 stops in 5 runs,
+   both at 0.4745 us at node iref, the CI runs' instant: the short deck
+   at 100 fF and the offset bench's nominal run at slow, whose netlist and
+   input equal the step deck's up to 2.08 us; the short deck at 103 fF and
+   both samples ran through.
