@@ -24,7 +24,6 @@ from measure.cycles import edges, integrator_cycles, is_high, sign_runs
 from measure.spicedata import read_table
 
 TRAN, DC, NOISE, OP, TEND = "tran.txt", "dc.txt", "noise.txt", "op.txt", "tend.txt"
-RETRY = "retry.txt"                    # transients that a deck ran a second time
 AC_PHASES = (1, 3)                      # the held phases of the ota_ac bench
 AC_LEVELS = {-250: "m250", 0: "0", 250: "p250"}   # its held output levels, mV differential
 AC_LEVEL_TOL_MV = 60.0                  # a held output this far from its level fails
@@ -206,13 +205,28 @@ def bench_ugf(folder):
     return res
 
 
+def ocm_err_end_p1_mv(d, t, c, kept):
+    """(OUTP + OUTN)/2 - VCMO in mV at the end of P1 of each kept cycle: at
+    the instant at which the measure reads the cycle's input (sampled(), 2 ns
+    before P1 falls, before P1E opens), while the cmfb is joined to the
+    outputs and before the P1 switches move (design review E5)."""
+    at = sampled(c.sample[kept])
+    ocm = (_real(d, "outp") + _real(d, "outn")) / 2.0
+    return 1e3 * (integrator.values_at(t, ocm, at) - integrator.values_at(t, _real(d, "vcmo"), at))
+
+
 def bench_offset(folder):
-    d, t = _tran(folder, ["p1", "rsti", "outp", "outn", "inp", "inn"])
+    d, t = _tran(folder, ["p1", "rsti", "outp", "outn", "inp", "inn", "vcmo"])
     c, vid, vod, groups = _pm_groups(d, t, n_drop=2, n_min=OFFSET_MIN_CYCLES)
     s_pos, s_neg, v = _pm_slopes(c, t, vid, vod, groups)
+    err = ocm_err_end_p1_mv(d, t, c, np.sort(np.concatenate(list(groups.values()))))
     res = Result()
     res["vos_mv"] = integrator.vos_mv(s_pos, s_neg, v)
     res["ugf_khz"] = integrator.ugf_khz(s_pos, s_neg, v, c.fs)
+    # the mean over the cycles that vos_mv keeps, and the one farthest from
+    # VCMO with its sign
+    res["ocm_err_mv"] = float(np.mean(err))
+    res["ocm_err_max_mv"] = float(err[np.argmax(np.abs(err))])
     return res
 
 
@@ -645,19 +659,6 @@ def _format(x):
     return repr(float(x))
 
 
-def retries(folder, res):
-    """retry.txt, which a deck writes when ngspice stopped a transient early
-    and the deck ran it once more with the time step bounded (design notes
-    37): one line a stopped transient, `tag stop_s`. Prints `retries` (0
-    without the file) and each stop as retry_TAG_at_us, so that a run that
-    needed its second try says so."""
-    path = Path(folder) / RETRY
-    rows = _read_rows(path, "tag stop_s", nvals=1) if path.exists() else []
-    res["retries"] = len(rows)
-    for tag, stop in rows:
-        res[f"retry_{tag}_at_us"] = 1e6 * stop
-
-
 def main(argv=None):
     p = argparse.ArgumentParser(prog="python3 -m measure.post",
                                 description="Print the figures of one Baudrel bench.")
@@ -671,7 +672,6 @@ def main(argv=None):
         if not Path(folder).is_dir():
             raise MeasureError(f"{folder}: no such folder")
         res = BENCHES[args.bench](folder)
-        retries(folder, res)
     except MeasureError as exc:
         print(f"measure.post {args.bench}: {exc}", file=sys.stderr)
         return 1

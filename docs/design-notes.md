@@ -551,3 +551,31 @@ or a bench deck with more nodes saved; everything else is
    the tracked files). The model's short bench, added with it, took
    `--block` for `--blocks` (argparse's abbreviations) in its first cut,
    found by its own test: abbreviations are off.
+44. **The decks' second try never reached sign-off** (design review E3).
+   The second try of note 37 (a transient that ngspice had stopped, run
+   once more with the step at most 0.5 ns, the stop written to retry.txt
+   and printed as `retries` by measure.post and the model bench) could
+   not mend a row: signoff voids a run that had any ngspice error, and
+   the first try's stop is one, so `step` at slow stayed without a value
+   in every CI run since dd34bcf. Removed: the second try in every
+   whole-IP deck (ugf, step, offset, startup, supply, r1_cm and the model
+   bench's ip_short) and in bench/gen_held_decks.py (ota_ac and noise
+   typed out again), retry.txt, the `retries` figures and their reader.
+   The held decks keep tend.txt, so a held transient that stopped still
+   fails its point. A stop now leaves a run with an ngspice error, which
+   signoff voids; the figures of notes 37 and 42 and of the README's CI
+   runs that name the second try were made with it. The stops are counted
+   outside CI by `make stops` (recorded in build/runs/stops.txt): the
+   step deck's first 2 us at slow (bench/step_head.sp, which includes the
+   step deck's own stimulus, bench/step_stim.sp) with the IREF pin's
+   fixture capacitor at 100-202 fF in 3 fF steps, as note 37's 35
+   copies, and the offset bench at slow over 30 mismatch samples (and
+   the nominal run that signoff sim makes beside them); the count
+   (measure.stops) reads each run's log and record. A first trial of the
+   target with two capacitor values and two samples (`make stops
+   STOPS_CIREF=100f,103f STOPS_SAMPLES=2 RUNS_J=2` at commit 47b674c,
+   share extracted, the other blocks schematic) counted 2 stops in 5 runs,
+   both at 0.4745 us at node iref, the CI runs' instant: the short deck
+   at 100 fF and the offset bench's nominal run at slow, whose netlist and
+   input equal the step deck's up to 2.08 us; the short deck at 103 fF and
+   both samples ran through.
