@@ -66,10 +66,14 @@ PYTHON ?= python3
 GDS := build/gds/share.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 C ?= tt
-# cores of each configuration's run when they run side by side: each takes
-# all of them, so that the larger one has every core once the smaller ends
-J_baudrel ?= 8
-J_baudrel_schematic ?= 8
+# cores of each configuration's run when they run side by side (design
+# review D3, finding E6 of the later review): the cores are split, not each
+# given all of them, so that the runs on the serial path never share a core.
+# baudrel_schematic has four runs (ugf at three corners, supply), two at a
+# time; baudrel the rest on six; share.toml's short runs take two more
+# for about a minute at the start.
+J_baudrel ?= 6
+J_baudrel_schematic ?= 2
 
 .PHONY: deps deps_plot ugf test unit sim signoff layout crossings pins r1 r2 runs stops model-step model-startup datasheet-plots
 

@@ -15,11 +15,11 @@
 * rshunt: 1 TOhm from every node to ground; without it ngspice finds no
 * operating point at the slow corner (design notes). From X at 0.3 V it
 * leaks 0.03 aC a cycle, 1e-4 of the charge that 20 mV moves.
-* vntol=1e-4 (ngspice's default 1 uV): with 1, 10 or 30 uV Newton's iterate
-* at the IREF pin, a node that an ideal current source feeds, kept moving
-* by more than its tolerance (1e-4 x 0.4 V + vntol) at some clock edges,
-* and the time step collapsed there (design notes 37); with 100 uV every
-* run made went through, and the figures compared moved by under 0.1%.
+* vntol=1e-4 (ngspice's default 1 uV): set while ngspice's time step
+* collapsed at clock edges, naming the IREF pin (design notes 37); the
+* stops' cause was clkgen's long-channel delay stages, replaced by RC
+* stages (design notes 45), and the setting stays: the figures compared
+* moved by under 0.1% with it.
 .options reltol=1e-4 method=gear rshunt=1e12 vntol=1e-4
 VD vd 0 0
 .control

@@ -121,7 +121,7 @@ def run_deck(name, folder, header, netlist, corner):
     errors = [ln for ln in log.read_text(errors="replace").splitlines()
               if ln.lstrip().startswith(("Error", "ERROR")) or "aborted" in ln
               or "Timestep too small" in ln or "interrupted" in ln]
-    if errors and name != "ip":
+    if errors:
         raise MeasureError(f"ngspice {deck}: {errors[0].strip()!r}; see {log}")
     return log
 

@@ -579,3 +579,35 @@ or a bench deck with more nodes saved; everything else is
    at 100 fF and the offset bench's nominal run at slow, whose netlist and
    input equal the step deck's up to 2.08 us; the short deck at 103 fF and
    both samples ran through.
+45. **The stops' cause: clkgen's long-channel delay stages kicked their
+   outputs beyond the rails** (design review E3). Each non-overlap
+   feedback inverter (Xf1-Xf3) and each early/late split (Xde) was one
+   inverter with a long channel (4.6-12 um) on a switching gate, driving
+   a few fF of gate load. Read from scratch runs of clkgen alone with its
+   port loads (the deck of note 23, 25 cycles): at every edge that gate's
+   channel and gate-drain charge kicked the small output node 0.3-0.8 V
+   beyond a rail (at slow x1 from -0.70 to 1.64 V, f2 -0.45 to 1.52 V,
+   f3 -0.46 to 1.54 V, the two den nodes -0.62 to 1.52 V, with VDD at
+   1.08 V), forward-biasing the drain junctions there, before the long
+   device pulled it back. The stops came at exactly those instants: the
+   offset deck at slow over 30 mismatch samples and its nominal run
+   (`signoff sim signoff/baudrel.toml offset --corner slow --samples 30`
+   on commit ace6d07, share extracted) stopped in 6 of 31 runs, every one
+   54.0-54.3 ns or 69.5-70.0 ns after CLK rises, where f2 and f3 cross
+   the NAND threshold at slow (54.0 and 69.7 ns in the clkgen run; the
+   step deck's 0.4745 us is 69.5 ns into its cycle). Tried first: a
+   starved inverter whose long device sat next to the output with its
+   gate on a rail; the kick moved to the other rail (x1 up to 1.96 V at
+   tt: the long channel's charge still lands on the output as it forms)
+   and clkgen alone stopped at ff, -40 C as RST_N was released. Fix:
+   every delay of clkgen is now an RC stage, as the P2 width already was
+   (clkgen_rcdn, and its mirror clkgen_rcup for the rising feedback):
+   rppd of 22-102 um into 30 fF of MIM, the resistor's switched end n
+   inside the rails and y within 30 mV of them at every corner. The
+   lengths put each edge at tt within 0.2 ns of the long-channel cut's.
+   With the new clkgen alone (the benches' ideal reference and
+   options), the same 31 runs stopped 0 times. The benches' reference
+   (the second suspect) now behaves as a real one: bench/fixture.sp,
+   bench/held.sp and bench/gm.sp feed IREF from VREFS through
+   10 uA x tanh(headroom / 0.1 V) with 100 MOhm beside it, so it ramps
+   with its supply and has a compliance and an output resistance.
