@@ -56,28 +56,32 @@
 *
 *   figure                        slow            tt              fast
 *                                 ss 1.08 V -40 C tt 1.20 V 27 C  ff 1.32 V 85 C
-*   P1 high (ns after CLK rise)   3.8 .. 52.0     2.9 .. 51.4     2.7 .. 51.1
-*   P2 high                       55.0 .. 67.5    53.5 .. 63.2    52.9 .. 61.1
-*   P3 high                       70.7 .. 101.0   65.5 .. 100.6   63.0 .. 100.4
-*   width P1 / P2 / P3 (ns)       48.2/12.5/30.2  48.5/9.7/35.1   48.4/8.3/37.4
+*   P1 high (ns after CLK rise)   4.3 .. 52.3     2.8 .. 51.4     2.2 .. 51.0
+*   P2 high                       55.7 .. 67.7    53.6 .. 63.2    52.6 .. 60.9
+*   P3 high                       71.4 .. 101.0   65.5 .. 100.6   62.6 .. 100.4
+*   width P1 / P2 / P3 (ns)       48.0/12.0/29.6  48.6/9.6/35.1   48.8/8.4/37.8
 *   smallest gap (ns)
-*     P1-P2 / P2-P3 / P3-P1       2.63/2.78/2.35  1.89/1.99/1.95  1.57/1.59/2.03
-*   P1E / P2E fall lead (ns)      1.21 / 1.09     0.88 / 0.85     0.72 / 0.77
+*     P1-P2 / P2-P3 / P3-P1       3.03/3.19/2.73  1.91/2.01/1.84  1.39/1.40/1.46
+*   P1E / P2E fall lead (ns)      1.54 / 1.38     0.95 / 0.88     0.67 / 0.66
 *   P1E / P2E rise early (ns;
-*     negative: after P)          0.11 / -0.09    0.06 / -0.06    0.03 / -0.05
+*     negative: after P)          0.23 / 0.02     0.14 / 0.01     0.11 / 0.01
 *   phase complement skew (ns)    0.16            0.09            0.05
 *   RSTI / RSTIB skew (ns)        0.23            0.13            0.10
-*   10-90% edges, max (ns)        0.49            0.34            0.30
+*   10-90% edges, max (ns)        0.49            0.35            0.29
 *   RSTI fall: CLK edges after
 *     the synchronised release    8               8               8
-*   P3 at 10% to RSTI at 90%      0.57 ns         0.30 ns         0.17 ns
-*   RSTI at 10% before P1 at 10%  1.49 ns         1.46 ns         1.70 ns
-*   RST_N fall to RSTI rise       0.96 ns         0.60 ns         0.43 ns
-*   average I(VDD), 1.4-2.0 us    8.8 uA          10.1 uA         12.9 uA
-* Both reset releases gave the same figures. Also run, 0.7 us each: ff 1.32 V
-* -40 C: smallest gap 1.18 ns (P1-P2), P2 8.4 ns, leads 0.55 / 0.53 ns,
-* 12.1 uA; ss 1.08 V 85 C: P2 10.9 ns, P3 30.1 ns, smallest gap 3.11 ns,
-* leads 1.45 / 1.40 ns, 9.2 uA.
+*   P3 at 10% to RSTI at 90%      0.59 ns         0.30 ns         0.17 ns
+*   RSTI at 10% before P1 at 10%  1.96 ns         1.42 ns         1.18 ns
+*   RST_N fall to RSTI rise       0.97 ns         0.60 ns         0.43 ns
+*   average I(VDD), 1.4-2.0 us    10.7 uA         12.0 uA         14.4 uA
+* Both reset releases gave the same figures. Also run, the same deck: ff
+* 1.32 V -40 C: smallest gap 1.43 ns (P1-P2), P2 8.1 ns, leads 0.66 / 0.64
+* ns, 13.4 uA; ss 1.08 V 85 C: P2 11.3 ns, P3 31.0 ns, smallest gap 2.45 ns,
+* leads 1.46 / 1.29 ns, 10.8 uA. The long-channel cut before it read, in
+* the same deck at tt, gaps 1.89/1.99/1.95 ns, leads 0.88/0.85 ns and
+* 10.1 uA; the RC stages' capacitors add about 2 uA (design notes 45).
+* Not run again on this cut (the reset sequencer and its flops are as they
+* were): the power-up and operating-point lines below, from the cut before.
 * With VDD ramped from 0 over 1 us and RST_N through 1 kOhm released at
 * 1.1 us (slow and fast), RSTI is within 10% of VDD from VDD = 0.57 V (slow;
 * 0.26 V fast) on and falls 8 cycles after the synchronised release.
