@@ -21,16 +21,12 @@ KLayout script from the kit's PCells); the other five blocks are
 schematics with junction areas, estimated wire loads and MIM bottom-plate
 parasitics. Figures below say which view and which run made them.
 
-Status: not signed off. The CI run of commit e389af8 (`.ci/run` on a clean
-clone, 2026-12-26, exit 0) ended `signoff/baudrel.toml` SIGNOFF OPEN: every
-failed item is on the list of rows not met, `signoff/pending` (the
-`cm_startup` row at every corner, and the `step` row at slow, where
-ngspice stopped the deck's first transient; below).
-`signoff/baudrel_schematic.toml` and `signoff/share.toml` ended SIGNOFF
-PASS. The CI run of commit 2f5c77a (the same cells, benches and
-limits; the measurement's step reading shared with the plot script)
-ended the same way, every row's and fault's figure the same at the
-digits printed here. Only SIGNOFF PASS is a sign-off.
+Status: not signed off. The CI run of commit 59981b5 (`.ci/run` on a clean
+clone, 2026-12-26, exit 0) ended `signoff/baudrel.toml` SIGNOFF OPEN: its
+one failed item, the `cm_startup` row at every corner, is on the list of
+rows not met, `signoff/pending` (below). `signoff/baudrel_schematic.toml`
+and `signoff/share.toml` ended SIGNOFF PASS. Only SIGNOFF PASS is a
+sign-off.
 
 ## Pins
 
@@ -47,8 +43,8 @@ Internal levels at 1.08 V, ss, -40 C (the headroom case): VCMI 0.35 V
 (the bottom plates' and summing nodes' reference, from a buffer that
 sinks and sources), the summing nodes XP/XN at 0.24-0.33 V common mode,
 the OTA outputs at VCMO, +-125 mV each (+-250 mV differential). At the
-end of the startup bench's record (the CI run of commit e389af8): VCMI 0.348 / 0.349 /
-0.339 V and VCMO 0.696 / 0.723 / 0.665 V at tt / slow / fast.
+end of the startup bench's record (the CI run of commit 59981b5): VCMI 0.348 / 0.349 /
+0.339 V and VCMO 0.696 / 0.723 / 0.666 V at tt / slow / fast.
 
 ## Block diagram
 
@@ -88,34 +84,32 @@ cycle follows.
 ## Rows
 
 Limits are the specification's (specification, Rows); project rows are
-marked. Every figure is from the CI run of commit e389af8 at the three
+marked. Every figure is from the CI run of commit 59981b5 at the three
 corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
 passives wcs), fast (ff, 1.32 V, 85 C, passives bcs). "Extracted share":
 `signoff/baudrel.toml`, whose benches simulate share's extraction
 (capacitance only) with the other five blocks schematic. "Schematic":
 every block schematic (share with its estimated loads); the ugf and
 supply rows from `signoff/baudrel_schematic.toml` in the same run, the
-others from earlier runs on share's schematic, each marked: (a) the CI
-run of commit 992a6ed, (b) the CI run of commit 8aa26d5, (c) scratch
-runs of the ota_ac bench on 2026-12-25 (README, Results, names each);
-those runs are not of the final cells. (d) step at slow: the record of
-the deck's second try in the same CI run, measured with `python3 -m
-measure.post step` outside signoff, which counts the first try's stop.
+others from earlier runs on earlier cells, each marked: (a) the CI run of
+commit 992a6ed, (b) the CI run of commit 8aa26d5, (c) scratch runs of
+the ota_ac bench on 2026-12-25 (docs/runs.md, "CI runs before this
+landing").
 
 | row | limit | extracted share, tt / slow / fast | schematic, tt / slow / fast | status |
 |---|---|---|---|---|
-| `ugf` unity-gain frequency (kHz) | 17-23 | 21.35 / 21.16 / 21.52 | 20.14 / 20.11 / 20.15 | met |
+| `ugf` unity-gain frequency (kHz) | 17-23 | 21.35 / 21.15 / 21.52 | 20.14 / 20.11 / 20.15 | met |
 | `function_tt` correction-current ramp at +-20 mV (uA/ms) | 85.4-115.6, tt | 107.4 | 101.3 (a) | met |
-| `function` the same at every corner (uA/ms) | 68.3-138.7 | 107.4 / 105.4 / 110.4 | 101.3 / 100.1 / 103.3 (a) | met |
-| `offset` untrimmed, \|mean\| + 3 sigma of 30 samples at tt (mV) | 15 | 6.82 (mean 1.44, sigma 1.79) | 7.96 (b) | met |
-| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.23 / 0.57 (d) / 0.25 | 0.15 / 0.27 / 0.10 (b) | met at tt and fast; at slow no value to signoff (pending) |
-| `ota_gain` loop gain at 100 Hz, worst of six held points (dB) | 60 | 88.1 / 80.0 / 85.2 | 88.5 / 81.0 / 85.1 (c) | met |
+| `function` the same at every corner (uA/ms) | 68.3-138.7 | 107.4 / 105.3 / 110.4 | 101.3 / 100.1 / 103.3 (a) | met |
+| `offset` untrimmed, \|mean\| + 3 sigma of 30 samples at tt (mV) | 15 | 9.04 (mean -0.23, sigma 2.93) | 7.96 (b) | met |
+| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.227 / 0.550 / 0.263 | 0.15 / 0.27 / 0.10 (b) | met |
+| `ota_gain` loop gain at 100 Hz, worst of six held points (dB) | 60 | 88.0 / 79.9 / 85.2 | 88.5 / 81.0 / 85.1 (c) | met |
 | `ota_pm` differential phase margin, worst point (deg) | 55 | 77.8 / 78.1 / 75.8 | 69.1 / 68.4 / 63.7 (c) | met |
 | `cm_pm` common-mode phase margin, worst point (deg) | 55 | 87.1 / 85.1 / 87.6 | 84.6 / 83.2 / 84.6 (c) | met |
-| `cm_startup` output common mode 20 cycles after power-up (mV) | 1 | 6.19 / 3.71 / 8.03 | 3.51 / 1.39 / 4.66 (b) | unmet (pending) |
-| `gm` output transconductance (uA/V) | 32-48 | 40.04 / 39.64 / 40.65 | (the gm cell is schematic in both) | met |
-| `supply` VDD + IREF + gm tails (uA) | 160, tt | 104.5 | 102.5 | met |
-| `model_ugf` model against transistors, unity-gain frequency (%) | 5 | 0.36 / 0.18 / 0.14 | | met |
+| `cm_startup` output common mode 20 cycles after power-up (mV) | 1 | 5.72 / 2.98 / 6.64 | 3.51 / 1.39 / 4.66 (b) | unmet (pending) |
+| `gm` output transconductance (uA/V) | 32-48 | 40.04 / 39.64 / 40.66 | (the gm cell is schematic in both) | met |
+| `supply` VDD + IREF + gm tails (uA) | 160, tt | 106.4 | 104.4 | met |
+| `model_ugf` model against transistors, unity-gain frequency (%) | 5 | 0.35 / 0.08 / 0.13 | | met |
 | `logic_bench` failed checks of the RTL's bench, reset test and the model's bench (Icarus) | 0 | 0 (148,438 checks) | | met |
 | `flow_violations` stock OpenROAD flow on the sequencer's RTL | 0 | 0 | | met |
 | `flow_setup` worst setup slack, slow and fast, 5% derate (ns) | >= 0 | 1.545 (slow; fast 1.814) | | met |
@@ -130,41 +124,47 @@ Stretch rows (same run):
 
 | row | limit | extracted share, tt / slow / fast | schematic | status |
 |---|---|---|---|---|
-| `offset_stretch` untrimmed offset, \|mean\| + 3 sigma (mV) | 8 | 6.82 | 7.96 (b) | met |
-| `noise_stretch` OTA input noise at 1 MHz, .noise estimate (nV/rtHz) | 30 | 20.4 / 16.7 / 23.5 | 20.5 / 16.8 / 23.7 (b) | met |
+| `offset_stretch` untrimmed offset, \|mean\| + 3 sigma (mV) | 8 | 9.04 | 7.96 (b) | missed (gates nothing) |
+| `noise_stretch` OTA input noise at 1 MHz, .noise estimate (nV/rtHz) | 30 | 20.3 / 16.7 / 23.5 | 20.5 / 16.8 / 23.7 (b) | met |
+
+The offset's 30 samples are a new draw of the kit's mismatch against the
+fourth landing's run (6.82 mV there), most likely because clkgen's added
+devices shift the draws of the devices after them (README, Results).
 
 share alone (`signoff/share.toml`, same run, extracted): zero DRC errors in
-the kit's deck, LVS match (124 devices, 19 ports); the unity-gain frequency
-that share alone sets 21.43 / 21.14 / 21.55 kHz on each side (17-23);
-effective input capacitance 56.70 / 61.36 / 51.49 fF a side (42-63); P-N
-difference 0.0001 / 0.0015 / 0.0026% (0.1).
+the kit's deck, LVS match; the unity-gain frequency that share alone sets
+21.43 / 21.14 / 21.55 kHz on each side (17-23); effective input
+capacitance 56.70 / 61.36 / 51.49 fF a side (42-63); P-N difference
+0.0001 / 0.0015 / 0.0026% (0.1).
 
 Printed beside the rows (same run, extracted share, tt / slow / fast): the
-summing nodes' common mode 0.290 / 0.291 / 0.279 V; VCMI 0.347 / 0.347 /
-0.337 V; the long run's systematic offset -0.0078 / -0.0095 / -0.0079 mV;
-`leak_mv` 0.042 / -0.101 / 0.050 mV; the bias outputs settle within 1 mV
+summing nodes' common mode 0.290 / 0.291 / 0.279 V; VCMI 0.347 / 0.348 /
+0.338 V; the long run's systematic offset -0.0079 / -0.0102 / -0.0077 mV;
+`leak_mv` 0.042 / -0.098 / 0.050 mV; the bias outputs settle within 1 mV
 1.26 us after VDD reaches 90% (the plan's budget, 0.2 us, is not met:
-pending); Gm at +-250 mV 37.98 / 38.01 / 35.07 uA/V.
+pending); Gm at +-250 mV 37.99 / 38.02 / 35.08 uA/V; the output common
+mode less VCMO at the end of P1 (offset bench, tt) 1.12 mV without
+mismatch, -1.81 to +4.50 mV over the 30 samples (sigma 1.37 mV).
 
 Faults planted in CI (same run), each caught: `cint_miscount` (Cint 31
 units a side in the layout script and both share netlists, GDS redrawn)
 by `ugf_short` (28.09 kHz) and, as `cint_miscount_model`, by the model's
-`model_ugf_khz` (27.81-28.34 kHz at the three corners);
-`gm_short_degeneration` by `gm` (62.35-63.82 uA/V); `phasegen_count_short`
-and `phasegen_sync_one_flop` (RSTI one cycle early) by `logic_bench` (1430
-failed checks each); the layout fault `cshr_plate_to_vss` by LVS in
-`share.toml`.
+`model_ugf_khz` on its short bench (27.81-28.34 kHz at the three
+corners); `gm_short_degeneration` by `gm` (62.37-63.83 uA/V);
+`phasegen_count_short` and `phasegen_sync_one_flop` (RSTI one cycle
+early) by `logic_bench` (1430 failed checks each); the layout fault
+`cshr_plate_to_vss` by LVS in `share.toml`.
 
-Ranges outside CI (docs/runs.md, schematic, before share was drawn): the
-rows hold at slow and cold, at fast and hot with VDD at 1.08 V and at the
-passive crossings but `cm_startup`; the input common mode at 0.45 and
-0.75 V (ugf, offset at tt and slow); the receiver node from 0.5 to 0.9 V
-at every corner, and at 0.4 V at slow only (gm 27.7 / 39.0 / 15.1 uA/V at
-tt / slow / fast there: pending).
+Ranges outside CI (docs/runs.md, schematic, before share was drawn and
+before clkgen's RC stages): the rows hold at slow and cold, at fast and
+hot with VDD at 1.08 V and at the passive crossings but `cm_startup`; the
+input common mode at 0.45 and 0.75 V (ugf, offset at tt and slow); the
+receiver node from 0.5 to 0.9 V at every corner, and at 0.4 V at slow only
+(gm 27.7 / 39.0 / 15.1 uA/V at tt / slow / fast there: pending).
 
 ## Curves
 
-All from the records of the CI run of commit e389af8 (share extracted, the other blocks
+All from the records of the CI run of commit 59981b5 (share extracted, the other blocks
 schematic), drawn by `runs/plot_datasheet.py` (`make datasheet-plots`).
 
 Integrator output over the ugf bench's run (+20 mV, then -20 mV, at each
@@ -173,8 +173,7 @@ corner):
 ![integrator output](datasheet/ugf-output.png)
 
 Small-signal step per cycle at -250, 0 and +250 mV output against the
-mid-scale step (the step row's figure; at slow the record of the deck's
-second try):
+mid-scale step (the step row's figure):
 
 ![step over the output range](datasheet/step-levels.png)
 
@@ -224,9 +223,13 @@ parameters at each corner from short block simulations of the cells
 themselves (share alone, extracted: Ceff and Cint; the OTA's gain at five
 output levels and VCMO; the gm cell's curve; the cmfb's capacitances),
 runs the whole IP on transistors for 25 cycles at +20 mV and 25 at
--20 mV, and the model on the same stimulus. CI run of commit e389af8
-(model from block simulations of the schematic blocks with share
-extracted; the transistor run with share extracted):
+-20 mV, and the model on the same stimulus. The short bench
+`model_blocks` (`model/run.py --blocks`) runs the block simulations and
+the model alone, with Vos = 0 (the differenced slopes cancel it), and
+carries the model's own row `model_ugf_khz` and the Cint fault's second
+entry (design review E6). CI run of commit 59981b5 (model from block
+simulations of the schematic blocks with share extracted; the transistor
+run with share extracted):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -234,25 +237,22 @@ extracted; the transistor run with share extracted):
 | Cint a side (fF) | 4211.7 | 4620.2 | 3803.0 |
 | a = Ceff / Cint | 0.013463 | 0.013280 | 0.013540 |
 | OTA gain A at -250 / 0 / +250 mV | 36043 / 41207 / 36043 | 14284 / 21370 / 14284 | 44686 / 47676 / 44686 |
-| Gm at 0 mV; at -250 and +250 mV (uA/V) | 40.04; 37.98 | 39.64; 38.01 | 40.65; 35.07 |
-| tail current a side (uA) | 9.87 | 9.40 | 10.24 |
-| Vos from the transistor run (mV) | -0.0064 | -0.0076 | -0.0063 |
+| Gm at 0 mV; at -250 and +250 mV (uA/V) | 40.04; 37.99 | 39.64; 38.02 | 40.66; 35.08 |
+| tail current a side (uA) | 9.88 | 9.40 | 10.24 |
+| Vos from the transistor run (mV) | -0.0066 | -0.0074 | -0.0060 |
 | VCMO (V) | 0.696 | 0.723 | 0.665 |
 | unity-gain frequency, model (kHz) | 21.427 | 21.136 | 21.550 |
-| unity-gain frequency, transistors (kHz) | 21.350 | 21.175 | 21.519 |
-| `model_ugf` difference (%), limit 5 | 0.357 | 0.184 | 0.140 |
-| correction-current ramp, model / transistors (uA/ms) | 107.8 / 107.4 | 105.3 / 105.4 | 110.1 / 110.4 |
-
-At slow the bench's transistor run needed its second try (the first
-stopped at 0.4745 us, as the step deck does; design notes 37).
+| unity-gain frequency, transistors (kHz) | 21.352 | 21.154 | 21.522 |
+| `model_ugf` difference (%), limit 5 | 0.351 | 0.082 | 0.129 |
+| correction-current ramp, model / transistors (uA/ms) | 107.8 / 107.5 | 105.3 / 105.3 | 110.1 / 110.4 |
 
 The model against the transistors over the bench's run at tt:
 
 ![model against transistors](datasheet/model-output.png)
 
 Records too long for CI run on the model with the tt parameters above
-(`make model-step`, `make model-startup`, a clean clone of commit
-e389af8; docs/runs.md): the step over the whole output range, -270 to
+(`make model-step`, `make model-startup` on commit 59981b5, the
+parameters from its own model bench run at tt; docs/runs.md): the step over the whole output range, -270 to
 +262 mV cycle by cycle, deviates at most 0.139% from the mid-scale step
 (+269.17 / -269.34 uV at +20 / -20 mV); read by the step bench's own
 measure on the step bench's stimulus, 0.150% (the transistors at tt:
@@ -281,7 +281,7 @@ reference, with RST_N released and pulled low near each CLK and CLKD edge,
 mid-phase and once during the count; a reset test that fails on any
 unknown output after reset (CLK unknown and CLKD undriven until the clock
 starts, a second reset mid-run); and the model around the RTL (RSTI's
-timing, the output held during RSTI, one step a cycle at P3, the sign). CI run of commit e389af8: 148,438 checks, 0 failed (`logic_bench`,
+timing, the output held during RSTI, one step a cycle at P3, the sign). CI run of commit 59981b5: 148,438 checks, 0 failed (`logic_bench`,
 limit 0). The two planted RTL slips (the count one short; the
 synchroniser's second flop skipped), each RSTI one cycle early, fail 1430
 checks each.
@@ -290,9 +290,9 @@ The `flow` bench (`flow/run.sh`) takes the RTL through the kit's stock
 OpenROAD flow (platform ihp-sg13g2, 10 MHz on CLK, the slow and fast
 corners with a 5% derate) and the platform's DRC deck with its global
 density rules off (they judge a whole chip after fill). CI run of commit
-e389af8: 0 violations, worst setup slack 1.545 ns (slow; fast 1.814 ns),
+59981b5: 0 violations, worst setup slack 1.545 ns (slow; fast 1.814 ns),
 worst hold slack 0.119 ns (fast; slow 0.284 ns). From a run of `flow/run.sh`
-on the same flow files (2026-12-26, the working tree of this landing):
+on the same flow files (2026-12-26, the working tree of the fourth landing):
 synthesis gives 22 cells, 451.8 um^2 (6 flops, 65% of it), 515 um^2 after
 clock-tree synthesis, 14% of a 96.48 x 98.28 um die.
 
@@ -303,15 +303,17 @@ every part not built, each with its reason and best figure:
 
 | item | what is open | best figure (run) |
 |---|---|---|
-| `cm_startup` | output common mode 20 cycles after power-up, 1 mV at every corner | 6.19 / 3.71 / 8.03 mV at tt / slow / fast, share extracted (CI run of commit e389af8); 3.51 / 1.39 / 4.66 mV schematic (CI run of commit 8aa26d5); the charge that lands in P3 after reset, which the cmfb restores after the read instant (design notes 21, 30) |
-| `step` at slow | ngspice stops the deck's first transient at 0.4745 us ("time step too small"); signoff counts the stop as a run with no value | 0.57% against 2% from the deck's second try (CI run of commit e389af8, measured outside signoff); tt 0.23% and fast 0.25% met |
-| bias settling (plan budget) | the bias outputs within 1 mV of final 0.2 us after VDD reaches 90% | 1.26 us at tt and fast (CI run of commit e389af8) |
+| `cm_startup` | output common mode 20 cycles after power-up, 1 mV at every corner | 5.72 / 2.98 / 6.64 mV at tt / slow / fast, share extracted (CI run of commit 59981b5); 3.51 / 1.39 / 4.66 mV schematic (CI run of commit 8aa26d5); cause (design review E1): the Cs top plates swing their common mode between the input's and VCMI every cycle, and the drawn wiring couples them to the outputs; the next issue's |
+| bias settling (plan budget) | the bias outputs within 1 mV of final 0.2 us after VDD reaches 90% | 1.26 us at every corner (CI run of commit 59981b5) |
 | bias current (plan budget) | the bias cell within 45 uA | 45.5 uA at fast (43.5 at tt, 40.8 at slow) |
 | OTA settling in P3 (plan budget) | 0.1% within P3 | not measured on the final OTA (0.14% at tt in the first cut) |
 | operating point without rshunt | the benches need rshunt = 1e12 for the slow corner's operating point | a circuit that needs none is not built |
-| CI time | at most 30 minutes on 8 cores | 36.0 minutes (CI run of commit 2f5c77a); 61.9 minutes in the CI run of commit e389af8, in an earlier session |
+| CI time | at most 30 minutes on 8 cores | 34.0 minutes (CI run of commit 59981b5) |
+| ngspice's stops | no stop in `make stops` (35 step variants and 31 offset runs at slow) | 1 stop in 66 runs (offset sample 26; design notes 45) |
 | receiver node at 0.4 V | gm 32 uA/V at the pin range's low end | 27.7 / 39.0 / 15.1 uA/V at tt / slow / fast (make pins, schematic); the range that holds is 0.5-0.9 V at every corner |
 | ss devices with bcs passives | startup's common-mode error 1 mV at this crossing | 2.37 mV (make crossings, share's schematic) |
+| `offset_stretch` (stretch) | 8 mV | 9.04 mV (CI run of commit 59981b5) |
+| the closed DC-restore loop | the model closing the loop around a bench receiver model (specification, Rows) | not built |
 
 The datasheet states the ranges that the runs show: the receiver node
 0.5-0.9 V (0.4 V at slow only), the input common mode 0.45-0.75 V.

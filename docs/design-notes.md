@@ -579,35 +579,78 @@ or a bench deck with more nodes saved; everything else is
    at 100 fF and the offset bench's nominal run at slow, whose netlist and
    input equal the step deck's up to 2.08 us; the short deck at 103 fF and
    both samples ran through.
-45. **The stops' cause: clkgen's long-channel delay stages kicked their
-   outputs beyond the rails** (design review E3). Each non-overlap
-   feedback inverter (Xf1-Xf3) and each early/late split (Xde) was one
-   inverter with a long channel (4.6-12 um) on a switching gate, driving
-   a few fF of gate load. Read from scratch runs of clkgen alone with its
-   port loads (the deck of note 23, 25 cycles): at every edge that gate's
-   channel and gate-drain charge kicked the small output node 0.3-0.8 V
-   beyond a rail (at slow x1 from -0.70 to 1.64 V, f2 -0.45 to 1.52 V,
-   f3 -0.46 to 1.54 V, the two den nodes -0.62 to 1.52 V, with VDD at
-   1.08 V), forward-biasing the drain junctions there, before the long
-   device pulled it back. The stops came at exactly those instants: the
-   offset deck at slow over 30 mismatch samples and its nominal run
-   (`signoff sim signoff/baudrel.toml offset --corner slow --samples 30`
-   on commit ace6d07, share extracted) stopped in 6 of 31 runs, every one
-   54.0-54.3 ns or 69.5-70.0 ns after CLK rises, where f2 and f3 cross
-   the NAND threshold at slow (54.0 and 69.7 ns in the clkgen run; the
-   step deck's 0.4745 us is 69.5 ns into its cycle). Tried first: a
-   starved inverter whose long device sat next to the output with its
-   gate on a rail; the kick moved to the other rail (x1 up to 1.96 V at
-   tt: the long channel's charge still lands on the output as it forms)
-   and clkgen alone stopped at ff, -40 C as RST_N was released. Fix:
-   every delay of clkgen is now an RC stage, as the P2 width already was
-   (clkgen_rcdn, and its mirror clkgen_rcup for the rising feedback):
-   rppd of 22-102 um into 30 fF of MIM, the resistor's switched end n
-   inside the rails and y within 30 mV of them at every corner. The
-   lengths put each edge at tt within 0.2 ns of the long-channel cut's.
-   With the new clkgen alone (the benches' ideal reference and
-   options), the same 31 runs stopped 0 times. The benches' reference
-   (the second suspect) now behaves as a real one: bench/fixture.sp,
-   bench/held.sp and bench/gm.sp feed IREF from VREFS through
-   10 uA x tanh(headroom / 0.1 V) with 100 MOhm beside it, so it ramps
-   with its supply and has a compliance and an output resistance.
+45. **The stops: clkgen's long-channel delay stages kicked their outputs
+   beyond the rails, and a device evaluation returned NaN** (design review
+   E3). Each non-overlap feedback inverter (Xf1-Xf3) and each early/late
+   split (Xde) was one inverter with a long channel (4.6-12 um) on a
+   switching gate, driving a few fF of gate load. Read from scratch runs
+   of clkgen alone with its port loads (the deck of note 23, 25 cycles):
+   at every edge that gate's channel and gate-drain charge kicked the
+   small output node 0.3-0.8 V beyond a rail (at slow x1 from -0.70 to
+   1.64 V, f2 -0.45 to 1.52 V, f3 -0.46 to 1.54 V, the two den nodes
+   -0.62 to 1.52 V, with VDD at 1.08 V), forward-biasing the drain
+   junctions there. The offset bench at slow over 30 mismatch samples
+   and its nominal run (`signoff sim signoff/baudrel.toml offset --corner
+   slow --samples 30` on commit ace6d07, share extracted) stopped in 6 of
+   31 runs, every one 54.0-54.3 ns or 69.5-70.0 ns after CLK rises, where
+   f2 and f3 cross the NAND threshold at slow (54.0 and 69.7 ns in the
+   clkgen run; the step deck's 0.4745 us is 69.5 ns into its cycle).
+   Tried first: a starved inverter whose long device sat next to the
+   output with its gate on a rail; the kick moved to the other rail (x1
+   up to 1.96 V at tt: the long channel's charge still lands on the
+   output as the channel forms) and clkgen alone stopped at ff, -40 C as
+   RST_N was released. Fix: every delay of clkgen is an RC stage, as the
+   P2 width already was (clkgen_rcdn, and its mirror clkgen_rcup for the
+   rising feedback): rppd of 22-102 um into 30 fF of MIM, the resistor's
+   switched end inside the rails and each delay node within 30 mV of
+   them at every corner; the lengths put each edge at tt within 0.2 ns
+   of the long-channel cut's. With it (and the benches' ideal reference)
+   the same 31 runs stopped 0 times (scratch copy of the project). The
+   benches' reference, the second suspect, now behaves as a real one:
+   bench/fixture.sp, bench/held.sp and bench/gm.sp feed IREF from VREFS
+   through 10 uA x tanh(headroom / 0.1 V) with 100 MOhm beside it, so it
+   ramps with its supply and has a compliance and an output resistance.
+   With both, `make stops` (its step part on commit e864727 with the
+   comment edits of 88cc9ef, its offset part on 88cc9ef; share
+   extracted; build/runs/stops.txt) counted 1 stop
+   in 66 runs: none of the 35 step variants, and offset sample 26 at
+   0.2757 us, 70.7 ns after CLK rises, as P3 starts in the reset count.
+   What is left was found with clkgen alone, where a second cut (each RC
+   stage squared by a minimum inverter before its gate) stopped in 3 of
+   14 runs at tt (CLK's rise time stepped by 2 ps to vary the time
+   points; the long-channel cut stopped in 1 of 14 the same way), always
+   as P2 or P3 starts during the reset count, when the flops are clocked:
+   with ngspice's `set ngdebug` the stopped run reports "node clk is nan",
+   so one device evaluation returned NaN and every smaller step failed
+   after it; each of the 222 devices evaluated alone at the last accepted
+   point and at its extrapolations gives finite currents. Scratch copies
+   of the kit's model cards, run with the same deck: swign=0 changed
+   nothing (the same stops at the same instants), swgidl=0 1 of 6,
+   swigate=0 (PSP's gate-current model) 0 of 14 where the kit's cards
+   stopped 2 of the same 14, and swigate=0 on the flops' devices alone
+   0 of 14 against 1 of 14 on every other device alone. So the remaining
+   stops come from PSP's gate-current evaluation, most likely in the
+   reset sequencer's flops as they are clocked; the kit's cards are what
+   signoff simulates and are not the project's to change, the device was
+   not named, and the NaN is not mended in this landing (pending
+   `baudrel-stop-record`). Not helped (clkgen alone, the second cut):
+   KLU (3 of 11), pivrel=0.1 (1 of 11), cshunt=1e-18 (1 of 8), the
+   NAND3 inputs reordered with the latest nearest the output (1 of 11),
+   the stages' rppd as ideal resistors (1 of 5). The decks' second try
+   is gone (note 44): a stop now voids that run.
+46. **The cost of a cycle did not come down with the RC stages** (design
+   review E6's cost item). The offset bench at tt (34.5 cycles, no
+   mismatch), old commit ace6d07 against this landing's cells, two runs
+   of each side by side on an otherwise idle machine: 106.6 and 107.8 s
+   against 109.9 and 110.7 s, 3.1 against 3.2 s a cycle (ratio 1.03):
+   the RC stages add time points (447 against 434 a cycle in clkgen alone
+   at tt), and the points sit at the same eight edges a cycle as before.
+   A looser truncation bound, trtol=20 in place of ngspice's 7, cut the
+   points a cycle by 26% and the offset bench's time by about a quarter,
+   moving ugf_khz by 0.01% and the step bench's steps at tt by under
+   0.02 uV (dev_pct 0.2268 against 0.2300%, scratch runs); with it the
+   stop record read 2 stops in 54 runs (step variant ciref=196f at
+   0.760 us, offset sample 23 at 0.860 us, both as P2 starts; the offset
+   part was stopped after 19 samples), against 1 in 66 without it, too
+   few to tell the two apart. It is not in this landing: the stop record
+   of the configuration that CI runs is the one without it.

@@ -140,7 +140,7 @@ ota_ac's held operating point failed at tt and fast, so the cell keeps
   29) come and go with small changes of the netlist: the time step at that
   node is fragile in ngspice.
 
-Rerun at ss_bcs on this landing's final cells (2026-12-26, `signoff sim
+Rerun at ss_bcs on the third landing's final cells (2026-12-26, `signoff sim
 runs/crossings.toml startup ota_ac --corner ss_bcs -j 2`, share's loaded
 schematic as in that configuration; the bias servo at 2 pF, no link at the
 IREF pin, vntol 100 uV and the decks' second try, design notes 34, 37):
@@ -310,6 +310,64 @@ common-mode settling after reset that the transistors' step at slow and
 cm_startup show (design notes 30, 38): its step record is flatter than
 the transistors' (0.15% against 0.23% at tt).
 
+## ngspice's stops (`make stops`, design review E3)
+
+The step deck's first 2 us at slow (`bench/step_head.sp`, which includes
+the step deck's stimulus) with the IREF pin's fixture capacitor at 100 to
+202 fF in 3 fF steps (35 runs, design notes 37's time-point variants),
+and the offset bench at slow over 30 mismatch samples with the nominal
+run that `signoff sim` makes beside them (31 runs); `python3 -m
+measure.stops` counts a run as stopped when its log holds an ngspice
+error or its record ends early. Share extracted, the other blocks
+schematic. Each line is one run of that set on 2026-12-26 on this
+machine (8 cores); the decks of the first two had the second try, and
+the count there is of first tries (retry.txt), read from each run folder.
+
+| cells and benches | step variants | offset samples and nominal | where the stops came |
+|---|---|---|---|
+| commit ace6d07 (long-channel delay stages, ideal 10 uA reference) | not run (design notes 37: 2 of 35) | 6 of 31 (nominal, samples 5, 12, 17, 26, 29) | 54.0-54.3 or 69.5-70.0 ns after CLK rises |
+| RC delay stages, ideal reference (scratch copy of the project) | not run | 0 of 31 | |
+| RC delay stages, the reference with compliance, trtol=20 (scratch, not this landing) | 1 of 35 (ciref = 196 fF) | 1 of 19 (sample 23; the run was stopped there) | 55.2 ns (P2 starts) |
+| this landing (`make stops`, step part on commit e864727 with the comment edits of 88cc9ef, offset part on 88cc9ef; build/runs/stops.txt) | 0 of 35 | 1 of 31 (sample 26, at 0.2757 us) | 70.7 ns (P3 starts, in the reset count) |
+
+So the record of this landing is 1 stop in 66 runs, not 0 (pending
+`baudrel-stop-record`); its cause, a NaN from one device evaluation
+during the reset count, is traced in design notes 45.
+
+## CI runs before this landing
+
+Moved from the README (its Results section gives the last CI run only).
+
+- CI run of commit e389af8 (`.ci/run` on a clean clone, empty HOME,
+  2026-12-26): `baudrel.toml` SIGNOFF OPEN (cm_startup unmet; step at
+  slow with no value: ngspice stopped the deck's first transient at
+  0.4745 us and its second try, measured outside signoff, read 0.57%);
+  `baudrel_schematic.toml` and `share.toml` SIGNOFF PASS; 61.9 minutes
+  (make test 3717 s; rows 2721 s, faults 954 s) on that session's
+  machine. The figures of the fourth landing's README table are this
+  run's.
+- CI runs of commits 2f5c77a (36.0 minutes, make test 2157 s:
+  `baudrel.toml`'s rows 1672 s, faults 465 s, `baudrel_schematic.toml`
+  919 s and `share.toml` 46 s beside them) and a9b8cdc (34.6 minutes,
+  make test 2075 s): the same verdicts, and each configuration's
+  figures file the same as e389af8's run to the last digit.
+- CI run of commit ace6d07 (review run, this machine, 8 cores): 41.8
+  minutes (make test 2506 s; rows 1844 s, faults 639 s), the same
+  verdicts; 16 ngspice runs on 8 cores while both configurations ran
+  with `-j 8`.
+- CI run of commit fec6e79 (before the model, logic and flow benches):
+  50.4 minutes; eb15f2c: 49.6 minutes, exit 2 (the step row at slow,
+  before it was pending); 992a6ed and 8aa26d5: the runs whose figures
+  the schematic column marks (a) and (b).
+- Schematic figures of earlier cells, kept in the README's table with
+  their letters: (a) the CI run of commit 992a6ed (the bias servo at
+  1 pF, the IREF link, ngspice's default vntol), (b) the CI run of
+  commit 8aa26d5 (servo at 2 pF, the IREF link, default vntol), (c)
+  scratch runs of `signoff sim signoff/baudrel.toml ota_ac` on
+  2026-12-25 (the cells without the IREF link, servo 1 pF, vntol 10 uV).
+  None is of this landing's cells (clkgen's delay stages, the benches'
+  reference).
+
 ## Not run
 
 - `ugf` and `offset` at the input common-mode ends at fast, at ss_bcs or
@@ -322,6 +380,9 @@ the transistors' (0.15% against 0.23% at tt).
   the crossings or the pins' ends, and none with the larger servo
   capacitors.
 - The model's records at slow or fast.
+- `make stops` at tt or fast, or with more variants than its 66 runs; the
+  crossings, pins, R1 and R2 on this landing's cells (clkgen's RC stages,
+  the benches' reference).
 - `make crossings`, `make pins`, `make r1`, `make r2` and `make runs` as
   whole targets: their commands were run one by one as given above (with
   fewer cores), not through make.
