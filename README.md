@@ -116,7 +116,7 @@ that run's second try, outside signoff, read 0.57%), and at fast 0.251 to
 0.263%, a difference of steps that each moved by under 0.03% (a scratch
 run of the old cells' step deck at fast beside this run's record); `supply` 104.5 to
 106.4 uA (+1.8%; 102.5 to 104.4 on the schematic), the charge of the RC
-delay stages' capacitors (about 2 uA in clkgen alone, design notes 45);
+delay stages' capacitors (about 2 uA in clkgen alone, the cell's header);
 `cm_startup` 6.19 / 3.71 / 8.03 to 5.72 / 2.98 / 6.64 mV (a start-up
 figure: clkgen's timing and the reference, which now ramps with its
 supply, both changed; which of the two moved it was not run); `model_ugf`, a difference of two
