@@ -624,15 +624,16 @@ or a bench deck with more nodes saved; everything else is
    so one device evaluation returned NaN and every smaller step failed
    after it; each of the 222 devices evaluated alone at the last accepted
    point and at its extrapolations gives finite currents. Scratch copies
-   of the kit's model cards, run with the same deck: swign=0 changed
-   nothing (the same stops at the same instants), swgidl=0 1 of 6,
-   swigate=0 (PSP's gate-current model) 0 of 14 where the kit's cards
-   stopped 2 of the same 14, and swigate=0 on the flops' devices alone
-   0 of 14 against 1 of 14 on every other device alone. So the remaining
-   stops come from PSP's gate-current evaluation, most likely in the
-   reset sequencer's flops as they are clocked; the kit's cards are what
-   signoff simulates and are not the project's to change, the device was
-   not named, and the NaN is not mended in this landing (pending
+   of the kit's model cards, run with the same deck (CLK's rise time
+   stepped by 2 ps a run): the kit's cards stopped 3 of 20 runs;
+   swign=0 changed nothing (the same stops at the same instants);
+   swigate=0 (PSP's gate-current model) on every device stopped 0 of 34;
+   swigate=0 on the flops' devices alone 1 of 44, on every device but the
+   flops' 5 of 44. So the remaining stops come from PSP's gate-current
+   evaluation, in the reset sequencer's flops most often but not only;
+   the kit's cards are what signoff simulates and are not the project's
+   to change, the device and its bias were not found, and the NaN is not
+   mended in this landing (pending
    `baudrel-stop-record`). Not helped (clkgen alone, the second cut):
    KLU (3 of 11), pivrel=0.1 (1 of 11), cshunt=1e-18 (1 of 8), the
    NAND3 inputs reordered with the latest nearest the output (1 of 11),
