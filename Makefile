@@ -156,7 +156,7 @@ runs: crossings pins r1
 # configurations simulate the drawn share's extraction
 STOPS_CIREF ?= $(shell seq -s, -f '%gf' 100 3 202)
 STOPS_SAMPLES ?= 30
-stops: deps layout
+stops: deps $(GDS)
 	@mkdir -p $(RUNS); : > $(RUNS)/stops.txt; s=0; \
 	rm -rf $(RUNS)/sim_stops_step $(RUNS)/sim_stops_offset; \
 	$(REC) $(RUNS)/stops.txt signoff sim runs/stops.toml step_head --corner slow --at ciref=$(STOPS_CIREF) --samples 0 -j $(RUNS_J) --out $(RUNS)/sim_stops_step || s=1; \

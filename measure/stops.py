@@ -32,10 +32,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from measure import MeasureError
+from measure.post import TEND_TOL_S    # a record ending earlier than this before its stop time stopped
 from measure.spicedata import read_table
 
 LOG, DECK, RECORD = "run.log", "run.sp", "tran.txt"
-TEND_TOL_S = 0.5e-9             # a record ending earlier than this before its stop time stopped
 
 _ERRORS = [re.compile(p, re.IGNORECASE) for p in (
     r"timestep too small",
