@@ -4,13 +4,8 @@
 *   reference current is counted apart); both ramp from {vdd0} to {vdd} over
 *   the first {tvdd}: the start-up bench starts them from 0, the others from
 *   {vdd} (a flat supply);
-* - the 10 uA reference into the IREF pin, from VREFS as a real reference
-*   delivers it (design review E3): its current follows tanh of its
-*   headroom over 0.1 V, so it falls to zero as the pin nears VREFS
-*   (compliance) and ramps up with VREFS at power-up, and 100 MOhm beside
-*   it is its output resistance (+5 to +8 nA at the pin's 0.5-0.7 V of
-*   headroom, under 0.1%); with the flat supply it gives 10.00 uA at every
-*   corner, as the ideal source that it replaces did;
+* - the 10 uA reference into the IREF pin from VREFS (bench/iref.sp: a
+*   compliance, an output resistance and VREFS's ramp, design review E3);
 * - CLK at 10 MHz, 50% duty, from a source through 50 Ohm with 1 ns edges;
 * - RST_N through 1 kOhm, low from 0 and released at {trst};
 * - 100 fF on each of these two pins and on the reference pin IREF, the
@@ -31,8 +26,7 @@
 .param vicm=0.6 vrx=0.6
 VDD vdd 0 PWL(0 {vdd0} {tvdd} {vdd})
 VREFS vrs 0 PWL(0 {vdd0} {tvdd} {vdd})
-BIREF vrs iref I = 10u*tanh(V(vrs,iref)/0.1)
-RIREF vrs iref 100Meg
+.include $ROOT/bench/iref.sp
 VCLK clks 0 PULSE(0 {vdd} 5n 1n 1n 49n 100n)
 RCLK clks clk 50
 CCLKP clk 0 100f

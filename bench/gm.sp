@@ -9,10 +9,8 @@
 * drive, and the slopes at +-250 mV.
 VDD vdd 0 {vdd}
 VREFS vrs 0 {vdd}
-* the 10 uA reference as in bench/fixture.sp: tanh of its headroom over
-* 0.1 V (compliance), 100 MOhm of output resistance
-BIREF vrs iref I = 10u*tanh(V(vrs,iref)/0.1)
-RIREF vrs iref 100Meg
+* the 10 uA reference, as in every bench (bench/iref.sp)
+.include $ROOT/bench/iref.sp
 * receiver node (default: the level of every CI run)
 .param vrx=0.6
 XB vdd 0 iref vbp vbpc vbnc vbn vcmi vcmo bias

@@ -33,11 +33,8 @@
 *   Cshr and an open switch touch, outside every loop.
 VDD vdd 0 {vdd}
 VREFS vrs 0 {vdd}
-* the 10 uA reference as in bench/fixture.sp: tanh of its headroom over
-* 0.1 V (compliance), 100 MOhm of output resistance, kept out of .noise
-* (noisy=0) as the ideal source that it replaced was
-BIREF vrs iref I = 10u*tanh(V(vrs,iref)/0.1)
-RIREF vrs iref 100Meg noisy=0
+* the 10 uA reference, as in every bench (bench/iref.sp)
+.include $ROOT/bench/iref.sp
 VCLKP clkp 0 PULSE(0 {vdd} 5n 1n 1n 49n 100n 40)
 VCLKS clks clkp PWL(0 0 4.0u 0)
 VCLKD clkd clks 0
