@@ -232,7 +232,8 @@ runs outside CI, recorded in docs/runs.md.
   the project's own measure of LU.b and the wide-line space rules.
 - `bench/`: plain ngspice decks, one a bench; `fixture.sp` (the whole IP's
   surroundings) and `held.sp` (the integrator held in one phase) are shared
-  netlist parts; `share_ceff.sp` runs share alone; `step_stim.sp` is the
+  netlist parts, and `iref.sp` the 10 uA reference that they and `gm.sp`
+  include; `share_ceff.sp` runs share alone; `step_stim.sp` is the
   step deck's stimulus, which `step.sp` and `step_head.sp` (its first 2 us,
   for `make stops`) include.
 - `measure/`: the Python that reduces each bench's waveforms to its figures
