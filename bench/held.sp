@@ -20,7 +20,8 @@
 *   with the differential drive v(vd) of the source VDIF (0 V here; the
 *   control section gives it a large value for a count of cycles to take
 *   the output to a swing end, then 0 V, design review C1).
-* Pins: each node that only capacitors hold in a held phase (X, VCMFB),
+* Pins: each node that only capacitors hold in a held phase (X, VCMFB, the
+*   joined Cs top plates T in P3),
 *   and each OTA output, gets its settled transient voltage for the
 *   operating point through 10 kOhm in series with an inductor (see the
 *   pins below). Held through a plain 10 GOhm resistor instead, X and VCMFB
@@ -53,8 +54,8 @@ RRXP rxp ioutp 500
 VRXN rxn 0 0.6
 RRXN rxn ioutn 500
 XBIAS vdd 0 iref vbp vbpc vbnc vbn vcmi vcmo bias
-XCLK vdd 0 clk rst_n p1 p1b p1e p2 p2e p3 p3b rsti rstib clkgen
-XSHR vdd 0 inp inn xp xn outp outn vcmi vcmo p1 p1b p1e p2 p2e p3 p3b rsti rstib share
+XCLK vdd 0 clk rst_n p1 p1b p1e p2 p2e p3 p3b p3e p3eb pj pjb rsti rstib clkgen
+XSHR vdd 0 inp inn xp xn outp outn vcmi vcmo p1 p1b p1e p2e p3e p3eb pj pjb rsti rstib share
 VNS xp xpo dc 0 ac 0
 XOTA vdd 0 xpo xn oap oan vcmfb vbp vbpc vbnc vbn ota
 VIP oap xip dc 0 ac 0
@@ -111,3 +112,11 @@ VPXN vpxn 0 0
 LPCF vcmfb lpcf 1n
 RPCF lpcf vpcf 1e16 noisy=0
 VPCF vpcf 0 0
+* the joined Cs top plates (share's internal TP, TN): in P3 only the join,
+* the capacitors and the open input gate touch them
+LPTP xshr.tp lptp 1n
+RPTP lptp vptp 1e16 noisy=0
+VPTP vptp 0 0
+LPTN xshr.tn lptn 1n
+RPTN lptn vptn 1e16 noisy=0
+VPTN vptn 0 0

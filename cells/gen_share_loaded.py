@@ -30,7 +30,8 @@ LOADS = [
     ("share_side", "XWX", "X", "10f", "summing node X: the Cint array's rail"),
     ("share", "XWOP", "OUTP", "10f", "output OUTP: the Cint array's common rail"),
     ("share", "XWON", "OUTN", "10f", "output OUTN: the Cint array's common rail"),
-    ("share", "XWD", "P2D", "3f", "delayed P2 into the four T-switch gates"),
+    ("share", "XWJP", "TP", "6f", "T_P's route to the top-plate join"),
+    ("share", "XWJN", "TN", "6f", "T_N's route to the top-plate join"),
 ]
 
 HEADER = [

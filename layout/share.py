@@ -12,7 +12,8 @@ Floorplan (y up):
     upper buses: Metal3, one a net, each only as long as its connections,
         P below VCMI and N above in mirror order
     switch row: P side left of the centre line, N side its mirror image
-        on the right, the shared devices (P2 delay, output short) between
+        on the right, the shared devices (top-plate join, output short)
+        between
     gate buses: Metal3, one a phase
 Every connection is a straight Metal2 (switch row) or Metal4 (array) run
 onto a bus: no router.
@@ -22,19 +23,34 @@ import os
 import sys
 
 # ---- the one table: units of 100 fF a side ---------------------------------
-# Cs samples, Cshr shares (k = Cs/(Cs+Cshr) = 0.25), Cint integrates; a
-# change of k or of Cint is a change of these numbers.
-UNITS = {"Cs": 2, "Cshr": 6, "Cint": 41}
-PRODUCT = {"Cs": 2, "Cshr": 6, "Cint": 41}   # the counts of this product
+# Cs samples, Cshr shares (k = Cs/(Cs+Cshr) = 0.25), Ch holds the joined
+# top plates' common mode (design review G1), Cint integrates; a change of
+# k or of Cint is a change of these numbers.
+UNITS = {"Cs": 2, "Ch": 2, "Cshr": 6, "Cint": 41}
+PRODUCT = {"Cs": 2, "Ch": 2, "Cshr": 6, "Cint": 41}   # the counts of this product
 UNIT_UM = 8.16      # cap_cmim side: 8.16^2 um^2 * 1.5 fF/um^2 = 100 fF
 
 # plates of each capacitor, per side (top plate first, as cap_cmim has it)
-PLATES = {"Cs": ("T", "B"), "Cshr": ("M", "VCMI"), "Cint": ("X", "OUT")}
+PLATES = {"Cs": ("T", "B"), "Ch": ("T", "VSS"), "Cshr": ("M", "VCMI"),
+          "Cint": ("X", "OUT")}
 
 
 def side_net(net, side):
     """Layout net of a per-side name: T -> T_P; shared nets stay."""
     return net if net in ("VCMI", "VSS") else net + "_" + side
+
+
+def plate_nets(cap, side):
+    """A unit's (top, bottom) channel slots. A bottom plate on VSS (Ch)
+    takes the VSS slot left of VCMI on the N side and VSS_b right of it on
+    the P side: an N unit's Metal5 stub runs in from the channel's left
+    and a P unit's from its right at the same height, so each must stop
+    short of the other's (VCMI meets VCMI in the middle; a P stub to the
+    left-hand VSS slot overlapped an N unit's VCMI stub)."""
+    top, bot = (side_net(n, side) for n in PLATES[cap])
+    if bot == "VSS" and side == "P":
+        bot = "VSS_b"
+    return top, bot
 
 
 # ---- array plan: common centroid --------------------------------------------
@@ -203,7 +219,7 @@ BOT_D = 1.2         # a dummy's, 0.4 below (Mn.e 0.24)
 TOP_Y = 6.5         # a unit's top-plate TopMetal1 stub, 1.64 wide (TM1.a), TopVia1 at the track
 TOP_D = 3.2         # a dummy's, 1.66 below the units' (TM1.b)
 
-UPPER = ["P2D", None, "VDD", None, "P2DB", None, ("INP", "INN"), "VSS", None,
+UPPER = ["VDD", None, ("INP", "INN"), "VSS", None,
          "T_P", None, "OUT_P", None, "X_P", None, "B_P", None, "M_P", None,
          "VCMI",
          None, "M_N", None, "B_N", None, "X_N", None, "OUT_N", None, "T_N", None,
@@ -228,12 +244,12 @@ UPPER = ["P2D", None, "VDD", None, "P2DB", None, ("INP", "INN"), "VSS", None,
 # drawn, 0.19% with the extracted capacitances made symmetric, 0.14% on
 # the schematic). With the runs
 # across the whole list B, M and T carry 8-13 fF more wiring than in the
-# first cut, alike on both sides (Ceff about 1.5% up). Shared nets lie
-# below the list: P2D (weakly driven) nearest the row
-GATES = ["P2D", None, "P1", "P1B", "P1E", "P2E", "P3", "P3B", "RSTI",
-         "RSTIB", "P2", "P2DB"]
-# P2D, the weakly driven delayed phase, nearest the row on both sides (a
-# short bridge between its buses) with an empty slot beside it
+# first cut, alike on both sides (Ceff about 1.5% up). VDD (the well
+# ties) lies below the list.
+GATES = ["P1", "P1B", "P1E", "P2E", "P3E", "P3EB", "RSTI", "RSTIB",
+         "PJ", "PJB"]
+# the phases' buses below the row; PJ and PJB, which only the join on the
+# centre line takes, at the bottom
 BUS_P = 0.6         # Metal3 buses 0.3 wide at 0.6
 BUS_W = 0.3
 UPPER_Y0 = 10.3     # above the tallest device (9 um) and its via
@@ -247,12 +263,10 @@ SD_VIA_UP = 0.2     # S/D via 0.2 above the active, Metal1 strip extended
 # 20; the script prints the farthest).
 SIDE_ROW = [
     ("ptap", "ptap"),
-    # (XST2, on P2D, sits in the middle row beside the P2 delay)
-    ("XST3", "nmos", "1u", "0.13u", "T", "P3", "VCMI"),
     ("XSR", "nmos", "1u", "0.13u", "X", "RSTI", "VCMI"),
     ("ptap", "ptap"),
-    ("XSXD", "nmos", "0.5u", "0.13u", "X", "P3B", "X"),
-    ("XSX", "nmos", "1u", "0.13u", "X", "P3", "B"),
+    ("XSXD", "nmos", "0.5u", "0.13u", "X", "P3EB", "X"),
+    ("XSX", "nmos", "1u", "0.13u", "X", "P3E", "B"),
     ("XSJ", "nmos", "1u", "0.13u", "M", "P2E", "B"),
     ("ptap", "ptap"),
     ("XSM", "nmos", "1u", "0.13u", "M", "P1", "VCMI"),
@@ -265,43 +279,39 @@ SIDE_ROW = [
     ("endwell",),
     ("ptap", "ptap"),
 ]
-# shared devices on the centre line, left to right. Both ends are one
-# pattern mirrored (a tie, XST2, a tie), so that each side's T and VCMI
-# stubs have like neighbours; the shared P2 delay and the output short lie
-# between the two inner ties. (The first cut had XST2_P beside the tie and
-# the P2DB bridge, XST2_N beside the P2D bridge and the output short: T_N
-# took 0.7 fF more from P2DB and OUT than T_P in the extraction of
-# 2026-12-25.)
-MID_ROW = [
-    ("ptap", "ptap"),
-    # both sides' XST2 (T <- VCMI on P2D) beside the P2 delay: P2D is driven
-    # by a weak pull-up (0.3/0.5 um). A first layout with XST2 in the side
-    # rows put 27 fF of wiring on P2D, and at slow f_u rose by 65% (T still
-    # floating when B joined M, so Cs kept its charge); XST2 is 2 um wide so
-    # that T settles within P2 at slow (design notes 33)
-    ("XST2", "nmos", "2u", "0.13u", "T_P", "P2D", "VCMI"),
-    ("ptap", "ptap"),
-    ("bridge", "P2DB"),
-    ("XD1N", "nmos", "0.3u", "0.13u", "VSS", "P2", "P2DB"),
-    ("XD2N", "nmos", "0.3u", "0.13u", "P2D", "P2DB", "VSS"),
-    ("bridge", "P2D"),       # away from P2DB's, which falls as P2D rises
-    ("XSON", "nmos", "1u", "0.13u", "OUT_P", "RSTI", "OUT_N"),
+# shared devices on the centre line: the output short's NMOS XSON in the
+# middle (OUT_P left, OUT_N right: its own mirror image), and each side of
+# it one half of the other shared devices, MID_HALF from the centre
+# outwards, laid to the right as written and to the left as its mirror
+# image with P and N swapped (as the side rows): the top-plate join (NMOS
+# and PMOS, each as two halves in parallel) and the output short's PMOS.
+# Each half device has T_P (OUT_P) on its left, so the mirror holds net
+# by net: T_P on the left end faces what T_N faces on the right end, and
+# T's stubs have an ntap between them and OUT's. Nets are written for the
+# right half: (name, kind, w, l, inner net, gate, outer net). The first
+# cut of this row (one join NMOS at the left end, one PMOS at the right
+# end) read the two sides' Ceff 0.13% apart at slow in share's charge per
+# cycle (the row allows 0.1%; 0.005% at tt), T_P with 0.24 fF more to VDD
+# and T_N 0.25 fF more to VSS in its extraction.
+MID_CENTRE = ("XSON", "nmos", "1u", "0.13u", "OUT_P", "RSTI", "OUT_N")
+MID_HALF = [
     ("ptap", "ptap"),
     ("well",),
+    ("XSOP", "pmos", "1u", "0.13u", "OUT_P", "RSTIB", "OUT_N"),
     ("ntap", "ntap"),
-    ("XD1P", "pmos", "0.6u", "0.13u", "VDD", "P2", "P2DB"),
-    ("XD2P", "pmos", "0.3u", "0.5u", "P2D", "P2DB", "VDD"),
-    ("XSOP", "pmos", "2u", "0.13u", "OUT_P", "RSTIB", "OUT_N"),
+    ("space", 0.7),          # the ntap 1 um off P+ on this side too (NBL.f)
+    ("XTJP", "pmos", "4.5u", "0.5u", "T_P", "PJB", "T_N"),
     ("endwell",),
     ("ptap", "ptap"),
-    ("XST2", "nmos", "2u", "0.13u", "VCMI", "P2D", "T_N"),
+    ("XTJN", "nmos", "1.5u", "0.5u", "T_P", "PJ", "T_N"),
     ("ptap", "ptap"),
 ]
 GAP = 1.0           # between devices: Activ 0.21, stubs 0.5+ apart
 WELL_GAP = 2.5      # NWell edge to N+ (NW.c, and NBL.e 1.0 from the ntap's nBuLay)
 
 PORTS = ["VDD", "VSS", "INP", "INN", "XP", "XN", "OUTP", "OUTN", "VCMI",
-         "VCMO", "P1", "P1B", "P1E", "P2", "P2E", "P3", "P3B", "RSTI", "RSTIB"]
+         "VCMO", "P1", "P1B", "P1E", "P2E", "P3E", "P3EB", "PJ", "PJB",
+         "RSTI", "RSTIB"]
 PORT_NET = {"XP": "X_P", "XN": "X_N", "OUTP": "OUT_P", "OUTN": "OUT_N"}
 
 
@@ -312,6 +322,14 @@ def switch_net(net, side):
         return "IN" + side
     if net in ("T", "B", "M", "X", "OUT"):
         return net + "_" + side
+    return net
+
+
+def mid_swap(net):
+    """The mirror image's net of a centre-row net: T_P <-> T_N, OUT_P <-> OUT_N."""
+    for a, b in (("_P", "_N"), ("_N", "_P")):
+        if net.endswith(a):
+            return net[:-2] + b
     return net
 
 
@@ -459,8 +477,8 @@ def main():
             ux, uyy = c * PX, y0 + r * PY
             place(cmim, ux, uyy)
             if o:
-                line += {"Cs": "s", "Cshr": "h", "Cint": "i"}[o[0]] + o[1]
-                stub(c, ux, uyy, o[1], *(side_net(n, o[1]) for n in PLATES[o[0]]))
+                line += {"Cs": "s", "Ch": "c", "Cshr": "h", "Cint": "i"}[o[0]] + o[1]
+                stub(c, ux, uyy, o[1], *plate_nets(o[0], o[1]))
                 continue
             # a dummy: both plates on VSS (dropped by LVS), wired as the
             # mirror image of its mirror: to the left in the left half, to
@@ -512,7 +530,7 @@ def main():
         sgn = -1 if mirror else 1
         well_x, well_h, prev = None, 0.0, None
         for it in items:
-            kind = it[0] if it[0] in ("well", "endwell", "bridge") else it[1]
+            kind = it[0] if it[0] in ("well", "endwell", "bridge", "space") else it[1]
             if kind == "well":
                 well_x, well_h = x, 0.0
                 x += sgn * 0.8   # NWell 0.8 beyond its actives (pmos PCell: 0.31)
@@ -521,6 +539,8 @@ def main():
                 if draw:
                     wells.append((min(well_x, x), max(well_x, x), well_h))
                 x += sgn * WELL_GAP
+            elif kind == "space":      # extra room, um
+                x += sgn * it[1]
             elif kind == "bridge":     # a net on both bus groups: one Metal2 run
                 if draw:
                     stubs.append((x + sgn * 0.15, None, netmap(it[1]), None))
@@ -572,12 +592,17 @@ def main():
             prev = kind
         return x
 
-    # shared devices centred on the centre line, the sides mirrored beside them
-    # (the row's drawn extent, without the gap after its last item)
-    mid_w = lay_row(MID_ROW, 0.0, False, p_side, draw=False)
-    lay_row(MID_ROW, xc - (mid_w - GAP) / 2, False, p_side)
-    lay_row(SIDE_ROW, xc - mid_w / 2 - 1.0, True, p_side)    # P: to the left
-    right = lay_row(SIDE_ROW, xc + mid_w / 2 + 1.0, False, n_side)
+    # the shared devices centred on the centre line (MID_CENTRE, then
+    # MID_HALF to the right and its mirror image to the left), the sides'
+    # rows beside them
+    act_c = 0.68 + float(MID_CENTRE[3][:-1])
+    half_w = lay_row(MID_HALF, 0.0, False, mid_swap, draw=False)
+    lay_row([MID_CENTRE], xc - act_c / 2, False, lambda n: n)
+    lay_row(MID_HALF, xc + act_c / 2 + GAP, False, lambda n: n)
+    lay_row(MID_HALF, xc - act_c / 2 - GAP, True, mid_swap)
+    mid_half = act_c / 2 + half_w       # centre to the row's edge, with a GAP
+    lay_row(SIDE_ROW, xc - mid_half - 1.5, True, p_side)    # P: to the left
+    right = lay_row(SIDE_ROW, xc + mid_half + 1.5, False, n_side)
     left = 2 * xc - right
     # the farthest corner of an N+ active from its nearest tie (LU.b: 20 um)
     def gap(px, py, t):

@@ -403,23 +403,34 @@ def bench_gm(folder):
     return res
 
 
-SWITCH_SPAN_V = (0.3, 0.9)
+SWITCH_SPAN_V = (0.3, 0.9)       # the input gate: the input's whole range
+JOIN_SPAN_V = (0.45, 0.75)       # the top-plate join: the input's common mode
 
 
-def bench_switch_r(folder):
-    d = _table(folder, DC, ["r"])
-    v, r = d["scale"], _real(d, "r")
-    lo, hi = SWITCH_SPAN_V
+def _switch_max(v, r, span, what):
+    """Largest resistance over span: (R, V at it); fails on a sweep that
+    does not span it or a non-positive resistance in it."""
+    lo, hi = span
     if v.min() > lo + _EPS_V or v.max() < hi - _EPS_V:
         raise MeasureError(f"switch_r: sweep {v.min():g}..{v.max():g} V does not span "
                            f"{lo}..{hi} V")
     sel = (v >= lo - _EPS_V) & (v <= hi + _EPS_V)
     if np.any(r[sel] <= 0.0):
-        raise MeasureError("switch_r: resistance <= 0 in the span (sign of the bench?)")
+        raise MeasureError(f"switch_r: {what} resistance <= 0 in the span (sign of the bench?)")
     i = int(np.argmax(np.where(sel, r, -np.inf)))
+    return float(r[i]), float(v[i])
+
+
+def bench_switch_r(folder):
+    d = _table(folder, DC, ["r", "rj"])
+    v = d["scale"]
     res = Result()
-    res["r_max_kohm"] = float(r[i]) / 1e3
-    res["v_at_max"] = float(v[i])
+    r, at = _switch_max(v, _real(d, "r"), SWITCH_SPAN_V, "input gate")
+    res["r_max_kohm"] = r / 1e3
+    res["v_at_max"] = at
+    r, at = _switch_max(v, _real(d, "rj"), JOIN_SPAN_V, "join")
+    res["join_r_max_kohm"] = r / 1e3
+    res["join_v_at_max"] = at
     return res
 
 

@@ -642,10 +642,14 @@ def test_gm_short_sweep_and_coarse_steps(tmp_path, capsys):
     assert_fails("gm", tmp_path, capsys, "at least 3")
 
 
-def write_switch(folder, lo=0.0, sign=1.0):
+def write_switch(folder, lo=0.0, sign=1.0, jsign=1.0, cols=("r", "rj")):
     v = np.round(np.arange(lo, 1.2 + 0.005, 0.01), 9)
     r = np.where((v < 0.25) | (v > 1.0), 20e3, 5e3 + 2e3 * (1 - ((v - 0.63) / 0.3) ** 2))
-    write_table(Path(folder) / "dc.txt", ["v-sweep", "r"], [v, sign * r])
+    # the join: 3 kOhm, rising to 4.5 kOhm at 0.52 V; 30 kOhm outside
+    # 0.4-0.8 V, where its span does not reach
+    rj = np.where((v < 0.4) | (v > 0.8), 30e3, 3e3 + 1.5e3 * (1 - ((v - 0.52) / 0.2) ** 2))
+    data = {"r": sign * r, "rj": jsign * rj}
+    write_table(Path(folder) / "dc.txt", ["v-sweep", *cols], [v, *(data[c] for c in cols)])
 
 
 def test_switch_r_known_answer(tmp_path, capsys):
@@ -654,13 +658,22 @@ def test_switch_r_known_answer(tmp_path, capsys):
     assert rc == 0, err
     assert f["r_max_kohm"] == pytest.approx(7.0, rel=1e-6)
     assert f["v_at_max"] == pytest.approx(0.63, abs=1e-9)
+    assert f["join_r_max_kohm"] == pytest.approx(4.5, rel=1e-6)
+    assert f["join_v_at_max"] == pytest.approx(0.52, abs=1e-9)
 
 
 def test_switch_r_short_sweep_and_sign(tmp_path, capsys):
     write_switch(tmp_path, lo=0.35)
     assert_fails("switch_r", tmp_path, capsys, "does not span")
     write_switch(tmp_path, sign=-1.0)
-    assert_fails("switch_r", tmp_path, capsys, "<= 0")
+    assert_fails("switch_r", tmp_path, capsys, "input gate resistance <= 0")
+    write_switch(tmp_path, jsign=-1.0)
+    assert_fails("switch_r", tmp_path, capsys, "join resistance <= 0")
+
+
+def test_switch_r_join_column_missing(tmp_path, capsys):
+    write_switch(tmp_path, cols=("r",))
+    assert_fails("switch_r", tmp_path, capsys, "rj")
 
 
 # ---- ota_ac and noise -----------------------------------------------------------------------
