@@ -2,13 +2,19 @@
 *
 * VDD and the reference supply ramp from 0 to {vdd} in 1 us with CLK
 * running; RST_N is released at 1.1 us, 2 cycles after VDD reaches 90%; the
-* input is 0 V differential. The measure (measure.post startup) prints
-* cm_err_mv, |output common mode - VCMO| at the first P1 20 cycles after VDD
-* reached 90%, bias_settle_us, from when on every bias output, read once a
-* cycle where P1E falls (the instant at which the bottom plates take VCMI),
-* stays within 1 mV of its last such reading (the last 5 readings at least
-* inside: else the measure fails), and xcm_v, the summing nodes' common mode
-* at the end.
+* input is 0 V differential. The record is 4.2 us: VDD reaches 90% near
+* 0.9 us, so 13 P1 rising edges (12 cycles after the first) lie from the
+* 20th cycle after it to the end, where the measure needs at least 10. The
+* measure (measure.post startup) prints cm_err_mv, the worst |output common
+* mode - VCMO| read 1 ns before each P1 rises over every cycle from the
+* 20th after VDD reached 90% to the record's end, and cm_ncycles, the
+* number of cycles read; ocm_ripple_mv and ocm_avg_mv, the output common
+* mode's peak-to-peak and its mean less VCMO over the record's last full
+* cycle; bias_settle_us, from when on every bias output, read once a cycle
+* where P1E falls (the instant at which the bottom plates take VCMI), stays
+* within 1 mV of its last such reading (the last 5 readings at least
+* inside: else the measure fails); and xcm_v, the summing nodes' common
+* mode at the end.
 .include $ROOT/cells/baudrel.spice
 .include $ROOT/bench/fixture.sp
 .param vdd0=0 tvdd=1u trst=1.1u
@@ -24,7 +30,7 @@
 VD vd 0 0
 .control
 save v(vdd) v(xdut.p1) v(xdut.p1e) v(xdut.outp) v(xdut.outn) v(xdut.vcmo) v(xdut.xp) v(xdut.xn) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbnc) v(xdut.vbn) v(iref) v(xdut.vcmi)
-tran 1n 3.3u
+tran 1n 4.2u
 let vdd = v(vdd)
 let p1 = v(xdut.p1)
 let p1e = v(xdut.p1e)

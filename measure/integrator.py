@@ -189,6 +189,99 @@ def average(t, y, t0, t1):
     return float(np.sum(np.diff(tt) * (yy[1:] + yy[:-1]) / 2.0) / (t1 - t0))
 
 
+def peak_to_peak(t, y, t0, t1):
+    """max - min of y over [t0, t1], in units of y: every sample inside the
+    window and y interpolated linearly at t0 and t1. Raises if t1 <= t0 or
+    the window lies outside [t[0], t[-1]]."""
+    t = finite_array("t", t, 2)
+    y = finite_array("y", y, 2)
+    same_length(("t", "y"), t, y)
+    increasing("t", t)
+    t0, t1 = real_scalar("t0", t0), real_scalar("t1", t1)
+    if t1 <= t0:
+        raise MeasureError(f"peak_to_peak: empty window [{t0:g}, {t1:g}]")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"peak_to_peak: window [{t0:g}, {t1:g}] outside [{t[0]:g}, {t[-1]:g}]")
+    yy = np.concatenate((np.interp([t0, t1], t, y), y[(t > t0) & (t < t1)]))
+    return float(yy.max() - yy.min())
+
+
+# The exponential fit's search range of tau, in units of the sample index,
+# and its logarithmic grid; a minimum at either end is not a fit.
+EXP_TAU_RANGE = (0.2, 1e4)
+EXP_GRID_POINTS = 600
+EXP_MIN_POINTS = 10
+
+
+def _exp_sse(k, y, tau):
+    """(sum of squared residuals, y_f, amp) of the least-squares fit of
+    y_f + amp * exp(-k / tau) at one tau (a linear fit in y_f and amp)."""
+    z = np.exp(-k / tau)
+    a = np.column_stack((np.ones_like(z), z))
+    coef, _, rank, _ = np.linalg.lstsq(a, y, rcond=None)
+    if rank < 2:                             # z constant to rounding: no decay at this tau
+        coef = np.array([float(np.mean(y)), 0.0])
+    r = y - a @ coef
+    return float(np.dot(r, r)), float(coef[0]), float(coef[1])
+
+
+def exp_fit(k, y):
+    """Least-squares fit of a decaying exponential to samples y taken once
+    a cycle at indices k (cycles, increasing):
+
+        y(k) = y_f + amp * exp(-(k - k[0]) / tau)
+
+    Returns (tau in cycles, y_f, amp, rms residual), in the units of k and
+    y. The model is that of a level pulled a fixed fraction of its distance
+    to y_f each cycle (a steady charge each cycle shifts y_f, it adds no
+    drift); a record with a drift of its own biases tau and y_f, and its
+    rms residual shows the misfit. For a given tau the model is linear in y_f and amp, which least
+    squares gives exactly; tau minimises the sum of squared residuals, found
+    on a logarithmic grid over EXP_TAU_RANGE and refined by golden-section
+    search between the grid points beside the minimum. Raises when the
+    minimum lies at an end of the range (a record with no decay, a straight
+    drift, or a decay within a fraction of a cycle: no tau is resolved), on
+    flat samples, when the exponential takes less than half of the squared
+    deviation from the mean (not a decaying step), with fewer than EXP_MIN_POINTS
+    samples, and on unequal lengths or indices that do not increase.
+    """
+    k = finite_array("k", k, EXP_MIN_POINTS)
+    y = finite_array("y", y, EXP_MIN_POINTS)
+    same_length(("k", "y"), k, y)
+    increasing("k", k)
+    if np.ptp(y) <= 1e-12 * float(np.max(np.abs(y))):
+        raise MeasureError("exp_fit: the samples are flat: no step in the record to fit")
+    x = k - k[0]
+    lo, hi = EXP_TAU_RANGE
+    grid = np.geomspace(lo, hi, EXP_GRID_POINTS)
+    sse = np.array([_exp_sse(x, y, tau)[0] for tau in grid])
+    i = int(np.argmin(sse))
+    if i == 0 or i == grid.size - 1:
+        end = "lower" if i == 0 else "upper"
+        raise MeasureError(f"exp_fit: the best tau lies at the {end} end of "
+                           f"{lo:g}-{hi:g}: no decay resolved in the record")
+    a, b = math.log(grid[i - 1]), math.log(grid[i + 1])
+    g = (math.sqrt(5.0) - 1.0) / 2.0
+    c, d = b - g * (b - a), a + g * (b - a)
+    fc, fd = _exp_sse(x, y, math.exp(c))[0], _exp_sse(x, y, math.exp(d))[0]
+    for _ in range(60):
+        if fc < fd:
+            b, d, fd = d, c, fc
+            c = b - g * (b - a)
+            fc = _exp_sse(x, y, math.exp(c))[0]
+        else:
+            a, c, fc = c, d, fd
+            d = a + g * (b - a)
+            fd = _exp_sse(x, y, math.exp(d))[0]
+    tau = math.exp((a + b) / 2.0)
+    s, y_f, amp = _exp_sse(x, y, tau)
+    total = float(np.dot(y - y.mean(), y - y.mean()))
+    if not s < 0.5 * total:
+        raise MeasureError(f"exp_fit: the exponential leaves {s:g} of the {total:g} squared "
+                           "deviation from the mean: not a decaying step")
+    return tau, y_f, amp, math.sqrt(s / y.size)
+
+
 def _positive(name, x):
     """Return x as a float; raise unless it is finite and > 0."""
     x = real_scalar(name, x)

@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, ac, finite_array, increasing, integrator
-from measure.cycles import edges, integrator_cycles, is_high, sign_runs
+from measure.cycles import crossings, edges, integrator_cycles, is_high, sign_runs
 from measure.spicedata import read_table
 
 TRAN, DC, NOISE, OP, TEND = "tran.txt", "dc.txt", "noise.txt", "op.txt", "tend.txt"
@@ -294,7 +294,14 @@ def bench_step(folder):
 # ---- startup and supply ---------------------------------------------------------
 
 BIAS_COLUMNS = ("vbp", "vbpc", "vbnc", "vbn", "vbg", "vcmi")
+# cm_err_mv is the worst |output common mode - VCMO| read once a cycle, at
+# the quiet instant 1 ns before each P1 rising edge (design review C3),
+# over every cycle from the STARTUP_CYCLES-th after VDD reaches 90% to the
+# record's end (design review E1); the record must leave at least
+# STARTUP_CM_MIN_CYCLES such readings, or a late excursion could fall
+# outside it.
 STARTUP_CYCLES = 20
+STARTUP_CM_MIN_CYCLES = 10
 BIAS_TOL_V = 1e-3
 # The bias outputs are read once a cycle, where P1E falls (the instant at
 # which the bottom plates take VCMI), not on the continuous waveform, whose
@@ -303,7 +310,7 @@ BIAS_TOL_V = 1e-3
 # (0.5 us at 10 MHz) is more than twice the plan's 0.2 us settling budget,
 # so a level that has settled within the budget has held for longer than it
 # took to get there, and one still moving by more than 1 mV in 4 cycles is
-# not taken for settled; the 3.3 us record leaves about 24 samples after
+# not taken for settled; the 4.2 us record leaves about 33 samples after
 # VDD reaches 90%.
 BIAS_HOLD_SAMPLES = 5
 
@@ -320,24 +327,43 @@ def _t90(t, vdd):
     return float(t[i - 1] + (0.9 * final - vdd[i - 1]) / (vdd[i] - vdd[i - 1]) * (t[i] - t[i - 1]))
 
 
-def bench_startup(folder):
-    cols = ["vdd", "p1", "p1e", "outp", "outn", "vcmo", "xp", "xn", *BIAS_COLUMNS]
-    d, t = _tran(folder, cols)
-    t90 = _t90(t, _real(d, "vdd"))
-    rise = edges(t, _real(d, "p1"), "p1", rising=True)
+def startup_cm_readings(t, rise, t90, ocm, vcmo):
+    """The output common mode less VCMO in mV at the quiet instant before
+    each P1 rising edge from STARTUP_CYCLES cycles after t90 to the record's
+    end: (instants, errors). The period is the median of the rising edges'
+    spacing after t90. Raises with fewer than STARTUP_CM_MIN_CYCLES
+    readings."""
     after = rise[rise >= t90]
     if after.size < 2:
         raise MeasureError(f"p1: {after.size} rising edges after vdd reaches 90%, "
                            "at least 2 needed for the period")
     period = float(np.median(np.diff(after)))
     late = after[after >= t90 + STARTUP_CYCLES * period]
-    if late.size == 0:
-        raise MeasureError(f"no P1 rising edge {STARTUP_CYCLES} cycles after vdd reaches 90%")
-    t_cm = float(quiet(late[0]))
-    cm = (_real(d, "outp") + _real(d, "outn")) / 2.0
+    if late.size < STARTUP_CM_MIN_CYCLES:
+        raise MeasureError(f"{late.size} P1 rising edges from {STARTUP_CYCLES} cycles after "
+                           f"vdd reaches 90% to the record's end, at least "
+                           f"{STARTUP_CM_MIN_CYCLES} needed for cm_err_mv")
+    at = quiet(late)
+    return at, 1e3 * (integrator.values_at(t, ocm, at) - integrator.values_at(t, vcmo, at))
+
+
+def bench_startup(folder):
+    cols = ["vdd", "p1", "p1e", "outp", "outn", "vcmo", "xp", "xn", *BIAS_COLUMNS]
+    d, t = _tran(folder, cols)
+    t90 = _t90(t, _real(d, "vdd"))
+    rise = edges(t, _real(d, "p1"), "p1", rising=True)
+    ocm = (_real(d, "outp") + _real(d, "outn")) / 2.0
+    vcmo = _real(d, "vcmo")
+    _, err = startup_cm_readings(t, rise, t90, ocm, vcmo)
     res = Result()
-    res["cm_err_mv"] = 1e3 * abs(integrator.values_at(t, cm, t_cm)
-                                 - integrator.values_at(t, _real(d, "vcmo"), t_cm))
+    res["cm_err_mv"] = float(np.max(np.abs(err)))
+    res["cm_ncycles"] = err.size
+    # the last full cycle, between the last two P1 rising edges, on the
+    # continuous waveform: its peak-to-peak (the within-cycle steps of design
+    # review E1) and its mean less VCMO, signed
+    t0, t1 = float(rise[-2]), float(rise[-1])
+    res["ocm_ripple_mv"] = 1e3 * integrator.peak_to_peak(t, ocm, t0, t1)
+    res["ocm_avg_mv"] = 1e3 * integrator.average(t, ocm - vcmo, t0, t1)
     at = p1e_falling(d, t)
     settle = {}
     for n in BIAS_COLUMNS:
@@ -571,67 +597,157 @@ def bench_noise(folder):
     return res
 
 
-# ---- r1_cm: the common modes over a long run (design review R1) -----------------
+# ---- r1_cm: X's common mode kicked and left to settle (design review G1, R1) ------
 
-# The levels that the run is judged against, from cycle R1_SETTLE_CYCLES after
-# reset on: X within the OTA's input common-mode range as the plan's pin-level
-# table and the OTA cell give it (PMOS input pair, 0.24-0.33 V; the pair's
-# ceiling is about 0.43 V); the output within OCM_TOL_MV of VCMO, a tenth of
-# the 0.1 V that the slow corner leaves across the OTA's PMOS load and its
-# cascode at the high swing end (design notes 19). The first cycles are left
-# out of that judgement: reset leaves X on VCMI (0.35 V) by design and each
-# P3 pulls it to its level with a time constant of about 20 cycles (design
-# review R1), and the output common mode comes from wherever reset left it;
-# R1_SETTLE_CYCLES is five such time constants. The extremes over every
-# cycle after reset are printed as well.
-XCM_RANGE_V = (0.24, 0.33)
+# X's final level is set against the OTA's input range at the slow corner,
+# 0.24-0.43 V, as design review finding E4 gives it: the ceiling 0.43 V is
+# the PMOS input pair's VDD - Vsg - Vds,tail (the architecture's levels at
+# 1.08 V, slow and cold, XP/XN row), the floor 0.24 V the low end of the X
+# level that the OTA cell's header states; the project computes the range
+# at no other corner, so the margins to both ends are printed at every
+# corner as they stand. Design review G1 asks for the final level at least
+# R1_INSIDE_MV inside the range, tau at most R1_TAU_MAX_CYCLES and X's change
+# per cycle under R1_DRIFT_MAX_MV (printed as g1_met; nothing here fails on
+# them).
+XCM_RANGE_V = (0.24, 0.43)
+R1_INSIDE_MV = 40.0
+R1_TAU_MAX_CYCLES = 50.0
+R1_DRIFT_MAX_MV = 0.1
+# The output common mode is judged as before: within OCM_TOL_MV of VCMO, a
+# tenth of the 0.1 V that the slow corner leaves across the OTA's PMOS load
+# and its cascode at the high swing end (design notes 19), from cycle
+# R1_SETTLE_CYCLES after reset on (reset leaves it wherever the short reset
+# put it; 100 cycles also leaves out the kick's transient near cycle 60);
+# ocm_drift_mv is its change over the last R1_DRIFT_CYCLES cycles.
 OCM_TOL_MV = 10.0
 R1_SETTLE_CYCLES = 100
-# The deck runs 512 CLK periods, about 500 cycles after reset: fewer than
-# R1_MIN_CYCLES means that the run was cut short. The drift is the change
-# over the last R1_DRIFT_CYCLES cycles.
-R1_MIN_CYCLES = 400
 R1_DRIFT_CYCLES = 100
+# The kick must come at least R1_PRE_CYCLES cycles after reset (the deck's
+# is near cycle 60) and leave at least R1_FIT_MIN_CYCLES readings after it
+# (the deck's leaves about 240). The fit leaves out the first R1_FIT_SKIP
+# readings after the kick: the kick lifts the outputs' common mode with X
+# through Cint, and the cmfb's recovery pulls X down and back again over
+# the next cycles (in a scratch run of the deck cut to 10 us at tt, share
+# extracted: X 45 mV up at the first reading, 14 mV down at the second, a
+# few mV off the slow decay until about the fifth), which is not X's pull
+# toward its level. The fit's window must span at least R1_FIT_SPAN_TAUS
+# fitted time constants, or tau is not resolved (with the deck's 239
+# readings after the kick, the window spans 228 cycles: tau up to 152). X's
+# change per cycle is the least-squares slope of its last R1_SLOPE_CYCLES
+# readings.
+R1_PRE_CYCLES = 20
+R1_FIT_MIN_CYCLES = 200
+R1_FIT_SKIP = 10
+R1_FIT_SPAN_TAUS = 1.5
+R1_SLOPE_CYCLES = 20
+# The kick's extent: where the bench's kick node is above this fraction of
+# its peak (its current is zero below it).
+R1_KICK_LEVEL = 1e-3
 
 
 def r1_traces(folder):
-    """The per-cycle common modes of the r1_cm bench: (times, xcm, ocm,
-    vcmo, vcmi) read at the quiet instant before each P1 rising edge that
-    starts or ends a cycle after reset (within-cycle kicks are not read).
-    Raises on a record that does not start in reset, that has a reset cycle
-    after the first valid one, or fewer than R1_MIN_CYCLES cycles after reset."""
-    d, t = _tran(folder, ["p1", "rsti", "outp", "outn", "xp", "xn", "vcmo", "vcmi"])
+    """The per-cycle levels of the r1_cm bench, read at the quiet instant
+    before each P1 rising edge that starts or ends a cycle after reset
+    (within-cycle kicks are not read): a dict with 'at' (instants), 'xcm',
+    'ocm', 'vcmo', 'vcmi', 'vod' (the differential output) and 'kick', the
+    index of the first reading after the kick (readings 0..kick-1 come
+    before it). Raises on a record that does not start in reset, that has a
+    reset cycle after the first valid one, without exactly one kick pulse,
+    with a kick that a reading falls inside, before reset's end, fewer than
+    R1_PRE_CYCLES cycles after it or with fewer than R1_FIT_MIN_CYCLES
+    readings after it."""
+    d, t = _tran(folder, ["p1", "rsti", "outp", "outn", "xp", "xn", "vcmo", "vcmi", "kick"])
     c = integrator_cycles(t, _real(d, "p1"), _real(d, "rsti"))
     if c.valid[0]:
         raise MeasureError("the record does not start in reset (RSTI low at the first cycle)")
     kept = np.flatnonzero(c.valid)
-    if kept.size < R1_MIN_CYCLES:
-        raise MeasureError(f"{kept.size} cycles after reset, at least {R1_MIN_CYCLES} needed")
+    if kept.size == 0:
+        raise MeasureError("no cycle after reset")
     if np.any(np.diff(kept) != 1):
         raise MeasureError("RSTI rises again after the first cycle out of reset")
     at = quiet(np.append(c.start[kept], c.end[kept[-1]]))
+    kick = _real(d, "kick")
+    peak = float(kick.max())
+    if peak <= 0.0:
+        raise MeasureError(f"kick: maximum {peak:g} <= 0, no kick in the record")
+    k0 = crossings(t, kick, R1_KICK_LEVEL * peak, rising=True)
+    k1 = crossings(t, kick, R1_KICK_LEVEL * peak, rising=False)
+    if k0.size != 1 or k1.size != 1 or not k0[0] < k1[0]:
+        raise MeasureError(f"kick: {k0.size} rising and {k1.size} falling edges, one pulse needed")
+    j = int(np.searchsorted(at, k0[0]))          # readings at[0..j-1] lie before the kick
+    if j == 0:
+        raise MeasureError("kick: it starts before the first cycle after reset")
+    if j == at.size or not k1[0] < at[j]:
+        raise MeasureError("kick: a reading falls inside it, or it ends after the last one")
+    if j - 1 < R1_PRE_CYCLES:
+        raise MeasureError(f"kick: {j - 1} cycles after reset before it, "
+                           f"at least {R1_PRE_CYCLES} needed")
+    if at.size - j < R1_FIT_MIN_CYCLES:
+        raise MeasureError(f"{at.size - j} readings after the kick, "
+                           f"at least {R1_FIT_MIN_CYCLES} needed")
 
-    def cm(a, b):
-        return integrator.values_at(t, (_real(d, a) + _real(d, b)) / 2.0, at)
+    def at_(v):
+        return integrator.values_at(t, v, at)
 
-    return (at, cm("xp", "xn"), cm("outp", "outn"), integrator.values_at(t, _real(d, "vcmo"), at),
-            integrator.values_at(t, _real(d, "vcmi"), at))
+    return {"at": at, "kick": j,
+            "xcm": at_((_real(d, "xp") + _real(d, "xn")) / 2.0),
+            "ocm": at_((_real(d, "outp") + _real(d, "outn")) / 2.0),
+            "vod": at_(_real(d, "outp") - _real(d, "outn")),
+            "vcmo": at_(_real(d, "vcmo")), "vcmi": at_(_real(d, "vcmi"))}
+
+
+def r1_fit(tr):
+    """The exponential fit of X's common mode after the kick, from the
+    R1_FIT_SKIP-th reading after it to the record's end: (cycle indices
+    after reset, tau in cycles, final level V, amplitude at the window's
+    first reading V, rms residual V). Raises when the window spans fewer
+    than R1_FIT_SPAN_TAUS fitted time constants."""
+    j0, xcm = tr["kick"] + R1_FIT_SKIP, tr["xcm"]
+    n = np.arange(j0, xcm.size, dtype=float)
+    tau, final, amp, rms = integrator.exp_fit(n, xcm[j0:])
+    span = n[-1] - n[0]
+    if span < R1_FIT_SPAN_TAUS * tau:
+        raise MeasureError(f"X's fitted tau {tau:.1f} cycles is more than 1/{R1_FIT_SPAN_TAUS:g} "
+                           f"of the fit's {span:.0f}-cycle window: not resolved, "
+                           "a longer record is needed")
+    return n, tau, final, amp, rms
 
 
 def bench_r1_cm(folder):
-    at, xcm, ocm, vcmo, vcmi = r1_traces(folder)
+    """The r1_cm figures. When the fit fails (no decaying step, or a tau that
+    the record cannot resolve), the figures that do not depend on it are
+    printed, and the run fails after them with the fit's message."""
+    tr = r1_traces(folder)
+    xcm, ocm, vcmo, j = tr["xcm"], tr["ocm"], tr["vcmo"], tr["kick"]
+    last = np.arange(xcm.size - R1_SLOPE_CYCLES, xcm.size, dtype=float)
+    drift = integrator.slope(last, 1e3 * xcm[-R1_SLOPE_CYCLES:])
     err_mv = 1e3 * (ocm - vcmo)
     late = slice(R1_SETTLE_CYCLES, None)
-    lo, hi = XCM_RANGE_V
     res = Result()
-    res["ncycles"] = at.size - 1
+    res["ncycles"] = xcm.size - 1
+    res["kick_cycle"] = j - 1
+    res["xcm_pre_v"] = float(xcm[j - 1])
+    res["xcm_kick_mv"] = 1e3 * float(xcm[j] - xcm[j - 1])
+    try:
+        _, tau, final, _, rms = r1_fit(tr)
+    except MeasureError as exc:
+        res.failed.append(f"X's fit after the kick: {exc}")
+    else:
+        lo, hi = XCM_RANGE_V
+        m_hi, m_lo = 1e3 * (hi - final), 1e3 * (final - lo)
+        inside = m_hi >= R1_INSIDE_MV and m_lo >= R1_INSIDE_MV
+        res["xcm_tau_cycles"] = tau
+        res["xcm_final_v"] = final
+        res["xcm_fit_rms_mv"] = 1e3 * rms
+        res["xcm_margin_hi_mv"] = m_hi
+        res["xcm_margin_lo_mv"] = m_lo
+        res["xcm_final_in_range"] = int(inside)
+        res["g1_met"] = int(inside and tau <= R1_TAU_MAX_CYCLES and abs(drift) < R1_DRIFT_MAX_MV)
     res["xcm_end_v"] = float(xcm[-1])
+    res["xcm_drift_mv_cycle"] = drift
     res["xcm_min_v"] = float(xcm.min())
     res["xcm_max_v"] = float(xcm.max())
-    res["xcm_late_min_v"] = float(xcm[late].min())
-    res["xcm_late_max_v"] = float(xcm[late].max())
-    res["xcm_drift_mv"] = 1e3 * float(xcm[-1] - xcm[-1 - R1_DRIFT_CYCLES])
-    res["x_in_range"] = int(bool(np.all((xcm[late] >= lo) & (xcm[late] <= hi))))
+    res["vod_max_mv"] = 1e3 * float(np.max(np.abs(tr["vod"])))
     res["ocm_end_v"] = float(ocm[-1])
     res["ocm_min_v"] = float(ocm.min())
     res["ocm_max_v"] = float(ocm.max())
@@ -641,7 +757,7 @@ def bench_r1_cm(folder):
     res["ocm_err_late_max_mv"] = float(err_mv[late][np.argmax(np.abs(err_mv[late]))])
     res["ocm_in_range"] = int(bool(np.all(np.abs(err_mv[late]) <= OCM_TOL_MV)))
     res["vcmo_end_v"] = float(vcmo[-1])
-    res["vcmi_end_v"] = float(vcmi[-1])
+    res["vcmi_end_v"] = float(tr["vcmi"][-1])
     return res
 
 BENCHES = {

@@ -457,7 +457,8 @@ def add_clock(p, periods, t_end):
     p.add("clk", t_end, 0.0)
 
 
-def write_startup(folder, tr_us, t_end_us=5.0, ramp=True, columns=None, drift=None):
+def write_startup(folder, tr_us, t_end_us=5.0, ramp=True, columns=None, drift=None, cm=None,
+                  pattern=None, vcmo_slope=0.01):
     """VDD 0 -> 1.2 V over 1 us; P1 and P1E scaled by VDD (P1E falls at
     47.05 ns, P1 at 48.05 ns); the output common mode off by 4 mV at
     t90 = 0.9 us, falling linearly to 0 at 4.9 us; bias column n sits 10 mV
@@ -465,7 +466,11 @@ def write_startup(folder, tr_us, t_end_us=5.0, ramp=True, columns=None, drift=No
     tr_us[n], plus from t90 on a decoy kick of +-5 mV (alternating sign by
     period) from 0.5 to 40 ns and from 47.5 to 49 ns of each period, which a
     reading at any instant other than P1E's falling edge sees. drift =
-    (name, V per period) adds a drift from t90 on to that column.""" 
+    (name, V per period) adds a drift from t90 on to that column. cm: the
+    (time, V) corners of the output common mode less VCMO in place of the
+    4 mV ramp; pattern: (ns into the period, V) corners added to it in every
+    period from t90 on (zero at the period's ends); VCMO rises by
+    vcmo_slope V/us from 0.6 V."""
     p = Pwl()
     t_end = t_end_us * US
     periods = int(round(t_end / T))
@@ -479,10 +484,15 @@ def write_startup(folder, tr_us, t_end_us=5.0, ramp=True, columns=None, drift=No
             p.add("vdd", t, v)
     else:
         p.add("vdd", 0.0, VDD), p.add("vdd", t_end, VDD)
-    for t, v in ((0.0, 0.0), (t90, 4e-3), (4.9 * US, 0.0), (t_end, 0.0)):
+    for t, v in (cm or ((0.0, 0.0), (t90, 4e-3), (4.9 * US, 0.0), (t_end, 0.0))):
         p.add("cm_err", t, v)
+    p.add("cm_pat", 0.0, 0.0)
+    for k in range(int(t90 / T) + 1, periods):
+        for dt, v in (pattern or ()):
+            p.add("cm_pat", k * T + dt * NS, v)
+    p.add("cm_pat", t_end, 0.0)
     for t in (0.0, t_end):
-        p.add("vcmo", t, 0.6 + 0.01 * t / US)
+        p.add("vcmo", t, 0.6 + vcmo_slope * t / US)
         p.add("xcm", t, 0.5 + 0.01 * t / US)
     finals = [0.9, 0.75, 0.45, 0.35, 1.18, 0.62]
     for n, (name, tr, fin) in enumerate(zip(BIAS, tr_us, finals)):
@@ -503,11 +513,11 @@ def write_startup(folder, tr_us, t_end_us=5.0, ramp=True, columns=None, drift=No
             p.add(name, t90 + tr * US, fin)
         p.add(name, t_end, level(t_end))
     tmp = Path(folder) / "raw.txt"
-    order = ["clk", "p1e", "vdd", "cm_err", "vcmo", "xcm"] + BIAS
+    order = ["clk", "p1e", "vdd", "cm_err", "cm_pat", "vcmo", "xcm"] + BIAS
     p.write(tmp, order)
     cols = dict(zip(["time"] + order, np.loadtxt(tmp, skiprows=1, unpack=True)))
     tmp.unlink()
-    cm = cols["vcmo"] + cols["cm_err"]
+    cm = cols["vcmo"] + cols["cm_err"] + cols["cm_pat"]
     out = {"vdd": cols["vdd"], "p1": cols["clk"] * cols["vdd"], "p1e": cols["p1e"] * cols["vdd"] / VDD,
            "outp": cm + 0.1, "outn": cm - 0.1, "vcmo": cols["vcmo"], "xp": cols["xcm"] + 0.01,
            "xn": cols["xcm"] - 0.01, **{b: cols[b] for b in BIAS}}
@@ -531,6 +541,7 @@ def test_startup_known_answer(tmp_path, capsys, tr_us):
     assert rc == 0, err
     t_cm = 29 * T + R_EDGE - QUIET_LEAD_S       # 1 ns before the first P1 rising edge at or after 2.9 us
     assert f["cm_err_mv"] == pytest.approx(4.0 * (1 - (t_cm - 0.9 * US) / (4 * US)), rel=1e-5)
+    assert f["cm_ncycles"] == 21                # P1 rising edges 29..49, from 2.9 us to the end
     # within 1 mV of 10 mV from 0.9 tr after t90 on, seen at the next P1E
     # falling edge: 1.44 us -> 2.34705 us, 1.53 us -> 2.44705 us
     t90 = 0.9 * US
@@ -555,6 +566,86 @@ def test_startup_not_held_fails(tmp_path, capsys, rate_mv, ok):
         assert_fails("startup", tmp_path, capsys, "vcmi at P1E falling")
 
 
+def quiet_at(k):
+    """The reading instant of the startup measure before P1 rising edge k."""
+    return k * T + R_EDGE - QUIET_LEAD_S
+
+
+def spikes(pairs, t_end_us=5.0):
+    """cm corners: 0 everywhere but a triangle of the given height (V) whose
+    peak is the reading instant before P1 rising edge k, for each (k, v),
+    0.3 ns wide either side: a reading at any other instant misses it."""
+    pts = [(0.0, 0.0)]
+    for k, v in sorted(pairs):
+        q = quiet_at(k)
+        pts += [(q - 0.3 * NS, 0.0), (q, v), (q + 0.3 * NS, 0.0)]
+    return pts + [(t_end_us * US, 0.0)]
+
+
+@pytest.mark.parametrize("big", [+6e-3, -6e-3])
+@pytest.mark.parametrize("k_big, k_small", [(29, 49), (49, 29), (29, 30), (48, 49)])
+def test_startup_cm_err_is_the_worst_cycle(tmp_path, capsys, big, k_big, k_small):
+    # readings from P1 rising edge 29 (the first at or after t90 + 20
+    # periods = 2.9 us) to 49 (the record's last): the larger of two
+    # excursions of opposite sign, early or late, in either order; decoys a
+    # cycle before the window (edge 28, 20 mV) and between readings (the
+    # pattern, 15 mV in P1 and P2) must not count
+    pairs = [(k_big, big), (k_small, -0.75 * big), (28, 20e-3)]
+    write_startup(tmp_path, [0.5] * 6, cm=spikes(pairs),
+                  pattern=((2.0, 0.0), (3.0, 15e-3), (80.0, 15e-3), (81.0, 0.0)))
+    rc, f, err = run("startup", tmp_path, capsys)
+    assert rc == 0, err
+    assert f["cm_err_mv"] == pytest.approx(6.0, abs=1e-6)
+    assert f["cm_ncycles"] == 21
+
+
+def test_startup_ripple_and_average_of_the_last_cycle(tmp_path, capsys):
+    # VCMO flat at 0.6 V and the output common mode on it at every reading;
+    # in every period after t90 it follows a within-cycle pattern (steps
+    # of the size that design review E1 read in the ugf records): 0 until
+    # 2 ns, -2 mV from 3 to 50 ns, -13 mV from 53 to 95 ns, 0 from 99 ns.
+    # Peak-to-peak 13 mV; its mean over the last full cycle (P1 rising
+    # edges 48 to 49, 1.05 ns into each period):
+    pat = ((2.0, 0.0), (3.0, -2e-3), (50.0, -2e-3), (53.0, -13e-3), (95.0, -13e-3),
+           (99.0, 0.0))
+    write_startup(tmp_path, [0.5] * 6, cm=((0.0, 0.0), (5 * US, 0.0)), pattern=pat,
+                  vcmo_slope=0.0)
+    rc, f, err = run("startup", tmp_path, capsys)
+    assert rc == 0, err
+    assert f["ocm_ripple_mv"] == pytest.approx(13.0, abs=1e-6)
+    # mean of the pattern over one period (the window 1.05..101.05 ns of a
+    # period holds the whole pattern, which is 0 outside 2..99 ns), in mV
+    area = (0.5 * 1 * -2) + (47 * -2) + (0.5 * 3 * (-2 - 13)) + (42 * -13) + (0.5 * 4 * -13)
+    assert f["ocm_avg_mv"] == pytest.approx(area / 100.0, abs=1e-6)
+    assert f["ocm_avg_mv"] < 0 and f["cm_err_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_startup_average_is_signed_and_less_vcmo(tmp_path, capsys, sign):
+    # a constant +-1.5 mV from VCMO, and VCMO itself ramping 10 mV/us: the
+    # average less VCMO is +-1.5 mV whatever VCMO does; the ripple is the
+    # output common mode's own (VCMO's 1 mV over the period)
+    write_startup(tmp_path, [0.5] * 6, cm=((0.0, sign * 1.5e-3), (5 * US, sign * 1.5e-3)))
+    rc, f, err = run("startup", tmp_path, capsys)
+    assert rc == 0, err
+    assert f["ocm_avg_mv"] == pytest.approx(sign * 1.5, abs=1e-6)
+    assert f["ocm_ripple_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert f["cm_err_mv"] == pytest.approx(1.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("t_end_us, ok", [(3.8, False), (3.9, True)])
+def test_startup_needs_ten_cycles_after_the_twentieth(tmp_path, capsys, t_end_us, ok):
+    # the clock's last rising edge is 38 at 3.9 us (10 readings, 29..38) and
+    # 37 at 3.8 us (9)
+    write_startup(tmp_path, [0.5] * 6, t_end_us=t_end_us)
+    if ok:
+        rc, f, err = run("startup", tmp_path, capsys)
+        assert rc == 0, err
+        assert f["cm_ncycles"] == 10
+    else:
+        assert_fails("startup", tmp_path, capsys, "9 P1 rising edges from 20 cycles")
+
+
 def test_startup_short_record_and_no_ramp(tmp_path, capsys):
     write_startup(tmp_path, [0.5] * 6, t_end_us=2.85)
     assert_fails("startup", tmp_path, capsys, "20 cycles")
@@ -566,6 +657,9 @@ def test_startup_missing_or_garbled_p1e(tmp_path, capsys):
     names = ["vdd", "p1", "outp", "outn", "vcmo", "xp", "xn"] + BIAS
     write_startup(tmp_path, [0.5] * 6, columns=names)
     assert_fails("startup", tmp_path, capsys, "p1e")
+    names = ["vdd", "p1", "p1e", "outp", "outn", "xp", "xn"] + BIAS
+    write_startup(tmp_path, [0.5] * 6, columns=names)
+    assert_fails("startup", tmp_path, capsys, "vcmo")
     write_startup(tmp_path, [0.5] * 6)
     path = tmp_path / "tran.txt"
     lines = path.read_text().splitlines()
