@@ -165,7 +165,7 @@ r1: deps_plot $(GDS)
 	dirs=$$(for c in $$(echo $(R1_CORNERS) | tr , ' '); do for v in $$(echo $(R1_VICM) | tr , ' '); do \
 	  echo $(RUNS)/sim_r1/spec/r1_cm/$${c}_vicm_$$v; done; done); \
 	$(REC) $(RUNS)/r1.txt $(PYTHON) -m runs.plot_r1 docs/r1-common-mode.png $$dirs \
-	  --title "r1_cm: whole IP, share extracted, X kicked +50 mV at cycle 60, +-0.3 V input" || s=1; \
+	  --title "r1_cm: whole IP, share extracted; 225 fC a side into X at cycle 60; +-0.3 V input" || s=1; \
 	exit $$s
 
 # the input common-mode ends (design review E4)

@@ -17,11 +17,9 @@
 * 4 mV a cycle (a = 0.0125 by design gives 3.75 mV; 4.02 mV in a scratch
 * run of this deck cut to 10 us at tt, share extracted), so it ramps from
 * 0 to about +185 mV in the first 45 cycles and then swings between about
-* +-185 mV (perhaps 8% more at slow with 0.75 V input common mode: the
-* pins' runs on the schematic read the unity-gain frequency 7.6% higher
-* there than at 0.45 V, Runs outside CI, Ends of the pins' ranges), inside
-* the +-250 mV swing; the measure prints the largest |OUTP - OUTN| read
-* (vod_max_mv). The last flip is 76 cycles before the record's end, so
+* +-185 mV (-174 to +186 mV at slow with 0.75 V input common mode, in the
+* run of commit 73b5669), inside the +-250 mV swing; the measure prints
+* the largest |OUTP - OUTN| read (vod_max_mv). The last flip is 76 cycles before the record's end, so
 * none lies in the last 20 cycles, over which X's change per cycle is read.
 *
 * The kick: {qkick} = 225 fC into each summing node, XP and XN alike (a
@@ -31,8 +29,10 @@
 * P1; no edge near). Sized from X's capacitance, about 4.5 pF a side (Cint
 * 4.1 pF from X to the output, whose common mode the cmfb holds, plus the
 * OTA input pair's gates and the switches and wiring on X): 225 fC / 4.5 pF
-* = 50 mV. The measure prints the step that X took (xcm_kick_mv: 45 mV at
-* tt in the scratch run) rather than trusting this estimate.
+* = 50 mV. The measure prints the step that X took at the first reading
+* after the kick (xcm_kick_mv: 45 mV at tt in the scratch run, 39.3 mV at
+* slow with 0.75 V in the run of commit 73b5669) rather than trusting this
+* estimate.
 *
 * The measure (measure.post r1_cm) reads XP/XN, OUTP/OUTN, VCMO and VCMI
 * once a cycle, 1 ns before each P1 rises, fits X's common mode after the

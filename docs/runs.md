@@ -5,9 +5,12 @@ passives (design review D5), the ends of the pins' ranges, the long
 common-mode run and the offset spread of design review R1 and R2, and the
 model's long records (their own section below, from the model). Each is a
 make target (`make crossings`, `make pins`, `make r1`, `make r2`, or
-`make runs` for all); each target writes its commands, their output and
+`make runs` for these four; `make vicm`); each target writes its commands, their output and
 exit status to `build/runs/NAME.txt` (through `runs/record.sh`) and fails
-when one of its commands failed. Every figure below but the model's section is from the schematic
+when one of its commands failed. The input common-mode runs and X's
+common-mode run have their own provenance in their sections (share
+extracted, commit 73b5669, run on 2026-12-26, through make). Every other
+figure below but the model's section is from the schematic
 (the six cells' hand-written netlists with junction areas, wire-load
 estimates and MIM bottom-plate parasitics; nothing is drawn), none from a
 model; all were run on 2026-12-25 with `signoff sim` on this machine,
@@ -235,9 +238,145 @@ fix needs a lower gate level for the gm pair (a level shift between the
 OTA outputs and the gm gates, or a lower VCMO for the whole integrator),
 which moves every CI figure; not attempted in the time of this block.
 
-## R1: 500 cycles at slow, input common mode 0.75 V (`make r1`)
+## Input common mode 0.45 and 0.75 V: startup and ugf (`make vicm`, design review E4)
 
-Deck `bench/r1_cm.sp`: the whole IP through the fixture from reset, no
+`make vicm` runs `signoff sim signoff/baudrel.toml startup ugf --corner
+tt,slow --at vicm=0.45,0.75 --samples 0 -j RUNS_J --out
+build/runs/sim_vicm` through `runs/record.sh` into build/runs/vicm.txt
+(eight runs; share extracted, the other blocks schematic). `--at vicm=`
+sets the fixture's `.param vicm` (the input pins' common mode, 0.6 V in
+CI). `signoff sim` exits 1 when a row that it judges misses, so while
+cm_startup is on the pending list the target fails on that alone; the
+record holds every case's figures either way. VICM_BENCHES,
+VICM_CORNERS and VICM_LEVELS narrow it, and the record's command line
+shows the narrowed command.
+
+Only one case ran, to show the target at work (the cells before the
+joined top plates of design review E1):
+
+    make vicm VICM_BENCHES=startup VICM_CORNERS=tt VICM_LEVELS=0.45     (commit 73b5669 with the startup bench's minutes and comment edited in signoff/baudrel.toml; build/runs/vicm.txt; 164 s; exit 1, cm_startup missed)
+
+| figure | tt, 0.45 V | tt, 0.75 V | slow, 0.45 V | slow, 0.75 V |
+|---|---|---|---|---|
+| `startup.cm_err_mv` (mV; row 1) | **3.333** | not run | not run | not run |
+| `startup.ocm_ripple_mv` (mV) | 6.554 | not run | not run | not run |
+| `startup.ocm_avg_mv` (mV) | -0.702 | not run | not run | not run |
+| `startup.xcm_v` (V) | 0.33089 | not run | not run | not run |
+| `startup.bias_settle_us` (us) | 0.956 | not run | not run | not run |
+| `ugf.ugf_khz` (kHz; row 17-23) | not run | not run | not run | not run |
+| `ugf.xcm_v` (V) | not run | not run | not run | not run |
+| `ugf.vos_mv` (mV) | not run | not run | not run | not run |
+
+For comparison, the CI bench at 0.6 V on the same cells (`signoff sim
+signoff/baudrel.toml startup --corner tt,slow,fast -j 1`, commit
+73b5669): `cm_err_mv` 5.720 / 3.357 / 6.643 mV, `ocm_ripple_mv` 18.21 /
+18.03 / 18.18 mV, `ocm_avg_mv` -1.20 / -0.67 / -1.10 mV, `xcm_v` 0.3077 /
+0.2992 / 0.2975 V at tt / slow / fast. At tt the output common mode's
+ripple within a cycle falls from 18.2 mV at 0.6 V to 6.6 mV at 0.45 V,
+where the top plates' swing between the input's common mode and VCMI
+(design review E1) is smaller, and X sits higher (0.331 V against 0.308
+V), as VCMI - k(Vicm - VCMI) has it. The ugf points at these input
+common modes ran earlier on the schematic, before share was drawn (Ends
+of the pins' ranges, above).
+
+## X's common-mode run (`make r1`, design review G1, R1)
+
+Deck `bench/r1_cm.sp`: the whole IP through the fixture from reset
+(released at 100 ns), no mismatch, share extracted (`runs/r1.toml`
+includes `signoff/baudrel.toml`), 312 CLK periods (301 integrator cycles
+after reset). The input carries a +-0.3 V differential square wave, 90
+cycles a half period (flips in cycles 45, 135 and 225, in P3), which keeps
+the differential output inside about +-185 mV. In cycle 60 two ideal
+current sources put 225 fC into each summing node (1 V x 10 ns on the bench
+node `kick` times 22.5 uA/V, in P1), sized for 50 mV on about 4.5 pF a
+side. The measure `measure.post r1_cm` reads the common modes once a
+cycle, 1 ns before P1 rises, and fits X's common mode after the kick with
+one exponential, leaving out the first 10 readings after it (the kick
+lifts the outputs' common mode with X through Cint, and the cmfb's
+recovery moves X down and back over about five cycles); the fit fails when
+its 230-cycle window spans fewer than 1.5 fitted time constants (tau above
+about 150 cycles). It prints:
+
+- `xcm_kick_mv`: the step of X at the first reading after the kick;
+- `xcm_tau_cycles`, `xcm_final_v`, `xcm_fit_rms_mv`: the fit;
+- `xcm_drift_mv_cycle`: the least-squares slope of X over the last 20
+  readings, mV a cycle;
+- `xcm_margin_hi_mv`, `xcm_margin_lo_mv`: the final level's distance to
+  0.43 V and to 0.24 V, the OTA's input range at slow as design review E4
+  gives it (the ceiling is the PMOS pair's VDD - Vsg - Vds,tail in the
+  architecture's table of levels at 1.08 V, slow and cold; the floor is
+  the low end of the X level that the OTA cell's header states). The
+  project computes the range at no other corner, so the margins are
+  printed against these two levels at every corner;
+- `xcm_final_in_range` (both margins at least 40 mV) and `g1_met` (that,
+  tau at most 50 cycles and |drift| under 0.1 mV a cycle: design review
+  G1's three requirements);
+- `vod_max_mv` (the largest |OUTP - OUTN| read) and the output common
+  mode's figures as before: extremes, `ocm_err_late_max_mv` and
+  `ocm_in_range` (within 10 mV of VCMO from cycle 100 on), drift over the
+  last 100 cycles.
+
+The cases (`make r1`, six runs, four at a time; `runs/r1.toml`): slow
+(ss, 1.08 V, -40 C, passives wcs: this is the review's "ss with wcs
+passives", and an ss_wcs corner would repeat it), fast (ff, passives bcs)
+and ss_bcs (ss with bcs passives, defined as in `runs/crossings.toml`:
+the other end of ss's passives, where VCMI and so X are lowest), each at
+input common mode 0.45 and 0.75 V. Only slow at 0.75 V was run on this
+commit's cells (the cells before the joined top plates of design review
+E1), through the target narrowed to that case:
+
+    make r1 R1_CORNERS=slow R1_VICM=0.75        (commit 73b5669, build/runs/r1.txt; 1327 s, one run beside other sessions' runs on the eight cores)
+
+which ran `signoff sim runs/r1.toml r1_cm --corner slow --at vicm=0.75
+--samples 0 -j 4 --out build/runs/sim_r1` and the plot. The deck's
+comments were edited after the run (its figures named), not its netlist
+or stimulus.
+
+| figure | G1 | slow, 0.45 V | slow, 0.75 V | fast, 0.45 V | fast, 0.75 V | ss_bcs, 0.45 V | ss_bcs, 0.75 V |
+|---|---|---|---|---|---|---|---|
+| `xcm_pre_v` (V) | | not run | 0.25925 | not run | not run | not run | not run |
+| `xcm_kick_mv` (mV) | | | 39.29 | | | | |
+| `xcm_tau_cycles` | <= 50 | | 20.35 | | | | |
+| `xcm_final_v` (V) | | | 0.25683 | | | | |
+| `xcm_fit_rms_mv` (mV) | | | 0.026 | | | | |
+| `xcm_drift_mv_cycle` (mV/cycle) | < 0.1 | | -0.0009 | | | | |
+| `xcm_margin_hi_mv` (mV, to 0.43 V) | >= 40 | | 173.2 | | | | |
+| `xcm_margin_lo_mv` (mV, to 0.24 V) | >= 40 | | **16.8** | | | | |
+| `xcm_final_in_range` | 1 | | **0** | | | | |
+| `g1_met` | 1 | | **0** | | | | |
+| `vod_max_mv` (mV) | < 250 | | 185.7 | | | | |
+| `ocm_err_late_max_mv` (mV) | | | -4.15 | | | | |
+| `ocm_in_range` | 1 | | 1 | | | | |
+| `vcmi_end_v` (V) | | | 0.34658 | | | | |
+
+Schematic of bias, clkgen, ota, cmfb and gm, share extracted; no model.
+At slow with 0.75 V the pull is as the plan has it (tau 20.4 cycles, and
+the fit's rms residual 26 uV), and X does not drift (-0.9 uV a cycle), but
+X settles at 0.2568 V, 16.8 mV above the range's floor (the plan's
+VCMI - k(Vicm - VCMI) gives 0.246 V with VCMI 0.347 V and k = 0.25; the
+earlier run below, on the schematic, read 0.2469 V): G1's 40 mV is unmet
+on today's cells, as design review E4 found; the joined top plates (E1,
+G1) are to hold X at VCMI.
+The output common mode holds 4.2 mV under VCMO after cycle 100 (the
+cm_startup miss of E1), within its 10 mV. The measured kick is 39.3 mV,
+not the 50 mV that 4.5 pF a side would take.
+
+![X's common-mode run](r1-common-mode.png)
+
+`docs/r1-common-mode.png` is generated by `runs/plot_r1.py` from the
+run's `tran.txt` (`python3 -m runs.plot_r1 docs/r1-common-mode.png
+build/runs/sim_r1/spec/r1_cm/slow_vicm_0.75 --title ...`, recorded in
+build/runs/r1.txt; `make r1` draws every case's folder in one plot), with
+the fit dashed over X. This one shows slow at 0.75 V alone.
+
+### The earlier R1 run: 500 cycles at slow, no differential input
+
+The record of design review R1 before G1, on an earlier deck (the deck
+of commit 0ff7761, since replaced by the kicked one above) and the
+schematic, before share was drawn. Its figures are the earlier measure's
+(commit acc9d2d), some of which the measure no longer prints.
+
+That deck: the whole IP through the fixture from reset, no
 mismatch, with no differential input (so that only the common-mode paths
 act and no swing end enters the figures; in a circuit without mismatch the
 differential output stays at 0), 512 CLK periods (501 integrator cycles
@@ -274,11 +413,6 @@ VCMI - k(Vicm - VCMI) = 0.346 - 0.25 x 0.404 = 0.245 V), drifting by
 17 uV over the last 100 cycles; the output common mode 0.4 mV under VCMO.
 X sits 7 mV above the bottom of the 0.24-0.33 V range at this corner and
 input common mode.
-
-![R1 run](r1-common-mode.png)
-
-`docs/r1-common-mode.png` is generated by `runs/plot_r1.py` from the run's
-`tran.txt` (`python3 -m runs.plot_r1 build/runs/sim_r1/spec/r1_cm/slow_vicm_0.75 docs/r1-common-mode.png --title ...`).
 
 ## The model's long records (`make model-step`, `make model-startup`)
 
@@ -373,9 +507,12 @@ Moved from the README (its Results section gives the last CI run only).
 - `ugf` and `offset` at the input common-mode ends at fast, at ss_bcs or
   ff_wcs; `ota_ac` and `step` at the input common-mode ends; `gm` at the
   receiver-node ends at the passive crossings.
-- The R1 run at any other corner or input common mode (at ff_wcs VCMI is
-  higher: the startup bench printed `xcm_v` 0.385 V at 0.6 V input common
-  mode, above the 0.33 V range).
+- X's common-mode run (`make r1`) in five of its six cases: slow at
+  0.45 V, fast and ss_bcs at both input common modes; and at ff_wcs in
+  none (VCMI is highest there: the startup bench printed `xcm_v` 0.385 V
+  at 0.6 V input common mode, schematic).
+- `make vicm` but for startup at tt, 0.45 V: startup at tt 0.75 V and at
+  slow, and ugf at all four points, on this commit's cells.
 - Any run with mismatch: neither the 30-sample offset row nor mismatch at
   the crossings or the pins' ends, and none with the larger servo
   capacitors.
@@ -383,6 +520,7 @@ Moved from the README (its Results section gives the last CI run only).
 - `make stops` at tt or fast, or with more variants than its 66 runs; the
   crossings, pins, R1 and R2 on this landing's cells (clkgen's RC stages,
   the benches' reference).
-- `make crossings`, `make pins`, `make r1`, `make r2` and `make runs` as
-  whole targets: their commands were run one by one as given above (with
-  fewer cores), not through make.
+- `make crossings`, `make pins`, `make r2` and `make runs` as whole
+  targets: their commands were run one by one as given above (with fewer
+  cores), not through make; `make r1` and `make vicm` ran through make,
+  each narrowed to one case as given in their sections.
