@@ -631,8 +631,8 @@ R1_DRIFT_CYCLES = 100
 # extracted: X 45 mV up at the first reading, 14 mV down at the second, a
 # few mV off the slow decay until about the fifth), which is not X's pull
 # toward its level. The fit's window must span at least R1_FIT_SPAN_TAUS
-# fitted time constants, or tau is not resolved (with the deck's 239
-# readings after the kick, the window spans 228 cycles: tau up to 152). X's
+# fitted time constants, or tau is not resolved (the deck's record has 241
+# readings after the kick, so the window spans 230 cycles: tau up to 153). X's
 # change per cycle is the least-squares slope of its last R1_SLOPE_CYCLES
 # readings.
 R1_PRE_CYCLES = 20
