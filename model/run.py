@@ -103,9 +103,11 @@ def say(msg):
 
 def run_deck(name, folder, header, netlist, corner):
     """Write NAME.sp (the title, the corner's header and the cells, then the
-    body with $ROOT given) into the run folder, run ngspice there, and
-    return its log's path; raise when ngspice fails or its log holds an
-    error."""
+    body with $ROOT given) into the run folder, run ngspice there with ROOT
+    in its environment (the files that the body includes, such as the
+    fixture, include further files by $ROOT, which ngspice reads from the
+    environment), and return its log's path; raise when ngspice fails or
+    its log holds an error."""
     body_file, _ = DECKS[name]
     body = (ROOT / body_file).read_text().replace("$ROOT", str(ROOT))
     deck = folder / f"{name}.sp"
@@ -115,7 +117,8 @@ def run_deck(name, folder, header, netlist, corner):
     say(f"ngspice {deck.name}")
     with open(log, "w") as fh:
         rc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
-                            stderr=subprocess.STDOUT).returncode
+                            stderr=subprocess.STDOUT,
+                            env={**os.environ, "ROOT": str(ROOT)}).returncode
     if rc != 0:
         raise MeasureError(f"ngspice {deck} exited {rc}; see {log}")
     errors = [ln for ln in log.read_text(errors="replace").splitlines()
