@@ -3,15 +3,24 @@
 * Hand-written SPICE subcircuit on sg13_lv transistors (IHP SG13G2), schematic level.
 *
 * What it is: from the 10 MHz bench clock CLK it makes the integrator's three
-* break-before-make phases, one integrator cycle per CLK period:
+* break-before-make phases and the top-plate join, one integrator cycle per
+* CLK period:
 *   P1 sample   : the CLK-high half
 *   P2 share    : the start of the CLK-low half, width set by an RC delay
-*                 (rppd and MIM; 9.7 ns at tt)
-*   P3 transfer : the rest of the CLK-low half, ending when CLK rises
+*                 (rppd and MIM; 9.6 ns at tt)
+*   P3 transfer : the rest of the CLK-low half, ending after CLK rises
+*   PJ join     : the Cs top plates joined (design review E1, G2): from
+*                 after P1 has fallen through P2, the P2-P3 gap and P3,
+*                 ending with P3, after P3E and before P1 rises
 * Each phase is requested only after the phase before it (its late, loaded
 * output) has been low for a delay (feedback non-overlap), so the gaps hold
-* at every corner. P1E/P2E rise with P1/P2 and fall earlier (P = PE OR
-* delayed PE). The phases run in reset too.
+* at every corner; P1 waits for the join, which ends last. P1E, P2E and
+* P3E rise with P1, P2 and P3 and fall earlier (P = PE OR delayed PE), so
+* that P3E, the B-X switch, opens before P3 and the join (G2). The join's
+* request is one gate, PJ = f2 AND (c1 OR den3): f2 is P1 low delayed
+* (the P2 request's enable, so PJ rises with P2), c1 is CLK low, and den3
+* is P3's own late request (P3E delayed on its fall), so PJ falls with P3.
+* The phases run in reset too.
 * The reset sequencer is a two-flop synchroniser on RST_N, a 3-bit ripple
 * counter and a done flop, clocked as P3 ends (once a cycle, just after CLK
 * rises). RSTI is high while RST_N is low (asynchronously) and falls eight
@@ -25,9 +34,11 @@
 * flops see no edge in operation); the flops share one clock pair and take
 * both reset polarities from outside (20 devices each, no local inverters);
 * each delay is one RC stage slow in one direction only, so it ramps once a
-* cycle and returns fast; P3 has no early/late split, so it falls with the CLK edge;
-* complements leave through a TG and an inverter from one node, so they
-* switch with their true phases.
+* cycle and returns fast; the join takes its edges from the RC nodes that
+* start P2 and end P3, so it rises about 0.3 ns after P2 and falls with
+* P3; complements leave through a TG and an inverter from one node, so
+* they switch with their true phases. P3's early/late split adds one edge
+* a cycle (P3E's fall, about 1 ns before P3's).
 *
 * Ports:
 *   VDD VSS      supply (1.08-1.32 V)
@@ -35,64 +46,21 @@
 *   RST_N        asynchronous active-low reset from the bench
 *   P1  P1B      sample phase and complement (drive the wide input switch, 100 fF)
 *   P1E          early sample phase (60 fF)
-*   P2           share phase (60 fF)
+*   P2           share phase (10 fF: no block outside uses it; kept as a port)
 *   P2E          early share phase (60 fF)
-*   P3  P3B      transfer phase and complement (60 fF)
+*   P3  P3B      transfer phase and complement (the cmfb's refresh, 60 fF)
+*   P3E P3EB     early transfer phase and complement (the B-X switch; 60 fF, 40 fF)
+*   PJ  PJB      top-plate join and complement (one TG, NMOS 3/0.5 um on PJ,
+*                PMOS 9/0.5 um on PJB; 60 fF, 100 fF)
 *   RSTI RSTIB   internal reset, active high, and complement (40 fF)
 * The complements P1EB, P2B and P2EB of the plan's port list are not made:
 * neither share nor cmfb uses them.
 *
 * Budget: <= 20 uA average from VDD at 10 MHz with the loads above, at typical.
 *
-* Figures, schematic, this cell alone: scratch runs (ngspice-45, not a bench
-* of the project): transients of 3.5 us (gear, reltol 1e-4, rshunt 1e12, time
-* step at most 0.1 ns) with an ideal supply, CLK from a source through 50 Ohm
-* with 1 ns edges, RST_N low from 0 to 330 ns and again from 2030 to 2150 ns,
-* and the port loads above as ideal capacitors. Times from CLK's rising edge
-* at VDD/2; widths at VDD/2; a gap runs from one phase group leaving 10% of
-* VDD to the next one reaching it (90% for the complements), smallest over
-* the phases, the early phases and the complements, over every cycle from
-* 150 ns on.
-*
-*   figure                        slow            tt              fast
-*                                 ss 1.08 V -40 C tt 1.20 V 27 C  ff 1.32 V 85 C
-*   P1 high (ns after CLK rise)   4.3 .. 52.3     2.8 .. 51.4     2.2 .. 51.0
-*   P2 high                       55.7 .. 67.7    53.6 .. 63.2    52.6 .. 60.9
-*   P3 high                       71.4 .. 101.0   65.5 .. 100.6   62.6 .. 100.4
-*   width P1 / P2 / P3 (ns)       48.0/12.0/29.6  48.6/9.6/35.1   48.8/8.4/37.8
-*   smallest gap (ns)
-*     P1-P2 / P2-P3 / P3-P1       3.03/3.19/2.73  1.91/2.01/1.84  1.39/1.40/1.46
-*   P1E / P2E fall lead (ns)      1.54 / 1.38     0.95 / 0.88     0.67 / 0.66
-*   P1E / P2E rise early (ns;
-*     negative: after P)          0.23 / 0.02     0.14 / 0.01     0.11 / 0.01
-*   phase complement skew (ns)    0.16            0.09            0.05
-*   RSTI / RSTIB skew (ns)        0.23            0.13            0.10
-*   10-90% edges, max (ns)        0.49            0.35            0.29
-*   RSTI fall: CLK edges after
-*     the synchronised release    8               8               8
-*   P3 at 10% to RSTI at 90%      0.59 ns         0.30 ns         0.17 ns
-*   RSTI at 10% before P1 at 10%  1.96 ns         1.42 ns         1.18 ns
-*   RST_N fall to RSTI rise       0.97 ns         0.60 ns         0.43 ns
-*   average I(VDD), 1.4-2.0 us    10.7 uA         12.0 uA         14.4 uA
-* Both reset releases gave the same figures. Also run, the same deck: ff
-* 1.32 V -40 C: smallest gap 1.43 ns (P1-P2), P2 8.1 ns, leads 0.66 / 0.64
-* ns, 13.4 uA; ss 1.08 V 85 C: P2 11.3 ns, P3 31.0 ns, smallest gap 2.45 ns,
-* leads 1.46 / 1.29 ns, 10.8 uA. The long-channel cut before it read, in
-* the same deck at tt, gaps 1.89/1.99/1.95 ns, leads 0.88/0.85 ns and
-* 10.1 uA; the RC stages' capacitors add about 2 uA (design notes 45).
-* Not run again on this cut (the reset sequencer and its flops are as they
-* were): the power-up and operating-point lines below, from the cut before.
-* With VDD ramped from 0 over 1 us and RST_N through 1 kOhm released at
-* 1.1 us (slow and fast), RSTI is within 10% of VDD from VDD = 0.57 V (slow;
-* 0.26 V fast) on and falls 8 cycles after the synchronised release.
-* Operating point: with CLK and RST_N low, the DC solution of this cell
-* converges at slow and at fast with ngspice's default solver and no rshunt.
-* The flops start from reset, so no .ic is needed.
-* Cost, scratch, this cell alone with the port loads above, 25 cycles at tt
-* (tran 1n 2.5u as the benches, gear, reltol 1e-4, rshunt 1e12, RST_N
-* released at 300 ns), one core: 10,549 time points, 48.6 s; the first cut
-* of this cell in the same deck, run at the same time on the same machine:
-* 12,720 points, 90.8 s. The cell has 210 MOS devices (the first cut 313).
+* Figures, schematic, this cell alone: the clkgen record (make clkgen:
+* bench/clkgen.sp, measure.clkgen, runs/clkgen.toml; Runs outside CI,
+* section The clkgen record).
 *
 * Device conventions: sg13_lv_nmos/pmos with as/ad/ps/pd from a 0.34 um
 * diffusion length per single-finger side (0.38 um for a shared drain of a
@@ -168,6 +136,18 @@ XMNA y a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u 
 XMNB y b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parallel NMOS, minimum
 XMNC y c vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ parallel NMOS, minimum
 .ends clkgen_nor3
+
+*----------------------------------------------------------------------------
+* OAI21: y = not ((a or b) and c), near minimum size (the join's request)
+*----------------------------------------------------------------------------
+.subckt clkgen_oai21 a b c y vdd vss
+XMPA n1 a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 2-stack PMOS (a, b): 2x the inverter PMOS
+XMPB y b n1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 2-stack PMOS
+XMPC y c vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum: only holds y high while c is low (y is already high when c falls)
+XMNA y a n2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a or b, over c: 2-stack, 2x minimum NMOS
+XMNB y b n2 vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 3x minimum: with XMNC, y falls as c's slow ramp rises, a low threshold for c
+XMNC n2 c vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 3x minimum, as XMNB
+.ends clkgen_oai21
 
 *----------------------------------------------------------------------------
 * D flip-flop, transmission-gate master-slave, rising edge, asynchronous
@@ -261,11 +241,34 @@ Xw3 pe vss cparasitic c=3f $ estimated wire
 .ends clkgen_phaseb
 
 *----------------------------------------------------------------------------
+* Phase channel with an early output and both complements (P3): as
+* clkgen_phaseb, and PEB, the early complement, from en through an
+* always-on TG (standing in for Xpa's delay) and a driver, so that PEB's
+* edges coincide with PE's. den is brought out for the join's request.
+*----------------------------------------------------------------------------
+.subckt clkgen_phasebe en pa p pb pe peb den vdd vss wn=1u wp=2u wne=1u wpe=2u wneb=0.6u wpeb=1.2u le=30u
+Xpa en pa vdd vss clkgen_inv wn=0.3u wp=0.6u $ pre-driver: drives the ~5 fF driver gate and the delay
+Xpe pa pe vdd vss clkgen_drv wn={wne} wp={wpe} $ early phase driver
+Xte en et vdd vss clkgen_tg $ stands in for Xpa's delay
+Xpeb et peb vdd vss clkgen_drv wn={wneb} wp={wpeb} $ early complement driver
+Xde pa den vdd vss clkgen_rcdn rl={le} cw=4.5u $ early/late split: slow fall only (the request's end); 4.5 um MIM, 30 fF, as every feedback stage
+Xln en den ln vdd vss clkgen_nor2 $ not (en or den)
+Xtl ln lt vdd vss clkgen_tg $ stands in for Xlb's delay
+Xp lt p vdd vss clkgen_drv wn={wn} wp={wp} $ late phase driver
+Xlb ln lb vdd vss clkgen_inv wn=0.3u wp=0.6u $ pre-driver
+Xpb lb pb vdd vss clkgen_drv wn={wn} wp={wp} $ late complement driver
+Xw1 p vss cparasitic c=3f $ estimated wire to the switch network
+Xw2 pb vss cparasitic c=3f $ estimated wire
+Xw3 pe vss cparasitic c=3f $ estimated wire
+Xw4 peb vss cparasitic c=3f $ estimated wire
+.ends clkgen_phasebe
+
+*----------------------------------------------------------------------------
 * Top
 *----------------------------------------------------------------------------
-.subckt clkgen VDD VSS CLK RST_N P1 P1B P1E P2 P2E P3 P3B RSTI RSTIB
+.subckt clkgen VDD VSS CLK RST_N P1 P1B P1E P2 P2E P3 P3B P3E P3EB PJ PJB RSTI RSTIB
 * clock input
-Xc1 CLK c1 VDD VSS clkgen_inv wn=0.3u wp=0.6u $ CLK input buffer: c1 = CLK low, drives the P2/P3 gates and the delay chain
+Xc1 CLK c1 VDD VSS clkgen_inv wn=0.3u wp=0.6u $ CLK input buffer: c1 = CLK low, drives the P2/P3 gates, the join's gate and the delay chain
 * P2 delay chain: c1 delayed by one RC stage, then squared up.
 * P2 = CLK low AND db (chain not yet through); P3 = CLK low AND d.
 Xd1 c1 d1 VDD VSS clkgen_rcdn rl=276u cw=7.4u $ 276 um of rppd (about 140 kOhm) into 82 fF: P2 about 9.7 ns at tt
@@ -273,26 +276,29 @@ Xdd d1 d VDD VSS clkgen_inv wn=0.15u wp=0.3u $ squares the slow RC edge, minimum
 Xdb d db VDD VSS clkgen_inv wn=0.15u wp=0.3u $ db = chain not yet through
 * non-overlap feedback from the late (loaded) phases: a phase is requested
 * only when the phase before it has been low for the feedback delay (one RC
-* stage: slow as that phase ends, fast as it starts). The lengths put each
-* edge at tt within 0.2 ns of the long-channel cut's (design notes 43).
-Xf1 P3B x1 VDD VSS clkgen_rcdn rl=96u cw=4.5u $ P3 high, its end delayed: blocks P1. 96 um (about 50 kOhm) into 30 fF: gap 1.83 ns at tt, 1.44 at ff -40 C
-Xf2 P1 f2 VDD VSS clkgen_rcup rl=102u cw=4.5u $ P1 low, delayed: enables P2. 102 um: gap 1.89 ns at tt, 1.43 at ff -40 C
-Xf3 P2 f3 VDD VSS clkgen_rcup rl=97u cw=4.5u $ P2 low, delayed: enables P3. 97 um: gap 1.99 ns at tt, 1.46 at ff -40 C
-* requests: P1 active high (NOR), P2 and P3 active low (NAND)
+* stage: slow as that phase ends, fast as it starts). P1 waits for the
+* join, which now ends last.
+Xf1 PJB x1 VDD VSS clkgen_rcdn rl=96u cw=4.5u $ PJ high, its end delayed: blocks P1 (P3B before the join; design review G2). 96 um (about 50 kOhm) into 30 fF: P1 rises 1.86 ns after PJ at tt
+Xf2 P1 f2 VDD VSS clkgen_rcup rl=102u cw=4.5u $ P1 low, delayed: enables P2 and the join. 102 um: gap 1.93 ns to P2 at tt
+Xf3 P2 f3 VDD VSS clkgen_rcup rl=97u cw=4.5u $ P2 low, delayed: enables P3. 97 um: gap 1.93 ns at tt
+* requests: P1 active high (NOR), P2, P3 and the join active low
 Xg1 c1 x1 en1 VDD VSS clkgen_nor2 $ P1: CLK high (active-high request)
 Xg2 c1 db f2 g2 VDD VSS clkgen_nand3 $ P2: CLK low, chain not yet through
 Xg3 c1 d f3 g3 VDD VSS clkgen_nand3 $ P3: CLK low, chain through
+Xgj den3 c1 f2 gj VDD VSS clkgen_oai21 $ join: P1 over (f2) and CLK low or P3 not yet over (den3)
 * phase channels
-Xph1 en1 pa1 P1 P1B P1E VDD VSS clkgen_phaseb wn=1.6u wp=3.2u wne=1u wpe=2u le=22u $ 1.6/3.2 um for the 100 fF P1/P1B loads; le 22 um: P1E leads by 0.95 ns at tt, 0.66 at ff -40 C
+Xph1 en1 pa1 P1 P1B P1E VDD VSS clkgen_phaseb wn=1.6u wp=3.2u wne=1u wpe=2u le=22u $ 1.6/3.2 um for the 100 fF P1/P1B loads; le 22 um: P1E leads P1 and P1B by 0.86 ns at tt
 Xe2 g2 en2 VDD VSS clkgen_inv wn=0.15u wp=0.3u $ active-high P2 request
-Xph2 en2 pa2 P2 P2E VDD VSS clkgen_phase wn=1u wp=2u wne=1u wpe=2u le=32u $ 1/2 um for 60 fF loads; le 32 um: P2E leads by 0.88 ns at tt, 0.64 at ff -40 C
-* P3: no early output; P3 = not g3 through a TG, P3B through an inverter
-Xt3 g3 t3 VDD VSS clkgen_tg $ stands in for Xb3's delay
-Xp3 t3 P3 VDD VSS clkgen_drv wn=1u wp=2u $ as P2
-Xb3 g3 b3 VDD VSS clkgen_inv wn=0.3u wp=0.6u $ pre-driver
-Xp3b b3 P3B VDD VSS clkgen_drv wn=1u wp=2u $ as P2
-Xw31 P3 VSS cparasitic c=3f $ estimated wire to the switch network
-Xw32 P3B VSS cparasitic c=3f $ estimated wire
+Xph2 en2 pa2 P2 P2E VDD VSS clkgen_phase wn=0.6u wp=1.2u wne=1u wpe=2u le=40u $ P2 0.6/1.2 um: 10 fF port load and the P3 feedback stage; P2E 1/2 um for 60 fF; le 40 um: P2E leads by 0.85 ns at tt (32 um gave 0.72 with P2's lighter load, design notes 47)
+Xe3 g3 en3 VDD VSS clkgen_inv wn=0.3u wp=0.6u $ active-high P3 request: drives two pre-stages and the NOR
+Xph3 en3 pa3 P3 P3B P3E P3EB den3 VDD VSS clkgen_phasebe wn=1u wp=2u wne=1u wpe=2u wneb=0.6u wpeb=1.2u le=32u $ 1/2 um for 60 fF; P3EB 0.6/1.2 um for 40 fF; le 32 um: P3E leads P3 and P3B by 0.97 ns at tt
+* join: PJ through a TG, PJB through an inverter, from one node, as P1/P1B
+Xtj gj tj VDD VSS clkgen_tg $ stands in for Xij's delay
+Xpj tj PJ VDD VSS clkgen_drv wn=1u wp=2u $ 60 fF load
+Xij gj ij VDD VSS clkgen_inv wn=0.3u wp=0.6u $ pre-driver
+Xpjb ij PJB VDD VSS clkgen_drv wn=1.6u wp=3.2u $ 100 fF load, as P1
+Xwj1 PJ VSS cparasitic c=3f $ estimated wire to the join
+Xwj2 PJB VSS cparasitic c=3f $ estimated wire to the join
 * flop clock: P3 low, stopped once done is set. The reset logic steps once a
 * cycle as P3 ends (its rising edge), so RSTI falls in the P3-to-P1 gap of the
 * last reset cycle, and the flops stand still in operation

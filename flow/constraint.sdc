@@ -24,27 +24,29 @@ set_max_delay 10.0 -from [get_ports rst_n]
 # no removal check on the asynchronous release (see above)
 set_false_path -hold -from [get_ports rst_n]
 
-# P1 = CLK, P2 = ~CLK & ~CLKD, P3 = ~CLK & CLKD are combinational from two
+# P1 = CLK, P2 = ~CLK & ~CLKD, P3 = ~CLK & CLKD, P3E = P3 and PJ = ~CLK (the
+# early transfer phase and the top-plate join) are combinational from two
 # timing references: CLK, and CLKD, the analog delay chain's tap (it falls
 # just after CLK rises and rises 8-13 ns into CLK's low half, the width of
 # P2 that the transistor-level clkgen sets and its benches measure). An
 # output delay against one CLK edge would judge the P2/P3 edge that CLKD
 # starts against the wrong edge, so each phase edge is held to a budget from
 # the pin edge that starts it: 2 ns from CLK or CLKD, small beside P2's
-# 8 ns and within the 2.7-3.8 ns from CLK to P1 of the transistor-level
-# clkgen. CLKD clocks no register and has no input delay: its paths start
-# at its pin. (check_setup lists CLKD and RST_N as inputs without an input
-# delay: both are bounded by the set_max_delay lines here instead.)
+# 8 ns and within the 2.9-6.0 ns from CLK to P1 of the transistor-level
+# clkgen (its record, fast to slow). CLKD clocks no register and has no
+# input delay: its paths start at its pin. (check_setup lists CLKD and
+# RST_N as inputs without an input delay: both are bounded by the
+# set_max_delay lines here instead.)
 set phase_budget 2.0
 # the phases' combinational budget from CLK and CLKD (see above)
-set_max_delay $phase_budget -from [get_ports {clk clkd}] -to [get_ports {p1 p2 p3}]
+set_max_delay $phase_budget -from [get_ports {clk clkd}] -to [get_ports {p1 p2 p3 p3e pj}]
 # the phase pins' external delay is zero: what lies beyond them (drivers,
 # break-before-make) is in the transistor-level clkgen, not in this block
-set_output_delay -clock clk -max 0.0 [get_ports {p1 p2 p3}]
-set_output_delay -clock clk -min 0.0 [get_ports {p1 p2 p3}]
+set_output_delay -clock clk -max 0.0 [get_ports {p1 p2 p3 p3e pj}]
+set_output_delay -clock clk -min 0.0 [get_ports {p1 p2 p3 p3e pj}]
 # the phases' lower bound is clkgen's break-before-make in transistors, not
 # a hold check against CLK: no hold check on the phase pins
-set_false_path -hold -to [get_ports {p1 p2 p3}]
+set_false_path -hold -to [get_ports {p1 p2 p3 p3e pj}]
 
 # RSTI leaves the done flop at a CLK rising edge (the start of a P1) and
 # must be settled within the first 5 ns of that P1; it must not move before

@@ -4,9 +4,17 @@
 //
 // One integrator cycle is one CLK period. P1 takes CLK's high half; the
 // delay chain's tap CLKD (clkgen's node d: CLK's low half, its rising edge
-// delayed by the long-channel RC stage) splits the low half into P2 (before
+// delayed by an RC stage of rppd into MIM) splits the low half into P2 (before
 // the tap rises) and P3 (after). The break-before-make gaps between the
 // phases come from the transistor gates' delays and are not modelled here.
+//
+// Two more outputs carry the order of the joined top plates (design review,
+// findings E1 and G2) at RTL level, with no delays: P3E, the early transfer
+// phase (in clkgen it rises with P3 and falls first; here it is P3), and
+// PJ, the top-plate join, high from P1's end through P2 and P3, that is
+// while CLK is low (in clkgen it rises after P1 has fallen and falls after
+// P3E and before P1 rises). So PJ is low whenever P1 is high and high
+// whenever P2 or P3 is, and P3E is high only while P3 is.
 //
 // Reset: RST_N clears every flop at once. Its release passes a two-flop
 // synchroniser (REL rises at the second CLK rising edge after RST_N rises);
@@ -21,6 +29,8 @@ module phasegen (
     output logic p1,     // sample
     output logic p2,     // share
     output logic p3,     // transfer
+    output logic p3e,    // early transfer: P3 here (no delays)
+    output logic pj,     // top-plate join: CLK low, from P1's end through P3
     output logic rsti    // integrator reset, high from RST_N low until the count ends
 );
     logic       sync1, rel;   // two-flop synchroniser on RST_N's release
@@ -47,4 +57,6 @@ module phasegen (
     assign p1   = clk;
     assign p2   = ~clk & ~clkd;
     assign p3   = ~clk &  clkd;
+    assign p3e  = p3;
+    assign pj   = ~clk;
 endmodule

@@ -9,6 +9,14 @@ tests/cases/ with Icarus Verilog (iverilog and vvp must be on PATH): a
 compile error, a run that exits non-zero after a good DONE line and a run
 with no DONE line must fail, and a missing tool must make the script exit
 non-zero with no figure.
+
+The joined top plates' order (design review, finding G2): the RTL's bench
+run on rtl/phasegen.sv as it is counts no failure, and on a copy with one
+of the planted cases applied, tests/cases/logic_pj_not_p2.patch (the join
+on P2's complement, high in P1), logic_pj_low_in_p3.patch (the join on P2
+alone, low in P3) or logic_p3e_late.patch (P3E behind P3), counts
+failures, and its log names the order checks that the case is aimed at
+among its first FAIL lines.
 """
 
 import importlib.util
@@ -155,3 +163,45 @@ def test_script_prints_the_figures(tmp_path):
     assert re.fullmatch(r"checks = [1-9][0-9]*", lines[1])
     assert (tmp_path / "phasegen.log").is_file()
     assert (tmp_path / "phasegen_reset.log").is_file()
+
+
+# ---- the joined top plates' order on the RTL's bench ------------------------
+
+PHASEGEN_TB = ("phasegen", "tb_phasegen", ["bench/logic/tb_phasegen.sv", "rtl/phasegen.sv"])
+
+
+def rtl_copy(tmp_path, patch=None):
+    """The RTL's bench and rtl/phasegen.sv in a folder of their own, the
+    planted case applied there when given; returns the folder."""
+    root = tmp_path / "copy"
+    for src in PHASEGEN_TB[2]:
+        (root / src).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / src, root / src)
+    if patch is not None:
+        p = subprocess.run(["git", "apply", str(ROOT / CASES / patch)], cwd=root,
+                           capture_output=True, text=True)
+        assert p.returncode == 0, p.stderr
+    return root
+
+
+def test_join_order_holds_on_the_rtl(tmp_path):
+    need_icarus()
+    root = rtl_copy(tmp_path)
+    checks, failures = run.run_all([PHASEGEN_TB], tmp_path / "work", root)
+    assert checks > 0 and failures == 0
+
+
+@pytest.mark.parametrize("patch, names", [
+    ("logic_pj_not_p2.patch", ["PJ low whenever P1 is high"]),
+    ("logic_pj_low_in_p3.patch", ["PJ high whenever P2 or P3 is high"]),
+    ("logic_p3e_late.patch", ["P3E falls no later than P3", "P3E never high while P3 is low"]),
+])
+def test_join_order_cases_fail(tmp_path, patch, names):
+    need_icarus()
+    root = rtl_copy(tmp_path, patch)
+    work = tmp_path / "work"
+    checks, failures = run.run_all([PHASEGEN_TB], work, root)
+    assert failures > 0
+    log = (work / "phasegen.log").read_text()
+    for name in names:
+        assert f": {name}" in log, name

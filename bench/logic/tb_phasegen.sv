@@ -17,6 +17,14 @@
 //    whole nanoseconds, so a sample never falls on their edges): at most
 //    one of P1, P2, P3 high; P1 equal to CLK; P2 = CLK low and CLKD low;
 //    P3 = CLK low and CLKD high; RSTI equal to the reference below;
+//    the joined top plates' order (design review, finding G2): PJ low
+//    whenever P1 is high, PJ high whenever P2 or P3 is, P3E never high
+//    while P3 is low; and, as the RTL defines them, PJ = CLK low and
+//    P3E = P3;
+//  - 10 ps after every change of P1, P2, P3, P3E or PJ, the same order
+//    (so that an overlap shorter than the 1 ns grid is caught too);
+//  - at every fall of P3, P3E has fallen no later: its last fall lies
+//    after P3's last rise and at or before this fall;
 //  - 10 ps after every CLK edge, P1 equal to CLK, and at every change of P1,
 //    CLK equal to P1 (P1 is exactly the CLK-high half);
 //  - at every rising CLK edge, the cycle just ended went P1, P2, P3, each
@@ -45,10 +53,10 @@ module tb_phasegen;
     localparam int  MAXFAIL   = 40;     // FAIL lines printed; all are counted
 
     logic clk = 1'b0, clkd = 1'b1, rst_n = 1'b0;
-    logic p1, p2, p3, rsti;
+    logic p1, p2, p3, p3e, pj, rsti;
 
     phasegen dut (.clk(clk), .clkd(clkd), .rst_n(rst_n),
-                  .p1(p1), .p2(p2), .p3(p3), .rsti(rsti));
+                  .p1(p1), .p2(p2), .p3(p3), .p3e(p3e), .pj(pj), .rsti(rsti));
 
     int checks = 0, failures = 0;
     int edges = 0;            // reference count, below
@@ -58,8 +66,8 @@ module tb_phasegen;
         if (!ok) begin
             failures++;
             if (failures <= MAXFAIL)
-                $display("FAIL t=%0.2f ns: %s (p1 p2 p3 rsti = %b %b %b %b, rst_n %b, edges %0d)",
-                         $realtime, what, p1, p2, p3, rsti, rst_n, edges);
+                $display("FAIL t=%0.2f ns: %s (p1 p2 p3 p3e pj rsti = %b %b %b %b %b %b, rst_n %b, edges %0d)",
+                         $realtime, what, p1, p2, p3, p3e, pj, rsti, rst_n, edges);
         end
     endtask
 
@@ -102,6 +110,9 @@ module tb_phasegen;
             check(p1 === clk, "P1 equal to CLK");
             check(p2 === (!clk && !clkd), "P2 = CLK low and CLKD low");
             check(p3 === (!clk && clkd), "P3 = CLK low and CLKD high");
+            check_join_order("sampled");
+            check(pj === !clk, "PJ = CLK low");
+            check(p3e === p3, "P3E = P3");
             if (clocked) check(rsti === ref_rsti(), "RSTI equal to the reference");
             id = p1 === 1'b1 ? 1 : p2 === 1'b1 ? 2 : p3 === 1'b1 ? 3 : 0;
             if (id != 0) begin
@@ -127,6 +138,32 @@ module tb_phasegen;
         started = 1;
         nseq = 0;
         width = '{0, 0, 0};
+    end
+
+    // ---- the joined top plates' order (design review, finding G2) ---------
+    task automatic check_join_order(input string at);
+        check(!(pj === 1'b1 && p1 === 1'b1) && pj !== 1'bx && p1 !== 1'bx,
+              {"PJ low whenever P1 is high (", at, ")"});
+        check(!((p2 === 1'b1 || p3 === 1'b1) && pj !== 1'b1),
+              {"PJ high whenever P2 or P3 is high (", at, ")"});
+        check(!(p3e === 1'b1 && p3 !== 1'b1) && p3e !== 1'bx,
+              {"P3E never high while P3 is low (", at, ")"});
+    endtask
+
+    always @(p1 or p2 or p3 or p3e or pj) begin
+        #0.01;
+        if ($realtime > 0.01) check_join_order("10 ps after a phase edge");
+    end
+
+    // P3E falls no later than P3: at each fall of P3, P3E's last fall lies
+    // after P3's last rise and at or before this fall
+    realtime p3_rose = -1.0, p3e_fell = -1.0;
+    always @(posedge p3) p3_rose = $realtime;
+    always @(negedge p3e) p3e_fell = $realtime;
+    always @(negedge p3) begin
+        #0.01;
+        check(p3e === 1'b0 && p3e_fell >= p3_rose && p3e_fell <= $realtime - 0.01,
+              "P3E falls no later than P3");
     end
 
     // ---- event checks ------------------------------------------------------

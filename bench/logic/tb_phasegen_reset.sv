@@ -3,7 +3,7 @@
 // RST_N is low from time 0, CLK is unknown (X) and CLKD undriven (Z) until
 // the clock starts at 20 ns (CLK low, CLKD high: the end of a low half); the
 // first rising CLK edge is at 50 ns. From that edge on, every output (P1,
-// P2, P3, RSTI) is sampled 10 ps after each edge of CLK and of CLKD, with
+// P2, P3, P3E, PJ, RSTI) is sampled 10 ps after each edge of CLK and of CLKD, with
 // RST_N held low for five cycles, after its release, pulled low again
 // mid-run for two cycles and released again: each sample with an output
 // X or Z is a failed check. A watch on the outputs also counts a failed
@@ -18,27 +18,27 @@ module tb_phasegen_reset;
     localparam int  MAXFAIL = 40;     // FAIL lines printed; all are counted
 
     logic clk, clkd, rst_n;
-    logic p1, p2, p3, rsti;
+    logic p1, p2, p3, p3e, pj, rsti;
 
     phasegen dut (.clk(clk), .clkd(clkd), .rst_n(rst_n),
-                  .p1(p1), .p2(p2), .p3(p3), .rsti(rsti));
+                  .p1(p1), .p2(p2), .p3(p3), .p3e(p3e), .pj(pj), .rsti(rsti));
 
     int checks = 0, failures = 0;
     bit armed = 0;                    // 1 ps after the first rising CLK edge
 
     // an output vector is known when its XOR reduction is 0 or 1 (it is X
     // when any bit is X or Z)
-    function automatic bit known(input logic [3:0] v);
+    function automatic bit known(input logic [5:0] v);
         return (^v) !== 1'bx;
     endfunction
 
     task automatic check_known(input string at);
         checks++;
-        if (!known({p1, p2, p3, rsti})) begin
+        if (!known({p1, p2, p3, p3e, pj, rsti})) begin
             failures++;
             if (failures <= MAXFAIL)
-                $display("FAIL t=%0.2f ns (%s): unknown output, p1 p2 p3 rsti = %b %b %b %b, rst_n %b",
-                         $realtime, at, p1, p2, p3, rsti, rst_n);
+                $display("FAIL t=%0.2f ns (%s): unknown output, p1 p2 p3 p3e pj rsti = %b %b %b %b %b %b, rst_n %b",
+                         $realtime, at, p1, p2, p3, p3e, pj, rsti, rst_n);
         end
     endtask
 
@@ -74,13 +74,13 @@ module tb_phasegen_reset;
     always @(clkd) begin #0.01; if (armed) check_known("CLKD edge"); end
 
     // the watch: any change of an output to an unknown value
-    always @(p1 or p2 or p3 or rsti) begin
-        if (armed && !known({p1, p2, p3, rsti})) begin
+    always @(p1 or p2 or p3 or p3e or pj or rsti) begin
+        if (armed && !known({p1, p2, p3, p3e, pj, rsti})) begin
             checks++;
             failures++;
             if (failures <= MAXFAIL)
-                $display("FAIL t=%0.2f ns (watch): unknown output, p1 p2 p3 rsti = %b %b %b %b",
-                         $realtime, p1, p2, p3, rsti);
+                $display("FAIL t=%0.2f ns (watch): unknown output, p1 p2 p3 p3e pj rsti = %b %b %b %b %b %b",
+                         $realtime, p1, p2, p3, p3e, pj, rsti);
         end
     end
 

@@ -655,3 +655,23 @@ or a bench deck with more nodes saved; everything else is
    part was stopped after 19 samples), against 1 in 66 without it, too
    few to tell the two apart. It is not in this landing: the stop record
    of the configuration that CI runs is the one without it.
+
+## The early transfer phase and the top-plate join (design review E1, G2)
+
+47. **P2E's lead shrank when P2 lost its load** (clkgen with P3E and PJ,
+   `signoff sim runs/clkgen.toml clkgen --corner tt`, scratch run of the
+   first cut before any commit of it). With the top plates joined (E1), no
+   block outside uses P2 any more: its port load went from 60 fF to
+   10 fF and its driver from 1/2 um to 0.6/1.2 um. P2's fall then came
+   sooner, and P2E's lead over it read 0.72 ns at tt against 0.88 ns
+   before, which scales to about 0.54 ns at the fast corner, close to the
+   plan's 0.5 ns. Cause: the lead is the early/late RC stage's delay less
+   the difference of the two drivers' fall times, and the late driver now
+   falls faster. Fix: P2's early/late stage from 32 to 40 um of rppd;
+   the record reads 0.85 ns at tt and about 0.65 ns at the fast corners
+   (the clkgen record). The first cut also put the join's rise 0.5 ns
+   after P2's (its OAI gate trips late on f2's slow RC ramp, with 0.3 um
+   NMOS and the TG and inverter of PJ and PJB on its output), which adds
+   time points of an edge of its own; the gate's two NMOS on that path
+   went to 0.45 um and its lone PMOS to the minimum (it only holds the
+   output high while P1 is high), which brought it to about 0.3 ns.
