@@ -58,9 +58,86 @@
 *
 * Budget: <= 20 uA average from VDD at 10 MHz with the loads above, at typical.
 *
-* Figures, schematic, this cell alone: the clkgen record (make clkgen:
-* bench/clkgen.sp, measure.clkgen, runs/clkgen.toml; Runs outside CI,
-* section The clkgen record).
+* Figures, schematic, this cell alone: the clkgen record (make clkgen on
+* commit 5908d21, whose circuit this is; bench/clkgen.sp, measure.clkgen,
+* runs/clkgen.toml; Runs outside CI, section The clkgen record): transients
+* of 3.5 us (gear, reltol 1e-4, rshunt 1e12, time step at most 0.1 ns)
+* with an ideal supply, CLK from a source through 50 Ohm with 1 ns edges,
+* RST_N low from 0 to 330 ns and again from 2030 to 2150 ns, and the port
+* loads above as ideal capacitors. Times from CLK's rising edge at VDD/2,
+* the median over the cycles; widths, leads and skews at VDD/2; a gap runs
+* from one phase group leaving 10% of VDD to the next one reaching it (90%
+* for the complements), the groups P1 = {P1, P1E, P1B}, P2 = {P2, P2E},
+* P3 = {P3, P3E, P3B, P3EB} and PJ = {PJ, PJB}; a lead runs from the
+* early outputs' end to the late ones' (P1E to P1 and P1B, P2E to P2, P3E
+* and P3EB to P3 and P3B or to PJ and PJB); gaps, widths and leads are
+* the smallest and skews and edges the largest over the 32 cycles from
+* 150 ns on. The order rows of design review G2 are marked (G2).
+*
+*   figure                  slow       tt         fast       ff         ss
+*                           ss 1.08 V  tt 1.20 V  ff 1.32 V  ff 1.32 V  ss 1.08 V
+*                           -40 C      27 C       85 C       -40 C      85 C
+*   P1 high (ns after CLK)  6.0-52.3   3.9-51.4   2.9-51.0   2.9-51.0   5.6-52.2
+*   P2 high                 55.7-67.7  53.6-63.2  52.6-61.0  52.6-60.7  55.2-66.6
+*   P3 high                 71.1-102.6 65.4-101.6 62.6-101.2 62.3-101.2 69.7-102.5
+*   PJ high                 56.2-102.6 53.9-101.6 52.7-101.2 52.8-101.1 55.7-102.5
+*   P3E falls               100.9      100.6      100.4      100.4      100.9
+*   width P1 (ns)           46.3       47.5       48.1       48.1       46.6
+*   width P2                12.0       9.6        8.4        8.1        11.3
+*   width P3                31.5       36.2       38.6       38.9       32.7
+*   smallest gap (ns) P1-P2 3.04       1.93       1.41       1.45       2.70
+*     P2-P3                 3.03       1.93       1.40       1.43       2.72
+*     P3-P1                 2.79       1.85       1.43       1.44       2.50
+*     P1-PJ (G2)            3.36       2.09       1.44       1.56       2.97
+*     PJ-P1 (G2)            2.77       1.86       1.47       1.46       2.50
+*   fall lead (ns) P1E      1.38       0.86       0.62       0.61       1.32
+*     P2E                   1.32       0.85       0.66       0.64       1.20
+*     P3E (G2)              1.52       0.97       0.73       0.71       1.43
+*     PJ after P3E (G2)     1.62       1.01       0.73       0.72       1.52
+*   rise early (ns; P1E     0.23       0.14       0.11       0.10       0.24
+*     negative: after   P2E -0.12      -0.08      -0.05      -0.05      -0.11
+*     the late phase)   P3E 0.14       0.09       0.07       0.06       0.15
+*   complement skew (ns)    0.16       0.09       0.05       0.05       0.15
+*     of which P3E/P3EB     0.05       0.03       0.03       0.02       0.05
+*     PJ/PJB                0.07       0.03       0.02       0.02       0.06
+*   RSTI / RSTIB skew (ns)  0.23       0.13       0.10       0.09       0.22
+*   10-90% edges, max (ns)  0.49       0.35       0.29       0.25       0.52
+*   RSTI fall: CLK edges
+*     after the sync. release 8        8          8          8          8
+*   P3 at 10% to RSTI at
+*     90% (ns)              0.57       0.30       0.16       0.17       0.54
+*   RSTI at 10% before P1
+*     at 10% (ns)           2.02       1.43       1.17       1.18       1.78
+*   RST_N fall to RSTI
+*     rise (ns)             0.96       0.60       0.43       0.41       0.93
+*   average I(VDD),
+*     1.4-2.0 us (uA)       14.2       15.8       18.9       17.8       14.2
+* Both reset releases gave the same figures (the measure reads both). The
+* cut before this one (no P3E, no join, P3B blocking P1; its figures from
+* a scratch deck of the same kind, with its own port loads) read at tt:
+* P1 2.8-51.4 ns (48.6 ns wide), P3 65.5-100.6 ns, gaps 1.91/2.01/1.84 ns,
+* leads 0.95/0.88 ns, 12.0 uA; at ff -40 C a smallest gap of 1.43 ns.
+* So P1 rises later, by about P3E's lead (1.1 ns at tt, 1.7 at slow), and
+* the cell draws 3.8 uA more at tt: the new outputs' 260 fF of load take
+* 3.1 uA at 10 MHz and 1.2 V, less 0.6 uA for P2's 50 fF, and their gates
+* and RC stage the rest.
+* Not run again on this cut (the reset sequencer and its flops are as they
+* were): the power-up and operating-point lines below, from the cuts before.
+* With VDD ramped from 0 over 1 us and RST_N through 1 kOhm released at
+* 1.1 us (slow and fast), RSTI is within 10% of VDD from VDD = 0.57 V (slow;
+* 0.26 V fast) on and falls 8 cycles after the synchronised release.
+* Operating point: with CLK and RST_N low, the DC solution of this cell
+* converges at slow and at fast with ngspice's default solver and no rshunt.
+* (With rshunt 1e12 it converges at the five corners above: every run of
+* the record starts from it.) The flops start from reset, so no .ic is needed.
+* Cost, scratch, this cell alone with the port loads above, 25 cycles at tt
+* (tran 1n 2.5u as the benches, gear, reltol 1e-4, rshunt 1e12, RST_N
+* released at 300 ns), one core each, beside the cut before in the same
+* deck with its own loads, the two started together, three times, on a
+* machine shared with other work (load 9-12 on 8 cores): 12,155 time
+* points against 10,825 (1.12 times), 87.9, 109.5 and 94.4 s against 79.9,
+* 69.9 and 62.0 s (1.10, 1.57 and 1.52 times; 1.38 over the three). The
+* cell has 240 MOS devices and 7 RC stages (the cut before 210 and 6).
 *
 * Device conventions: sg13_lv_nmos/pmos with as/ad/ps/pd from a 0.34 um
 * diffusion length per single-finger side (0.38 um for a shared drain of a
@@ -278,20 +355,20 @@ Xdb d db VDD VSS clkgen_inv wn=0.15u wp=0.3u $ db = chain not yet through
 * only when the phase before it has been low for the feedback delay (one RC
 * stage: slow as that phase ends, fast as it starts). P1 waits for the
 * join, which now ends last.
-Xf1 PJB x1 VDD VSS clkgen_rcdn rl=96u cw=4.5u $ PJ high, its end delayed: blocks P1 (P3B before the join; design review G2). 96 um (about 50 kOhm) into 30 fF: P1 rises 1.86 ns after PJ at tt
-Xf2 P1 f2 VDD VSS clkgen_rcup rl=102u cw=4.5u $ P1 low, delayed: enables P2 and the join. 102 um: gap 1.93 ns to P2 at tt
-Xf3 P2 f3 VDD VSS clkgen_rcup rl=97u cw=4.5u $ P2 low, delayed: enables P3. 97 um: gap 1.93 ns at tt
+Xf1 PJB x1 VDD VSS clkgen_rcdn rl=96u cw=4.5u $ PJ high, its end delayed: blocks P1 (P3B before the join; design review G2). 96 um (about 50 kOhm) into 30 fF: P1 rises 1.86 ns after PJ at tt, 1.46 at ff -40 C
+Xf2 P1 f2 VDD VSS clkgen_rcup rl=102u cw=4.5u $ P1 low, delayed: enables P2 and the join. 102 um: gap 1.93 ns to P2 at tt, 1.45 at ff -40 C
+Xf3 P2 f3 VDD VSS clkgen_rcup rl=97u cw=4.5u $ P2 low, delayed: enables P3. 97 um: gap 1.93 ns at tt, 1.43 at ff -40 C
 * requests: P1 active high (NOR), P2, P3 and the join active low
 Xg1 c1 x1 en1 VDD VSS clkgen_nor2 $ P1: CLK high (active-high request)
 Xg2 c1 db f2 g2 VDD VSS clkgen_nand3 $ P2: CLK low, chain not yet through
 Xg3 c1 d f3 g3 VDD VSS clkgen_nand3 $ P3: CLK low, chain through
 Xgj den3 c1 f2 gj VDD VSS clkgen_oai21 $ join: P1 over (f2) and CLK low or P3 not yet over (den3)
 * phase channels
-Xph1 en1 pa1 P1 P1B P1E VDD VSS clkgen_phaseb wn=1.6u wp=3.2u wne=1u wpe=2u le=22u $ 1.6/3.2 um for the 100 fF P1/P1B loads; le 22 um: P1E leads P1 and P1B by 0.86 ns at tt
+Xph1 en1 pa1 P1 P1B P1E VDD VSS clkgen_phaseb wn=1.6u wp=3.2u wne=1u wpe=2u le=22u $ 1.6/3.2 um for the 100 fF P1/P1B loads; le 22 um: P1E leads P1 and P1B by 0.86 ns at tt, 0.61 at ff -40 C
 Xe2 g2 en2 VDD VSS clkgen_inv wn=0.15u wp=0.3u $ active-high P2 request
-Xph2 en2 pa2 P2 P2E VDD VSS clkgen_phase wn=0.6u wp=1.2u wne=1u wpe=2u le=40u $ P2 0.6/1.2 um: 10 fF port load and the P3 feedback stage; P2E 1/2 um for 60 fF; le 40 um: P2E leads by 0.85 ns at tt (32 um gave 0.72 with P2's lighter load, design notes 47)
+Xph2 en2 pa2 P2 P2E VDD VSS clkgen_phase wn=0.6u wp=1.2u wne=1u wpe=2u le=40u $ P2 0.6/1.2 um: 10 fF port load and the P3 feedback stage; P2E 1/2 um for 60 fF; le 40 um: P2E leads by 0.85 ns at tt, 0.64 at ff -40 C (32 um gave 0.72 with P2's lighter load, design notes 47)
 Xe3 g3 en3 VDD VSS clkgen_inv wn=0.3u wp=0.6u $ active-high P3 request: drives two pre-stages and the NOR
-Xph3 en3 pa3 P3 P3B P3E P3EB den3 VDD VSS clkgen_phasebe wn=1u wp=2u wne=1u wpe=2u wneb=0.6u wpeb=1.2u le=32u $ 1/2 um for 60 fF; P3EB 0.6/1.2 um for 40 fF; le 32 um: P3E leads P3 and P3B by 0.97 ns at tt
+Xph3 en3 pa3 P3 P3B P3E P3EB den3 VDD VSS clkgen_phasebe wn=1u wp=2u wne=1u wpe=2u wneb=0.6u wpeb=1.2u le=32u $ 1/2 um for 60 fF; P3EB 0.6/1.2 um for 40 fF; le 32 um: P3E leads P3 and P3B by 0.97 ns at tt, 0.71 at ff -40 C
 * join: PJ through a TG, PJB through an inverter, from one node, as P1/P1B
 Xtj gj tj VDD VSS clkgen_tg $ stands in for Xij's delay
 Xpj tj PJ VDD VSS clkgen_drv wn=1u wp=2u $ 60 fF load

@@ -24,8 +24,8 @@ set_max_delay 10.0 -from [get_ports rst_n]
 # no removal check on the asynchronous release (see above)
 set_false_path -hold -from [get_ports rst_n]
 
-# P1 = CLK, P2 = ~CLK & ~CLKD, P3 = ~CLK & CLKD, P3E = P3 and PJ = ~CLK (the
-# early transfer phase and the top-plate join) are combinational from two
+# P1 = CLK, P2 = ~CLK & ~CLKD, P3 = ~CLK & CLKD, P3E = P3 and PJ = ~CLK | CLKD
+# (the early transfer phase and the top-plate join) are combinational from two
 # timing references: CLK, and CLKD, the analog delay chain's tap (it falls
 # just after CLK rises and rises 8-13 ns into CLK's low half, the width of
 # P2 that the transistor-level clkgen sets and its benches measure). An

@@ -14,7 +14,13 @@
 // PJ, the top-plate join, high from P1's end through P2 and P3, that is
 // while CLK is low (in clkgen it rises after P1 has fallen and falls after
 // P3E and before P1 rises). So PJ is low whenever P1 is high and high
-// whenever P2 or P3 is, and P3E is high only while P3 is.
+// whenever P2 or P3 is, and P3E is high only while P3 is. PJ is written as
+// CLK low or CLKD high: the tap holds the join until it falls as CLK
+// rises, as clkgen's P3 request holds its join (PJ = f2 AND (c1 OR den3)
+// there), and since CLKD is low whenever CLK is high, PJ is CLK low. So
+// written, PJ is one two-input gate on CLK: an inverter on CLK whose
+// output drives a port alone stopped the stock flow's clock tree builder
+// with a segfault (design notes 48).
 //
 // Reset: RST_N clears every flop at once. Its release passes a two-flop
 // synchroniser (REL rises at the second CLK rising edge after RST_N rises);
@@ -58,5 +64,5 @@ module phasegen (
     assign p2   = ~clk & ~clkd;
     assign p3   = ~clk &  clkd;
     assign p3e  = p3;
-    assign pj   = ~clk;
+    assign pj   = ~clk | clkd;   // CLK low (CLKD is low while CLK is high), see above
 endmodule

@@ -675,3 +675,26 @@ or a bench deck with more nodes saved; everything else is
    time points of an edge of its own; the gate's two NMOS on that path
    went to 0.45 um and its lone PMOS to the minimum (it only holds the
    output high while P1 is high), which brought it to about 0.3 ns.
+48. **The stock flow's clock tree builder stopped with a segfault on PJ**
+   (`signoff sim signoff/baudrel.toml flow`, phasegen with p3e and pj,
+   pj written as `~clk`). Synthesis made PJ one inverter on CLK whose
+   output drives the port alone; OpenROAD's clock tree builder
+   (clock_tree_synthesis, in separateMacroRegSinks) takes each inverter
+   on the clock net to the first instance input on its output net, and
+   a port is none: "Signal 11 received" at 4_1_cts, no report. Runs of
+   flow/run.sh in scratch copies: the RTL before p3e and pj built;
+   with p3e alone it built (violations 0, setup 1.460 ns, hold 0.123
+   ns); with pj alone, with either SDC, or with pj as `p2 | p3` (which
+   synthesis folds to the same inverter) it stopped the same way. Not
+   taken: port buffers on the outputs alone (DONT_BUFFER_PORTS 0,
+   BUFFER_PORTS_ARGS -outputs) put a buffer on CLK's own net through P1,
+   and the tree builder then skips every clock net (CTS-0105), one
+   fanout violation, as in note 41; a buffer inserted on PJ's net before
+   the tree (insert_buffer in a PRE_CTS hook) stopped OpenROAD itself.
+   Fix: PJ written as CLK low or CLKD high, which is CLK low since the
+   tap is low whenever CLK is high, and which models clkgen's join held
+   by P3's request until it falls; synthesis makes it one NAND2B on CLK
+   and CLKD, a gate that the tree builder takes as a sink, as P2's and
+   P3's. With it the flow bench reads violations 0, setup 1.450 ns, hold
+   0.122 ns (against 1.545 and 0.119 ns before p3e and pj), and the
+   logic bench counts no failure.

@@ -334,6 +334,76 @@ So the record of this landing is 1 stop in 66 runs, not 0 (pending
 `baudrel-stop-record`); its cause, a NaN from one device evaluation
 during the reset count, is traced in design notes 45.
 
+## The clkgen record (`make clkgen`, design review G2)
+
+clkgen alone (`bench/clkgen.sp`: an ideal supply, CLK through 50 Ohm with
+1 ns edges, RST_N low 0-330 ns and 2030-2150 ns, the port loads of the
+cell's header as ideal capacitors, 3.5 us) in `runs/clkgen.toml`, the
+project's configuration with this bench, two more corners (`ff_cold`: ff,
+1.32 V, -40 C, passives bcs; `ss_hot`: ss, 1.08 V, 85 C, passives wcs) and
+its own rows on the phase order; `python3 -m measure.clkgen` reads each
+run's record. `make clkgen` on commit 5908d21 (the cell of this section,
+whose header took these figures in the next commit), 2026-12-26, this
+machine, schematic (clkgen is not drawn), no mismatch, two runs at a
+time; build/runs/clkgen.txt holds both commands, their output and exit 0:
+
+    signoff sim runs/clkgen.toml clkgen --corner slow,tt,fast --samples 0 -j 2 --out build/runs/sim_clkgen
+    signoff sim runs/clkgen.toml clkgen --corner ff_cold,ss_hot --samples 0 -j 2 --out build/runs/sim_clkgen_temp
+
+Every row of `runs/clkgen.toml` was met at the five corners. The order of
+design review G2, each the smallest over the 32 cycles from 150 ns on
+(ns; gaps from a group's last output leaving 10% of VDD, 90% for a
+complement, to the next group's first reaching it; leads at VDD/2):
+
+| figure | row | slow | tt | fast | ff -40 C | ss 85 C |
+|---|---|---|---|---|---|---|
+| `p3e_lead_ns` P3/P3B end after P3E/P3EB | >= 0.5 | 1.518 | 0.974 | 0.730 | 0.711 | 1.428 |
+| `pj_after_p1_ns` PJ arrives after P1 left | >= 1 | 3.360 | 2.092 | 1.444 | 1.562 | 2.974 |
+| `pj_after_p3e_ns` PJ/PJB end after P3E/P3EB | >= 0.5 | 1.618 | 1.012 | 0.726 | 0.719 | 1.516 |
+| `p1_after_pj_ns` P1 arrives after PJ left | >= 1 | 2.769 | 1.861 | 1.473 | 1.461 | 2.495 |
+| `gap_p1_p2_ns` | >= 1 | 3.038 | 1.930 | 1.412 | 1.451 | 2.703 |
+| `gap_p2_p3_ns` | >= 1 | 3.028 | 1.926 | 1.396 | 1.432 | 2.722 |
+| `gap_p3_p1_ns` | >= 1 | 2.786 | 1.848 | 1.435 | 1.435 | 2.503 |
+| `lead_p1e_ns` P1/P1B end after P1E | >= 0.5 | 1.381 | 0.864 | 0.624 | 0.605 | 1.318 |
+| `lead_p2e_ns` P2 ends after P2E | >= 0.5 | 1.315 | 0.850 | 0.657 | 0.645 | 1.201 |
+| `rsti_sync_edges_min`/`_max` CLK edges, synchronised release to RSTI's fall | 8 | 8 / 8 | 8 / 8 | 8 / 8 | 8 / 8 | 8 / 8 |
+| `idd_ua` average I(VDD), 1.4-2.0 us (uA) | <= 20 at tt | 14.16 | 15.82 | 18.94 | 17.76 | 14.23 |
+
+The times, widths, skews, edges and reset figures of the same runs are
+the table in the cell's header. The P3-P1 gap is the gap from P3 to the
+next P1 (P3 now ends about 1 ns after CLK rises, with PJ), and PJ-P1 is
+the same edge seen from the join, which ends with P3.
+
+Cost, scratch (not a bench of the project): clkgen alone with its port
+loads, 25 cycles at tt (`tran 1n 2.5u`, gear, reltol 1e-4, rshunt 1e12,
+RST_N released at 300 ns), one ngspice core each, this cell and the cut
+before it (commit 70ce33a, with its own port list and loads) started
+together in the same deck, on a machine shared with other work (load 9-12
+on 8 cores):
+
+| pair | cut before: points, s | this cell: points, s | ratio of seconds |
+|---|---|---|---|
+| 1 | 10,825, 55.5 | 12,193, 86.4 | 1.56 |
+| 2 | 10,825, 60.4 | 12,193, 77.5 | 1.28 |
+| 3 | 10,825, 79.9 | 12,155, 87.9 | 1.10 |
+| 4 | 10,825, 69.9 | 12,155, 109.5 | 1.57 |
+| 5 | 10,825, 62.0 | 12,155, 94.4 | 1.52 |
+
+Pairs 1 and 2 ran the first cut of this cell (the join's OAI gate with
+0.3 um NMOS, design notes 47); pairs 3-5 the cell of the record. The
+seconds move by up to 1.44 times between runs of one deck here; the time
+points (1.12 times as many: 486 a cycle against 433 over the 25) and the
+devices (240 MOS and 7 RC stages against 210 and 6, 1.14 times) are the
+steadier figures, and together suggest about 1.28 times the time a
+cycle in clkgen alone; the runs read 1.38 over pairs 3-5. The added
+points gather at P3E's fall (a new edge about 1 ns before P3's and PJ's)
+and at PJ's rise (about 0.3 ns after P2's).
+
+Not run: the record with mismatch; the whole IP with this clkgen (the
+top cell, cells/baudrel.spice, still connects the earlier port list and
+is not this record's); the power-up ramp and the operating point without
+rshunt on this cut (the header's lines are from the cuts before).
+
 ## CI runs before this landing
 
 Moved from the README (its Results section gives the last CI run only).
