@@ -39,6 +39,13 @@
 #                   VICM_LEVELS=0.45), and the record's command line says so;
 #                   not part of make runs
 #   make runs       all four
+#   make clkgen     the clkgen record (design review G2): clkgen alone with
+#                   its port loads (bench/clkgen.sp, runs/clkgen.toml) at
+#                   slow, tt and fast, and at ff_cold (ff, 1.32 V, -40 C)
+#                   and ss_hot (ss, 1.08 V, 85 C), two runs at a time; each
+#                   run prints the phase order, gaps, leads and the reset
+#                   figures (measure/clkgen.py) and runs/clkgen.toml's rows
+#                   judge them; not part of make runs
 #   make stops      the stop-count record (design review E3, design notes 37,
 #                   43): the step deck's first 2 us (bench/step_head.sp,
 #                   runs/stops.toml) at slow with the IREF pin's fixture
@@ -86,7 +93,7 @@ C ?= tt
 J_baudrel ?= 6
 J_baudrel_schematic ?= 2
 
-.PHONY: deps deps_plot ugf test unit sim signoff layout crossings pins r1 r2 runs stops vicm model-step model-startup datasheet-plots
+.PHONY: deps deps_plot ugf test unit sim signoff layout crossings pins r1 r2 runs stops vicm clkgen model-step model-startup datasheet-plots
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
@@ -189,6 +196,14 @@ stops: deps $(GDS)
 	$(REC) $(RUNS)/stops.txt signoff sim runs/stops.toml step_head --corner slow --at ciref=$(STOPS_CIREF) --samples 0 -j $(RUNS_J) --out $(RUNS)/sim_stops_step || s=1; \
 	$(REC) $(RUNS)/stops.txt $(SIM) offset --corner slow --samples $(STOPS_SAMPLES) -j $(RUNS_J) --out $(RUNS)/sim_stops_offset || s=1; \
 	$(REC) $(RUNS)/stops.txt $(PYTHON) -m measure.stops $(RUNS)/sim_stops_step $(RUNS)/sim_stops_offset || s=1; \
+	exit $$s
+
+# the clkgen record: clkgen alone, no share, so no GDS is drawn first; the
+# corners of the locked limits, then the two of runs/clkgen.toml
+clkgen: deps
+	@mkdir -p $(RUNS); : > $(RUNS)/clkgen.txt; s=0; \
+	$(REC) $(RUNS)/clkgen.txt signoff sim runs/clkgen.toml clkgen --corner slow,tt,fast --samples 0 -j 2 --out $(RUNS)/sim_clkgen || s=1; \
+	$(REC) $(RUNS)/clkgen.txt signoff sim runs/clkgen.toml clkgen --corner ff_cold,ss_hot --samples 0 -j 2 --out $(RUNS)/sim_clkgen_temp || s=1; \
 	exit $$s
 
 # make layout: draws share (layout/share.py) into build/gds/share.gds; the

@@ -655,3 +655,46 @@ or a bench deck with more nodes saved; everything else is
    part was stopped after 19 samples), against 1 in 66 without it, too
    few to tell the two apart. It is not in this landing: the stop record
    of the configuration that CI runs is the one without it.
+
+## The early transfer phase and the top-plate join (design review E1, G2)
+
+47. **P2E's lead shrank when P2 lost its load** (clkgen with P3E and PJ,
+   `signoff sim runs/clkgen.toml clkgen --corner tt`, scratch run of the
+   first cut before any commit of it). With the top plates joined (E1), no
+   block outside uses P2 any more: its port load went from 60 fF to
+   10 fF and its driver from 1/2 um to 0.6/1.2 um. P2's fall then came
+   sooner, and P2E's lead over it read 0.72 ns at tt against 0.88 ns
+   before, which scales to about 0.54 ns at the fast corner, close to the
+   plan's 0.5 ns. Cause: the lead is the early/late RC stage's delay less
+   the difference of the two drivers' fall times, and the late driver now
+   falls faster. Fix: P2's early/late stage from 32 to 40 um of rppd;
+   the record reads 0.85 ns at tt and about 0.65 ns at the fast corners
+   (the clkgen record). The first cut also put the join's rise 0.5 ns
+   after P2's (its OAI gate trips late on f2's slow RC ramp, with 0.3 um
+   NMOS and the TG and inverter of PJ and PJB on its output), which adds
+   time points of an edge of its own; the gate's two NMOS on that path
+   went to 0.45 um and its lone PMOS to the minimum (it only holds the
+   output high while P1 is high), which brought it to about 0.3 ns.
+48. **The stock flow's clock tree builder stopped with a segfault on PJ**
+   (`signoff sim signoff/baudrel.toml flow`, phasegen with p3e and pj,
+   pj written as `~clk`). Synthesis made PJ one inverter on CLK whose
+   output drives the port alone; OpenROAD's clock tree builder
+   (clock_tree_synthesis, in separateMacroRegSinks) takes each inverter
+   on the clock net to the first instance input on its output net, and
+   a port is none: "Signal 11 received" at 4_1_cts, no report. Runs of
+   flow/run.sh in scratch copies: the RTL before p3e and pj built;
+   with p3e alone it built (violations 0, setup 1.460 ns, hold 0.123
+   ns); with pj alone, with either SDC, or with pj as `p2 | p3` (which
+   synthesis folds to the same inverter) it stopped the same way. Not
+   taken: port buffers on the outputs alone (DONT_BUFFER_PORTS 0,
+   BUFFER_PORTS_ARGS -outputs) put a buffer on CLK's own net through P1,
+   and the tree builder then skips every clock net (CTS-0105), one
+   fanout violation, as in note 41; a buffer inserted on PJ's net before
+   the tree (insert_buffer in a PRE_CTS hook) stopped OpenROAD itself.
+   Fix: PJ written as CLK low or CLKD high, which is CLK low since the
+   tap is low whenever CLK is high, and which models clkgen's join held
+   by P3's request until it falls; synthesis makes it one NAND2B on CLK
+   and CLKD, a gate that the tree builder takes as a sink, as P2's and
+   P3's. With it the flow bench reads violations 0, setup 1.450 ns, hold
+   0.122 ns (against 1.545 and 0.119 ns before p3e and pj), and the
+   logic bench counts no failure.
