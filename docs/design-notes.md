@@ -698,3 +698,46 @@ or a bench deck with more nodes saved; everything else is
    P3's. With it the flow bench reads violations 0, setup 1.450 ns, hold
    0.122 ns (against 1.545 and 0.119 ns before p3e and pj), and the
    logic bench counts no failure.
+
+49. **The joined top plates: the first centre row read the two sides'
+   Ceff 0.13% apart at slow, and the charge bench's time step hid the
+   result** (design review E1, G1; share's charge bench `share_ceff`,
+   share.toml, drawn share extracted; scratch copies of its slow and fast
+   decks by hand). The top plates T_P and T_N are joined by one
+   transmission gate (3/0.5 um NMOS, 9/0.5 um PMOS) outside P1 in place of
+   their VCMI switches, with 2 units a side from T to VSS (the hold
+   capacitor), B-X on P3E, and the delayed P2 gone. Three things failed
+   on the way:
+   - The first array plan put the hold units' bottom plates (VSS) on the
+     VSS slot left of VCMI on both sides: a P unit's Metal5 stub, which
+     runs in from the channel's right, then overlapped an N unit's VCMI
+     stub at the same height, and LVS found VSS and VCMI shorted. Fix:
+     the P side's VSS plates take the VSS_b slot right of VCMI (the
+     mirror of the N side's), as the dummies already did.
+   - The first centre row (one join NMOS at its left end, one PMOS at its
+     right end, the output short between) read Ceff 0.13% apart at slow
+     (the row allows 0.1%; 0.005% at tt); its extraction put 0.24 fF more
+     from T_P to VDD and 0.25 fF more from T_N to VSS. Fix: each shared
+     device but the output short's NMOS is two halves in parallel, laid
+     as a mirror image about the centre line (`MID_HALF`), with an ntap
+     between T's and OUT's stubs.
+   - With that row the fast corner read 0.39% apart, and the slow one
+     0.004%: the bench's time step (0.05 ns) left the charges 1.2% off
+     while the joined plates settled (213 mV apart as the join closes,
+     0.1 mV 11 ns later at slow); 0.02 and 0.01 ns agree within 0.03% and
+     read 0.005% at every corner. Fix: 0.02 ns; the charge windows moved
+     from mid-P2 to late P3, where the plates stand still.
+
+50. **The model bench's transistor run failed in CI after the reference
+   moved into its own file** (CI run of 70ce33a, the last landing's
+   final commit: `model_ugf` gave no value at any corner, so
+   `baudrel.toml` ended SIGNOFF FAIL and CI exited 2). The fixture came
+   to include the benches' 10 uA reference by `$ROOT/bench/iref.sp`;
+   signoff gives its own ngspice runs ROOT in their environment, but
+   model/run.py ran ngspice with only the text of its deck's body
+   rewritten, and ngspice stopped on the nested include ("Cannot read
+   environmental variable ROOT"). The change was run at tt on offset,
+   noise and gm before it landed, not on the model bench. Fix: model/run.py
+   runs ngspice with ROOT in its environment; a unit test runs a small
+   deck whose included file includes another by $ROOT (it fails without
+   the fix).
