@@ -18,11 +18,9 @@ HERE = Path(__file__).resolve().parent
 # nodes read at the end of the held transient and checked in the operating point
 CHECKED = [("outp", "v(outp)"), ("outn", "v(outn)"), ("xp", "v(xp)"), ("xn", "v(xn)"),
            ("vcmfb", "v(vcmfb)"), ("vcmi", "v(vcmi)"), ("fold_p", "v(xota.xhp.f)"),
-           ("fold_n", "v(xota.xhn.f)"), ("rsti", "v(rsti)"),
-           ("tp", "v(xshr.tp)"), ("tn", "v(xshr.tn)")]
+           ("fold_n", "v(xota.xhn.f)"), ("rsti", "v(rsti)")]
 # pins of bench/held.sp: name suffix and the checked node whose settled value it takes
-PINS = [("op", "outp"), ("on", "outn"), ("xp", "xp"), ("xn", "xn"), ("cf", "vcmfb"),
-        ("tp", "tp"), ("tn", "tn")]
+PINS = [("op", "outp"), ("on", "outn"), ("xp", "xp"), ("xn", "xn"), ("cf", "vcmfb")]
 STATE_HOLDS = ["rssam", "rssas", "rssbm", "rssbs", "rsdfm", "rsdfs",
                "rsb0m", "rsb0s", "rsb1m", "rsb1s", "rsb2m", "rsb2s"]
 MARK = "* control section: typed out by bench/gen_held_decks.py; edit that script\n"

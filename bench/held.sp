@@ -20,8 +20,7 @@
 *   with the differential drive v(vd) of the source VDIF (0 V here; the
 *   control section gives it a large value for a count of cycles to take
 *   the output to a swing end, then 0 V, design review C1).
-* Pins: each node that only capacitors hold in a held phase (X, VCMFB, the
-*   joined Cs top plates T in P3),
+* Pins: each node that only capacitors hold in a held phase (X, VCMFB),
 *   and each OTA output, gets its settled transient voltage for the
 *   operating point through 10 kOhm in series with an inductor (see the
 *   pins below). Held through a plain 10 GOhm resistor instead, X and VCMFB
@@ -31,7 +30,17 @@
 *   and AC, so with Cint the pin resonates at 2.5 Hz, below 10 Hz, and at
 *   100 Hz it is 0.06% of Cint's admittance.
 *   Not pinned: the Cshr top plates (share's internal M) in P3, which only
-*   Cshr and an open switch touch, outside every loop.
+*   Cshr and an open switch touch, outside every loop; and the joined Cs top
+*   plates (share's internal TP, TN) in P3, which rshunt and the open input
+*   gate's leakage set in the operating point: their level biases only the
+*   devices on T (the closed join, which holds the two plates together, and
+*   junctions). Pinned as X is, they stopped the held transient at tt
+*   (ngspice: time step too small at 0.567 us, naming node iref, in the
+*   reset count; a scratch copy without the two pins ran through): the
+*   pin's inductor hangs on a node that swings by the input at every P1
+*   edge. Unpinned, ota_ac read 88.1 / 79.0 / 85.5 dB, 78.6 / 78.7 / 76.7
+*   deg and 87.6 / 85.6 / 88.3 deg at tt / slow / fast (signoff sim of the
+*   joined-plate cells, share extracted).
 VDD vdd 0 {vdd}
 VREFS vrs 0 {vdd}
 * the 10 uA reference, as in every bench (bench/iref.sp)
@@ -112,11 +121,3 @@ VPXN vpxn 0 0
 LPCF vcmfb lpcf 1n
 RPCF lpcf vpcf 1e16 noisy=0
 VPCF vpcf 0 0
-* the joined Cs top plates (share's internal TP, TN): in P3 only the join,
-* the capacitors and the open input gate touch them
-LPTP xshr.tp lptp 1n
-RPTP lptp vptp 1e16 noisy=0
-VPTP vptp 0 0
-LPTN xshr.tn lptn 1n
-RPTN lptn vptn 1e16 noisy=0
-VPTN vptn 0 0

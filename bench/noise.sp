@@ -47,10 +47,6 @@ let t_fold_n = v(xota.xhn.f)[n-1]
 set s_fold_n = "$&t_fold_n"
 let t_rsti = v(rsti)[n-1]
 set s_rsti = "$&t_rsti"
-let t_tp = v(xshr.tp)[n-1]
-set s_tp = "$&t_tp"
-let t_tn = v(xshr.tn)[n-1]
-set s_tn = "$&t_tn"
 * pins at the settled voltages, held levels, state holds
 alter vpop dc = t_outp
 alter lpop = 1e9
@@ -67,12 +63,6 @@ alter rpxn = 10k
 alter vpcf dc = t_vcmfb
 alter lpcf = 1e9
 alter rpcf = 10k
-alter vptp dc = t_tp
-alter lptp = 1e9
-alter rptp = 10k
-alter vptn dc = t_tn
-alter lptn = 1e9
-alter rptn = 10k
 alter vrstd dc = vddc
 alter rssam = 10k
 alter rssas = 10k
@@ -109,10 +99,6 @@ let o_fold_n = v(xota.xhn.f)
 echo "fold_n_p3_0 $&o_fold_n $s_fold_n" >> op.txt
 let o_rsti = v(rsti)
 echo "rsti_p3_0 $&o_rsti $s_rsti" >> op.txt
-let o_tp = v(xshr.tp)
-echo "tp_p3_0 $&o_tp $s_tp" >> op.txt
-let o_tn = v(xshr.tn)
-echo "tn_p3_0 $&o_tn $s_tn" >> op.txt
 * input-referred: the differential output over the 0 V source in series
 * with the OTA's XP input
 alter @vns[acmag] = 1

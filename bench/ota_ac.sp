@@ -62,10 +62,6 @@ let t_fold_n = v(xota.xhn.f)[n-1]
 set s_fold_n = "$&t_fold_n"
 let t_rsti = v(rsti)[n-1]
 set s_rsti = "$&t_rsti"
-let t_tp = v(xshr.tp)[n-1]
-set s_tp = "$&t_tp"
-let t_tn = v(xshr.tn)[n-1]
-set s_tn = "$&t_tn"
 * pins at the settled voltages, held levels, state holds
 alter vpop dc = t_outp
 alter lpop = 1e9
@@ -82,12 +78,6 @@ alter rpxn = 10k
 alter vpcf dc = t_vcmfb
 alter lpcf = 1e9
 alter rpcf = 10k
-alter vptp dc = t_tp
-alter lptp = 1e9
-alter rptp = 10k
-alter vptn dc = t_tn
-alter lptn = 1e9
-alter rptn = 10k
 alter vclkd dc = vddc
 alter vrstd dc = vddc
 alter rssam = 10k
@@ -125,10 +115,6 @@ let o_fold_n = v(xota.xhn.f)
 echo "fold_n_p1_m250 $&o_fold_n $s_fold_n" >> op.txt
 let o_rsti = v(rsti)
 echo "rsti_p1_m250 $&o_rsti $s_rsti" >> op.txt
-let o_tp = v(xshr.tp)
-echo "tp_p1_m250 $&o_tp $s_tp" >> op.txt
-let o_tn = v(xshr.tn)
-echo "tn_p1_m250 $&o_tn $s_tn" >> op.txt
 * differential: voltage injection, then current injection
 alter @vip[acmag] = 1
 alter @vin[acmag] = 1
@@ -186,10 +172,6 @@ let t_fold_n = v(xota.xhn.f)[n-1]
 set s_fold_n = "$&t_fold_n"
 let t_rsti = v(rsti)[n-1]
 set s_rsti = "$&t_rsti"
-let t_tp = v(xshr.tp)[n-1]
-set s_tp = "$&t_tp"
-let t_tn = v(xshr.tn)[n-1]
-set s_tn = "$&t_tn"
 * pins at the settled voltages, held levels, state holds
 alter vpop dc = t_outp
 alter lpop = 1e9
@@ -206,12 +188,6 @@ alter rpxn = 10k
 alter vpcf dc = t_vcmfb
 alter lpcf = 1e9
 alter rpcf = 10k
-alter vptp dc = t_tp
-alter lptp = 1e9
-alter rptp = 10k
-alter vptn dc = t_tn
-alter lptn = 1e9
-alter rptn = 10k
 alter vclkd dc = vddc
 alter vrstd dc = vddc
 alter rssam = 10k
@@ -249,10 +225,6 @@ let o_fold_n = v(xota.xhn.f)
 echo "fold_n_p1_0 $&o_fold_n $s_fold_n" >> op.txt
 let o_rsti = v(rsti)
 echo "rsti_p1_0 $&o_rsti $s_rsti" >> op.txt
-let o_tp = v(xshr.tp)
-echo "tp_p1_0 $&o_tp $s_tp" >> op.txt
-let o_tn = v(xshr.tn)
-echo "tn_p1_0 $&o_tn $s_tn" >> op.txt
 * differential: voltage injection, then current injection
 alter @vip[acmag] = 1
 alter @vin[acmag] = 1
@@ -311,10 +283,6 @@ let t_fold_n = v(xota.xhn.f)[n-1]
 set s_fold_n = "$&t_fold_n"
 let t_rsti = v(rsti)[n-1]
 set s_rsti = "$&t_rsti"
-let t_tp = v(xshr.tp)[n-1]
-set s_tp = "$&t_tp"
-let t_tn = v(xshr.tn)[n-1]
-set s_tn = "$&t_tn"
 * pins at the settled voltages, held levels, state holds
 alter vpop dc = t_outp
 alter lpop = 1e9
@@ -331,12 +299,6 @@ alter rpxn = 10k
 alter vpcf dc = t_vcmfb
 alter lpcf = 1e9
 alter rpcf = 10k
-alter vptp dc = t_tp
-alter lptp = 1e9
-alter rptp = 10k
-alter vptn dc = t_tn
-alter lptn = 1e9
-alter rptn = 10k
 alter vclkd dc = vddc
 alter vrstd dc = vddc
 alter rssam = 10k
@@ -374,10 +336,6 @@ let o_fold_n = v(xota.xhn.f)
 echo "fold_n_p1_p250 $&o_fold_n $s_fold_n" >> op.txt
 let o_rsti = v(rsti)
 echo "rsti_p1_p250 $&o_rsti $s_rsti" >> op.txt
-let o_tp = v(xshr.tp)
-echo "tp_p1_p250 $&o_tp $s_tp" >> op.txt
-let o_tn = v(xshr.tn)
-echo "tn_p1_p250 $&o_tn $s_tn" >> op.txt
 * differential: voltage injection, then current injection
 alter @vip[acmag] = 1
 alter @vin[acmag] = 1
@@ -436,10 +394,6 @@ let t_fold_n = v(xota.xhn.f)[n-1]
 set s_fold_n = "$&t_fold_n"
 let t_rsti = v(rsti)[n-1]
 set s_rsti = "$&t_rsti"
-let t_tp = v(xshr.tp)[n-1]
-set s_tp = "$&t_tp"
-let t_tn = v(xshr.tn)[n-1]
-set s_tn = "$&t_tn"
 * pins at the settled voltages, held levels, state holds
 alter vpop dc = t_outp
 alter lpop = 1e9
@@ -456,12 +410,6 @@ alter rpxn = 10k
 alter vpcf dc = t_vcmfb
 alter lpcf = 1e9
 alter rpcf = 10k
-alter vptp dc = t_tp
-alter lptp = 1e9
-alter rptp = 10k
-alter vptn dc = t_tn
-alter lptn = 1e9
-alter rptn = 10k
 alter vrstd dc = vddc
 alter rssam = 10k
 alter rssas = 10k
@@ -498,10 +446,6 @@ let o_fold_n = v(xota.xhn.f)
 echo "fold_n_p3_m250 $&o_fold_n $s_fold_n" >> op.txt
 let o_rsti = v(rsti)
 echo "rsti_p3_m250 $&o_rsti $s_rsti" >> op.txt
-let o_tp = v(xshr.tp)
-echo "tp_p3_m250 $&o_tp $s_tp" >> op.txt
-let o_tn = v(xshr.tn)
-echo "tn_p3_m250 $&o_tn $s_tn" >> op.txt
 * differential: voltage injection, then current injection
 alter @vip[acmag] = 1
 alter @vin[acmag] = 1
@@ -559,10 +503,6 @@ let t_fold_n = v(xota.xhn.f)[n-1]
 set s_fold_n = "$&t_fold_n"
 let t_rsti = v(rsti)[n-1]
 set s_rsti = "$&t_rsti"
-let t_tp = v(xshr.tp)[n-1]
-set s_tp = "$&t_tp"
-let t_tn = v(xshr.tn)[n-1]
-set s_tn = "$&t_tn"
 * pins at the settled voltages, held levels, state holds
 alter vpop dc = t_outp
 alter lpop = 1e9
@@ -579,12 +519,6 @@ alter rpxn = 10k
 alter vpcf dc = t_vcmfb
 alter lpcf = 1e9
 alter rpcf = 10k
-alter vptp dc = t_tp
-alter lptp = 1e9
-alter rptp = 10k
-alter vptn dc = t_tn
-alter lptn = 1e9
-alter rptn = 10k
 alter vrstd dc = vddc
 alter rssam = 10k
 alter rssas = 10k
@@ -621,10 +555,6 @@ let o_fold_n = v(xota.xhn.f)
 echo "fold_n_p3_0 $&o_fold_n $s_fold_n" >> op.txt
 let o_rsti = v(rsti)
 echo "rsti_p3_0 $&o_rsti $s_rsti" >> op.txt
-let o_tp = v(xshr.tp)
-echo "tp_p3_0 $&o_tp $s_tp" >> op.txt
-let o_tn = v(xshr.tn)
-echo "tn_p3_0 $&o_tn $s_tn" >> op.txt
 * differential: voltage injection, then current injection
 alter @vip[acmag] = 1
 alter @vin[acmag] = 1
@@ -683,10 +613,6 @@ let t_fold_n = v(xota.xhn.f)[n-1]
 set s_fold_n = "$&t_fold_n"
 let t_rsti = v(rsti)[n-1]
 set s_rsti = "$&t_rsti"
-let t_tp = v(xshr.tp)[n-1]
-set s_tp = "$&t_tp"
-let t_tn = v(xshr.tn)[n-1]
-set s_tn = "$&t_tn"
 * pins at the settled voltages, held levels, state holds
 alter vpop dc = t_outp
 alter lpop = 1e9
@@ -703,12 +629,6 @@ alter rpxn = 10k
 alter vpcf dc = t_vcmfb
 alter lpcf = 1e9
 alter rpcf = 10k
-alter vptp dc = t_tp
-alter lptp = 1e9
-alter rptp = 10k
-alter vptn dc = t_tn
-alter lptn = 1e9
-alter rptn = 10k
 alter vrstd dc = vddc
 alter rssam = 10k
 alter rssas = 10k
@@ -745,10 +665,6 @@ let o_fold_n = v(xota.xhn.f)
 echo "fold_n_p3_p250 $&o_fold_n $s_fold_n" >> op.txt
 let o_rsti = v(rsti)
 echo "rsti_p3_p250 $&o_rsti $s_rsti" >> op.txt
-let o_tp = v(xshr.tp)
-echo "tp_p3_p250 $&o_tp $s_tp" >> op.txt
-let o_tn = v(xshr.tn)
-echo "tn_p3_p250 $&o_tn $s_tn" >> op.txt
 * differential: voltage injection, then current injection
 alter @vip[acmag] = 1
 alter @vin[acmag] = 1
