@@ -655,3 +655,79 @@ or a bench deck with more nodes saved; everything else is
    part was stopped after 19 samples), against 1 in 66 without it, too
    few to tell the two apart. It is not in this landing: the stop record
    of the configuration that CI runs is the one without it.
+47. **The bias settled 1.26 us after VDD reached 90%, at every corner**
+   (design review E2). `startup` on the fourth landing's bias cell
+   (`signoff sim signoff/baudrel.toml startup --corner tt|slow|fast`,
+   share extracted, and `signoff sim runs/crossings.toml startup --corner
+   ss_bcs --samples 0`, share's schematic) read bias_settle_us 1.2559 /
+   1.2561 / 1.2558 / 1.3561 us at tt / slow / fast / ss_bcs. Read from
+   those records output by output (the bench's own rule, each output at
+   P1E falling; a scratch script, not a bench): VCMI set it at every
+   corner, VBN came next (0.96 / 1.16 / 0.76 / 1.06 us), VBP, VBPC and
+   VBNC took 0.16-1.06 us, and VBG (the IREF pin) 0.06 us at every
+   corner, so the bench's reference, ramped with its own supply, is not
+   what settles late. VCMI's last reading out of its band was the first
+   after RSTI fell (2.056 us): +1.47 / +4.15 / +1.34 / +3.26 mV off its
+   final value, the next one within 1 mV. Causes, from scratch copies of
+   the startup deck with the cell's inner nodes saved: (a) the VBN servo
+   slewed. RY (0.66-0.80 V) was charged by the replica's 2.5 uA output
+   branch into 2 pF, 1.25 V/us, from when the replica's tail came up (at
+   slow only as VDD passed about 0.9 V), so VBN reached its level
+   0.1-0.25 us after the ramp ended, overshot by 40-70 mV and rang (the
+   servo peaked: |VBN| for a current into RY 1.6-1.7 times its
+   low-frequency value near 3.6 MHz, AC runs of the cell alone); the
+   outputs' common mode stood up to 210-280 mV above VCMO during the ramp
+   and took the summing nodes with it. (b) While RSTI holds the summing
+   nodes on VCMI, the outputs' settling reaches VCMI through Cint (8.2 pF)
+   and the reset switches (VCMI's source 3.0 / 2.3 / 3.7 kOhm at low
+   frequency at tt / slow / fast): VCMI read up to 2.5 mV off in the last
+   cycles of the reset at tt and slow, and when RSTI fell that current
+   stopped and the P1 kick left at P1E's fall changed (the summing nodes'
+   8.2 pF leave VCMI): the step above. Fix, all in the bias cell: the VBN
+   replica at a quarter of one OTA side (the same VBN within 9 uV, 3.75 uA
+   less); its integrating MIM 1 pF (the crossover of the half replica with
+   2 pF, note 34) behind a 40 kOhm rppd strip, a zero under the crossover
+   (peak 1.00-1.03 of the low-frequency value at tt, slow, fast and
+   ss_bcs); a start-up path with no static current (a diode from the fold
+   node to the sink gate and its 4:1 copy, mirrored into the integrating
+   MIM, all off in steady state); VCMI's flipped follower at twice the
+   current (4.6 uA; source 1.5 / 1.1 / 1.9 kOhm at low frequency), 20 pF on
+   VCMI and 0.1 pF on its inner node. Tried first, each a scratch copy of
+   the startup deck at tt and slow (share extracted; the bench's rule on
+   the six outputs): an NMOS follower from the fold node into RY (1.26 /
+   1.26 us: it charges RY only to the fold node less a threshold, about
+   0.2 V short of RY's level at slow); an inverter on the fold node driving
+   a PMOS charger, with the zero and the doubled follower (1.26 us at tt
+   with 6 pF, VCMI stepping from +1.1 to -0.8 mV as the reset ended; 0.66 /
+   0.76 us with 20 pF): with the replica's input device in triode the fold
+   node falls from VDD only well after the sink catches up, so RY overshot
+   by 0.1 V; a diode from the fold node into RY (0.66 / 1.06 us): the
+   body effect leaves it off at slow; the integrating MIM referred to VCMO
+   in place of VSS (0.86 / 0.66 us): VCMO's source is 57-59 kOhm at low
+   frequency (AC runs of the cell alone), the extra 2 pF slowed its
+   settling to tau = 350 ns and VBN followed its drift; the MIM referred to a diode stack at RY's level (0.625 uA;
+   1.16 us at tt): the servo's currents dragged the stack's node of about
+   100 kOhm; an 80 kOhm strip with 1 pF and 0.25 pF on VCMI's inner node
+   (0.36 / 0.66 us, 0.36 at fast, 0.66 at ss_bcs) and with 2 pF (1.06 us
+   at slow): the zero and a closed-loop pole near it leave a slow tail of
+   tau = RC (80 and 160 ns). With the fix, `startup` reads bias_settle_us
+   0.4559 / 0.5561 / 0.3558 / 0.8561 us at tt / slow / fast / ss_bcs (the
+   same commands); VCMI sets it at tt, slow and ss_bcs, VBN and VBNC at
+   fast; VBN takes 0.26 / 0.36 / 0.36 / 0.26 us. What is left is the
+   outputs' common mode settling after the ramp (the cmfb moves a third of
+   its error a cycle): it swings from -120 to +14 mV at slow and from -122
+   to +67 mV at ss_bcs over the first five cycles after the ramp, and
+   through Cint it holds VCMI 1.1-3.4 mV off until 0.46 us (slow) and
+   0.76 us (ss_bcs) after VDD reaches 90%. The 0.2 us budget stays unmet
+   (pending `baudrel-budget-bias-settle`). A side effect on cm_err_mv
+   (pending `baudrel:spec:cm_startup`): at slow and ss_bcs the old cell's
+   output common mode was still 19 mV above VCMO when RSTI fell and
+   crossed zero on its way down, so at cycle 20 it partly cancelled the
+   negative error of design review E1; settled before the reset, it now
+   shows that error alone: 4.90 mV at slow (2.98 before) and 2.51 mV at
+   ss_bcs (1.69), as at tt (5.58; 5.72) and fast (6.74; 6.64). The other
+   rows, the same `signoff sim` bench on the old cell and on this one
+   (share extracted): ota_ac at slow 79.937 / 79.962 dB, 78.055 / 78.056
+   deg, common mode 85.07 / 86.28 deg, op_err_mv 0.001 / 0.001; noise at tt
+   20.346 / 20.345 nV/rtHz; gm at tt 40.041 / 40.041 uA/V; supply at tt
+   106.40 / 104.87 uA.
