@@ -30,8 +30,8 @@
 * Switches: transmission gates at the VCMO/OUT level (0.6-0.85 V, where a
 *   lone NMOS has little overdrive at 1.08 V); single NMOS at VBN/VCMFB
 *   (0.22-0.36 V). Minimum length and 0.5 um width: small charge injection
-*   onto VCMFB (about 0.1 fC against 0.5 pF), and half of what the PJ
-*   switch leaves there taken back by a half-size dummy on PJB.
+*   onto VCMFB (about 0.1 fC against 0.5 pF), and part of what the PJ
+*   switch leaves there taken back by a least-width dummy on PJB.
 * Static current: none.
 * Junctions as the kit's layout rule: one finger as=ad=W*0.34um,
 *   ps=pd=2(W+0.34um).
@@ -61,9 +61,17 @@ XS1B RB PR VBN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 * PJ: RT <-> OUT (TG), RB <-> VCMFB (NMOS)
 XS3T RT OUT PJ PJB VDD VSS cmfb_tg
 XS3B RB PJ VCMFB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* dummy on VCMFB, half of XS3B, gate on PJB: takes back the half of XS3B's
-* channel charge that lands on VCMFB as PJ opens (design review C3)
-XS3D VCMFB PJB VCMFB VSS sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* dummy on VCMFB, gate on PJB: takes back part of XS3B's channel charge that
+* lands on VCMFB as PJ opens (design review C3). 0.15 um, the kit's least
+* width, under half of XS3B: with the top plates joined (design review E1)
+* the half-size dummy (0.25 um) took back too much, and the output common
+* mode sat below VCMO at the read instant by a charge error on VCMFB
+* (startup at fast, share extracted, the bias cell before design notes 51:
+* cm_err_mv 1.82 / 0.97 / 0.58 / 0.54 with 0.35 / 0.25 / 0.15 um / no
+* dummy; with that bias at tt 0.83 mV with 0.25 um and 0.29 with 0.15;
+* scratch copies of the bench's deck). With the bias of design notes 51
+* and 0.15 um: 0.07 / 0.79 / 0.60 mV at tt / slow / fast (design notes 52)
+XS3D VCMFB PJB VCMFB VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * estimated wire loads: RT, RB 2 fF each
 XWT RT VSS cparasitic c=2f
 XWB RB VSS cparasitic c=2f
