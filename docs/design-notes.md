@@ -820,3 +820,34 @@ or a bench deck with more nodes saved; everything else is
    deg, common mode 85.07 / 86.28 deg, op_err_mv 0.001 / 0.001; noise at tt
    20.346 / 20.345 nV/rtHz; gm at tt 40.041 / 40.041 uA/V; supply at tt
    106.40 / 104.87 uA.
+
+52. **The output common mode held at its cause: what each step moved**
+   (design review E1, E2, G2; `startup` at tt / slow / fast, share
+   extracted, cm_err_mv as the worst of the 13 reads from the 20th cycle
+   after VDD reached 90%, `signoff sim signoff/baudrel.toml startup` on the
+   commits named, and scratch copies of its deck with one device changed).
+   - Top plates switched to VCMI (the fourth landing's share, the bias and
+     cmfb of that landing): 5.72 / 3.36 / 6.64 mV, the output common mode's
+     ripple 18.2 / 18.0 / 18.2 mV peak to peak over the last cycle.
+   - Top plates joined with the hold capacitor, P3E and PJ (design notes
+     49; clkgen of design notes 47): 0.83 / 1.73 / 0.97 mV, ripple 2.2 /
+     3.3 / 2.6 mV. At tt and fast the read settled at about -0.8 and -0.95
+     mV: the common mode recovers toward a lower level in P3 than in P1.
+     At slow it was still falling from 12 mV at the end of the reset: the
+     cmfb pulled the outputs' common mode down by about 18 mV in the first
+     P1 after RSTI fell (during the reset it sat 30-120 mV above VCMO, the
+     bias not settled, E2), and the summing nodes, whose common mode only
+     Cint holds, went down with it; they recover through B's pull in each
+     P3 (tau of the hold capacitor, design review G1).
+   - The cmfb's VCMFB dummy from 0.25 um to 0.15 um (the kit's least
+     width; cells/cmfb.spice gives the scan at fast): tt 0.29 mV, slow 2.16
+     mV, fast 0.58 mV with the bias of the fourth landing.
+   - With the bias of design notes 51 as well (VBN within 1 mV 0.26-0.36
+     us after VDD reached 90%, VCMI buffered harder): 0.07 / 0.79 / 0.60
+     mV, ripple 1.57 / 1.44 / 1.94 mV, the cycle average less VCMO -0.34
+     / +0.10 / -0.74 mV; at slow the reads still fall (2.7 mV two cycles
+     after RSTI fell, 0.79 mV at the window's first read, 0.43 mV at the
+     record's end), at fast they hold at -0.52 mV.
+   The cause that design notes 30 gave for the row (the summing nodes'
+   convergence after reset) was about 1 mV of the 5.7 mV; the rest was the
+   top plates' common-mode step at every P1 and P2 edge (design review E1).

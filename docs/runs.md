@@ -153,6 +153,15 @@ cm_startup miss of every corner), `bias_settle_us` 1.36 us, `xcm_v`
 `cm_pm_deg` 83.85, no retries in either. So both failures above are
 mended on the final cells. The other crossings were not rerun.
 
+Rerun of `startup` at ss_bcs on the joined top plates (design notes 49,
+52), the bias of design notes 51 and the cmfb's least-width dummy
+(2026-12-26, commit 241f814, `signoff sim runs/crossings.toml startup
+--corner ss_bcs --samples 0`, share's loaded schematic): `cm_err_mv`
+0.105 mV (the worst of 13 reads from the 20th cycle after VDD reached 90%,
+against 1 mV), `ocm_ripple_mv` 1.41 mV, `ocm_avg_mv` +0.20 mV,
+`bias_settle_us` 1.06 us, `xcm_v` 0.286 V (X now sits at VCMI). The
+other crossings were not rerun on these cells.
+
 Also seen at the passive crossings: VCMI follows rppd (2.3 uA through
 152 kOhm): 0.291 V at ss_bcs (bias cell alone, scratch), and about 0.43 V
 at ff_wcs (from the printed `xcm_v`). The summing nodes' level
