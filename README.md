@@ -51,8 +51,8 @@ draws the layout first in a fresh clone.
 
 | cell | file | what it is |
 |---|---|---|
-| `share` | cells/share.spice, layout/share.py | the charge-sharing switch network and capacitor array: P1 input gate sized at the slow corner, sharing through Cs's bottom plate, Cint 41 units a side, half-size dummies on the summing nodes; drawn (233 x 171 um, docs/share-layout.png) |
-| `clkgen` | cells/clkgen.spice | P1 in the CLK-high half, P2 and P3 in the CLK-low half split by an rppd-MIM delay, break-before-make with feedback from the loaded phases, early P1E/P2E; every delay an RC stage, slow one way only; two-flop reset synchroniser and 8-cycle RSTI count whose clock stops once RSTI has fallen |
+| `share` | cells/share.spice, layout/share.py | the charge-sharing switch network and capacitor array: P1 input gate sized at the slow corner, sharing through Cs's bottom plate, the two sides' Cs top plates joined outside P1 by one transmission gate with a 200 fF hold capacitor a side (design review E1, G1), Cint 41 units a side, half-size dummies on the summing nodes; drawn (277 x 167 um, docs/share-layout.png) |
+| `clkgen` | cells/clkgen.spice | P1 in the CLK-high half, P2 and P3 in the CLK-low half split by an rppd-MIM delay, break-before-make with feedback from the loaded phases, early P1E/P2E/P3E, the top-plate join PJ from after P1 to after P3E (design review G2); every delay an RC stage, slow one way only; two-flop reset synchroniser and 8-cycle RSTI count whose clock stops once RSTI has fallen |
 | `ota` | cells/ota.spice | PMOS-input folded cascode with gain-boosted NMOS cascodes; 96/1 um input pair and 12/6 um sinks for the offset |
 | `cmfb` | cells/cmfb.spice | switched-capacitor common-mode feedback, refreshed in P3 and joined to the outputs in P1 |
 | `bias` | cells/bias.spice | mirrors from the 10 uA reference (the IREF pin is the reference diode's node, no separate VBG port: design notes 37), VCMI from a flipped voltage follower that sinks and a follower that sources, VCMO replica |

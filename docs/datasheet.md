@@ -52,15 +52,15 @@ end of the startup bench's record (the CI run of commit 59981b5): VCMI 0.348 / 0
  INP/INN --> share --XP/XN--> ota --OUTP/OUTN--> gm --> IOUTP/IOUTN (to the receiver input)
  (LA out)   Cs,Cshr,Cint  ^      ^ VCMFB   |        rppd degeneration
             switches      |      +-- cmfb <+
- CLK 10 MHz --> clkgen -- P1 P1B P1E P2 P2E P3 P3B RSTI RSTIB
+ CLK 10 MHz --> clkgen -- P1 P1B P1E P2 P2E P3 P3B P3E P3EB PJ PJB RSTI RSTIB
  RST_N -------+           one integrator cycle per CLK period
  IREF 10 uA --> bias -- VBP VBPC VBNC VBN, VCMI 0.35 V, VCMO 0.67-0.72 V
 ```
 
 | block | what it is |
 |---|---|
-| `share` | the charge-sharing switch network and common-centroid array of 100 fF MIM units (Cs 2, Cshr 6, Cint 41 units a side, a dummy ring); drawn, 232.8 x 170.7 um |
-| `clkgen` | P1 in the CLK-high half; P2 and P3 split the CLK-low half by one rppd-MIM delay; break-before-make gaps; early P1E/P2E; two-flop reset synchroniser and a 3-bit count for RSTI (RTL: rtl/phasegen.sv) |
+| `share` | the charge-sharing switch network and common-centroid array of 100 fF MIM units (Cs 2, hold capacitor Ch 2, Cshr 6, Cint 41 units a side, a dummy ring); the two sides' Cs top plates joined outside P1 by one transmission gate; drawn, 277.4 x 167.1 um |
+| `clkgen` | P1 in the CLK-high half; P2 and P3 split the CLK-low half by one rppd-MIM delay; break-before-make gaps; early P1E/P2E/P3E; the top-plate join PJ from after P1 through P3, falling after P3E; two-flop reset synchroniser and a 3-bit count for RSTI (RTL: rtl/phasegen.sv) |
 | `ota` | PMOS-input folded cascode with gain-boosted NMOS cascodes |
 | `cmfb` | switched-capacitor common-mode feedback, refreshed in P3, joined in P1 |
 | `bias` | cascode mirrors from IREF; VCMI buffer; VCMO replica of the gm pair |
@@ -70,9 +70,9 @@ end of the startup bench's record (the CI run of commit 59981b5): VCMI 0.348 / 0
 
 | phase | CLK | what happens |
 |---|---|---|
-| P1 sample | high half | Cs's top plate takes the input; its bottom plate B and Cshr's top plate M take VCMI (P1E opens first) |
-| P2 share | low half, first part | B joins M: the input charge is shared between Cs and Cshr (P2E opens first) |
-| P3 transfer | low half, second part | Cs's top plate on VCMI, B on the summing node: the charge left on Cs moves to Cint |
+| P1 sample | high half | Cs's top plate T takes the input; its bottom plate B and Cshr's top plate M take VCMI (P1E opens first) |
+| P2 share | low half, first part | B joins M: the input charge is shared between Cs and Cshr (P2E opens first); the two sides' top plates are joined (PJ), so T keeps the input's common mode and moves only differentially |
+| P3 transfer | low half, second part | B on the summing node (P3E opens first), the top plates still joined (PJ opens after P3E, before P1): the charge left on Cs moves to Cint; B's reset to VCMI in each P1 holds the summing nodes' common mode at VCMI |
 | RSTI | | summing nodes on VCMI, outputs shorted, Cs and Cshr discharged; the CMFB keeps running |
 
 Reset: RST_N low raises RSTI at once. After RST_N rises, a two-flop
