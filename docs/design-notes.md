@@ -741,3 +741,64 @@ or a bench deck with more nodes saved; everything else is
    runs ngspice with ROOT in its environment; a unit test runs a small
    deck whose included file includes another by $ROOT (it fails without
    the fix).
+
+## The cost of clkgen (design review D3, E6)
+
+51. **No change to clkgen found that cuts its cost by a quarter** (CI time,
+   pending `baudrel-ci-time`). Scratch decks by hand, outside the
+   project's benches: clkgen alone with the clkgen record's port loads,
+   25 cycles at tt (`tran 1n 2.5u`, gear, reltol 1e-4, rshunt 1e12, RST_N
+   released at 300 ns: the cost deck of the cell's header), schematic,
+   ngspice-45 on one thread, two runs at a time on a machine shared with
+   other work (load 3-7 on 8 cores); each variant's points, iterations and
+   seconds are in Runs outside CI, section The clkgen record. What was
+   found:
+   - Device evaluation is the time: ngspice's load time is 88-93% of each
+     run's analysis time, so the cost is about iterations times devices.
+   - The sequencer is about half of clkgen's time. With it replaced by
+     ideal sources (done and its complement from a PWL, the RSTI drivers
+     kept; 100 MOS devices left) the cell took 34.7 s (median of five runs)
+     against 77.2 s (median of seven), with 3.3% fewer iterations. With its
+     140 MOS devices kept but held still (its clock and reset tied to the
+     rails) it took 75.2 s (median of four): the flops cost by their count,
+     not by their activity, about 0.29 s each over the 25 cycles (about 4 us
+     an evaluation), 5.8 s a flop.
+   - The points gather at the plan's edges: 478 accepted a cycle in
+     operation, 80 of them set by the 1 ns step bound (ngspice's default
+     for `tran 1n`, as in the benches), the rest in eight clusters of 23-66
+     points (CLK's two edges and six phase edges, three of them with their
+     early partners); 27% of the points tried were rejected by the
+     truncation bound (with itl4=40 in place of 10 the iterations are the
+     same to the last one, so no point is rejected for Newton's sake). On
+     the cell with the ideal sequencer: P3's lead narrowed from 1.05 to
+     0.57 ns (its early/late stage 0.5 um long) saved 2.9% of the
+     iterations, the three leads so narrowed 5.8%; P3 taken from P3E's node
+     (0.08 ns apart, PJ falling 0.59 ns after P3E) saved none (59,439
+     against 59,361), the three phases so taken 6.2%. Each split is one of
+     the plan's leads, and the clusters' other edges are its gaps. Sharper
+     RC stage outputs (each feedback stage squared by two minimum
+     inverters) took 7.4% more iterations.
+   - The seven rppd resistors (r3_cmc) cost about 6 s of the cell's time
+     (34.7 against 28.7 s with ideal resistors of their nominal value, a
+     diagnostic only), about three MOS devices each.
+   Why nothing reaches a quarter: a quarter of 77.2 s is about 65 MOS
+   devices fewer at every point, or a quarter fewer iterations. The plan's
+   two-flop synchroniser and 3-bit count, with the done flop that the
+   eighth edge needs (nine states from the release, one more than three
+   bits hold), are six stored bits, each a master-slave flop. The 20-device
+   flop (TG master-slave, reset through one NAND and one NOR) is the
+   smallest static, unratioed form weighed: a clocked inverter takes the 4
+   devices of a TG and an inverter, and with the keepers and reset such a
+   flop comes to 24-26. The savings found that keep the order: the slave's
+   reset dropped on count bits 1 and 2 (their slaves are open in reset,
+   since bits 0 and 1 are held low; 2 devices each), done clocked by count
+   bit 2's fall with its input high in place of the NOR3 (its 6 devices,
+   but RSTI would then fall three ripple stages later into the P3-P1 gap):
+   10 devices fewer (230), 4% by the figures above. A scratch copy with
+   these two (its clkgen record not run; RSTI fell 0.42 ns later at tt,
+   1.25 ns before P1 rose, at VDD/2) read 61,047 iterations against 61,414,
+   and 79.5 and 91.6 s against 86.9 and 78.6 s for the cell run beside it:
+   under the machine's noise. Ratioed latches (12-14 devices a flop,
+   13-18%) need keepers weaker than their writers at every corner, that is
+   a long channel on a switching gate or a fight at each write: not taken.
+   The cell is unchanged. The whole IP was not run for this note.

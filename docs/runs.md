@@ -533,6 +533,59 @@ cycle in clkgen alone; the runs read 1.38 over pairs 3-5. The added
 points gather at P3E's fall (a new edge about 1 ns before P3's and PJ's)
 and at PJ's rise (about 0.3 ns after P2's).
 
+Cost of clkgen's parts, scratch (design review D3, E6; design notes 51):
+the same deck (clkgen alone with the record's port loads, 25 cycles at tt,
+`tran 1n 2.5u`, gear, reltol 1e-4, rshunt 1e12, RST_N released at 300 ns),
+schematic, ngspice-45 on one thread, two runs at a time on this machine
+while other work ran (load 3-7 on 8 cores), 2026-12-26, on the cell of
+commit 352fc2a (the record's circuit) and copies of it outside the
+repository. Points, iterations and seconds from ngspice's `rusage`
+(accepted and rejected points; analysis time). Each deck's points and
+iterations were the same in every run of it; its seconds moved by up to
+1.36 times.
+
+| deck | MOS | points, accepted + rejected | iterations | seconds, each run | median |
+|---|---|---|---|---|---|
+| the cell | 240 | 12,155 + 4,436 | 61,414 | 97.9, 71.8, 72.9, 77.2, 72.2, 86.9, 78.6 | 77.2 |
+| sequencer ideal: done and its complement from a PWL (falling at 1306 ns, the cell's at 1208 ns), the RSTI drivers kept | 100 | 11,949 + 4,275 | 59,361 | 39.5, 32.1, 38.1, 34.7, 32.3 | 34.7 |
+| sequencer held still: its 140 MOS kept, its clock and reset tied to the rails, done from the PWL | 240 | 11,966 + 4,243 | 59,452 | 71.1, 79.3, 82.0, 69.7 | 75.2 |
+| sequencer ideal, P3's early/late stage 0.5 um long (P3E's lead 0.57 ns, against 1.05) | 100 | 11,679 + 4,100 | 57,648 | 33.5, 29.2 | |
+| sequencer ideal, the three early/late stages 0.5 um long | 100 | 11,268 + 3,879 | 55,924 | 31.3, 26.8 | |
+| sequencer ideal, P3 and P3B taken from P3E's node, its stage 0.5 um (P3 0.08 ns after P3E, PJ 0.59 ns) | 100 | 11,866 + 4,340 | 59,439 | 36.9, 35.8 | |
+| sequencer ideal, P1, P2 and P3 so taken, the three stages 0.5 um | 100 | 10,983 + 3,819 | 55,674 | 38.7, 36.9 | |
+| sequencer ideal, each feedback stage (x1, f2, f3) squared by two minimum inverters | 112 | 12,252 + 4,434 | 63,738 | 36.1, 36.7 | |
+| sequencer ideal, itl4=40 (ngspice's default 10) | 100 | 11,949 + 4,275 | 59,361 | 30.2 | |
+| sequencer ideal, the rppd resistors as ideal resistors of 260 Ohm a square | 100 | 11,553 + 4,091 | 56,814 | 28.6, 28.7 | |
+| the cell, the rppd resistors as ideal resistors | 240 | 11,744 + 4,209 | 59,127 | 79.6, 70.0 | |
+| the cell, count bits 1 and 2 reset in their masters only, done clocked by bit 2's fall with its input high, no NOR3 (RSTI falls 0.42 ns later) | 230 | 12,134 + 4,404 | 61,047 | 79.5, 91.6 (the cell beside them: 86.9, 78.6) | |
+
+The itl4 deck ran once: its iterations equal the sequencer-ideal deck's to
+the last one, so no point is rejected for want of Newton convergence.
+ngspice's load time (device evaluation) was 88-93% of each run's analysis
+time. Points a cycle, accepted, in the cell's run (the rows written by
+`wrdata`; ns after CLK starts to rise), over the 11 operating cycles from
+1.405 us and over the 8 reset cycles from 0.405 us:
+
+| ns after CLK starts to rise | edges | operation | reset count |
+|---|---|---|---|
+| 0-1 | CLK rises | 24.9 | 25.1 |
+| 1-3.2 | P3E falls, then P3, P3B, PJ, PJB | 66.4 | 76.2 |
+| 3.2-7 | x1's ramp, P1, P1E, P1B rise | 58.3 | 58.5 |
+| 50-51 | CLK falls | 23.0 | 23.5 |
+| 51-53 | P1E falls, then P1, P1B | 57.0 | 57.1 |
+| 53-57 | f2's ramp, P2, P2E rise, then PJ, PJB | 59.0 | 59.0 |
+| 61.5-64.5 | P2E falls, then P2 | 60.2 | 60.6 |
+| 64.5-68 | f3's ramp, P3, P3E, P3B, P3EB rise | 48.5 | 52.5 |
+| elsewhere | (the 1 ns step bound) | 80.2 | 80.4 |
+| all | | 477.5 | 493.0 |
+
+So, in clkgen alone at tt: the sequencer about half of the time (its 140
+MOS standing still in operation cost by their count, about 0.29 s each
+over the 25 cycles), the phase generator's 100 MOS and seven rppd the
+other half (the rppd about 6 s), and the points set by the phase
+generator's eight edge clusters, about 400 of the 478 a cycle. No change
+to the cell was made (design notes 51).
+
 Not run: the record with mismatch; the whole IP with this clkgen (the
 top cell, cells/baudrel.spice, still connects the earlier port list and
 is not this record's); the power-up ramp and the operating point without
