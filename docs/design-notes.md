@@ -778,6 +778,11 @@ or a bench deck with more nodes saved; everything else is
      the plan's leads, and the clusters' other edges are its gaps. Sharper
      RC stage outputs (each feedback stage squared by two minimum
      inverters) took 7.4% more iterations.
+   - In the whole IP the split is the same: the ugf bench at tt took
+     964 and 967.6 s on the cell and 524.9 and 522.7 s with the sequencer
+     replaced by ideal sources, run beside them, with the same
+     iterations (492,720 against 492,832) and ugf_khz 20.7665 in both:
+     the sequencer's standing devices are about 46% of a whole-IP bench.
    - The seven rppd resistors (r3_cmc) cost about 6 s of the cell's time
      (34.7 against 28.7 s with ideal resistors of their nominal value, a
      diagnostic only), about three MOS devices each.
@@ -801,4 +806,5 @@ or a bench deck with more nodes saved; everything else is
    under the machine's noise. Ratioed latches (12-14 devices a flop,
    13-18%) need keepers weaker than their writers at every corner, that is
    a long channel on a switching gate or a fight at each write: not taken.
-   The cell is unchanged. The whole IP was not run for this note.
+   The cell is unchanged. The whole IP was not run with any changed cell
+   (none was built for the record).

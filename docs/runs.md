@@ -586,6 +586,28 @@ other half (the rppd about 6 s), and the points set by the phase
 generator's eight edge clusters, about 400 of the 478 a cycle. No change
 to the cell was made (design notes 51).
 
+The same split in the whole IP at tt (the ugf bench: 219 cycles, share
+extracted), schematic, 2026-12-26, this machine (load about 6 on 8
+cores), two runs at a time: the cell, by `signoff sim signoff/baudrel.toml
+ugf --corner tt --samples 0 --out /work/scratch/cost/ugf0` and by hand on
+a copy of that run's deck and cells with `rusage`; beside each, a copy
+with clkgen's sequencer replaced by ideal sources as above (done from a PWL
+falling at 1207.5 ns, where the cell's RSTI falls):
+
+| deck | points, accepted + rejected | iterations | ngspice seconds | ugf_khz |
+|---|---|---|---|---|
+| the cell (signoff's run) | 96,446 accepted | not printed | 964 (deck written to record written) | 20.767 |
+| the cell (by hand) | 96,446 + 32,370 | 492,720 | 967.6 | 20.7665 |
+| sequencer ideal (first) | 96,137 + 31,905 | 492,832 | 524.9 | 20.7665 |
+| sequencer ideal (second) | 96,137 + 31,905 | 492,832 | 522.7 | 20.7665 |
+
+ugf_khz from measure.post ugf on each record (the by-hand runs read by
+hand with `--dir`). The sequencer's 140 MOS, standing still after the
+first 12 cycles, take about 46% of this bench's time at tt (443 s of 966,
+about 3.2 s a device), with the same iterations; ugf_khz moves by under
+0.001%. The seconds are higher than the about 690 s of an earlier scratch
+run of the same deck, on a machine more loaded.
+
 Not run: the record with mismatch; the whole IP with this clkgen (the
 top cell, cells/baudrel.spice, still connects the earlier port list and
 is not this record's); the power-up ramp and the operating point without
