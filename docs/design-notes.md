@@ -918,3 +918,26 @@ or a bench deck with more nodes saved; everything else is
    a long channel on a switching gate or a fight at each write: not taken.
    The cell is unchanged. The whole IP was not run with any changed cell
    (none was built for the record).
+
+54. **At the input common mode's ends the output common mode misses 1 mV**
+   (design review E4; `make vicm` on commit 241f814, docs/runs.md, share
+   extracted). With the top plates joined, X's common mode holds at VCMI
+   at 0.45 and 0.75 V (0.345-0.352 V at tt and slow), but `cm_err_mv`
+   reads 1.61 / 1.54 mV at tt and 0.34 / 1.68 mV at slow at 0.45 / 0.75 V,
+   against 0.07 / 0.79 mV at 0.6 V (the row is judged at 0.6 V). The
+   cycle's average less VCMO moves from -0.96 to +0.15 mV between 0.45
+   and 0.75 V at tt. Suspected cause, not shown: the channel charge of the
+   join and of the input gate depends on the plates' level (the NMOS's
+   overdrive falls and the PMOS's rises with Vicm), so the common-mode
+   charge that T takes and gives back at each edge, and what the wiring
+   couples from it into the outputs and X, follows Vicm; the join opens
+   about 1 ns before the read instant. One attempt, in a scratch copy of
+   the layout script: the channel slots of T and OUT swapped, so that T no
+   longer runs beside X (T-X 24.4 fF to 1.9 fF a side, T-OUT 0.8 fF to
+   27.3 fF in the extraction): 1.58 / 0.26 / 1.07 mV at tt and 0.45 / 0.6
+   / 0.75 V (against 1.61 / 0.07 / 1.54), a small change, and the array
+   then failed TM1.b (two top-plate stubs 1.36 um apart across a channel);
+   not kept. Not tried in this landing's time: dummies on T for the join
+   (half-size NMOS on PJB and PMOS on PJ, source and drain on T), which
+   would take back the join's charge at either level. Pending
+   `baudrel-vicm-ends-cm`.

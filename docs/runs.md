@@ -260,33 +260,35 @@ record holds every case's figures either way. VICM_BENCHES,
 VICM_CORNERS and VICM_LEVELS narrow it, and the record's command line
 shows the narrowed command.
 
-Only one case ran, to show the target at work (the cells before the
-joined top plates of design review E1):
+The whole target on the joined-plate cells (the Cs top plates joined
+outside P1 with the hold capacitor, P3E and the join phase, the bias of
+design notes 51, the cmfb's least-width dummy):
 
-    make vicm VICM_BENCHES=startup VICM_CORNERS=tt VICM_LEVELS=0.45     (commit 73b5669 with the startup bench's minutes and comment edited in signoff/baudrel.toml; build/runs/vicm.txt; 164 s; exit 1, cm_startup missed)
+    make vicm RUNS_J=2        (commit 241f814, build/runs/vicm.txt; started 14:16, ended 14:59 UTC beside make r1 on the eight cores; exit 1: cm_startup missed at three of the four cases)
 
-| figure | tt, 0.45 V | tt, 0.75 V | slow, 0.45 V | slow, 0.75 V |
-|---|---|---|---|---|
-| `startup.cm_err_mv` (mV; row 1) | **3.333** | not run | not run | not run |
-| `startup.ocm_ripple_mv` (mV) | 6.554 | not run | not run | not run |
-| `startup.ocm_avg_mv` (mV) | -0.702 | not run | not run | not run |
-| `startup.xcm_v` (V) | 0.33089 | not run | not run | not run |
-| `startup.bias_settle_us` (us) | 0.956 | not run | not run | not run |
-| `ugf.ugf_khz` (kHz; row 17-23) | not run | not run | not run | not run |
-| `ugf.xcm_v` (V) | not run | not run | not run | not run |
-| `ugf.vos_mv` (mV) | not run | not run | not run | not run |
+| figure | tt, 0.45 V | tt, 0.75 V | slow, 0.45 V | slow, 0.75 V | tt / slow at 0.6 V (scratch run, same cells) |
+|---|---|---|---|---|---|
+| `startup.cm_err_mv` (mV; row 1) | **1.612** | **1.542** | 0.341 | **1.681** | 0.074 / 0.785 |
+| `startup.ocm_ripple_mv` (mV) | 0.923 | 2.641 | 1.144 | 2.223 | 1.567 / 1.435 |
+| `startup.ocm_avg_mv` (mV) | -0.959 | +0.145 | -0.139 | +0.225 | -0.340 / +0.097 |
+| `startup.xcm_v` (V) | 0.34674 | 0.34883 | 0.34525 | 0.34671 | 0.34765 / 0.3458 |
+| `startup.bias_settle_us` (us) | 0.356 | 0.356 | 0.556 | 0.556 | 0.356 / 0.556 |
+| `ugf.ugf_khz` (kHz; row 17-23) | 20.762 | 20.768 | 20.615 | 20.616 | 20.767 (tt, scratch) |
+| `ugf.xcm_v` (V) | 0.34829 | 0.35050 | 0.35044 | 0.35201 | 0.34907 (tt) |
+| `ugf.vcmi_v` (V) | 0.34840 | 0.34846 | 0.35025 | 0.35029 | 0.34836 (tt) |
+| `ugf.vos_mv` (mV) | -0.0019 | -0.0017 | -0.0032 | -0.0033 | -0.0018 (tt) |
 
-For comparison, the CI bench at 0.6 V on the same cells (`signoff sim
-signoff/baudrel.toml startup --corner tt,slow,fast -j 1`, commit
-73b5669): `cm_err_mv` 5.720 / 3.357 / 6.643 mV, `ocm_ripple_mv` 18.21 /
-18.03 / 18.18 mV, `ocm_avg_mv` -1.20 / -0.67 / -1.10 mV, `xcm_v` 0.3077 /
-0.2992 / 0.2975 V at tt / slow / fast. At tt the output common mode's
-ripple within a cycle falls from 18.2 mV at 0.6 V to 6.6 mV at 0.45 V,
-where the top plates' swing between the input's common mode and VCMI
-(design review E1) is smaller, and X sits higher (0.331 V against 0.308
-V), as VCMI - k(Vicm - VCMI) has it. The ugf points at these input
-common modes ran earlier on the schematic, before share was drawn (Ends
-of the pins' ranges, above).
+The 0.6 V column is `signoff sim signoff/baudrel.toml startup --corner
+tt,slow,fast` and `... ugf --corner tt` on the same cells (scratch runs
+beside the work, not records of this target). Design review E4 is closed
+for the summing nodes: X's common mode sits within 2.2 mV of VCMI at both
+ends and both corners (0.348-0.352 V; the cells before it read
+VCMI - k(Vicm - VCMI), 0.331 V at tt and 0.45 V), and the unity-gain
+frequency moves by 0.03% between the ends. The output common mode is not
+held as well at the ends: `cm_err_mv` reads 1.54-1.68 mV at three of the
+four cases against the row's 1 mV (the row is judged at 0.6 V only), the
+cycle's average moving from -0.96 to +0.15 mV between 0.45 and 0.75 V at
+tt: pending `baudrel-vicm-ends-cm`, design notes 54.
 
 ## X's common-mode run (`make r1`, design review G1, R1)
 
@@ -330,53 +332,60 @@ The cases (`make r1`, six runs, four at a time; `runs/r1.toml`): slow
 passives", and an ss_wcs corner would repeat it), fast (ff, passives bcs)
 and ss_bcs (ss with bcs passives, defined as in `runs/crossings.toml`:
 the other end of ss's passives, where VCMI and so X are lowest), each at
-input common mode 0.45 and 0.75 V. Only slow at 0.75 V was run on this
-commit's cells (the cells before the joined top plates of design review
-E1), through the target narrowed to that case:
+input common mode 0.45 and 0.75 V. The record on the joined-plate cells
+(the Cs top plates joined outside P1 with the hold capacitor, P3E and the
+join phase, the bias of design notes 51, the cmfb's least-width dummy):
 
-    make r1 R1_CORNERS=slow R1_VICM=0.75        (commit 73b5669, build/runs/r1.txt; 1327 s, one run beside other sessions' runs on the eight cores)
+    make r1 RUNS_J=3        (commit 241f814, build/runs/r1.txt; started 14:16, ended 15:03 UTC beside make vicm on the eight cores; exit 0)
 
-which ran `signoff sim runs/r1.toml r1_cm --corner slow --at vicm=0.75
---samples 0 -j 4 --out build/runs/sim_r1` and the plot. The deck's
-comments were edited after the run (its figures named), not its netlist
-or stimulus.
+which ran `signoff sim runs/r1.toml r1_cm --corner slow,fast,ss_bcs --at
+vicm=0.45,0.75 --samples 0 -j 3 --out build/runs/sim_r1` and the plot.
 
 | figure | G1 | slow, 0.45 V | slow, 0.75 V | fast, 0.45 V | fast, 0.75 V | ss_bcs, 0.45 V | ss_bcs, 0.75 V |
 |---|---|---|---|---|---|---|---|
-| `xcm_pre_v` (V) | | not run | 0.25925 | not run | not run | not run | not run |
-| `xcm_kick_mv` (mV) | | | 39.29 | | | | |
-| `xcm_tau_cycles` | <= 50 | | 20.35 | | | | |
-| `xcm_final_v` (V) | | | 0.25683 | | | | |
-| `xcm_fit_rms_mv` (mV) | | | 0.026 | | | | |
-| `xcm_drift_mv_cycle` (mV/cycle) | < 0.1 | | -0.0009 | | | | |
-| `xcm_margin_hi_mv` (mV, to 0.43 V) | >= 40 | | 173.2 | | | | |
-| `xcm_margin_lo_mv` (mV, to 0.24 V) | >= 40 | | **16.8** | | | | |
-| `xcm_final_in_range` | 1 | | **0** | | | | |
-| `g1_met` | 1 | | **0** | | | | |
-| `vod_max_mv` (mV) | < 250 | | 185.7 | | | | |
-| `ocm_err_late_max_mv` (mV) | | | -4.15 | | | | |
-| `ocm_in_range` | 1 | | 1 | | | | |
-| `vcmi_end_v` (V) | | | 0.34658 | | | | |
+| `xcm_pre_v` (V) | | 0.34598 | 0.34747 | 0.32412 | 0.33700 | 0.28927 | 0.29094 |
+| `xcm_kick_mv` (mV) | | 38.37 | 38.32 | 54.81 | 54.40 | 46.83 | 46.81 |
+| `xcm_tau_cycles` | <= 50 | 28.95 | 28.61 | 27.03 | 26.78 | 26.98 | 26.64 |
+| `xcm_final_v` (V) | | 0.35076 | 0.35213 | 0.33847 | 0.34081 | 0.29204 | 0.29365 |
+| `xcm_fit_rms_mv` (mV) | | 0.032 | 0.033 | 0.044 | 0.046 | 0.031 | 0.031 |
+| `xcm_drift_mv_cycle` (mV/cycle) | < 0.1 | -0.0012 | -0.0013 | -0.00005 | -0.0005 | -0.00006 | -0.0012 |
+| `xcm_margin_hi_mv` (mV, to 0.43 V) | >= 40 | 79.2 | 77.9 | 91.5 | 89.2 | 138.0 | 136.4 |
+| `xcm_margin_lo_mv` (mV, to 0.24 V) | >= 40 | 110.8 | 112.1 | 98.5 | 100.8 | 52.0 | 53.6 |
+| `xcm_final_in_range` | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| `g1_met` | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| `vod_max_mv` (mV) | < 250 | 181.1 | 181.0 | 192.8 | 181.0 | 182.2 | 182.0 |
+| `ocm_err_late_max_mv` (mV) | | -0.87 | +1.15 | -2.54 | +1.42 | -0.86 | +1.45 |
+| `ocm_in_range` | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| `vcmi_end_v` (V) | | 0.35027 | 0.35030 | 0.33821 | 0.33829 | 0.29152 | 0.29157 |
 
 Schematic of bias, clkgen, ota, cmfb and gm, share extracted; no model.
-At slow with 0.75 V the pull is as the plan has it (tau 20.4 cycles, and
-the fit's rms residual 26 uV), and X does not drift (-0.9 uV a cycle), but
-X settles at 0.2568 V, 16.8 mV above the range's floor (the plan's
-VCMI - k(Vicm - VCMI) gives 0.246 V with VCMI 0.347 V and k = 0.25; the
-earlier run below, on the schematic, read 0.2469 V): G1's 40 mV is unmet
-on today's cells, as design review E4 found; the joined top plates (E1,
-G1) are to hold X at VCMI.
-The output common mode holds 4.2 mV under VCMO after cycle 100 (the
-cm_startup miss of E1), within its 10 mV. The measured kick is 39.3 mV,
-not the 50 mV that 4.5 pF a side would take.
+Design review G1's three requirements hold in all six cases: X's common
+mode returns from the kick with tau 26.6-29.0 cycles (the plan's estimate
+for the hold capacitor was about 40), it ends 0.3-2.5 mV above VCMI in
+every case (higher at 0.75 V than at 0.45 V), at least 52 mV inside the OTA's
+input range (ss_bcs, where VCMI is lowest), and it does not drift (at
+most 1.3 uV a cycle: G2, the join's charge kept off X). The cells before
+the joined plates (below, commit 73b5669) held X 16.8 mV above the range's
+floor at slow and 0.75 V. The kick is 38-55 mV, not the 50 mV that 4.5 pF
+a side would take (X's capacitance differs by corner). The output common
+mode with the +-0.3 V input and after
+the kick stays within 10 mV of VCMO from cycle 100 on; its largest
+error there is 2.5 mV (fast, 0.45 V).
+
+The cells before the joined top plates, slow at 0.75 V alone:
+
+    make r1 R1_CORNERS=slow R1_VICM=0.75        (commit 73b5669; 1327 s)
+
+read `xcm_tau_cycles` 20.35, `xcm_final_v` 0.25683 V, `xcm_margin_lo_mv`
+**16.8** (G1 unmet), `xcm_drift_mv_cycle` -0.0009, `ocm_err_late_max_mv`
+-4.15 mV.
 
 ![X's common-mode run](r1-common-mode.png)
 
 `docs/r1-common-mode.png` is generated by `runs/plot_r1.py` from the
-run's `tran.txt` (`python3 -m runs.plot_r1 docs/r1-common-mode.png
-build/runs/sim_r1/spec/r1_cm/slow_vicm_0.75 --title ...`, recorded in
-build/runs/r1.txt; `make r1` draws every case's folder in one plot), with
-the fit dashed over X. This one shows slow at 0.75 V alone.
+runs' `tran.txt` (`python3 -m runs.plot_r1 docs/r1-common-mode.png
+build/runs/sim_r1/spec/r1_cm/...` over the six case folders, recorded in
+build/runs/r1.txt), with each fit dashed over X.
 
 ### The earlier R1 run: 500 cycles at slow, no differential input
 
