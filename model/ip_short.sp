@@ -1,8 +1,8 @@
 * ip_short: the whole IP's short run of the model bench (model/run.py)
 *
 * The transistor side of the model's agreement row: the whole IP from
-* reset as bench/offset.sp runs it (RST_N released at 100 ns; RSTI falls
-* at about 1.0 us, just before the eleventh P1), then +20 mV differential
+* reset as bench/ugf.sp runs it (RST_N released at 300 ns; RSTI falls at
+* about 1.2 us, just before the thirteenth P1), then +20 mV differential
 * input for 25 sampled cycles and -20 mV for 25, the input flipping 75 ns
 * after the 25th cycle's P1 rises (in its P3), the input at 0.6 V common
 * mode through 1 kOhm, the receiver on the outputs; no mismatch. The model
@@ -12,7 +12,14 @@
 * measure does.
 .include $ROOT/cells/baudrel.spice
 .include $ROOT/bench/fixture.sp
-.param vdd0={vdd} tvdd=1n trst=100n vid=0.02 tflip=3.48u
+* RST_N at 300 ns, not 100 ns as the offset bench: released at 100 ns, the
+* run at fast (CI run of 273aae0) saw two flops of the reset count (bits 0
+* and 2) change state between two time points 0.17 ns apart at 464.9 ns,
+* with no clock edge and nothing else moving, so RSTI fell five cycles
+* early and the record no longer held its 23 cycles; the ugf deck's first
+* 1.2 us, the same circuit from the same release at 300 ns, counted true at
+* every corner (design notes 55)
+.param vdd0={vdd} tvdd=1n trst=300n vid=0.02 tflip=3.68u
 * rshunt: 1 TOhm from every node to ground; without it ngspice finds no
 * operating point at the slow corner (design notes 13).
 * vntol=1e-4: as in every whole-IP deck (design notes 37).
@@ -20,7 +27,7 @@
 VD vd 0 PWL(0 {vid} {tflip} {vid} {tflip+1n} {-vid})
 .control
 save v(xdut.p1) v(xdut.rsti) v(xdut.outp) v(xdut.outn) v(inp) v(inn) i(vrxp) i(vrxn)
-tran 1n 6.05u
+tran 1n 6.25u
 let p1 = v(xdut.p1)
 let rsti = v(xdut.rsti)
 let outp = v(xdut.outp)

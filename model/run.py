@@ -47,12 +47,12 @@ from measure import model as mm  # noqa: E402
 from measure.post import Result, _format  # noqa: E402
 
 # The stimulus of model/ip_short.sp, for the model: CLK as bench/fixture.sp
-# (rising at 5 ns + n 100 ns), RST_N released at 100 ns (its 1 ns edge's
-# middle at 100.5 ns), +20 mV until 3.48 us, then -20 mV, to 6.05 us.
+# (rising at 5 ns + n 100 ns), RST_N released at 300 ns (its 1 ns edge's
+# middle at 300.5 ns), +20 mV until 3.68 us, then -20 mV, to 6.25 us.
 VID = 0.02
-T_RELEASE_NS = 100.5
-T_FLIP_NS = 3480.0
-T_STOP_NS = 6050.0
+T_RELEASE_NS = 300.5
+T_FLIP_NS = 3680.0
+T_STOP_NS = 6250.0
 N_DROP = 2            # cycles dropped after reset and after the flip
 N_KEPT = 23           # cycles kept of each sign: 25 - N_DROP
 

@@ -128,12 +128,13 @@ read 2.00, -0.20, -1.82, 1.62, -0.66, 2.20 mV, the new ones 1.73, 6.13,
 2.73, -2.96, -4.03, -3.28 mV); the plan's estimate was about 8.7 mV.
 
 share alone (`signoff/share.toml`, same run, extracted): the unity-gain
-frequency that share alone sets 21.43 / 21.14 / 21.55 kHz (P side) and
-21.43 / 21.14 / 21.55 kHz (N side), against 17-23; Ceff 56.70 / 61.36 /
-51.49 fF on each side, against 42-63; P-N difference 0.0001 / 0.0015 /
-0.0026 %, against 0.1; LVS match, zero DRC errors in the kit's deck;
-232.8 x 170.7 um (share.area_um2 39734), drawn as in the third landing
-(docs/share-layout.png, design notes 39).
+frequency that share alone sets 20.73 / 20.76 / 20.85 kHz (P side) and
+20.73 / 20.76 / 20.85 kHz (N side), against 17-23; Ceff 54.87 / 60.27 /
+49.82 fF on each side, against 42-63; P-N difference 0.0043 / 0.0039 /
+0.0047 %, against 0.1; LVS match, zero DRC errors in the kit's deck;
+277.4 x 167.1 um (share.area_um2 46363), redrawn with the joined top
+plates, the hold capacitors and a centre row that is a mirror image
+(docs/share-layout.png, design notes 49).
 
 Faults (same run, 111 s), each caught, share extracted: `cint_miscount`
 by `ugf_short` (28.09 kHz against 17-23) and, as `cint_miscount_model`,

@@ -133,9 +133,9 @@ devices shift the draws of the devices after them (README, Results).
 
 share alone (`signoff/share.toml`, same run, extracted): zero DRC errors in
 the kit's deck, LVS match; the unity-gain frequency that share alone sets
-21.43 / 21.14 / 21.55 kHz on each side (17-23); effective input
-capacitance 56.70 / 61.36 / 51.49 fF a side (42-63); P-N difference
-0.0001 / 0.0015 / 0.0026% (0.1).
+20.73 / 20.76 / 20.85 kHz on each side (17-23); effective input
+capacitance 54.87 / 60.27 / 49.82 fF a side (42-63); P-N difference
+0.0043 / 0.0039 / 0.0047% (0.1).
 
 Printed beside the rows (same run, extracted share, tt / slow / fast): the
 summing nodes' common mode 0.290 / 0.291 / 0.279 V; VCMI 0.347 / 0.348 /
