@@ -941,3 +941,25 @@ or a bench deck with more nodes saved; everything else is
    (half-size NMOS on PJB and PMOS on PJ, source and drain on T), which
    would take back the join's charge at either level. Pending
    `baudrel-vicm-ends-cm`.
+
+55. **The model bench's transistor run lost five reset cycles at fast**
+   (CI run of 273aae0: `model_ugf` had no value at fast, "28 cycles kept
+   at sign +1, 23 expected", so `baudrel.toml` ended SIGNOFF FAIL and CI
+   exited 2; every other row of the 27 was met). In that run (RST_N
+   released at 100 ns, as the offset bench does) RSTI fell at 0.507 us in
+   place of about 1.007 us. A scratch copy of the deck with the count's
+   nodes saved: the flop clock stepped once a cycle as it should, and
+   count bits 0 and 2, with their master and slave nodes, went from 0 to
+   1 between two accepted time points 0.17 ns apart (464.86 and 465.03 ns)
+   with no clock edge, their reset lines steady and nothing else in the
+   sequencer moving: the count jumped from 2 to 7. A latch does not move
+   that far in 0.17 ns by itself; ngspice's solution at the new point is
+   the latches' other state. The ugf deck, the same circuit released at
+   300 ns, counted true at every corner in the same CI run (RSTI at
+   1.2074 / 1.2086 / 1.2069 us). A scratch copy with 1 fF on each flop's
+   master and slave nodes stopped instead (time step too small at 365 ns,
+   naming node iref), the E3 kind (design notes 45). Fix of the bench: the
+   model's transistor run starts from the ugf deck's reset (RST_N at 300
+   ns, the input's flip and the record's end 200 ns later; model/run.py
+   gives the model the same stimulus). Not mended: the simulator's
+   handling of the count's latches (pending `baudrel-stop-record`).
