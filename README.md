@@ -27,15 +27,16 @@ the sequencer's RTL (`rtl/phasegen.sv`) runs in the model and in its own
 self-checking benches, and the kit's stock OpenROAD flow builds it
 (`flow/`). The datasheet is `docs/datasheet.md`.
 
-This landing (design review E3, E5, E6): every delay of clkgen is an RC
-stage (the long-channel stages kicked their outputs beyond the rails, and
-ngspice's stops came at those instants), the benches' 10 uA reference has
-a compliance, an output resistance and its supply's ramp, the decks'
-second try is gone, `make stops` counts ngspice's stops over 66 runs at
-slow, the offset bench prints the output common mode less VCMO, the
-model's own figure and its fault have a short bench (`model_blocks`),
-`make test` splits the cores between the configurations, and `make ugf`
-draws the layout first in a fresh clone.
+This landing (design review E1, E2, E4, G1, G2): the two sides' Cs top
+plates are joined outside P1 by one transmission gate, with a 200 fF hold
+capacitor a side, in place of their VCMI switches, so the top plates keep
+the input's common mode and move only differentially; B-X moves to an
+early phase P3E and clkgen makes the join's phase PJ, which opens after
+P3E and before P1; the summing nodes' common mode now sits at VCMI
+whatever the input's common mode; the bias settles inside the reset; the
+start-up measure reads the worst cycle from the 20th on; X's common-mode
+run (`make r1`), the input common-mode ends (`make vicm`) and the clkgen
+record (`make clkgen`) are make targets, recorded in docs/runs.md.
 
 ## Block diagram
 
@@ -61,71 +62,75 @@ draws the layout first in a fresh clone.
 
 ## Results
 
-The CI run of commit 59981b5: `.ci/run` on a clean clone with an empty
+The CI run of commit 273aae0: `.ci/run` on a clean clone with an empty
 HOME on 2026-12-26, this machine (8 cores, otherwise idle), which ran
 `make test` (the unit tests, `make layout`, then `signoff run` on the
 three configurations in `signoff/` side by side) at the three corners of
 the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives
-wcs), fast (ff, 1.32 V, 85 C, passives bcs). `.ci/run` exited 0.
-`baudrel.toml` ended SIGNOFF OPEN (not signed off): its one failed item,
-`cm_startup`, is on the pending list; every whole-IP deck's first
-transient ran through at every corner (no deck has a second try now).
-`baudrel_schematic.toml` and `share.toml` ended SIGNOFF PASS.
+wcs), fast (ff, 1.32 V, 85 C, passives bcs). `.ci/run` exited 2 after
+53.1 minutes: `baudrel.toml` ended SIGNOFF FAIL on one item, `model_ugf`,
+which had no value at fast (the model bench's transistor run lost five
+reset cycles to two flops that changed state between two time points,
+design notes 55); its other 26 items were met, `cm_startup` among them,
+and its faults 5 of 5 were caught. `baudrel_schematic.toml` and
+`share.toml` ended SIGNOFF PASS. The model bench's transistor run now
+starts from the ugf deck's reset (commit after 273aae0, design notes 55);
+with it `signoff sim signoff/baudrel.toml model --corner tt,slow,fast`
+and `... model_blocks --corner tt,slow,fast` (scratch runs on the final
+commit, not a CI run) gave the `model_ugf` figures below. The whole CI was
+not run again on the final commit: only the model bench changed after
+273aae0. Only SIGNOFF PASS is signed off.
 
 "Extracted share" is `signoff/baudrel.toml`: the whole-IP benches
 simulate share's extraction (capacitance only) with the other five blocks
 schematic. "Schematic" is every block schematic (share with its
 estimated loads, `cells/share_loaded.spice`): ugf and supply from
-`baudrel_schematic.toml` in the same run; the letters mark earlier runs
-on earlier cells (docs/runs.md, "CI runs before this landing": (a) CI
-run of 992a6ed, (b) CI run of 8aa26d5, (c) scratch ota_ac runs of
-2026-12-25). Only `model_ugf_khz` and the model's side of `model_ugf`
-come from the model (its parameters from block simulations at the same
-corner).
+`baudrel_schematic.toml` in the same run; the other rows were not run on
+the schematic of these cells. Only `model_ugf_khz` and the model's side of
+`model_ugf` come from the model (its parameters from block simulations
+at the same corner).
 
-| row | limit | extracted share, tt / slow / fast (CI run of 59981b5) | schematic, tt / slow / fast | status |
+| row | limit | extracted share, tt / slow / fast (CI run of 273aae0) | schematic, tt / slow / fast | status |
 |---|---|---|---|---|
-| `ugf` unity-gain frequency (kHz) | 17-23 | 21.35 / 21.15 / 21.52 | 20.14 / 20.11 / 20.15 (same run) | met |
-| `function_tt` correction-current ramp at +-20 mV (uA/ms) | 85.4-115.6, tt | 107.4 | 101.3 (a) | met |
-| `function` the same at every corner (uA/ms) | 68.3-138.7 | 107.4 / 105.3 / 110.4 | 101.3 / 100.1 / 103.3 (a) | met |
-| `offset` untrimmed, \|mean\| + 3 sigma of 30 samples at tt (mV) | 15 | 9.04 (mean -0.23, sigma 2.93) | 7.96 (b) | met |
-| `offset_stretch` (mV, stretch) | 8 | 9.04 | 7.96 (b) | missed (stretch, gates nothing) |
-| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.227 / 0.550 / 0.263 | 0.15 / 0.27 / 0.10 (b) | met |
-| `ota_gain` loop gain at 100 Hz, worst of six held points (dB) | 60 | 88.0 / 79.9 / 85.2 | 88.5 / 81.0 / 85.1 (c) | met |
-| `ota_pm` differential phase margin, worst point (deg) | 55 | 77.8 / 78.1 / 75.8 | 69.1 / 68.4 / 63.7 (c) | met |
-| `cm_pm` common-mode phase margin, worst point (deg) | 55 | 87.1 / 85.1 / 87.6 | 84.6 / 83.2 / 84.6 (c) | met |
-| `cm_startup` output common mode 20 cycles after power-up (mV) | 1 | 5.72 / 2.98 / 6.64 | 3.51 / 1.39 / 4.66 (b) | unmet (pending) |
-| `noise_stretch` OTA input noise at 1 MHz, .noise estimate (nV/rtHz) | 30 | 20.3 / 16.7 / 23.5 | 20.5 / 16.8 / 23.7 (b) | met (stretch) |
+| `ugf` unity-gain frequency (kHz) | 17-23 | 20.77 / 20.68 / 20.88 | 20.16 / 20.11 / 20.17 (same run) | met |
+| `function_tt` correction-current ramp at +-20 mV (uA/ms) | 85.4-115.6, tt | 104.5 | | met |
+| `function` the same at every corner (uA/ms) | 68.3-138.7 | 104.5 / 103.0 / 107.1 | | met |
+| `offset` untrimmed, \|mean\| + 3 sigma of 30 samples at tt (mV) | 15 | 5.61 (mean 0.60, sigma 1.67) | | met |
+| `offset_stretch` (mV, stretch) | 8 | 5.61 | | met (stretch) |
+| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.195 / 0.472 / 0.235 | | met |
+| `ota_gain` loop gain at 100 Hz, worst of six held points (dB) | 60 | 88.1 / 78.7 / 86.3 | | met |
+| `ota_pm` differential phase margin, worst point (deg) | 55 | 78.6 / 78.7 / 76.7 | | met |
+| `cm_pm` common-mode phase margin, worst point (deg) | 55 | 88.9 / 86.7 / 89.5 | | met |
+| `cm_startup` output common mode from the 20th cycle after power-up, worst of 13 reads (mV) | 1 | 0.074 / 0.785 / 0.600 | | met |
+| `noise_stretch` OTA input noise at 1 MHz, .noise estimate (nV/rtHz) | 30 | 20.3 / 16.7 / 23.5 | | met (stretch) |
 | `gm` output transconductance (uA/V) | 32-48 | 40.04 / 39.64 / 40.66 | (the gm cell is schematic in both) | met |
-| `supply` VDD + IREF + gm tails (uA) | 160, tt | 106.4 | 104.4 (same run) | met |
+| `supply` VDD + IREF + gm tails (uA) | 160, tt | 106.2 | 104.3 (same run) | met |
 | `input_switch_r` P1 input gate over 0.3-0.9 V (kOhm), project row (R4) | 10 | 1.64 / 3.99 / 1.14 | (a bench of the gate alone) | met |
+| `join_switch_r` top-plate join over 0.45-0.75 V (kOhm), project row (G1) | 10 | 1.66 / 4.28 / 1.10 | (a bench of the join alone) | met |
 | `clock_rate` integrator cycle rate at the 10 MHz CLK (MHz), project row | 9.99-10.01 | 10.000 / 10.000 / 10.000 | | met |
-| `ugf_short` unity-gain frequency, offset bench's short run (kHz), project row | 17-23, tt | 21.35 | | met |
-| `lu_b`, `m1_wide_space`, `m2_m5_wide_space`, `m1_m5_10um_space`, `tm2_wide_space` (violations), `lu_b_distance` (um): the project's rules script on the drawn share, project rows | 0; 20 | 0, 0, 0, 0, 0; 4.51 | | met |
-| `model_ugf` model against transistors, unity-gain frequency (%) | 5 | 0.35 / 0.08 / 0.13 (model 21.43 / 21.14 / 21.55 kHz, transistors 21.35 / 21.15 / 21.52 kHz) | | met |
-| `model_ugf_khz` the model's unity-gain frequency (kHz), project row, on the short bench `model_blocks` | 17-23 | 21.43 / 21.14 / 21.55 | | met |
-| `logic_bench` failed checks of the RTL's benches, reset test and the model's bench (Icarus) | 0 | 0 of 148,438 | | met |
+| `ugf_short` unity-gain frequency, offset bench's short run (kHz), project row | 17-23, tt | 20.77 | | met |
+| `lu_b`, `m1_wide_space`, `m2_m5_wide_space`, `m1_m5_10um_space`, `tm2_wide_space` (violations), `lu_b_distance` (um): the project's rules script on the drawn share, project rows | 0; 20 | 0, 0, 0, 0, 0; 3.41 | | met |
+| `model_ugf` model against transistors, unity-gain frequency (%) | 5 | 0.160 / 0.357 / 0.134 (model 20.73 / 20.76 / 20.85 kHz, transistors 20.77 / 20.68 / 20.88 kHz), `signoff sim` of the model bench on the final commit; the CI run of 273aae0 read 0.160 / 0.349 % at tt / slow and no value at fast (design notes 55) | | met (rerun alone, not in CI) |
+| `model_ugf_khz` the model's unity-gain frequency (kHz), project row, on the short bench `model_blocks` | 17-23 | 20.73 / 20.76 / 20.85 | | met |
+| `logic_bench` failed checks of the RTL's benches, reset test and the model's bench (Icarus) | 0 | 0 | | met |
 | `flow_violations` stock OpenROAD flow on the sequencer's RTL, with the platform's DRC deck | 0 | 0 | | met |
-| `flow_setup` worst setup slack, slow and fast corners, 5% derate (ns) | >= 0 | 1.545 (slow; fast 1.814) | | met |
-| `flow_hold` worst hold slack, slow and fast corners, 5% derate (ns) | >= 0 | 0.119 (fast; slow 0.284) | | met |
+| `flow_setup` worst setup slack, slow and fast corners, 5% derate (ns) | >= 0 | 1.450 | | met |
+| `flow_hold` worst hold slack, slow and fast corners, 5% derate (ns) | >= 0 | 0.122 | | met |
 
-Against the CI run of the fourth landing (e389af8, the long-channel
-clkgen and the ideal 10 uA reference), every row's figure at each corner
-moved by under 0.5% but these: `step` at slow now has its value (0.550%;
-that run's second try, outside signoff, read 0.57%), and at fast 0.251 to
-0.263%, a difference of steps that each moved by under 0.03% (a scratch
-run of the old cells' step deck at fast beside this run's record); `supply` 104.5 to
-106.4 uA (+1.8%; 102.5 to 104.4 on the schematic), the charge of the RC
-delay stages' capacitors (about 2 uA in clkgen alone, the cell's header);
-`cm_startup` 6.19 / 3.71 / 8.03 to 5.72 / 2.98 / 6.64 mV (a start-up
-figure: clkgen's timing and the reference, which now ramps with its
-supply, both changed; which of the two moved it was not run); `model_ugf`, a difference of two
-figures that each moved by under 0.2%, 0.36 / 0.18 / 0.14 to 0.35 / 0.08 /
-0.13%; `offset` 6.82 to 9.04 mV: the 30 samples are a new draw of the
-kit's mismatch (most likely because clkgen's added devices shift the
-draws of the devices after them) (scratch runs of the old cells' samples 1-6
-read 2.00, -0.20, -1.82, 1.62, -0.66, 2.20 mV, the new ones 1.73, 6.13,
-2.73, -2.96, -4.03, -3.28 mV); the plan's estimate was about 8.7 mV.
+Against the CI run of 59981b5 (the top plates switched to VCMI): the
+output common mode's start-up row from 5.72 / 2.98 / 6.64 mV (one read at
+the 20th cycle) to 0.074 / 0.785 / 0.600 mV (the worst of 13 reads from
+the 20th cycle), the common mode's ripple over the last cycle from 18.2 /
+18.0 / 18.2 to 1.57 / 1.44 / 1.94 mV peak to peak and its cycle average
+less VCMO from -1.20 / -0.67 / -1.10 to -0.34 / +0.10 / -0.74 mV (design
+notes 52: the joined plates, the cmfb's least-width dummy, the bias of
+design notes 51); the summing nodes' common mode now sits at VCMI
+(`xcm_v` 0.349 / 0.351 / 0.339 V in ugf, VCMI 0.348 / 0.350 / 0.338 V;
+0.290 / 0.291 / 0.279 V before); ugf 21.35 / 21.15 / 21.52 to 20.77 /
+20.68 / 20.88 kHz (the top plates no longer step by VCMI - Vicm, whose
+charge the cut before carried partly into X); offset 9.04 to 5.61 mV (a
+new draw of the kit's mismatch on new devices; the plan's estimate was
+about 8.7 mV).
 
 share alone (`signoff/share.toml`, same run, extracted): the unity-gain
 frequency that share alone sets 20.73 / 20.76 / 20.85 kHz (P side) and
@@ -136,63 +141,47 @@ frequency that share alone sets 20.73 / 20.76 / 20.85 kHz (P side) and
 plates, the hold capacitors and a centre row that is a mirror image
 (docs/share-layout.png, design notes 49).
 
-Faults (same run, 111 s), each caught, share extracted: `cint_miscount`
-by `ugf_short` (28.09 kHz against 17-23) and, as `cint_miscount_model`,
-by the model's `model_ugf_khz` on the short bench (27.81-28.34 kHz at the
-three corners); `gm_short_degeneration` by `gm` (62.37-63.83 uA/V);
-`phasegen_count_short` and `phasegen_sync_one_flop` by `logic_bench`
-(1430 failed checks each); the layout fault `cshr_plate_to_vss` by LVS in
-`share.toml`.
+Faults (same run, 178 s), each caught, share extracted: `cint_miscount`
+by `ugf_short` and, as `cint_miscount_model`, by the model's
+`model_ugf_khz` on the short bench; `gm_short_degeneration` by `gm`;
+`phasegen_count_short` and `phasegen_sync_one_flop` by `logic_bench`;
+the layout fault `cshr_plate_to_vss` by LVS in `share.toml`.
 
 Printed beside the rows (same run, share extracted, tt / slow / fast):
-the summing nodes' common mode `xcm_v` 0.290 / 0.291 / 0.279 V (ugf);
-VCMI 0.347 / 0.348 / 0.338 V and its spread where P1E falls over the
-last 20 cycles 0.0029 / 0.0041 / 0.0045 mV; the long run's systematic
-offset -0.0079 / -0.0102 / -0.0077 mV; `leak_mv` 0.042 / -0.098 /
-0.050 mV (step); `bias_settle_us` 1.26 us at every corner (startup; the
-plan's budget is 0.2 us, pending); the held output levels of `ota_ac` at
-+-250 mV 272.3 / 274.5 / 273.6 mV, `op_err_mv` at most 0.007 mV; gm at
-+-250 mV 37.99 / 38.02 / 35.08 uA/V. The output common mode less VCMO at
-the end of P1 (`ocm_err_mv`, the offset bench, design review E5), its
-mean over the kept cycles: 1.12 mV without mismatch at tt; over the 30
-mismatch samples at tt it spans -1.81 to +4.50 mV (mean 1.08, sigma
-1.37 mV), and the cycle farthest from VCMO (`ocm_err_max_mv`) -3.57 to
-+4.87 mV.
+`bias_settle_us` 0.356 / 0.556 / 0.756 us (startup; inside the reset,
+which ends about 1.1 us after VDD reaches 90%; the plan's 0.2 us is not
+met, pending); `leak_mv` 0.036 / -0.091 / 0.043 mV (step); gm at +-250 mV
+37.99 / 38.02 / 35.08 uA/V; the output common mode less VCMO at the end
+of P1 (`ocm_err_mv`, the offset bench, design review E5): -0.79 mV
+without mismatch at tt, over the 30 mismatch samples at tt -4.19 to
++3.24 mV (mean -0.45, sigma 2.07 mV), the cycle farthest from VCMO
+(`ocm_err_max_mv`) -6.51 to +3.49 mV.
 
-Model parameters (same run, tt / slow / fast; block simulations of the
-schematic cells with share extracted): a = Ceff/Cint 0.013463 / 0.013280
-/ 0.013540; the OTA's gain 41207 / 21370 / 47676 at 0 mV and 36043 /
-14284 / 44686 at +-250 mV; Gm 40.04 / 39.64 / 40.66 uA/V.
+Runs outside CI (docs/runs.md, on commit 241f814's cells, the same
+circuit as 273aae0): X's common-mode run `make r1` (design review G1):
+tau 26.6-29.0 cycles, X's final level 52-112 mV inside the OTA's input
+range, drift at most 1.3 uV a cycle, in all six cases; the input
+common-mode ends `make vicm` (E4): X at VCMI within 2.2 mV at 0.45 and
+0.75 V, ugf within 0.03%, but `cm_err_mv` 1.54-1.68 mV at three of the
+four cases (pending `baudrel-vicm-ends-cm`); startup at ss_bcs 0.105 mV;
+the clkgen record `make clkgen` at five corners (design review G2).
 
-Runs outside CI: docs/runs.md (crossings, pins' ranges, R1, R2 on the
-cells before share was drawn; the model's long records; `make stops` on
-this landing's cells: 0 of the 35 step variants and 1 of the 31 offset
-runs at slow stopped, against 6 of 31 on the cells before; pending
-`baudrel-stop-record`, design notes 45).
-
-Cost and CI time (design review R8, C5, D3, E6): one integrator cycle
-of the whole IP costs 3.2 s of one core at tt (the offset bench, 34.5
-cycles: 109.9 and 110.7 s), against 3.1 s (106.6 and 107.8 s) for the
-cells of commit ace6d07 in the same run, four runs side by side on the
-idle machine: ratio 1.03, the RC stages' time points (design notes 46).
-The CI run took 34.0 minutes (2038 s; `make test` 2037 s:
-`baudrel.toml`'s rows 1892 s and its faults 111 s on six cores,
-`baudrel_schematic.toml` 1357 s on two, `share.toml` 46 s), over the
-plan's 30 minutes (pending `baudrel-ci-time`); the CI run of ace6d07 took
-41.8 minutes (faults 639 s, of which the model fault's three whole-IP
-runs were most). The serial path, from the run folders' times: `ugf` at
-the three corners (686-697 s each) beside the 30 offset samples (3365 s
-of one core in all, three and then six at a time) until 895 s, then
-`step` (568-608 s) and `ota_ac` (776-808 s) at the three corners, to
-1731 s, with startup, noise, supply and the model benches in the cores
-that step freed, then the faults. Each bench's time (one core each):
-`ugf` 686-697 s, an offset sample about 112 s, `step` 568-608 s,
-`ota_ac` 776-808 s, `startup` 83-91 s, `noise` 70-76 s, `supply` 116 s,
-`model` 197-200 s, `model_blocks` 9-10 s, `flow` 46 s, `gm`, `switch_r`,
-`logic` and `rules` about 1 s;
-on the schematic `ugf` 664-693 s, `supply` 112 s. The cores are
-saturated: the rows need about 13,100 s of one core, 27 minutes of eight
-at perfect packing, so 30 minutes needs a cheaper cycle.
+Cost and CI time (design review R8, C5, D3, E6): one integrator cycle of
+the whole IP costs about 5.0 s of one core at tt in the CI run (ugf, 219
+cycles in 1094 s), against 3.2 s in the run of 59981b5; clkgen with P3E
+and the join takes 1.12 times the time points of the cut before, alone,
+and its sequencer's flops, which stand still in operation, about 46% of a
+whole-IP bench (design notes 53). The CI run took 53.1 minutes (`make
+test` 3185 s: `baudrel.toml`'s rows 2958 s and its faults 178 s on six
+cores, `baudrel_schematic.toml` 2032 s on two), over the plan's 30
+minutes (pending `baudrel-ci-time`). The serial path, from the run
+folders' times: `ugf` at the three corners (1094-1125 s) beside the 30
+offset samples (146-209 s each, three and then six at a time) until 1464
+s, then `step` (818-874 s) and `ota_ac` (1183-1231 s) at the three
+corners, to 2695 s, with startup (170-201 s), noise (113-115 s), supply
+(180 s) and the model benches (301-314 s; `model_blocks` 20 s) in the
+cores that step freed, to 2957 s, then the faults. `flow` 67 s; `gm`,
+`switch_r`, `logic` and `rules` about 1 s.
 
 ## Set-up
 
@@ -205,8 +194,9 @@ numpy, pytest and matplotlib (for `make datasheet-plots`); Icarus Verilog
 bench, the stock OpenROAD flow in `FLOW_HOME` with its `openroad`, `yosys`
 and `klayout`. Only a run whose last line is `SIGNOFF PASS` is signed
 off; `signoff/baudrel.toml` is not signed off: its last CI run ended
-`SIGNOFF OPEN` (see Results), every failed item being on the list of rows
-not met and parts not built, `signoff/pending`.
+`SIGNOFF FAIL` on the model bench at fast, since mended at the bench and
+rerun alone (see Results); the rows not met and parts not built are
+listed in `signoff/pending`.
 
     make ugf     # the main job: the ugf bench (whole IP, +-20 mV) at typical
     make test    # the tests: unit tests, make layout, then signoff run on each configuration in signoff/, side by side
