@@ -21,12 +21,15 @@ KLayout script from the kit's PCells); the other five blocks are
 schematics with junction areas, estimated wire loads and MIM bottom-plate
 parasitics. Figures below say which view and which run made them.
 
-Status: not signed off. The CI run of commit 59981b5 (`.ci/run` on a clean
-clone, 2026-12-26, exit 0) ended `signoff/baudrel.toml` SIGNOFF OPEN: its
-one failed item, the `cm_startup` row at every corner, is on the list of
-rows not met, `signoff/pending` (below). `signoff/baudrel_schematic.toml`
-and `signoff/share.toml` ended SIGNOFF PASS. Only SIGNOFF PASS is a
-sign-off.
+Status: not signed off. The CI run of commit 273aae0 (`.ci/run` on a clean
+clone, 2026-12-26, exit 2) ended `signoff/baudrel.toml` SIGNOFF FAIL on one
+item, `model_ugf`, which had no value at fast (the model bench's transistor
+run lost five reset cycles to a state change of two flops between two
+time points; the run now starts from the ugf deck's reset, and the model
+bench rerun alone at the three corners meets the row: README, Results);
+every other row was met, `cm_startup` among them.
+`signoff/baudrel_schematic.toml` and `signoff/share.toml` ended SIGNOFF
+PASS. Only SIGNOFF PASS is a sign-off.
 
 ## Pins
 
@@ -41,10 +44,11 @@ sign-off.
 
 Internal levels at 1.08 V, ss, -40 C (the headroom case): VCMI 0.35 V
 (the bottom plates' and summing nodes' reference, from a buffer that
-sinks and sources), the summing nodes XP/XN at 0.24-0.33 V common mode,
+sinks and sources), the summing nodes XP/XN at VCMI common mode (the
+joined top plates keep the input's common mode off them),
 the OTA outputs at VCMO, +-125 mV each (+-250 mV differential). At the
-end of the startup bench's record (the CI run of commit 59981b5): VCMI 0.348 / 0.349 /
-0.339 V and VCMO 0.696 / 0.723 / 0.666 V at tt / slow / fast.
+end of the ugf bench's record (the CI run of commit 273aae0): VCMI 0.348 / 0.350 /
+0.338 V and the summing nodes 0.349 / 0.351 / 0.339 V at tt / slow / fast.
 
 ## Block diagram
 
@@ -84,52 +88,51 @@ cycle follows.
 ## Rows
 
 Limits are the specification's (specification, Rows); project rows are
-marked. Every figure is from the CI run of commit 59981b5 at the three
+marked. Every figure is from the CI run of commit 273aae0 at the three
 corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
-passives wcs), fast (ff, 1.32 V, 85 C, passives bcs). "Extracted share":
+passives wcs), fast (ff, 1.32 V, 85 C, passives bcs), but `model_ugf`'s
+(the model bench rerun alone on the final commit). "Extracted share":
 `signoff/baudrel.toml`, whose benches simulate share's extraction
 (capacitance only) with the other five blocks schematic. "Schematic":
 every block schematic (share with its estimated loads); the ugf and
-supply rows from `signoff/baudrel_schematic.toml` in the same run, the
-others from earlier runs on earlier cells, each marked: (a) the CI run of
-commit 992a6ed, (b) the CI run of commit 8aa26d5, (c) scratch runs of
-the ota_ac bench on 2026-12-25 (docs/runs.md, "CI runs before this
-landing").
+supply rows from `signoff/baudrel_schematic.toml` in the same run; the
+other rows were not run on the schematic of these cells.
 
 | row | limit | extracted share, tt / slow / fast | schematic, tt / slow / fast | status |
 |---|---|---|---|---|
-| `ugf` unity-gain frequency (kHz) | 17-23 | 21.35 / 21.15 / 21.52 | 20.14 / 20.11 / 20.15 | met |
-| `function_tt` correction-current ramp at +-20 mV (uA/ms) | 85.4-115.6, tt | 107.4 | 101.3 (a) | met |
-| `function` the same at every corner (uA/ms) | 68.3-138.7 | 107.4 / 105.3 / 110.4 | 101.3 / 100.1 / 103.3 (a) | met |
-| `offset` untrimmed, \|mean\| + 3 sigma of 30 samples at tt (mV) | 15 | 9.04 (mean -0.23, sigma 2.93) | 7.96 (b) | met |
-| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.227 / 0.550 / 0.263 | 0.15 / 0.27 / 0.10 (b) | met |
-| `ota_gain` loop gain at 100 Hz, worst of six held points (dB) | 60 | 88.0 / 79.9 / 85.2 | 88.5 / 81.0 / 85.1 (c) | met |
-| `ota_pm` differential phase margin, worst point (deg) | 55 | 77.8 / 78.1 / 75.8 | 69.1 / 68.4 / 63.7 (c) | met |
-| `cm_pm` common-mode phase margin, worst point (deg) | 55 | 87.1 / 85.1 / 87.6 | 84.6 / 83.2 / 84.6 (c) | met |
-| `cm_startup` output common mode 20 cycles after power-up (mV) | 1 | 5.72 / 2.98 / 6.64 | 3.51 / 1.39 / 4.66 (b) | unmet (pending) |
+| `ugf` unity-gain frequency (kHz) | 17-23 | 20.77 / 20.68 / 20.88 | 20.16 / 20.11 / 20.17 | met |
+| `function_tt` correction-current ramp at +-20 mV (uA/ms) | 85.4-115.6, tt | 104.5 | | met |
+| `function` the same at every corner (uA/ms) | 68.3-138.7 | 104.5 / 103.0 / 107.1 | | met |
+| `offset` untrimmed, \|mean\| + 3 sigma of 30 samples at tt (mV) | 15 | 5.61 (mean 0.60, sigma 1.67) | | met |
+| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.195 / 0.472 / 0.235 | | met |
+| `ota_gain` loop gain at 100 Hz, worst of six held points (dB) | 60 | 88.1 / 78.7 / 86.3 | | met |
+| `ota_pm` differential phase margin, worst point (deg) | 55 | 78.6 / 78.7 / 76.7 | | met |
+| `cm_pm` common-mode phase margin, worst point (deg) | 55 | 88.9 / 86.7 / 89.5 | | met |
+| `cm_startup` output common mode from the 20th cycle after power-up, worst of 13 reads (mV) | 1 | 0.074 / 0.785 / 0.600 | | met |
 | `gm` output transconductance (uA/V) | 32-48 | 40.04 / 39.64 / 40.66 | (the gm cell is schematic in both) | met |
-| `supply` VDD + IREF + gm tails (uA) | 160, tt | 106.4 | 104.4 | met |
-| `model_ugf` model against transistors, unity-gain frequency (%) | 5 | 0.35 / 0.08 / 0.13 | | met |
-| `logic_bench` failed checks of the RTL's bench, reset test and the model's bench (Icarus) | 0 | 0 (148,438 checks) | | met |
+| `supply` VDD + IREF + gm tails (uA) | 160, tt | 106.2 | 104.3 | met |
+| `model_ugf` model against transistors, unity-gain frequency (%) | 5 | 0.160 / 0.357 / 0.134 (the model bench rerun alone) | | met |
+| `logic_bench` failed checks of the RTL's bench, reset test and the model's bench (Icarus) | 0 | 0 | | met |
 | `flow_violations` stock OpenROAD flow on the sequencer's RTL | 0 | 0 | | met |
-| `flow_setup` worst setup slack, slow and fast, 5% derate (ns) | >= 0 | 1.545 (slow; fast 1.814) | | met |
-| `flow_hold` worst hold slack, slow and fast, 5% derate (ns) | >= 0 | 0.119 (fast; slow 0.284) | | met |
+| `flow_setup` worst setup slack, slow and fast, 5% derate (ns) | >= 0 | 1.450 | | met |
+| `flow_hold` worst hold slack, slow and fast, 5% derate (ns) | >= 0 | 0.122 | | met |
 | `input_switch_r` P1 input gate over 0.3-0.9 V (kOhm), project row | 10 | 1.64 / 3.99 / 1.14 | (the gate alone) | met |
+| `join_switch_r` top-plate join over 0.45-0.75 V (kOhm), project row | 10 | 1.66 / 4.28 / 1.10 | (the join alone) | met |
 | `clock_rate` integrator cycle rate at the 10 MHz CLK (MHz), project row | 9.99-10.01 | 10.000 / 10.000 / 10.000 | | met |
-| `ugf_short` unity-gain frequency of the offset bench's short run (kHz), project row | 17-23, tt | 21.35 | | met |
-| `model_ugf_khz` the model's unity-gain frequency (kHz), project row | 17-23 | 21.43 / 21.14 / 21.55 | | met |
-| `lu_b`, `m1_wide_space`, `m2_m5_wide_space`, `m1_m5_10um_space`, `tm2_wide_space` (violations), `lu_b_distance` (um): the project's rules script on the drawn share, project rows | 0; 20 | 0, 0, 0, 0, 0; 4.51 | | met |
+| `ugf_short` unity-gain frequency of the offset bench's short run (kHz), project row | 17-23, tt | 20.77 | | met |
+| `model_ugf_khz` the model's unity-gain frequency (kHz), project row | 17-23 | 20.73 / 20.76 / 20.85 | | met |
+| `lu_b`, `m1_wide_space`, `m2_m5_wide_space`, `m1_m5_10um_space`, `tm2_wide_space` (violations), `lu_b_distance` (um): the project's rules script on the drawn share, project rows | 0; 20 | 0, 0, 0, 0, 0; 3.41 | | met |
 
 Stretch rows (same run):
 
 | row | limit | extracted share, tt / slow / fast | schematic | status |
 |---|---|---|---|---|
-| `offset_stretch` untrimmed offset, \|mean\| + 3 sigma (mV) | 8 | 9.04 | 7.96 (b) | missed (gates nothing) |
-| `noise_stretch` OTA input noise at 1 MHz, .noise estimate (nV/rtHz) | 30 | 20.3 / 16.7 / 23.5 | 20.5 / 16.8 / 23.7 (b) | met |
+| `offset_stretch` untrimmed offset, \|mean\| + 3 sigma (mV) | 8 | 5.61 | | met |
+| `noise_stretch` OTA input noise at 1 MHz, .noise estimate (nV/rtHz) | 30 | 20.3 / 16.7 / 23.5 | | met |
 
-The offset's 30 samples are a new draw of the kit's mismatch against the
-fourth landing's run (6.82 mV there), most likely because clkgen's added
-devices shift the draws of the devices after them (README, Results).
+The offset's 30 samples are a new draw of the kit's mismatch on new
+devices (9.04 mV in the CI run of 59981b5, 6.82 mV in the fourth
+landing's).
 
 share alone (`signoff/share.toml`, same run, extracted): zero DRC errors in
 the kit's deck, LVS match; the unity-gain frequency that share alone sets
@@ -138,22 +141,24 @@ capacitance 54.87 / 60.27 / 49.82 fF a side (42-63); P-N difference
 0.0043 / 0.0039 / 0.0047% (0.1).
 
 Printed beside the rows (same run, extracted share, tt / slow / fast): the
-summing nodes' common mode 0.290 / 0.291 / 0.279 V; VCMI 0.347 / 0.348 /
-0.338 V; the long run's systematic offset -0.0079 / -0.0102 / -0.0077 mV;
-`leak_mv` 0.042 / -0.098 / 0.050 mV; the bias outputs settle within 1 mV
-1.26 us after VDD reaches 90% (the plan's budget, 0.2 us, is not met:
-pending); Gm at +-250 mV 37.99 / 38.02 / 35.08 uA/V; the output common
-mode less VCMO at the end of P1 (offset bench, tt) 1.12 mV without
-mismatch, -1.81 to +4.50 mV over the 30 samples (sigma 1.37 mV).
+summing nodes' common mode 0.349 / 0.351 / 0.339 V (ugf), at VCMI 0.348 /
+0.350 / 0.338 V whatever the input's common mode (design review E4;
+docs/runs.md); `leak_mv` 0.036 / -0.091 / 0.043 mV; the bias outputs
+settle within 1 mV 0.356 / 0.556 / 0.756 us after VDD reaches 90%, inside
+the reset, which ends about 1.1 us after it (the plan's budget, 0.2 us,
+is not met: pending); the output common mode's ripple over the startup
+record's last cycle 1.57 / 1.44 / 1.94 mV and its average less VCMO -0.34
+/ +0.10 / -0.74 mV; Gm at +-250 mV 37.99 / 38.02 / 35.08 uA/V; the output
+common mode less VCMO at the end of P1 (offset bench, tt) -0.79 mV
+without mismatch, -4.19 to +3.24 mV over the 30 samples (sigma 2.07 mV).
 
-Faults planted in CI (same run), each caught: `cint_miscount` (Cint 31
-units a side in the layout script and both share netlists, GDS redrawn)
-by `ugf_short` (28.09 kHz) and, as `cint_miscount_model`, by the model's
-`model_ugf_khz` on its short bench (27.81-28.34 kHz at the three
-corners); `gm_short_degeneration` by `gm` (62.37-63.83 uA/V);
+Faults planted in CI (same run, 178 s), each caught: `cint_miscount`
+(Cint 31 units a side in the layout script and both share netlists, GDS
+redrawn) by `ugf_short` and, as `cint_miscount_model`, by the model's
+`model_ugf_khz` on its short bench; `gm_short_degeneration` by `gm`;
 `phasegen_count_short` and `phasegen_sync_one_flop` (RSTI one cycle
-early) by `logic_bench` (1430 failed checks each); the layout fault
-`cshr_plate_to_vss` by LVS in `share.toml`.
+early) by `logic_bench`; the layout fault `cshr_plate_to_vss` by LVS in
+`share.toml`.
 
 Ranges outside CI (docs/runs.md, schematic, before share was drawn and
 before clkgen's RC stages): the rows hold at slow and cold, at fast and
@@ -164,7 +169,7 @@ receiver node from 0.5 to 0.9 V at every corner, and at 0.4 V at slow only
 
 ## Curves
 
-All from the records of the CI run of commit 59981b5 (share extracted, the other blocks
+All from the records of the CI run of commit 273aae0 (share extracted, the other blocks
 schematic), drawn by `runs/plot_datasheet.py` (`make datasheet-plots`).
 
 Integrator output over the ugf bench's run (+20 mV, then -20 mV, at each
@@ -227,24 +232,27 @@ runs the whole IP on transistors for 25 cycles at +20 mV and 25 at
 `model_blocks` (`model/run.py --blocks`) runs the block simulations and
 the model alone, with Vos = 0 (the differenced slopes cancel it), and
 carries the model's own row `model_ugf_khz` and the Cint fault's second
-entry (design review E6). CI run of commit 59981b5 (model from block
-simulations of the schematic blocks with share extracted; the transistor
-run with share extracted):
+entry (design review E6). The model bench rerun alone on the final
+commit (`signoff sim signoff/baudrel.toml model --corner tt,slow,fast`;
+model from block simulations of the schematic blocks with share
+extracted; the transistor run with share extracted, from the ugf deck's
+reset; the CI run of 273aae0 read the same at tt and slow but for the
+transistor run's start, and no value at fast, design notes 55):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| Ceff a side (fF) | 56.70 | 61.36 | 51.49 |
-| Cint a side (fF) | 4211.7 | 4620.2 | 3803.0 |
-| a = Ceff / Cint | 0.013463 | 0.013280 | 0.013540 |
-| OTA gain A at -250 / 0 / +250 mV | 36043 / 41207 / 36043 | 14284 / 21370 / 14284 | 44686 / 47676 / 44686 |
+| Ceff a side (fF) | 54.86 | 60.27 | 49.82 |
+| Cint a side (fF) | 4211.5 | 4620.8 | 3802.8 |
+| a = Ceff / Cint | 0.013027 | 0.013042 | 0.013102 |
+| OTA gain A at -250 / 0 / +250 mV | 36044 / 41207 / 36044 | 14283 / 21369 / 14283 | 44701 / 47686 / 44701 |
 | Gm at 0 mV; at -250 and +250 mV (uA/V) | 40.04; 37.99 | 39.64; 38.02 | 40.66; 35.08 |
 | tail current a side (uA) | 9.88 | 9.40 | 10.24 |
-| Vos from the transistor run (mV) | -0.0066 | -0.0074 | -0.0060 |
+| Vos from the transistor run (mV) | -0.0005 | -0.0004 | -0.0005 |
 | VCMO (V) | 0.696 | 0.723 | 0.665 |
-| unity-gain frequency, model (kHz) | 21.427 | 21.136 | 21.550 |
-| unity-gain frequency, transistors (kHz) | 21.352 | 21.154 | 21.522 |
-| `model_ugf` difference (%), limit 5 | 0.351 | 0.082 | 0.129 |
-| correction-current ramp, model / transistors (uA/ms) | 107.8 / 107.5 | 105.3 / 105.3 | 110.1 / 110.4 |
+| unity-gain frequency, model (kHz) | 20.733 | 20.758 | 20.852 |
+| unity-gain frequency, transistors (kHz) | 20.767 | 20.684 | 20.880 |
+| `model_ugf` difference (%), limit 5 | 0.160 | 0.357 | 0.134 |
+| correction-current ramp, model / transistors (uA/ms) | 104.3 / 104.5 | 103.4 / 103.0 | 106.5 / 107.1 |
 
 The model against the transistors over the bench's run at tt:
 
@@ -281,7 +289,7 @@ reference, with RST_N released and pulled low near each CLK and CLKD edge,
 mid-phase and once during the count; a reset test that fails on any
 unknown output after reset (CLK unknown and CLKD undriven until the clock
 starts, a second reset mid-run); and the model around the RTL (RSTI's
-timing, the output held during RSTI, one step a cycle at P3, the sign). CI run of commit 59981b5: 148,438 checks, 0 failed (`logic_bench`,
+timing, the output held during RSTI, one step a cycle at P3, the sign), and the new phase order (PJ low in P1, high through P2 and P3; P3E within P3). CI run of commit 273aae0: 0 failed (`logic_bench`,
 limit 0). The two planted RTL slips (the count one short; the
 synchroniser's second flop skipped), each RSTI one cycle early, fail 1430
 checks each.
@@ -290,8 +298,8 @@ The `flow` bench (`flow/run.sh`) takes the RTL through the kit's stock
 OpenROAD flow (platform ihp-sg13g2, 10 MHz on CLK, the slow and fast
 corners with a 5% derate) and the platform's DRC deck with its global
 density rules off (they judge a whole chip after fill). CI run of commit
-59981b5: 0 violations, worst setup slack 1.545 ns (slow; fast 1.814 ns),
-worst hold slack 0.119 ns (fast; slow 0.284 ns). From a run of `flow/run.sh`
+273aae0: 0 violations, worst setup slack 1.450 ns, worst hold slack
+0.122 ns. From a run of `flow/run.sh`
 on the same flow files (2026-12-26, the working tree of the fourth landing):
 synthesis gives 22 cells, 451.8 um^2 (6 flops, 65% of it), 515 um^2 after
 clock-tree synthesis, 14% of a 96.48 x 98.28 um die.
@@ -303,16 +311,13 @@ every part not built, each with its reason and best figure:
 
 | item | what is open | best figure (run) |
 |---|---|---|
-| `cm_startup` | output common mode 20 cycles after power-up, 1 mV at every corner | 5.72 / 2.98 / 6.64 mV at tt / slow / fast, share extracted (CI run of commit 59981b5); 3.51 / 1.39 / 4.66 mV schematic (CI run of commit 8aa26d5); cause (design review E1): the Cs top plates swing their common mode between the input's and VCMI every cycle, and the drawn wiring couples them to the outputs; the next issue's |
-| bias settling (plan budget) | the bias outputs within 1 mV of final 0.2 us after VDD reaches 90% | 1.26 us at every corner (CI run of commit 59981b5) |
-| bias current (plan budget) | the bias cell within 45 uA | 45.5 uA at fast (43.5 at tt, 40.8 at slow) |
+| bias settling (plan budget) | the bias outputs within 1 mV of final 0.2 us after VDD reaches 90% | 0.356 / 0.556 / 0.756 us at tt / slow / fast (CI run of commit 273aae0), inside the reset |
 | OTA settling in P3 (plan budget) | 0.1% within P3 | not measured on the final OTA (0.14% at tt in the first cut) |
 | operating point without rshunt | the benches need rshunt = 1e12 for the slow corner's operating point | a circuit that needs none is not built |
-| CI time | at most 30 minutes on 8 cores | 34.0 minutes (CI run of commit 59981b5) |
-| ngspice's stops | no stop in `make stops` (35 step variants and 31 offset runs at slow) | 1 stop in 66 runs (offset sample 26; design notes 45) |
+| CI time | at most 30 minutes on 8 cores | 53.1 minutes (CI run of commit 273aae0) |
+| ngspice's stops | no stop in `make stops` (35 step variants and 31 offset runs at slow) | 1 stop in 66 runs on the cells before this landing (design notes 45); this landing's two events: design notes 55 and the held decks (bench/held.sp) |
 | receiver node at 0.4 V | gm 32 uA/V at the pin range's low end | 27.7 / 39.0 / 15.1 uA/V at tt / slow / fast (make pins, schematic); the range that holds is 0.5-0.9 V at every corner |
-| ss devices with bcs passives | startup's common-mode error 1 mV at this crossing | 2.37 mV (make crossings, share's schematic) |
-| `offset_stretch` (stretch) | 8 mV | 9.04 mV (CI run of commit 59981b5) |
+| input common mode at 0.45 and 0.75 V | startup's common-mode error 1 mV at the input's ends | 1.61 / 1.54 mV at tt, 0.34 / 1.68 mV at slow (make vicm, share extracted; design notes 54) |
 | the closed DC-restore loop | the model closing the loop around a bench receiver model (specification, Rows) | not built |
 
 The datasheet states the ranges that the runs show: the receiver node

@@ -27,7 +27,7 @@ sim` or as scratch copies of a deck.
 | R8 | CI time did not close | the cost of one cycle at typical and the whole CI time, reported with each landing | one cycle costs 3.2 s of one core at typical (offset bench, 34.5 cycles; 3.1 s for the cells of commit ace6d07 in the same run, ratio 1.03, design notes 46; 2.69 s measured on the ugf bench in the second landing, 4.74 s with the first cut's clkgen); the CI run took 34.0 minutes (make test 2037 s: baudrel.toml's rows 1892 s on six cores, its faults 111 s; baudrel_schematic.toml 1357 s on two), over the 30-minute aim: not met (README, pending `baudrel-ci-time`; earlier runs in docs/runs.md) |
 | C1 | the OTA's gain at the swing ends at slow, and the gain row never looked there | `ota_ac` holds the output at -250, 0 and +250 mV in both held phases and reports the worst of the six points, with each point's held level checked; `step` at slow | the gain was not the cause: `ota_gain` 88.03 / 79.94 / 85.16 dB at its worst point (CI run, share extracted; the first cut read 76.8 dB at slow at the swing end). The step failure was the cmfb's refresh charge joining the outputs in P3 and leaving an unsettled X error on Cs (design notes 20); the cmfb joins in P1: `step` 0.227 / 0.550 / 0.263 % (CI run, share extracted), met at every corner. k stays 0.25 |
 | C2 | the offset's sigma twice the budget | each device group's share with mismatch on that group alone (design notes 24); the `offset` row and its stretch row | shares found: OTA sinks 3.93 mV, input pair 2.12 mV, the rest under 0.5 mV each (sigma at the input, tt, second landing); sinks 12/6 um and input pair 96/1 um; `offset` 9.04 mV over 30 samples (mean -0.23, sigma 2.93; CI run, share extracted), against 15 mV: met; the stretch row's 8 mV is missed (it gates nothing; 6.82 mV in the fourth landing's run, whose 30 draws of the kit's mismatch differ from this one's; pending `baudrel-stretch-offset`) |
-| C3 | the output common mode 3.3 mV from VCMO at the read instant | `cm_startup` at every corner; the common mode over one settled cycle (design notes 27) | unmet: half-size dummies on X and VCMFB took it to 0.48 / 0.05 / 1.21 mV with the cmfb joined in P3 (cm helper's branch), but the join moved to P1 for C1; the row is 5.72 / 2.98 / 6.64 mV with share extracted (CI run) and 3.51 / 1.39 / 4.66 mV on the schematic (CI run of 8aa26d5); cause read again by the later review (E1): the top plates' common-mode swing coupled to the outputs; pending, the next issue's |
+| C3 | the output common mode 3.3 mV from VCMO at the read instant | `cm_startup` at every corner; the common mode over one settled cycle (design notes 27) | closed: half-size dummies on X and VCMFB took it to 0.48 / 0.05 / 1.21 mV with the cmfb joined in P3 (cm helper's branch), but the join moved to P1 for C1; the later review (E1) found the cause in the top plates' common-mode swing; with the top plates joined, the VCMFB dummy at least width and the settled bias `cm_startup` reads 0.074 / 0.785 / 0.600 mV with share extracted (CI run of 273aae0; design notes 52) |
 | C4 | VCMI ripples by 25-30 mV a cycle, and the settling figure measured the record's length | `startup` `bias_settle_us` read where P1E falls, failing unless the last five readings hold the 1 mV band (unit tests of that case); `ugf` prints `vcmi_spread_mv` | VCMI buffer that sinks and sources built; one-cycle ripple 14.0 / 12.7 / 14.9 mV (cm helper's runs); `vcmi_spread_mv` 0.0029 / 0.0041 / 0.0045 mV (CI run); `bias_settle_us` 1.26 us against 0.2 us (CI run; VBN and VCMI set it; pending `baudrel-budget-bias-settle`) |
 | C5 | CI took 61 minutes; clkgen cost three quarters of a cycle | cost per cycle as a ratio in one run, old deck against new; CI time with each landing | clkgen 313 to 210 devices, its reset clock stopped after RSTI, one-way delays: ugf 1038.7 s against 588.8 s for 219 cycles (ratio 1.76, figures moved under 0.5%; second landing); this landing's RC delay stages cost 3% more a cycle (offset bench at tt, ratio 1.03 against the cells of ace6d07 in one run, design notes 46); step ramps with +-0.5 V (180 cycles, was 263); the Cint fault aimed at `ugf_short` (one offset run) and its model entry at the short `model_blocks`; CI 34.0 minutes (CI run), over 30 (pending `baudrel-ci-time`) |
 | C6 | the held-phase benches copy the top's connections | tests/test_held_netlist.py compares bench/held.sp's instances with cells/baudrel.spice net by net, but for the named probe nets, with spoiled copies that must fail | built; passes (CI run's unit tests) |
@@ -36,14 +36,14 @@ sim` or as scratch copies of a deck.
 | D3 | 30 minutes do not close by per-cycle speed alone | ota_ac's cycle budget, configurations side by side, the Cint fault on a short row, bench minutes from measured times, the serial path reported | built: ota_ac 212 cycles for six points, `make test` runs the configurations at once with the cores split (six for baudrel.toml, two for baudrel_schematic.toml, two for share.toml's minute), the Cint fault on `ugf_short` and on the short `model_blocks`, minutes about three times each bench's time; serial path (CI run, the run folders' times): ugf at three corners beside the 30 offset samples until 895 s, then step and ota_ac at three corners to 1731 s, then startup, noise, supply and the model benches, then the faults (111 s); the rows need about 13,100 s of one core, 27 minutes of eight at perfect packing; CI 34.0 minutes, not met (pending `baudrel-ci-time`) |
 | D4 | one share netlist cannot serve both LVS and the schematic rows | the schematic configuration from a generated netlist, with a test | built: `cells/gen_share_loaded.py` makes `cells/share_loaded.spice` from `cells/share.spice` (the LVS netlist) and a typed table of eight estimated loads; tests/test_share_loaded.py holds that the committed file is the generator's output and that the two differ only in those loads; `signoff/baudrel_schematic.toml` simulates it |
 | D5 | a crossing kept as a corner spreads to every locked row | the crossing rows or records | the crossings are run and recorded (`make crossings`, docs/runs.md; schematic, before share was drawn): every row holds at slow, at fast with VDD 1.08 V and at ff_wcs but cm_startup (pending); at ss_bcs, rerun on the third landing's cells (docs/runs.md): startup ran with no limit cycle (cm_err_mv 2.37 mV, the cm_startup miss of every corner) and ota_ac met its rows (82.84 dB, 64.92 deg, 83.85 deg) with the 2 pF servo and no IREF link (design notes 34, 37); at the pins' ends gm misses its row with the receiver node at 0.4 V and holds from 0.5 V (pending `baudrel-pin-receiver-node`) |
-| E1 | the output common mode steps every cycle: the Cs top plates swing between Vicm and VCMI and the drawn wiring couples them to the outputs | `cm_startup` at every corner, read as the worst over every cycle from the 20th to the record's end; the ripple over one settled cycle; R1's run at slow, Vicm 0.75 V | closed at 0.6 V: the top plates are joined outside P1 by one transmission gate with a 200 fF hold capacitor a side, B-X on P3E, the delayed P2 switch gone (share, layout redrawn, LVS and DRC clean; design notes 49); `cm_startup` (now the worst of 13 reads from the 20th cycle) 0.074 / 0.785 / 0.600 mV at tt / slow / fast with share extracted (CI run), the ripple over the last cycle 1.57 / 1.44 / 1.94 mV (18.2 / 18.0 / 18.2 mV before, design notes 52); the cmfb's VCMFB dummy at least width and the bias of E2 took part (design notes 52); at the input common mode's ends the row's figure is 1.54-1.68 mV at three of four cases (`make vicm`, pending `baudrel-vicm-ends-cm`, design notes 54); the r1 runs at slow, Vicm 0.75 V: see G1 |
-| E2 | the bias is still moving for 13 of the 20 cycles | `bias_settle_us`; the output common mode during the reset in the startup record | partly closed: the VBN servo (quarter replica, 1 pF behind 40 kOhm, a start-up clamp) and a harder VCMI buffer with 20 pF (bias, design notes 51): `bias_settle_us` 0.356 / 0.556 / 0.756 us at tt / slow / fast (CI run) and 1.06 us at ss_bcs (crossing rerun, docs/runs.md), inside the reset, which ends about 1.1 us after VDD reaches 90%; the plan's 0.2 us is not met (pending `baudrel-budget-bias-settle`); VCMI sets it, moved by the outputs' common mode through Cint while RSTI holds X on VCMI |
+| E1 | the output common mode steps every cycle: the Cs top plates swing between Vicm and VCMI and the drawn wiring couples them to the outputs | `cm_startup` at every corner, read as the worst over every cycle from the 20th to the record's end; the ripple over one settled cycle; R1's run at slow, Vicm 0.75 V | closed at 0.6 V: the top plates are joined outside P1 by one transmission gate with a 200 fF hold capacitor a side, B-X on P3E, the delayed P2 switch gone (share, layout redrawn, LVS and DRC clean; design notes 49); `cm_startup` (now the worst of 13 reads from the 20th cycle) 0.074 / 0.785 / 0.600 mV at tt / slow / fast with share extracted (CI run of 273aae0), the ripple over the last cycle 1.57 / 1.44 / 1.94 mV (18.2 / 18.0 / 18.2 mV before, design notes 52); the cmfb's VCMFB dummy at least width and the bias of E2 took part (design notes 52); at the input common mode's ends the row's figure is 1.54-1.68 mV at three of four cases (`make vicm`, pending `baudrel-vicm-ends-cm`, design notes 54); the r1 runs at slow, Vicm 0.75 V: see G1 |
+| E2 | the bias is still moving for 13 of the 20 cycles | `bias_settle_us`; the output common mode during the reset in the startup record | partly closed: the VBN servo (quarter replica, 1 pF behind 40 kOhm, a start-up clamp) and a harder VCMI buffer with 20 pF (bias, design notes 51): `bias_settle_us` 0.356 / 0.556 / 0.756 us at tt / slow / fast (CI run of 273aae0) and 1.06 us at ss_bcs (crossing rerun, docs/runs.md), inside the reset, which ends about 1.1 us after VDD reaches 90%; the plan's 0.2 us is not met (pending `baudrel-budget-bias-settle`); VCMI sets it, moved by the outputs' common mode through Cint while RSTI holds X on VCMI |
 | E3 | the step deck stops at slow on its first transient | the 35 time-point variants of the step deck at slow and the offset deck at slow over 30 mismatch samples (`make stops`, docs/runs.md); every whole-IP deck's first transient through at every corner in CI, with no second try | partly closed: clkgen's long-channel delay stages, which kicked their outputs 0.3-0.8 V beyond the rails, are RC stages, and the benches' reference has a compliance, an output resistance and the supply's ramp (design notes 45); the record reads 0 of 35 step variants and 1 of 31 offset runs stopped (6 of 31 on the cells before); the second try is gone from every deck (design notes 44); in the CI run every whole-IP deck's first transient ran through at every corner (ugf, step, ota_ac, startup, noise, supply, 30 offset samples, the model benches; schematic ugf and supply). The remaining stop is a NaN from one device evaluation during the reset count, traced to PSP's gate-current model in scratch runs, not mended (pending `baudrel-stop-record`) |
 | E4 | X's common mode and the per-cycle kick follow the input common mode | `ugf` and `startup` at Vicm 0.45 and 0.75 V, tt and slow, recorded | closed for X: `make vicm` (docs/runs.md, commit 241f814): X's common mode 0.345-0.352 V at both ends and both corners, VCMI 0.348-0.350 V (it was VCMI - k(Vicm - VCMI)), ugf 20.76-20.77 / 20.62 kHz at tt / slow; the output common mode's `cm_err_mv` 1.61 / 1.54 mV at tt and 0.34 / 1.68 mV at slow at 0.45 / 0.75 V, over 1 mV at three cases: pending `baudrel-vicm-ends-cm` (design notes 54) |
 | E5 | mismatch moves the output common mode more than any row shows | the offset bench's output common-mode figure over its 30 samples | built: the offset bench prints `ocm_err_mv` (the output common mode less VCMO at the end of P1, the mean over the cycles that `vos_mv` keeps) and `ocm_err_max_mv` (the farthest, signed), with unit tests; over the 30 samples at tt (CI run, share extracted): `ocm_err_mv` spans -1.81 to +4.50 mV (mean 1.08, sigma 1.37 mV; 1.12 mV without mismatch), `ocm_err_max_mv` -3.57 to +4.87 mV; the review's 685.6-711.1 mV spread included VCMO's own, which each sample's figure takes out |
 | E6 | the model's fault reruns a whole-IP transistor run at three corners | CI time and its serial path | built: the short command bench `model_blocks` (block simulations and the model, no transistor run; about 13 s a corner) carries `model_ugf_khz`, and `cint_miscount_model` is aimed at it (27.81-28.34 kHz with the fault, scratch runs by hand, and in CI 27.81-28.34 kHz at the three corners; the faults took 111 s against 639 s in the CI run of ace6d07); CI 34.0 minutes (pending `baudrel-ci-time`) |
 | G1 | joined top plates that float as a pair leave X's common mode almost unpulled | `r1_cm` with a 50 mV kick at ss, ff and ss with wcs passives, Vicm 0.45 and 0.75 V, +-0.3 V differential input | met: the hold capacitor (2 units a side, T to VSS); `make r1` (docs/runs.md, commit 241f814; cases slow = ss with wcs passives, fast, ss_bcs, each at 0.45 and 0.75 V): tau 26.6-29.0 cycles (at most 50), X's final level at least 52 mV inside 0.24-0.43 V (ss_bcs), drift at most 1.3 uV a cycle (under 0.1 mV); the join's resistance 4.28 / 1.66 / 1.10 kOhm at slow / tt / fast over 0.45-0.75 V (new project row `join_switch_r`, at most 10 kOhm) |
-| G2 | the join's channel charge reaches X when it opens with the B-X switch | X's change a cycle in G1's runs; the phase order measured in the clkgen record and asserted in the logic bench | met: clkgen makes P3E (B-X) and PJ (the join), PJ falling after P3E and before P1 (`make clkgen`, docs/runs.md: P3E leads P3 by 0.71-1.52 ns, PJ falls 0.72-1.62 ns after P3E, P1 rises 1.46-2.77 ns after PJ, at five corners; design notes 47); `rtl/phasegen.sv` carries p3e and pj, and the logic bench asserts pj low in P1, high in P2 and P3, p3e within p3 (0 failed checks, CI run); X's drift in G1's runs at most 1.3 uV a cycle |
+| G2 | the join's channel charge reaches X when it opens with the B-X switch | X's change a cycle in G1's runs; the phase order measured in the clkgen record and asserted in the logic bench | met: clkgen makes P3E (B-X) and PJ (the join), PJ falling after P3E and before P1 (`make clkgen`, docs/runs.md: P3E leads P3 by 0.71-1.52 ns, PJ falls 0.72-1.62 ns after P3E, P1 rises 1.46-2.77 ns after PJ, at five corners; design notes 47); `rtl/phasegen.sv` carries p3e and pj, and the logic bench asserts pj low in P1, high in P2 and P3, p3e within p3 (0 failed checks, CI run of 273aae0); X's drift in G1's runs at most 1.3 uV a cycle |
 | G3 | a loop sized for the linear region says nothing of a receiver carrying data | loop rows driven by limiting data at three corners; a fault that cuts Gm to a quarter | open, a later issue's (not built) |
 | G4 | planned loop rows can only pass, and the planned fault cannot reach the model | f_low and τ from the model against the transistors; the residual with the offsets applied; a fault on a short row that reads the correction current's polarity | open, a later issue's (not built) |
 | G5 | the receiver node of the loop bench hides the compliance miss | loop rows at the receiver node's low and high ends | open, a later issue's (not built); gm's own miss at 0.4 V is pending `baudrel-pin-receiver-node` |
