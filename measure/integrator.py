@@ -170,19 +170,26 @@ def settle_time(times, values, tol, t_from, n_hold):
     return float(tt[first_in] - t_from)
 
 
-def average(t, y, t0, t1):
-    """Trapezoidal mean of y over [t0, t1]: (1/(t1-t0)) * integral of y dt,
-    in units of y, with y interpolated linearly at t0 and t1. Raises if
-    t1 <= t0 or the window lies outside [t[0], t[-1]]."""
+def _window(what, t, y, t0, t1):
+    """t, y and the window [t0, t1] checked for average and peak_to_peak:
+    finite, equal lengths, t increasing, t0 < t1, the window inside t."""
     t = finite_array("t", t, 2)
     y = finite_array("y", y, 2)
     same_length(("t", "y"), t, y)
     increasing("t", t)
     t0, t1 = real_scalar("t0", t0), real_scalar("t1", t1)
     if t1 <= t0:
-        raise MeasureError(f"average: empty window [{t0:g}, {t1:g}]")
+        raise MeasureError(f"{what}: empty window [{t0:g}, {t1:g}]")
     if t0 < t[0] or t1 > t[-1]:
-        raise MeasureError(f"average: window [{t0:g}, {t1:g}] outside [{t[0]:g}, {t[-1]:g}]")
+        raise MeasureError(f"{what}: window [{t0:g}, {t1:g}] outside [{t[0]:g}, {t[-1]:g}]")
+    return t, y, t0, t1
+
+
+def average(t, y, t0, t1):
+    """Trapezoidal mean of y over [t0, t1]: (1/(t1-t0)) * integral of y dt,
+    in units of y, with y interpolated linearly at t0 and t1. Raises if
+    t1 <= t0 or the window lies outside [t[0], t[-1]]."""
+    t, y, t0, t1 = _window("average", t, y, t0, t1)
     inner = (t > t0) & (t < t1)
     tt = np.concatenate(([t0], t[inner], [t1]))
     yy = np.concatenate(([np.interp(t0, t, y)], y[inner], [np.interp(t1, t, y)]))
@@ -193,15 +200,7 @@ def peak_to_peak(t, y, t0, t1):
     """max - min of y over [t0, t1], in units of y: every sample inside the
     window and y interpolated linearly at t0 and t1. Raises if t1 <= t0 or
     the window lies outside [t[0], t[-1]]."""
-    t = finite_array("t", t, 2)
-    y = finite_array("y", y, 2)
-    same_length(("t", "y"), t, y)
-    increasing("t", t)
-    t0, t1 = real_scalar("t0", t0), real_scalar("t1", t1)
-    if t1 <= t0:
-        raise MeasureError(f"peak_to_peak: empty window [{t0:g}, {t1:g}]")
-    if t0 < t[0] or t1 > t[-1]:
-        raise MeasureError(f"peak_to_peak: window [{t0:g}, {t1:g}] outside [{t[0]:g}, {t[-1]:g}]")
+    t, y, t0, t1 = _window("peak_to_peak", t, y, t0, t1)
     yy = np.concatenate((np.interp([t0, t1], t, y), y[(t > t0) & (t < t1)]))
     return float(yy.max() - yy.min())
 
