@@ -258,16 +258,18 @@ The model against the transistors over the bench's run at tt:
 
 ![model against transistors](datasheet/model-output.png)
 
-Records too long for CI run on the model with the tt parameters above
-(`make model-step`, `make model-startup` on commit 59981b5, the
-parameters from its own model bench run at tt; docs/runs.md): the step over the whole output range, -270 to
-+262 mV cycle by cycle, deviates at most 0.139% from the mid-scale step
-(+269.17 / -269.34 uV at +20 / -20 mV); read by the step bench's own
-measure on the step bench's stimulus, 0.150% (the transistors at tt:
-0.23%). From reset, RSTI falls 1.0055 us after RST_N rises (ten cycles),
-the output stays at zero differential while RSTI is high, the first step
-is 269.17 uV = a (vid + Vos), and after 40 cycles the output is 10.766 mV,
-0.0026% below 40 steps (the finite-gain leak). The model carries the
+Records too long for CI run on the model with the tt parameters of its
+own model bench run (`make model-step` on commit a766eba, the joined-plate
+cells; build/runs/model_step.txt): the step over the whole output range,
+-267 to +264 mV cycle by cycle, deviates at most 0.139% from the
+mid-scale step (+260.54 / -260.55 uV at +20 / -20 mV); read by the step
+bench's own measure on the step bench's stimulus, 0.145% (the transistors
+at tt: 0.195%, CI run of 273aae0). From `make model-startup` on commit
+59981b5 (the cells before this landing; not run again): RSTI falls 1.0055
+us after RST_N rises (ten cycles), the output stays at zero differential
+while RSTI is high, the first step is 269.17 uV = a (vid + Vos), and
+after 40 cycles the output is 10.766 mV, 0.0026% below 40 steps (the
+finite-gain leak). The model carries the
 charge per cycle and the finite-gain leak, not the common-mode settling
 after reset that the transistors' `cm_startup` and step at slow show, so
 its step record is flatter than theirs. The step-levels plot above
