@@ -434,6 +434,15 @@ input common mode.
 
 ## The model's long records (`make model-step`, `make model-startup`)
 
+On the joined-plate cells (commit a766eba, `make model-step`, 2026-12-26,
+exit 0; the model bench at tt of that commit read ugf_khz 20.733 kHz
+(model) against 20.767 kHz (transistors), a = 54.86 fF / 4211.5 fF =
+0.013027): the step over the whole output range, -267.07 to +264.45 mV,
+deviates at most 0.139% from the mid-scale step (+260.54 / -260.55 uV),
+at -249.9 mV on the negative step; the step bench's own measure on its
+stimulus reads 0.145% (`leak_mv` -0.029). `make model-startup` was not
+run on these cells. The record of the fourth landing's cells follows.
+
 Records too long for CI run on the real-number model (model/baudrel.sv
 with rtl/phasegen.sv inside), its parameters from the model bench at tt
 (`signoff sim signoff/baudrel.toml model --corner tt --out
