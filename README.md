@@ -74,12 +74,13 @@ reset cycles to two flops that changed state between two time points,
 design notes 55); its other 26 items were met, `cm_startup` among them,
 and its faults 5 of 5 were caught. `baudrel_schematic.toml` and
 `share.toml` ended SIGNOFF PASS. The model bench's transistor run now
-starts from the ugf deck's reset (commit after 273aae0, design notes 55);
-with it `signoff sim signoff/baudrel.toml model --corner tt,slow,fast`
-and `... model_blocks --corner tt,slow,fast` (scratch runs on the final
-commit, not a CI run) gave the `model_ugf` figures below. The whole CI was
-not run again on the final commit: only the model bench changed after
-273aae0. Only SIGNOFF PASS is signed off.
+starts from the ugf deck's reset (commit 793b5a5, design notes 55); with
+it `signoff sim signoff/baudrel.toml model --corner tt,slow,fast` and
+`... model_blocks --corner tt,slow,fast` (runs on commit 793b5a5, not a
+CI run) gave the `model_ugf` figures below. The whole CI was not run
+again after 273aae0: after it only the model bench, one measure helper
+shared by two start-up figures (a refactor, unit tests pass) and docs
+changed. Only SIGNOFF PASS is signed off.
 
 "Extracted share" is `signoff/baudrel.toml`: the whole-IP benches
 simulate share's extraction (capacitance only) with the other five blocks
@@ -110,7 +111,7 @@ at the same corner).
 | `clock_rate` integrator cycle rate at the 10 MHz CLK (MHz), project row | 9.99-10.01 | 10.000 / 10.000 / 10.000 | | met |
 | `ugf_short` unity-gain frequency, offset bench's short run (kHz), project row | 17-23, tt | 20.77 | | met |
 | `lu_b`, `m1_wide_space`, `m2_m5_wide_space`, `m1_m5_10um_space`, `tm2_wide_space` (violations), `lu_b_distance` (um): the project's rules script on the drawn share, project rows | 0; 20 | 0, 0, 0, 0, 0; 3.41 | | met |
-| `model_ugf` model against transistors, unity-gain frequency (%) | 5 | 0.160 / 0.357 / 0.134 (model 20.73 / 20.76 / 20.85 kHz, transistors 20.77 / 20.68 / 20.88 kHz), `signoff sim` of the model bench on the final commit; the CI run of 273aae0 read 0.160 / 0.349 % at tt / slow and no value at fast (design notes 55) | | met (rerun alone, not in CI) |
+| `model_ugf` model against transistors, unity-gain frequency (%) | 5 | 0.160 / 0.357 / 0.134 (model 20.73 / 20.76 / 20.85 kHz, transistors 20.77 / 20.68 / 20.88 kHz), `signoff sim` of the model bench on commit 793b5a5; the CI run of 273aae0 read 0.160 / 0.349 % at tt / slow and no value at fast (design notes 55) | | met (rerun alone, not in CI) |
 | `model_ugf_khz` the model's unity-gain frequency (kHz), project row, on the short bench `model_blocks` | 17-23 | 20.73 / 20.76 / 20.85 | | met |
 | `logic_bench` failed checks of the RTL's benches, reset test and the model's bench (Icarus) | 0 | 0 | | met |
 | `flow_violations` stock OpenROAD flow on the sequencer's RTL, with the platform's DRC deck | 0 | 0 | | met |

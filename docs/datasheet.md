@@ -91,7 +91,7 @@ Limits are the specification's (specification, Rows); project rows are
 marked. Every figure is from the CI run of commit 273aae0 at the three
 corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
 passives wcs), fast (ff, 1.32 V, 85 C, passives bcs), but `model_ugf`'s
-(the model bench rerun alone on the final commit). "Extracted share":
+(the model bench rerun alone on commit 793b5a5). "Extracted share":
 `signoff/baudrel.toml`, whose benches simulate share's extraction
 (capacitance only) with the other five blocks schematic. "Schematic":
 every block schematic (share with its estimated loads); the ugf and
@@ -232,8 +232,8 @@ runs the whole IP on transistors for 25 cycles at +20 mV and 25 at
 `model_blocks` (`model/run.py --blocks`) runs the block simulations and
 the model alone, with Vos = 0 (the differenced slopes cancel it), and
 carries the model's own row `model_ugf_khz` and the Cint fault's second
-entry (design review E6). The model bench rerun alone on the final
-commit (`signoff sim signoff/baudrel.toml model --corner tt,slow,fast`;
+entry (design review E6). The model bench rerun alone on commit 793b5a5
+(`signoff sim signoff/baudrel.toml model --corner tt,slow,fast`;
 model from block simulations of the schematic blocks with share
 extracted; the transistor run with share extracted, from the ugf deck's
 reset; the CI run of 273aae0 read the same at tt and slow but for the
