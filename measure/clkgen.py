@@ -80,7 +80,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, finite_array, increasing
+from measure import MeasureError, finite_array, increasing, integrator
 from measure.cycles import crossings
 from measure.spicedata import read_table
 
@@ -355,14 +355,12 @@ def reset_figures(t, sig, vdd):
 
 
 def average_current(t, i, lo=IDD_FROM_S, hi=IDD_TO_S):
-    """The time average of i over [lo, hi] (trapezoidal), the record's
-    samples inside the span and its ends interpolated."""
-    if t[0] > lo or t[-1] < hi:
-        raise MeasureError(f"ivdd: the record ({t[0]:g}-{t[-1]:g} s) does not cover {lo:g}-{hi:g} s")
-    inside = (t > lo) & (t < hi)
-    ts = np.concatenate(([lo], t[inside], [hi]))
-    vs = np.concatenate(([np.interp(lo, t, i)], i[inside], [np.interp(hi, t, i)]))
-    return float(np.sum(0.5 * (vs[1:] + vs[:-1]) * np.diff(ts)) / (hi - lo))
+    """The time average of i over [lo, hi] (integrator.average: trapezoidal,
+    the record's samples inside the span and its ends interpolated)."""
+    try:
+        return integrator.average(t, i, lo, hi)
+    except MeasureError as exc:
+        raise MeasureError(f"ivdd: {exc}") from None
 
 
 def measure(folder):
