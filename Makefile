@@ -89,7 +89,8 @@ C ?= tt
 # given all of them, so that the runs on the serial path never share a core.
 # baudrel_schematic has four runs (ugf at three corners, supply), two at a
 # time; baudrel the rest on six; share.toml's short runs take two more
-# for about a minute at the start.
+# for about a minute at the start; baudrel_hot (step, ota_ac and gm at ss,
+# 1.08 V, 85 C) two.
 J_baudrel ?= 6
 J_baudrel_schematic ?= 2
 

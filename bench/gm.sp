@@ -1,7 +1,8 @@
 * gm: the output transconductor alone, with its bias and the receiver
 *
 * The gm cell biased by the bias cell (10 uA reference), its gates driven
-* at 0.70 V common mode (VCMO) through 1 MOhm each (the order of the OTA's
+* at the bias cell's VCMO, the common mode at which the cmfb holds the
+* OTA's outputs (0.64 V at tt), through 1 MOhm each (the order of the OTA's
 * output resistance), the differential drive swept over +-300 mV in 5 mV
 * steps, each IOUT pin into 500 Ohm to the receiver node {vrx} (0.6 V; the
 * pins' range is 0.4-0.9 V: --at vrx=0.4,0.9 sweeps it). The measure
@@ -15,8 +16,8 @@ VREFS vrs 0 {vdd}
 .param vrx=0.6
 XB vdd 0 iref vbp vbpc vbnc vbn vcmi vcmo bias
 VDIF dif 0 0
-EOP ops 0 vol='0.7+v(dif)/2'
-EON ons 0 vol='0.7-v(dif)/2'
+EOP ops 0 vol='v(vcmo)+v(dif)/2'
+EON ons 0 vol='v(vcmo)-v(dif)/2'
 ROP ops outp 1meg
 RON ons outn 1meg
 XG vdd 0 outp outn iref ioutp ioutn gm

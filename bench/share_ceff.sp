@@ -6,7 +6,7 @@
 * where Q0 is the switches' injection, the same at every input level. The
 * bench holds each summing node (XP, XN) at the level the OTA keeps it at
 * (VCMI: B's reset level, with the top plates joined) and each output at
-* VCMO (0.70 V), so Cint takes
+* VCMO (0.64 V, its level at tt), so Cint takes
 * no part, runs the phases from bench sources with real edges, and reads the
 * charge into XP and XN over one whole cycle at two input levels, 0.2 V
 * apart on each side; the difference over the input's step is Ceff per side,
@@ -24,7 +24,7 @@
 * the whole-IP benches gives them, at 0.6 V common mode, and step by
 * +-0.1 V (0.2 V differential) late in P3 of the fourth cycle, while the input
 * gate is open.
-.param vx=0.346 vcmi=0.346 vcmo=0.70 vcm=0.6 vstep=0.1 vostep=0.1 fs=10e6
+.param vx=0.346 vcmi=0.346 vcmo=0.64 vcm=0.6 vstep=0.1 vostep=0.1 fs=10e6
 VDD vdd 0 {vdd}
 * phases: PULSE(v1 v2 delay rise fall width period)
 VP1  p1s  0 PULSE(0 {vdd} 3.8n 0.4n 0.4n 47.8n 100n)

@@ -26,11 +26,28 @@
 *         density) whose sink gate is servoed until the replica's fold node
 *         balances; the OTA then needs VCMFB = VBN with its output common
 *         mode at VCMO. Buffered by a source follower, 1 pF decoupling.
-*   VCMO  output common-mode target, 0.70 V at tt: the gm input device's Vgs
-*         (replica finger 4/1 um at its current density) plus VBG - Vgs of a
-*         wide NMOS (an overdrive that follows the tail's Vdsat) plus I*R
-*         (0.125 V swing plus margin), so that the gm tails stay saturated
-*         at VCMO - 0.125 V at every corner.
+*   VCMO  output common-mode target, 0.64 V at tt (0.55-0.74 V over
+*         process, supply and temperature): the Vgs of an NMOS diode in
+*         moderate inversion (4/1 um at 5 uA, the gm input device's
+*         density) plus I*R to VSS (0.29 V at tt). Its level falls with
+*         temperature (-0.3 mV/K at ss, 1.08 V), as the OTA's output window
+*         does, and follows the NMOS process, as the fold node does. Two
+*         ends bound it. High end: the OTA's PMOS load and cascode need
+*         about 0.2 V below VDD at -40 C and 0.25 V at 85 C, above VCMO +
+*         0.125 V. Low end: the regulated NMOS cascode needs about 0.2 V at
+*         ss and -40 C above the fold node (the booster's Vgs, 0.29-0.38 V
+*         at -40 C, falling 0.5 mV/K), below VCMO - 0.125 V; with less the
+*         output common mode sags at the swing ends. At the twelve corners
+*         of process (tt, ss, ff), supply (1.08, 1.32 V) and temperature
+*         (-40, 85 C) the high end leaves 0.27 V at ss, 1.08 V, 85 C and
+*         0.235 V at ss, 1.08 V, -40 C, the least at each temperature (the
+*         OTA's DC gain at the swing ends 77 and 83 dB there, 77-96 dB over
+*         the twelve), and the low end 0.22 V at ss, 1.08 V, -40 C and
+*         0.175 V at ff, 1.08 V, -40 C, the least (scratch DC runs of bias
+*         and OTA, design notes 56). The gm cell's tails need less: with
+*         its gates 50 mV below VCMO, Gm at zero drive moves under 0.7% and
+*         at the swing ends under 1.5% at the twelve corners (scratch DC
+*         sweeps of the gm cell with this bias cell).
 *   VCMI  0.35 V: 2.3 uA * 152 kOhm (rppd) reference, copied to the pin by
 *         a flipped voltage follower that sinks and a follower that sources
 *         (1.5 / 1.1 / 1.9 kOhm at low frequency at tt / slow / fast), 20 pF
@@ -38,22 +55,20 @@
 *         0.351 / 0.340 V at tt / slow / fast, 0.292 V at ss devices with
 *         bcs passives. A lower level scales with XIRR's length (about
 *         265 um for 0.32 V at slow; VBN then moves by 0.1-0.15 mV).
-* Budget: 45 uA including IREF; this cut draws 41.9 uA at tt, 39.4 at
-*   slow and 43.8 at fast (IREF included; DC operating point of this cell
-*   alone), 1.4-1.7 uA less than the fourth landing's cell (43.5 / 40.8 /
-*   45.5): the quarter replica saves 3.75 uA, VCMI's follower at twice the
-*   current costs 2.3 uA.
+* Budget: 45 uA including IREF; this cut draws 40.6 uA at tt, 38.2 at
+*   slow and 42.4 at fast (IREF included; DC operating point of this cell
+*   alone): the quarter replica saves 3.75 uA against a half one, VCMI's
+*   follower at twice the current costs 2.3 uA.
 * Target: every output within 1 mV of its final value 0.2 us after VDD
 *   reaches 90% of its value (VDD ramp of 1 us). Not met: bias_settle_us
-*   0.456 / 0.556 / 0.356 us at tt / slow / fast (`signoff sim
+*   0.356 / 0.556 / 0.656 us at tt / slow / fast (`signoff sim
 *   signoff/baudrel.toml startup`, share extracted, runs of this cell) and
-*   0.856 us at ss devices with bcs passives (`signoff sim
-*   runs/crossings.toml startup --corner ss_bcs`, share's schematic),
-*   from 1.256 / 1.256 / 1.256 / 1.356 us with the fourth landing's cell.
-*   VCMI sets it at tt, slow and ss_bcs, VBN and VBNC at fast: the outputs'
-*   common mode, still settling after the ramp, reaches VCMI through Cint
-*   and the reset switches (design notes 51). VBN: 0.26 / 0.36 / 0.36 /
-*   0.26 us. VCMO, VBN and RY carry MIM decoupling against the cmfb
+*   0.956 us at ss devices with bcs passives (`signoff sim
+*   runs/crossings.toml startup --corner ss_bcs`, share's schematic).
+*   VCMI sets it at every one of them: the outputs' common mode, still
+*   settling after the ramp, reaches VCMI through Cint and the reset
+*   switches (design notes 51). VBN: 0.26 / 0.26 / 0.36 / 0.66 us. VCMO,
+*   VBN and RY carry MIM decoupling against the cmfb
 *   switches; VCMI carries 20 pF (the plan asks for at least 2 pF).
 * Junctions as the kit's layout rule: one finger as=ad=W*0.34um,
 *   ps=pd=2(W+0.34um); two fingers with the drain in the middle
@@ -155,20 +170,19 @@ XNCD VBN VSS cap_cmim w=25.8u l=25.8u
 XNCB VSS VSS cparasitic c=100f
 
 * ---- VCMO ----
-* 5 uA from VBP into the gm replica (one 4/1 um finger of the gm device at
-* its density, 10 uA per 8 um), source on RS; rppd to RW; RW = VBG - Vgs of
-* a wide NMOS follower (weak inversion), sunk by 7.5 uA
+* 5 uA from VBP into the diode XMG (4/1 um, the gm device's density, 10 uA
+* per 8 um), its source on MS, and from MS to VSS an rppd strip of 220
+* squares, 57 kOhm at 260 Ohm/sq: 0.29 V at 5 uA, which sets VCMO at ss,
+* 1.08 V, -40 C (0.720 V) between its two ends (the header); the strip's
+* +-10% passive corners move VCMO by about 29 mV
 XMS1 VCMO VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMS2 VCMO VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMG VCMO VCMO MS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMR MS MW VSS rppd w=0.5u l=48u
-XMW VDD IREF MW VSS sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMK MW IREF VSS VSS sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMR MS VSS VSS rppd w=0.5u l=110u
 * decoupling: 1 pF MIM (25.8 um square) holds VCMO against the cmfb
-* switches' kicks; VCMO's source is 57-59 kOhm at low frequency at tt and
-* slow (the replica's 1/gm, the 25 kOhm strip and the follower below it;
-* scratch AC runs of this cell alone), about 60 ns with 1 pF. Bottom plate
-* on VSS
+* switches' kicks; VCMO's source is 72 / 74 / 68 kOhm at low frequency at
+* tt / slow / fast (the diode's 1/gm and the strip; scratch AC runs of this
+* cell alone), about 70 ns with 1 pF. Bottom plate on VSS
 XMCD VCMO VSS cap_cmim w=25.8u l=25.8u
 XMCB VSS VSS cparasitic c=100f
 

@@ -18,7 +18,7 @@
 * Cr only in PJ, where both Cr carry the same charge.
 *
 * Ports: VDD VSS OUTP OUTN VCMO VBN VCMFB PR PRB PJ PJB
-*   OUTP OUTN  OTA outputs (0.575-0.825 V)
+*   OUTP OUTN  OTA outputs (VCMO +- 0.125 V: 0.42-0.87 V over the corners)
 *   VCMO VBN   references from the bias cell
 *   VCMFB      to the OTA's controlled sink halves (nominal VBN)
 *   PR PRB     refresh phase and complement (the top's P3, about 65-100 ns
@@ -27,7 +27,7 @@
 * Capacitors: cap_cmim 100 fF units (8.16 um square), Cc 2 units a side,
 *   Cr 1 unit a side; bottom plates on the driven side (OUT, VCMO), each
 *   with its bottom-plate parasitic of 2 fF per unit to VSS.
-* Switches: transmission gates at the VCMO/OUT level (0.6-0.85 V, where a
+* Switches: transmission gates at the VCMO/OUT level (0.42-0.87 V, where a
 *   lone NMOS has little overdrive at 1.08 V); single NMOS at VBN/VCMFB
 *   (0.22-0.36 V). Minimum length and 0.5 um width: small charge injection
 *   onto VCMFB (about 0.1 fC against 0.5 pF), and part of what the PJ

@@ -11,15 +11,18 @@
 *
 * Polarity: OUTP is on the XP device's branch (XP -> FP -> OUTP), so
 *   OUTP - OUTN = -A * (XP - XN); the integrator's Cint goes from XP to OUTP.
-* Levels: X (input) common mode 0.24-0.33 V; output common mode VCMO = 0.70 V
-*   at tt, each output +-125 mV. Fold nodes near 0.3 V (the booster's Vgs).
+* Levels: X (input) common mode at VCMI (0.32-0.39 V); output common mode
+*   VCMO = 0.64 V at tt (0.55-0.74 V over process, supply and temperature:
+*   the bias cell), each output +-125 mV. Fold nodes 0.23-0.38 V (the
+*   booster's Vgs).
 *
 * Ports: VDD VSS XP XN OUTP OUTN VCMFB VBP VBPC VBNC VBN
 *   VBP   gate of every PMOS current source (tail, loads, booster loads):
 *         the bias cell's PMOS diode at 16 um of W (L = 2 um) per uA, in
 *         10-um fingers.
 *   VBPC  gate of the PMOS cascodes: sets the load devices' Vsd to about
-*         0.12-0.15 V, the least that keeps them saturated in weak inversion.
+*         0.11-0.16 V (-40 to 85 C), the least that keeps them saturated in
+*         weak inversion.
 *   VBNC  gate of the booster cascodes: about Vgs + 0.2 V.
 *   VBN   gate of the fixed half of each NMOS sink (7.5 uA each).
 *   VCMFB gate of the other half of each sink, from the cmfb cell. Nominal
@@ -71,8 +74,11 @@ XBC G VBNC B VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XBL G VBP VDD VDD sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 * PMOS load, 5 uA: two 40/2 um arrays (10-um fingers), deep weak inversion
 * so that Vsd = 0.12 V saturates it; cascode two 40/1 um arrays on VBPC.
-* Its Rout (about 35 MOhm at the high swing end at slow, 1.08 V and output
-* 0.845 V) sets the DC gain
+* Its Rout sets the DC gain. Load and cascode need about 0.25 V below VDD
+* at 85 C; the high swing end, VCMO + 0.125 V, leaves them least at ss,
+* 1.08 V, 85 C: 0.27 V (Vsd 0.15 V on the load, 0.12 V on the cascode),
+* where the gain is 77 dB, the least of the twelve corners of process,
+* supply and temperature (scratch DC runs of bias and OTA, design notes 56)
 XPL1 A VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XPL2 A VBP VDD VDD sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XPC1 OUT VBPC A VDD sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u

@@ -176,7 +176,7 @@ XCI4 X OUT VSS share_unit
 XP VDD VSS INP TP XP OUTP VCMI P1 P1B P1E P2E P3E P3EB RSTI share_side
 XN VDD VSS INN TN XN OUTN VCMI P1 P1B P1E P2E P3E P3EB RSTI share_side
 XTJ TP TN PJ PJB VDD VSS share_join
-* output short while RSTI: a transmission gate at VCMO (0.7 V), where a lone
+* output short while RSTI: a transmission gate at VCMO (0.55-0.74 V), where a lone
 * NMOS would have little overdrive; the PMOS as two halves (the drawn
 * share's centre row is a mirror image)
 XSON OUTP RSTI OUTN VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

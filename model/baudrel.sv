@@ -41,7 +41,7 @@ module baudrel_model #(
     parameter real GAIN_P125 = 3.0e4,  //                         +125 mV
     parameter real GAIN_P250 = 3.0e4,  //                         +250 mV
     parameter real VOS     = 0.0,      // input-referred offset (V)
-    parameter real VCMO    = 0.70,     // output common-mode target (V)
+    parameter real VCMO    = 0.64,     // output common-mode target (V)
     parameter real CM_KEEP = 0.6667,   // share of a common-mode error left after a cycle
     parameter real GM0     = 40e-6,    // Gm at vod = 0 (A/V)
     parameter real GM_LOW  = 38e-6,    // Gm at vod = -250 mV

@@ -13,8 +13,8 @@
 * (fF, both sides); the bench takes cm_keep = c_sense/c_joined (2/3 by the
 * cell's design: Cc 200 fF, Cr 100 fF a side).
 VDD vdd 0 {vdd}
-VOUT out 0 dc 0.7 ac 1
-VCMO vcmo 0 0.7
+VOUT out 0 dc 0.64 ac 1
+VCMO vcmo 0 0.64
 VBN vbn 0 0.3
 VCF vcmfb 0 0.3
 VPR pr 0 {vdd}

@@ -22,7 +22,7 @@
 
 module tb_model;
     localparam real T_CLK = 100.0, T_FIRST = 5.5, VID = 0.02;
-    localparam real A_STEP = 0.0125, VCMO = 0.70, I_TAIL = 10e-6;
+    localparam real A_STEP = 0.0125, VCMO = 0.64, I_TAIL = 10e-6;
 
     logic clk = 1'b0, rst_n = 1'b0;
     real  vid = VID, vicm = 0.6;

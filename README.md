@@ -102,7 +102,7 @@ at the same corner).
 | `ota_gain` loop gain at 100 Hz, worst of six held points (dB) | 60 | 88.1 / 78.7 / 86.3 | | met |
 | `ota_pm` differential phase margin, worst point (deg) | 55 | 78.6 / 78.7 / 76.7 | | met |
 | `cm_pm` common-mode phase margin, worst point (deg) | 55 | 88.9 / 86.7 / 89.5 | | met |
-| `cm_startup` output common mode from the 20th cycle after power-up, worst of 13 reads (mV) | 1 | 0.074 / 0.785 / 0.600 | | met |
+| `cm_startup` output common mode from the 20th cycle after power-up, worst of 13 reads (mV); VDD from 0 in 1 µs, RST_N released two cycles after VDD reaches 90%, read 1 ns before each P1 | 1 | 0.074 / 0.785 / 0.600 | | met |
 | `noise_stretch` OTA input noise at 1 MHz, .noise estimate (nV/rtHz) | 30 | 20.3 / 16.7 / 23.5 | | met (stretch) |
 | `gm` output transconductance (uA/V) | 32-48 | 40.04 / 39.64 / 40.66 | (the gm cell is schematic in both) | met |
 | `supply` VDD + IREF + gm tails (uA) | 160, tt | 106.2 | 104.3 (same run) | met |

@@ -35,7 +35,7 @@ PASS. Only SIGNOFF PASS is a sign-off.
 
 | pin | direction | level, range | notes |
 |---|---|---|---|
-| VDD, VSS | supply | 1.08-1.32 V | about 105 uA at 1.2 V, tt, counting IREF and the gm tails (supply row) |
+| VDD, VSS | supply | 1.08-1.32 V; power-up ramp 1 µs (the `cm_startup` condition) | about 105 uA at 1.2 V, tt, counting IREF and the gm tails (supply row) |
 | CLK | input | CMOS, 10 MHz, 50% duty | one integrator cycle per period; the benches drive it through 50 Ohm with 1 ns edges |
 | RST_N | input | CMOS, active low, asynchronous | RSTI holds the integrator at zero until the tenth CLK rising edge after RST_N rises |
 | IREF | input | 10 uA into the pin; the pin sits at 0.387 / 0.442 / 0.334 V at tt / slow / fast | the bias cell's reference diode; the gm tails mirror it |
@@ -108,7 +108,7 @@ other rows were not run on the schematic of these cells.
 | `ota_gain` loop gain at 100 Hz, worst of six held points (dB) | 60 | 88.1 / 78.7 / 86.3 | | met |
 | `ota_pm` differential phase margin, worst point (deg) | 55 | 78.6 / 78.7 / 76.7 | | met |
 | `cm_pm` common-mode phase margin, worst point (deg) | 55 | 88.9 / 86.7 / 89.5 | | met |
-| `cm_startup` output common mode from the 20th cycle after power-up, worst of 13 reads (mV) | 1 | 0.074 / 0.785 / 0.600 | | met |
+| `cm_startup` output common mode from the 20th cycle after power-up, worst of 13 reads (mV); VDD from 0 in 1 µs, RST_N released two cycles after VDD reaches 90%, read 1 ns before each P1 | 1 | 0.074 / 0.785 / 0.600 | | met |
 | `gm` output transconductance (uA/V) | 32-48 | 40.04 / 39.64 / 40.66 | (the gm cell is schematic in both) | met |
 | `supply` VDD + IREF + gm tails (uA) | 160, tt | 106.2 | 104.3 | met |
 | `model_ugf` model against transistors, unity-gain frequency (%) | 5 | 0.160 / 0.357 / 0.134 (the model bench rerun alone) | | met |

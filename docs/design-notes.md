@@ -963,3 +963,55 @@ or a bench deck with more nodes saved; everything else is
    ns, the input's flip and the record's end 200 ns later; model/run.py
    gives the model the same stimulus). Not mended: the simulator's
    handling of the count's latches (pending `baudrel-stop-record`).
+
+## The output's high end at ss, 1.08 V, 85 C
+
+56. **At ss, 1.08 V, 85 C the output's high end ran out of headroom.** A
+   run outside the project (ss, 1.08 V, 85 C, passives wcs, share
+   extracted) read the OTA's own gain 58.0 dB at +-250 mV and the step
+   2.25% over its mid-scale value. The project's benches at that corner
+   (`signoff/baudrel_hot.toml`, corner ss_hot, on the cells of commit
+   9e55754, share extracted) read the same fault: `ota_gain` 53.83 dB
+   (the loop gain, worst of six held points), `step` 2.59%. Cause: VCMO
+   was the gm replica's Vgs plus VBG less the Vgs of a wide NMOS follower
+   in weak inversion plus 0.125 V of I*R; the follower's Vgs falls fast
+   with temperature, so VCMO rose +0.24 mV/K (0.723 V at ss, 1.08 V,
+   -40 C; 0.753 V at 85 C), while the PMOS load and cascode need more
+   room hot (weak inversion, a few kT/q each). At 85 C the output's high
+   end, 0.878 V, left them 0.20 V: 0.144 V on the load, 0.057 V on the
+   cascode, out of saturation (scratch DC runs of bias and OTA with ideal
+   servos: 58.0 dB at +250 mV, 82.3 at 0). ota_ac and step ran only at
+   tt, slow (cold) and fast (1.32 V), and the datasheet called ss, 1.08
+   V, -40 C the headroom case: it is the case of the low end.
+   - The output's window moves down with temperature: its low end is the
+     fold node (the booster's Vgs, falling 0.5 mV/K) plus about 0.2 V
+     for the regulated NMOS cascode at -40 C, its high end VDD less about
+     0.2 V at -40 C and 0.25 V at 85 C. VCMO should fall with
+     temperature; it rose.
+   - Attempt 1, VCMO lowered as it stood (the I*R strip from 48 to 25
+     um, -65 mV at tt, -72 mV at ss, 85 C): at ss_hot `step` 0.521% and
+     `ota_gain` 73.05 dB; but at slow the low end left the NMOS cascode
+     0.15 V above the fold node, and the output common mode sagged by 11
+     mV at the swing ends of the step bench (within 1 mV before) and
+     `step` read 0.709% (0.472%). Strips of 29, 33 and 37 um gave `step`
+     0.63 / 0.80 / 1.06% at ss_hot and 0.65 / 0.59 / 0.56% at slow: a
+     shift trades one end for the other (`signoff sim` of step on scratch
+     copies of the cells).
+   - Fix: VCMO is the Vgs of the 4/1 um diode at 5 uA (moderate
+     inversion, -0.3 mV/K) plus 5 uA through 57 kOhm of rppd to VSS; the
+     follower and its sink are gone (1.3-1.4 uA less). VCMO 0.720 V at
+     ss, 1.08 V, -40 C (0.723 V before), 0.682 V at 85 C, 0.643 V at tt,
+     0.560 V at fast; over the twelve corners of process, supply and
+     temperature the high end leaves at least 0.27 V hot and 0.235 V
+     cold, the low end at least 0.175 V (ff, 1.08 V, -40 C) and 0.22 V at
+     ss, -40 C (scratch DC runs). `step` on the scratch copies: 0.543% at
+     ss_hot, 0.478% at slow, 0.201% at ff, 1.08 V, -40 C (0.216% before)
+     and 0.717% at ss with bcs passives, 1.08 V, -40 C (0.518% before:
+     the strip's -10% lowers VCMO there by about 29 mV).
+   - The gm bench drove the gm cell's gates at 0.70 V whatever the
+     corner; it now drives them at the bias cell's VCMO, where the OTA
+     holds them. The cell's tails keep their margin: with the gates 50 mV
+     below VCMO, Gm moves under 0.7% at zero drive.
+   - New project rows at ss, 1.08 V, 85 C, passives wcs
+     (`signoff/baudrel_hot.toml`): `ota_gain_ss_hot`, `ota_pm_ss_hot`,
+     `cm_pm_ss_hot`, `step_ss_hot` and `gm_ss_hot`.
