@@ -21,15 +21,14 @@ KLayout script from the kit's PCells); the other five blocks are
 schematics with junction areas, estimated wire loads and MIM bottom-plate
 parasitics. Figures below say which view and which run made them.
 
-Status: not signed off. The CI run of commit 273aae0 (`.ci/run` on a clean
-clone, 2026-12-26, exit 2) ended `signoff/baudrel.toml` SIGNOFF FAIL on one
-item, `model_ugf`, which had no value at fast (the model bench's transistor
-run lost five reset cycles to a state change of two flops between two
-time points; the run now starts from the ugf deck's reset, and the model
-bench rerun alone at the three corners meets the row: README, Results);
-every other row was met, `cm_startup` among them.
-`signoff/baudrel_schematic.toml` and `signoff/share.toml` ended SIGNOFF
-PASS. Only SIGNOFF PASS is a sign-off.
+Status: the CI run of commit 62e9f63 (`.ci/run` on a clean clone,
+2026-12-27, exit 0) ended SIGNOFF PASS on each of the four
+configurations: `signoff/baudrel.toml` (the locked rows, 27 items, and 5
+of 5 faults caught), `signoff/baudrel_hot.toml` (the project's rows at
+ss, 1.08 V, 85 C), `signoff/baudrel_schematic.toml` and
+`signoff/share.toml`. Only SIGNOFF PASS is a sign-off. Not released:
+`signoff/pending` holds the plan's budgets, ends of the pins' ranges and
+parts not built (Not met, not built, not run, below).
 
 ## Pins
 
@@ -40,14 +39,22 @@ PASS. Only SIGNOFF PASS is a sign-off.
 | RST_N | input | CMOS, active low, asynchronous | RSTI holds the integrator at zero until the tenth CLK rising edge after RST_N rises |
 | IREF | input | 10 uA into the pin; the pin sits at 0.387 / 0.442 / 0.334 V at tt / slow / fast | the bias cell's reference diode; the gm tails mirror it |
 | INP, INN | input | 0.45-0.75 V common mode (0.6 V nominal), up to +-0.3 V differential | the limiting amplifier's output; sampled on Cs in P1 |
-| IOUTP, IOUTN | output (current) | 0.5-0.9 V compliance at every corner (0.4 V at slow only; see pending) | correction current into the receiver input, about 10 uA each at balance; INP above INN integrates OUTP-OUTN up and sends more current into IOUTP |
+| IOUTP, IOUTN | output (current) | 0.5-0.9 V compliance at every corner (0.4 V at tt, slow and fast, not at ss, 1.08 V, 85 C; see pending) | correction current into the receiver input, about 10 uA each at balance; INP above INN integrates OUTP-OUTN up and sends more current into IOUTP |
 
-Internal levels at 1.08 V, ss, -40 C (the headroom case): VCMI 0.35 V
-(the bottom plates' and summing nodes' reference, from a buffer that
-sinks and sources), the summing nodes XP/XN at VCMI common mode (the
-joined top plates keep the input's common mode off them),
-the OTA outputs at VCMO, +-125 mV each (+-250 mV differential). At the
-end of the ugf bench's record (the CI run of commit 273aae0): VCMI 0.348 / 0.350 /
+Internal levels: VCMI 0.35 V (the bottom plates' and summing nodes'
+reference, from a buffer that sinks and sources), the summing nodes
+XP/XN at VCMI common mode (the joined top plates keep the input's common
+mode off them), the OTA outputs at VCMO, +-125 mV each (+-250 mV
+differential). VCMO is 0.64 V at tt and falls with temperature (0.72 V
+at ss, 1.08 V, -40 C; 0.68 V at ss, 1.08 V, 85 C; 0.55-0.74 V over
+process, supply and temperature), as the OTA's output window does. The
+headroom cases are two, both at 1.08 V with ss devices: at 85 C the
+output's high end, VCMO + 0.125 V, leaves the OTA's PMOS load and cascode
+0.27 V, the least (they need about 0.25 V hot); at -40 C the low end,
+VCMO - 0.125 V, leaves the regulated NMOS cascode 0.22 V above the fold
+node (it needs about 0.2 V cold; 0.175 V at ff, 1.08 V, -40 C, the
+least) (scratch DC runs, docs/runs.md). At the
+end of the ugf bench's record (the CI run of commit 62e9f63): VCMI 0.348 / 0.350 /
 0.338 V and the summing nodes 0.349 / 0.351 / 0.339 V at tt / slow / fast.
 
 ## Block diagram
@@ -58,7 +65,7 @@ end of the ugf bench's record (the CI run of commit 273aae0): VCMI 0.348 / 0.350
             switches      |      +-- cmfb <+
  CLK 10 MHz --> clkgen -- P1 P1B P1E P2 P2E P3 P3B P3E P3EB PJ PJB RSTI RSTIB
  RST_N -------+           one integrator cycle per CLK period
- IREF 10 uA --> bias -- VBP VBPC VBNC VBN, VCMI 0.35 V, VCMO 0.67-0.72 V
+ IREF 10 uA --> bias -- VBP VBPC VBNC VBN, VCMI 0.35 V, VCMO 0.55-0.74 V
 ```
 
 | block | what it is |
@@ -67,7 +74,7 @@ end of the ugf bench's record (the CI run of commit 273aae0): VCMI 0.348 / 0.350
 | `clkgen` | P1 in the CLK-high half; P2 and P3 split the CLK-low half by one rppd-MIM delay; break-before-make gaps; early P1E/P2E/P3E; the top-plate join PJ from after P1 through P3, falling after P3E; two-flop reset synchroniser and a 3-bit count for RSTI (RTL: rtl/phasegen.sv) |
 | `ota` | PMOS-input folded cascode with gain-boosted NMOS cascodes |
 | `cmfb` | switched-capacitor common-mode feedback, refreshed in P3, joined in P1 |
-| `bias` | cascode mirrors from IREF; VCMI buffer; VCMO replica of the gm pair |
+| `bias` | cascode mirrors from IREF; VCMI buffer; VCMO from an NMOS diode's Vgs plus I*R, falling with temperature |
 | `gm` | NMOS pair, rppd degeneration, 10 uA tail a side: Gm = 40 uA/V |
 
 ## Timing
@@ -88,11 +95,12 @@ cycle follows.
 ## Rows
 
 Limits are the specification's (specification, Rows); project rows are
-marked. Every figure is from the CI run of commit 273aae0 at the three
+marked. Every figure is from the CI run of commit 62e9f63 at the three
 corners of the locked limits: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
-passives wcs), fast (ff, 1.32 V, 85 C, passives bcs), but `model_ugf`'s
-(the model bench rerun alone on commit 793b5a5). "Extracted share":
-`signoff/baudrel.toml`, whose benches simulate share's extraction
+passives wcs), fast (ff, 1.32 V, 85 C, passives bcs), and, in the second
+table, at the project's corner ss, 1.08 V, 85 C, passives wcs. "Extracted
+share": `signoff/baudrel.toml` and `signoff/baudrel_hot.toml`, whose
+benches simulate share's extraction
 (capacitance only) with the other five blocks schematic. "Schematic":
 every block schematic (share with its estimated loads); the ugf and
 supply rows from `signoff/baudrel_schematic.toml` in the same run; the
@@ -102,16 +110,16 @@ other rows were not run on the schematic of these cells.
 |---|---|---|---|---|
 | `ugf` unity-gain frequency (kHz) | 17-23 | 20.77 / 20.68 / 20.88 | 20.16 / 20.11 / 20.17 | met |
 | `function_tt` correction-current ramp at +-20 mV (uA/ms) | 85.4-115.6, tt | 104.5 | | met |
-| `function` the same at every corner (uA/ms) | 68.3-138.7 | 104.5 / 103.0 / 107.1 | | met |
-| `offset` untrimmed, \|mean\| + 3 sigma of 30 samples at tt (mV) | 15 | 5.61 (mean 0.60, sigma 1.67) | | met |
-| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.195 / 0.472 / 0.235 | | met |
-| `ota_gain` loop gain at 100 Hz, worst of six held points (dB) | 60 | 88.1 / 78.7 / 86.3 | | met |
-| `ota_pm` differential phase margin, worst point (deg) | 55 | 78.6 / 78.7 / 76.7 | | met |
-| `cm_pm` common-mode phase margin, worst point (deg) | 55 | 88.9 / 86.7 / 89.5 | | met |
-| `cm_startup` output common mode from the 20th cycle after power-up, worst of 13 reads (mV); VDD from 0 in 1 µs, RST_N released two cycles after VDD reaches 90%, read 1 ns before each P1 | 1 | 0.074 / 0.785 / 0.600 | | met |
-| `gm` output transconductance (uA/V) | 32-48 | 40.04 / 39.64 / 40.66 | (the gm cell is schematic in both) | met |
-| `supply` VDD + IREF + gm tails (uA) | 160, tt | 106.2 | 104.3 | met |
-| `model_ugf` model against transistors, unity-gain frequency (%) | 5 | 0.160 / 0.357 / 0.134 (the model bench rerun alone) | | met |
+| `function` the same at every corner (uA/ms) | 68.3-138.7 | 104.5 / 103.0 / 107.3 | | met |
+| `offset` untrimmed, \|mean\| + 3 sigma of 30 samples at tt (mV) | 15 | 5.82 (mean -0.53, sigma 1.76) | | met |
+| `step` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.176 / 0.478 / 0.198 | | met |
+| `ota_gain` loop gain at 100 Hz, worst of six held points (dB) | 60 | 89.3 / 79.1 / 86.2 | | met |
+| `ota_pm` differential phase margin, worst point (deg) | 55 | 78.4 / 78.6 / 76.4 | | met |
+| `cm_pm` common-mode phase margin, worst point (deg) | 55 | 88.7 / 86.7 / 89.4 | | met |
+| `cm_startup` output common mode from the 20th cycle after power-up, worst of 13 reads (mV); VDD from 0 in 1 µs, RST_N released two cycles after VDD reaches 90%, read 1 ns before each P1 | 1 | 0.038 / 0.771 / 0.315 | | met |
+| `gm` output transconductance, gates at VCMO (uA/V) | 32-48 | 40.06 / 39.63 / 40.90 | (the gm cell is schematic in both) | met |
+| `supply` VDD + IREF + gm tails (uA) | 160, tt | 104.5 | 102.6 | met |
+| `model_ugf` model against transistors, unity-gain frequency (%) | 5 | 0.160 / 0.360 / 0.135 | | met |
 | `logic_bench` failed checks of the RTL's bench, reset test and the model's bench (Icarus) | 0 | 0 | | met |
 | `flow_violations` stock OpenROAD flow on the sequencer's RTL | 0 | 0 | | met |
 | `flow_setup` worst setup slack, slow and fast, 5% derate (ns) | >= 0 | 1.450 | | met |
@@ -123,36 +131,54 @@ other rows were not run on the schematic of these cells.
 | `model_ugf_khz` the model's unity-gain frequency (kHz), project row | 17-23 | 20.73 / 20.76 / 20.85 | | met |
 | `lu_b`, `m1_wide_space`, `m2_m5_wide_space`, `m1_m5_10um_space`, `tm2_wide_space` (violations), `lu_b_distance` (um): the project's rules script on the drawn share, project rows | 0; 20 | 0, 0, 0, 0, 0; 3.41 | | met |
 
+With a VDD ramp of 100 ns or faster the output common mode at the slow
+corner is still more than 1 mV from VCMO at the 20th cycle.
+
+At ss, 1.08 V, 85 C, passives wcs (`signoff/baudrel_hot.toml`, the
+output's high end; project rows with the specification's limits; same
+run, extracted share):
+
+| row | limit | ss, 1.08 V, 85 C | status |
+|---|---|---|---|
+| `ota_gain_ss_hot` loop gain at 100 Hz, worst of six held points (dB) | 60 | 72.6 | met |
+| `ota_pm_ss_hot` differential phase margin, worst point (deg) | 55 | 79.3 | met |
+| `cm_pm_ss_hot` common-mode phase margin, worst point (deg) | 55 | 88.8 | met |
+| `step_ss_hot` deviation of the per-cycle step over +-250 mV (%) | 2 | 0.543 | met |
+| `gm_ss_hot` output transconductance, gates at VCMO (uA/V) | 32-48 | 35.13 | met |
+
 Stretch rows (same run):
 
 | row | limit | extracted share, tt / slow / fast | schematic | status |
 |---|---|---|---|---|
-| `offset_stretch` untrimmed offset, \|mean\| + 3 sigma (mV) | 8 | 5.61 | | met |
+| `offset_stretch` untrimmed offset, \|mean\| + 3 sigma (mV) | 8 | 5.82 | | met |
 | `noise_stretch` OTA input noise at 1 MHz, .noise estimate (nV/rtHz) | 30 | 20.3 / 16.7 / 23.5 | | met |
 
-The offset's 30 samples are a new draw of the kit's mismatch on new
-devices (9.04 mV in the CI run of 59981b5, 6.82 mV in the fourth
-landing's).
+The offset's 30 samples, with the same seeds as before on a netlist
+whose bias cell has two devices fewer: 5.82 mV (5.61 mV in the CI run of
+273aae0, 9.04 mV in that of 59981b5).
 
 share alone (`signoff/share.toml`, same run, extracted): zero DRC errors in
 the kit's deck, LVS match; the unity-gain frequency that share alone sets
 20.73 / 20.76 / 20.85 kHz on each side (17-23); effective input
 capacitance 54.87 / 60.27 / 49.82 fF a side (42-63); P-N difference
-0.0043 / 0.0039 / 0.0047% (0.1).
+0.0043 / 0.0040 / 0.0047% (0.1).
 
 Printed beside the rows (same run, extracted share, tt / slow / fast): the
 summing nodes' common mode 0.349 / 0.351 / 0.339 V (ugf), at VCMI 0.348 /
 0.350 / 0.338 V whatever the input's common mode (design review E4;
-docs/runs.md); `leak_mv` 0.036 / -0.091 / 0.043 mV; the bias outputs
-settle within 1 mV 0.356 / 0.556 / 0.756 us after VDD reaches 90%, inside
-the reset, which ends about 1.1 us after it (the plan's budget, 0.2 us,
-is not met: pending); the output common mode's ripple over the startup
-record's last cycle 1.57 / 1.44 / 1.94 mV and its average less VCMO -0.34
-/ +0.10 / -0.74 mV; Gm at +-250 mV 37.99 / 38.02 / 35.08 uA/V; the output
-common mode less VCMO at the end of P1 (offset bench, tt) -0.79 mV
-without mismatch, -4.19 to +3.24 mV over the 30 samples (sigma 2.07 mV).
+docs/runs.md); `leak_mv` 0.032 / -0.092 / 0.037 mV (-0.096 mV at ss,
+1.08 V, 85 C); the bias outputs settle within 1 mV 0.356 / 0.556 / 0.656
+us after VDD reaches 90%, inside the reset, which ends about 1.1 us after
+it (the plan's budget, 0.2 us, is not met: pending); the output common
+mode's ripple over the startup record's last cycle 1.53 / 1.41 / 1.82 mV
+and its average less VCMO -0.33 / +0.04 / -0.53 mV; Gm at +-250 mV 38.14
+/ 38.03 / 38.64 uA/V (33.76 at ss, 1.08 V, 85 C); VCMO 0.643 / 0.720 /
+0.560 V (the model bench's block run) and 0.682 V at ss, 1.08 V, 85 C;
+the output common mode less VCMO at the end of P1 (offset bench, tt)
+-0.63 mV without mismatch, -3.64 to +3.65 mV over the 30 samples (sigma
+1.95 mV).
 
-Faults planted in CI (same run, 178 s), each caught: `cint_miscount`
+Faults planted in CI (same run, 113 s), each caught: `cint_miscount`
 (Cint 31 units a side in the layout script and both share netlists, GDS
 redrawn) by `ugf_short` and, as `cint_miscount_model`, by the model's
 `model_ugf_khz` on its short bench; `gm_short_degeneration` by `gm`;
@@ -161,15 +187,21 @@ early) by `logic_bench`; the layout fault `cshr_plate_to_vss` by LVS in
 `share.toml`.
 
 Ranges outside CI (docs/runs.md, schematic, before share was drawn and
-before clkgen's RC stages): the rows hold at slow and cold, at fast and
-hot with VDD at 1.08 V and at the passive crossings but `cm_startup`; the
-input common mode at 0.45 and 0.75 V (ugf, offset at tt and slow); the
-receiver node from 0.5 to 0.9 V at every corner, and at 0.4 V at slow only
-(gm 27.7 / 39.0 / 15.1 uA/V at tt / slow / fast there: pending).
+before clkgen's RC stages, with the VCMO of the cells before this
+landing's): the rows hold at slow and cold, at fast and hot with VDD at
+1.08 V and at the passive crossings but `cm_startup`; the input common
+mode at 0.45 and 0.75 V (ugf, offset at tt and slow). On this landing's
+cells (docs/runs.md): `step` 0.201% at ff, 1.08 V, -40 C and 0.717% at ss
+with bcs passives, 1.08 V, -40 C; `startup` at ss with bcs passives
+0.173 mV. The
+receiver node, gm bench with its gates at VCMO (commit 62e9f63,
+schematic, docs/runs.md): Gm holds 32-48 uA/V from 0.5 to 0.9 V at tt,
+slow, fast and ss, 1.08 V, 85 C, and at 0.4 V at tt, slow and fast (36.7
+/ 38.2 / 36.5 uA/V) but not at ss, 1.08 V, 85 C (27.7 uA/V: pending).
 
 ## Curves
 
-All from the records of the CI run of commit 273aae0 (share extracted, the other blocks
+All from the records of the CI run of commit 62e9f63 (share extracted, the other blocks
 schematic), drawn by `runs/plot_datasheet.py` (`make datasheet-plots`).
 
 Integrator output over the ugf bench's run (+20 mV, then -20 mV, at each
@@ -232,39 +264,37 @@ runs the whole IP on transistors for 25 cycles at +20 mV and 25 at
 `model_blocks` (`model/run.py --blocks`) runs the block simulations and
 the model alone, with Vos = 0 (the differenced slopes cancel it), and
 carries the model's own row `model_ugf_khz` and the Cint fault's second
-entry (design review E6). The model bench rerun alone on commit 793b5a5
-(`signoff sim signoff/baudrel.toml model --corner tt,slow,fast`;
-model from block simulations of the schematic blocks with share
-extracted; the transistor run with share extracted, from the ugf deck's
-reset; the CI run of 273aae0 read the same at tt and slow but for the
-transistor run's start, and no value at fast, design notes 55):
+entry (design review E6). The CI run of commit 62e9f63 (model from block
+simulations of the schematic blocks with share extracted; the transistor
+run with share extracted, from the ugf deck's reset):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | Ceff a side (fF) | 54.86 | 60.27 | 49.82 |
 | Cint a side (fF) | 4211.5 | 4620.8 | 3802.8 |
 | a = Ceff / Cint | 0.013027 | 0.013042 | 0.013102 |
-| OTA gain A at -250 / 0 / +250 mV | 36044 / 41207 / 36044 | 14283 / 21369 / 14283 | 44701 / 47686 / 44701 |
-| Gm at 0 mV; at -250 and +250 mV (uA/V) | 40.04; 37.99 | 39.64; 38.02 | 40.66; 35.08 |
-| tail current a side (uA) | 9.88 | 9.40 | 10.24 |
-| Vos from the transistor run (mV) | -0.0005 | -0.0004 | -0.0005 |
-| VCMO (V) | 0.696 | 0.723 | 0.665 |
+| OTA gain A at -250 / 0 / +250 mV | 42017 / 45884 / 42017 | 14627 / 21551 / 14627 | 50286 / 51932 / 50286 |
+| Gm at 0 mV; at -250 and +250 mV (uA/V) | 40.06; 38.14 | 39.63; 38.03 | 40.90; 38.64 |
+| tail current a side (uA) | 9.71 | 9.48 | 9.87 |
+| Vos from the transistor run (mV) | -0.0005 | +0.0002 | -0.0005 |
+| VCMO (V) | 0.643 | 0.720 | 0.560 |
 | unity-gain frequency, model (kHz) | 20.733 | 20.758 | 20.852 |
-| unity-gain frequency, transistors (kHz) | 20.767 | 20.684 | 20.880 |
-| `model_ugf` difference (%), limit 5 | 0.160 | 0.357 | 0.134 |
-| correction-current ramp, model / transistors (uA/ms) | 104.3 / 104.5 | 103.4 / 103.0 | 106.5 / 107.1 |
+| unity-gain frequency, transistors (kHz) | 20.767 | 20.683 | 20.880 |
+| `model_ugf` difference (%), limit 5 | 0.160 | 0.360 | 0.135 |
+| correction-current ramp, model / transistors (uA/ms) | 104.4 / 104.5 | 103.4 / 103.0 | 107.2 / 107.3 |
 
 The model against the transistors over the bench's run at tt:
 
 ![model against transistors](datasheet/model-output.png)
 
-Records too long for CI run on the model with the tt parameters of its
-own model bench run (`make model-step` on commit a766eba, the joined-plate
-cells; build/runs/model_step.txt): the step over the whole output range,
--267 to +264 mV cycle by cycle, deviates at most 0.139% from the
-mid-scale step (+260.54 / -260.55 uV at +20 / -20 mV); read by the step
-bench's own measure on the step bench's stimulus, 0.145% (the transistors
-at tt: 0.195%, CI run of 273aae0). From `make model-startup` on commit
+Records too long for CI run on the model with the tt parameters of a
+model bench run (`python3 model/records.py step --params` with the
+parameters of the CI run of 62e9f63 at tt, the command of `make
+model-step` on the parameters that it would make again): the step over
+the whole output range, -267 to +264 mV cycle by cycle, deviates at most
+0.119% from the mid-scale step (+260.54 / -260.55 uV at +20 / -20 mV);
+read by the step bench's own measure on the step bench's stimulus, 0.124%
+(the transistors at tt: 0.176%, same CI run). From `make model-startup` on commit
 59981b5 (the cells before this landing; not run again): RSTI falls 1.0055
 us after RST_N rises (ten cycles), the output stays at zero differential
 while RSTI is high, the first step is 269.17 uV = a (vid + Vos), and
@@ -291,7 +321,7 @@ reference, with RST_N released and pulled low near each CLK and CLKD edge,
 mid-phase and once during the count; a reset test that fails on any
 unknown output after reset (CLK unknown and CLKD undriven until the clock
 starts, a second reset mid-run); and the model around the RTL (RSTI's
-timing, the output held during RSTI, one step a cycle at P3, the sign), and the new phase order (PJ low in P1, high through P2 and P3; P3E within P3). CI run of commit 273aae0: 0 failed (`logic_bench`,
+timing, the output held during RSTI, one step a cycle at P3, the sign), and the new phase order (PJ low in P1, high through P2 and P3; P3E within P3). CI run of commit 62e9f63: 0 failed (`logic_bench`,
 limit 0). The two planted RTL slips (the count one short; the
 synchroniser's second flop skipped), each RSTI one cycle early, fail 1430
 checks each.
@@ -300,7 +330,7 @@ The `flow` bench (`flow/run.sh`) takes the RTL through the kit's stock
 OpenROAD flow (platform ihp-sg13g2, 10 MHz on CLK, the slow and fast
 corners with a 5% derate) and the platform's DRC deck with its global
 density rules off (they judge a whole chip after fill). CI run of commit
-273aae0: 0 violations, worst setup slack 1.450 ns, worst hold slack
+62e9f63: 0 violations, worst setup slack 1.450 ns, worst hold slack
 0.122 ns. From a run of `flow/run.sh`
 on the same flow files (2026-12-26, the working tree of the fourth landing):
 synthesis gives 22 cells, 451.8 um^2 (6 flops, 65% of it), 515 um^2 after
@@ -313,14 +343,14 @@ every part not built, each with its reason and best figure:
 
 | item | what is open | best figure (run) |
 |---|---|---|
-| bias settling (plan budget) | the bias outputs within 1 mV of final 0.2 us after VDD reaches 90% | 0.356 / 0.556 / 0.756 us at tt / slow / fast (CI run of commit 273aae0), inside the reset |
+| bias settling (plan budget) | the bias outputs within 1 mV of final 0.2 us after VDD reaches 90% | 0.356 / 0.556 / 0.656 us at tt / slow / fast (CI run of commit 62e9f63), inside the reset |
 | OTA settling in P3 (plan budget) | 0.1% within P3 | not measured on the final OTA (0.14% at tt in the first cut) |
 | operating point without rshunt | the benches need rshunt = 1e12 for the slow corner's operating point | a circuit that needs none is not built |
-| CI time | at most 30 minutes on 8 cores | 53.1 minutes (CI run of commit 273aae0) |
-| ngspice's stops | no stop in `make stops` (35 step variants and 31 offset runs at slow) | 1 stop in 66 runs on the cells before this landing (design notes 45); this landing's two events: design notes 55 and the held decks (bench/held.sp) |
-| receiver node at 0.4 V | gm 32 uA/V at the pin range's low end | 27.7 / 39.0 / 15.1 uA/V at tt / slow / fast (make pins, schematic); the range that holds is 0.5-0.9 V at every corner |
-| input common mode at 0.45 and 0.75 V | startup's common-mode error 1 mV at the input's ends | 1.61 / 1.54 mV at tt, 0.34 / 1.68 mV at slow (make vicm, share extracted; design notes 54) |
+| CI time | at most 30 minutes on 8 cores | 54.4 minutes (CI run of commit 62e9f63) |
+| ngspice's stops | no stop in `make stops` (35 step variants and 31 offset runs at slow) | 1 stop in 66 runs on the cells of commit 88cc9ef (design notes 45); two later events: design notes 55 and the held decks (bench/held.sp); `make stops` not run on the cells of 62e9f63, whose CI run logged no ngspice stop |
+| receiver node at 0.4 V | gm 32 uA/V at the pin range's low end | 27.7 uA/V at ss, 1.08 V, 85 C; 36.7 / 38.2 / 36.5 uA/V at tt / slow / fast (gm bench, gates at VCMO, commit 62e9f63, schematic); the range that holds at those four is 0.5-0.9 V |
+| input common mode at 0.45 and 0.75 V | startup's common-mode error 1 mV at the input's ends | 1.61 / 1.54 mV at tt, 0.34 / 1.68 mV at slow (make vicm on commit 241f814, share extracted; design notes 54; not run on this landing's VCMO) |
 | the closed DC-restore loop | the model closing the loop around a bench receiver model (specification, Rows) | not built |
 
 The datasheet states the ranges that the runs show: the receiver node
-0.5-0.9 V (0.4 V at slow only), the input common mode 0.45-0.75 V.
+0.5-0.9 V (0.4 V at tt, slow and fast), the input common mode 0.45-0.75 V.

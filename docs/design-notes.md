@@ -1015,3 +1015,8 @@ or a bench deck with more nodes saved; everything else is
    - New project rows at ss, 1.08 V, 85 C, passives wcs
      (`signoff/baudrel_hot.toml`): `ota_gain_ss_hot`, `ota_pm_ss_hot`,
      `cm_pm_ss_hot`, `step_ss_hot` and `gm_ss_hot`.
+   - CI run of commit 62e9f63 (share extracted): `ota_gain_ss_hot` 72.62
+     dB, `step_ss_hot` 0.543%, `gm_ss_hot` 35.13 uA/V; `step` 0.176 /
+     0.478 / 0.198% and `ota_gain` 89.3 / 79.1 / 86.2 dB at tt / slow /
+     fast; `cm_startup` 0.038 / 0.771 / 0.315 mV; every configuration
+     SIGNOFF PASS.

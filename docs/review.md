@@ -6,7 +6,7 @@ the plan's section "Design review"), of the review of the first cut
 the model (D1-D5), of the review of the drawn share, the model and the
 logic (E1-E6) and of the review of the plan for sign-off and the closed
 loop (G1-G5), with the test or run that covers it and its status, and
-the cases of the second review of the plan (also in doc/design_review.rst).
+the cases of the second review of the plan (also in doc/design_review.rst), and one row for a fault that an issue reported (issue 19).
 "CI run" is the `.ci/run` of commit 59981b5 on a clean clone (README,
 "Results"; the CI runs before it are in docs/runs.md): its `signoff/baudrel.toml` simulates the drawn
 share's extraction (capacitance only) with the other five blocks as
@@ -47,4 +47,5 @@ sim` or as scratch copies of a deck.
 | G3 | a loop sized for the linear region says nothing of a receiver carrying data | loop rows driven by limiting data at three corners; a fault that cuts Gm to a quarter | open, a later issue's (not built) |
 | G4 | planned loop rows can only pass, and the planned fault cannot reach the model | f_low and τ from the model against the transistors; the residual with the offsets applied; a fault on a short row that reads the correction current's polarity | open, a later issue's (not built) |
 | G5 | the receiver node of the loop bench hides the compliance miss | loop rows at the receiver node's low and high ends | open, a later issue's (not built); gm's own miss at 0.4 V is pending `baudrel-pin-receiver-node` |
+| issue 19 | the output's high end at ss, 1.08 V, 85 C: OTA gain 58 dB, step 2.25% | rows at that corner, `signoff/baudrel_hot.toml` | met: VCMO falls with temperature; `ota_gain_ss_hot` 72.6 dB, `step_ss_hot` 0.543% (CI run of 62e9f63; design notes 56) |
 | case 1 (second review) | at the specified 10 MHz clock the unity-gain frequency was 6.6 kHz | the project's row `clock_rate` (fs from the `ugf` bench, 10 MHz +-0.1%) with the locked `ugf` row, all at a 10 MHz CLK | fixed: one integrator cycle per CLK period (clkgen); see doc/design_review.rst |

@@ -640,9 +640,111 @@ point without rshunt on this cut (the header's lines are from the cuts
 before). The whole IP with this clkgen runs in every whole-IP bench of CI
 since the top cell connects its ports (README, Results).
 
+## The output's high end at ss, 1.08 V, 85 C (design notes 56)
+
+Runs of 2026-12-27 on this machine, `signoff sim` with share extracted
+and the other five blocks schematic, no mismatch, one ngspice thread a
+run, several runs sharing the cores. "Before" is the cells of commit
+9e55754; "after" the cells of commit 62e9f63 (VCMO from a diode's Vgs
+plus I*R to VSS); the attempts are scratch copies of the tree with only
+the VCMO strip's length changed (the bias cell of 9e55754 otherwise).
+ss_hot is `signoff/baudrel_hot.toml`'s corner (ss, 1.08 V, 85 C, passives
+wcs); ff_cold (ff, 1.08 V, -40 C, bcs) and ss_bcs (ss, 1.08 V, -40 C,
+bcs) a scratch configuration with the same cells and benches.
+
+`step` (`dev_pct`, %), `signoff sim ... step --corner C`:
+
+| cells | ss_hot | slow | tt | fast | ff_cold | ss_bcs |
+|---|---|---|---|---|---|---|
+| before (strip 48 um, VCMO +0.24 mV/K) | 2.591 | 0.472 | | | 0.216 | 0.518 |
+| strip 37 um | 1.055 | 0.558 | | | | |
+| strip 33 um | 0.801 | 0.587 | | | | |
+| strip 29 um | 0.629 | 0.649 | | | | |
+| strip 25 um (attempt 1) | 0.521 | 0.709 | 0.173 | 0.204 | 0.185 | 0.652 |
+| after (diode Vgs plus 57 kOhm to VSS) | 0.543 | 0.478 | | | 0.201 | 0.717 |
+
+With the 25 um strip at slow the output common mode, read 1 ns before
+each P1, sat 11 mV below VCMO at the +-264 mV ends of the step bench
+(0.5 mV before), from 0.8 mV at 166 mV: the regulated NMOS cascode kept
+0.15 V above the fold node there.
+
+`ota_ac` (`gain_db` / `pm_deg` / `cm_pm_deg`): before, ss_hot 53.83 dB /
+79.30 / 88.99 deg (the worst gain at P3, -250 mV); attempt 1, ss_hot
+73.05 / 79.36 / 88.75 and slow 84.49 / 78.44 / 86.54; after, ss_hot
+72.62 / 79.34 / 88.75 and slow 79.08 / 78.62 / 86.72.
+
+`startup` after (`cm_err_mv`, `bias_settle_us`): 0.038 / 0.771 / 0.315
+mV and 0.356 / 0.556 / 0.656 us at tt / slow / fast; at ss_bcs
+(`signoff sim runs/crossings.toml startup --corner ss_bcs --samples 0`,
+share's schematic) 0.173 mV and 0.956 us. `gm` after, gates at VCMO:
+40.06 / 39.63 / 40.90 uA/V at tt / slow / fast, 35.14 uA/V at ss_hot.
+
+The levels at the twelve corners of process, supply and temperature
+(passives paired with the process: tt typical, ss wcs, ff bcs), scratch
+DC runs of the bias cell and the OTA with ideal servos holding the
+output's common mode at VCMO and its difference at 0 and +-250 mV, the
+summing nodes at VCMI. The high end's room is VDD less VCMO + 0.125 V
+(the PMOS load and cascode), the low end's VCMO - 0.125 V less the fold
+node (the regulated NMOS cascode):
+
+| corner (process, VDD, temperature) | VCMO before / after (V) | high end's room before / after (V) | low end's room before / after (V) | OTA DC gain at +-250 mV before / after (dB) |
+|---|---|---|---|---|
+| tt, 1.08 V, -40 C | 0.673 / 0.657 | 0.282 / 0.298 | 0.214 / 0.198 | 87.2 / 87.8 |
+| tt, 1.08 V, 85 C | 0.701 / 0.614 | 0.254 / 0.341 | 0.309 / 0.223 | 72.0 / 87.3 |
+| tt, 1.32 V, -40 C | 0.690 / 0.675 | 0.505 / 0.520 | 0.230 / 0.214 | 93.8 / 94.0 |
+| tt, 1.32 V, 85 C | 0.718 / 0.629 | 0.477 / 0.566 | 0.324 / 0.235 | 92.8 / 94.1 |
+| ss, 1.08 V, -40 C | 0.723 / 0.720 | 0.232 / 0.235 | 0.222 / 0.220 | 83.1 / 83.3 |
+| ss, 1.08 V, 85 C | 0.753 / 0.682 | 0.202 / 0.273 | 0.318 / 0.247 | 58.0 / 77.0 |
+| ss, 1.32 V, -40 C | 0.742 / 0.741 | 0.453 / 0.454 | 0.239 / 0.238 | 92.1 / 92.1 |
+| ss, 1.32 V, 85 C | 0.771 / 0.698 | 0.424 / 0.497 | 0.335 / 0.261 | 91.1 / 92.6 |
+| ff, 1.08 V, -40 C | 0.623 / 0.593 | 0.332 / 0.362 | 0.205 / 0.175 | 89.8 / 90.7 |
+| ff, 1.08 V, 85 C | 0.649 / 0.548 | 0.306 / 0.407 | 0.298 / 0.196 | 83.4 / 90.2 |
+| ff, 1.32 V, -40 C | 0.639 / 0.609 | 0.556 / 0.586 | 0.219 / 0.189 | 95.1 / 95.5 |
+| ff, 1.32 V, 85 C | 0.665 / 0.560 | 0.530 / 0.635 | 0.312 / 0.207 | 93.2 / 94.2 |
+
+The receiver node's ends after (`signoff sim signoff/baudrel.toml gm
+--corner tt,slow,fast --at vrx=0.4,0.5,0.9`, gates at VCMO; and the same
+on `signoff/baudrel_hot.toml` at ss_hot): Gm 36.71 / 38.22 / 36.48 /
+27.70 uA/V at 0.4 V, 39.87 / 39.46 / 40.66 / 34.77 at 0.5 V and 40.46 /
+40.06 / 41.28 / 35.46 at 0.9 V at tt / slow / fast / ss_hot.
+
+## The power-up ramp under which `cm_startup` holds
+
+`cm_startup` is judged on the startup bench's power-up: VDD and the
+reference's supply from 0 in 1 us, RST_N released two cycles after VDD
+reaches 90%, the output common mode read 1 ns before each P1. The same
+bench at slow with a faster ramp (`signoff sim signoff/baudrel.toml
+startup --corner slow --at tvdd=100n --at trst=290n`, and `--at
+tvdd=10n --at trst=209n`: RST_N again two cycles after 90%), share
+extracted; `cm_err_mv` (mV), the worst read from the 20th cycle after VDD
+reaches 90% on, which in each run here but the CI run is the 20th
+cycle's read:
+
+| cells | 1 us | 100 ns | 10 ns |
+|---|---|---|---|
+| commit 9e55754 | 0.785 (CI run of 273aae0, the worst of its 13 reads) | 1.751 | |
+| strip 25 um (attempt 1 above) | 0.719 | 2.475 | 2.772 |
+| commit 62e9f63 | 0.771 | 1.045 | 1.130 |
+
+On commit 62e9f63's cells the common mode comes within 1 mV at the 21st
+cycle with either fast ramp and reads 0.33 mV at the record's end.
+
 ## CI runs before this landing
 
 Moved from the README (its Results section gives the last CI run only).
+
+- CI run of commit 273aae0 (`.ci/run` on a clean clone, empty HOME,
+  2026-12-26, 8 cores): exit 2 after 53.1 minutes (make test 3185 s:
+  `baudrel.toml`'s rows 2958 s, its faults 178 s; `baudrel_schematic.toml`
+  2032 s beside them); `baudrel.toml` SIGNOFF FAIL on `model_ugf`, which
+  had no value at fast (design notes 55), its other 26 items met;
+  `baudrel_schematic.toml` and `share.toml` SIGNOFF PASS. Its figures:
+  ugf 20.77 / 20.68 / 20.88 kHz (schematic 20.16 / 20.11 / 20.17), step
+  0.195 / 0.472 / 0.235%, ota_gain 88.1 / 78.7 / 86.3 dB, ota_pm 78.6 /
+  78.7 / 76.7 deg, cm_pm 88.9 / 86.7 / 89.5 deg, cm_startup 0.074 / 0.785
+  / 0.600 mV, gm 40.04 / 39.64 / 40.66 uA/V (gates at 0.70 V), offset
+  5.61 mV, noise 20.3 / 16.7 / 23.5 nV/rtHz, supply 106.2 uA (schematic
+  104.3), bias_settle_us 0.356 / 0.556 / 0.756 us, at tt / slow / fast.
 
 - CI run of commit e389af8 (`.ci/run` on a clean clone, empty HOME,
   2026-12-26): `baudrel.toml` SIGNOFF OPEN (cm_startup unmet; step at
@@ -676,6 +778,12 @@ Moved from the README (its Results section gives the last CI run only).
 
 ## Not run
 
+- On this landing's VCMO (commit 62e9f63): `make crossings`, `make pins`
+  (but gm at the receiver node's ends, above), `make r1`, `make r2`, `make
+  vicm`, `make stops` and `make clkgen`; `step` at ff_wcs and at tt or ff
+  with 1.08 V and 85 C; `ota_ac` at any corner outside CI; `ugf`,
+  `offset` and `startup` at ss, 1.08 V, 85 C; the levels at the twelve
+  corners with mismatch.
 - `ugf` and `offset` at the input common-mode ends at fast, at ss_bcs or
   ff_wcs; `ota_ac` and `step` at the input common-mode ends; `gm` at the
   receiver-node ends at the passive crossings.
